@@ -1,0 +1,71 @@
+# giera build
+
+CELLS := term bias ctle cml_div ckbuf ckload slicer thr_dac therm2gray tspc_div demux14
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+PYTHON ?= .venv/bin/python
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells'
+
+.PHONY: all netlists venv check test signoff lane channel div-sizing schematics clean
+
+all: netlists
+
+# Python environment
+venv: .venv/.installed
+
+.venv/.installed: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# Unit tests
+test: venv netlists
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/, whole
+signoff: venv netlists
+	@status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    start=$$(date +%s); \
+	    signoff run $$config || status=1; \
+	    echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
+
+check: test signoff
+
+# Netlist each leaf cell
+netlists: $(NETLISTS)
+
+build/netlists/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(CURDIR)/build/netlists -N $*.spice $(CURDIR)/$<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbol"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf build
+
+# Lane at typical, with its eye
+lane: venv netlists
+	signoff sim signoff/giera.toml lane --corner tt
+	@mkdir -p doc/img
+	cp build/signoff/giera.sim.lane/spec/lane/tt/eye.png doc/img/eye_tt.png
+
+# Channel model and its loss plot
+channel: venv
+	$(PYTHON) model/channel.py --write --plot doc/img/channel_loss.png
+
+# Size the divider latch from Eq. (1) and confirm it by transient runs, about 25 minutes
+div-sizing: venv build/netlists/cml_div.spice build/netlists/ckbuf.spice
+	$(PYTHON) benches/divider_sweep/run_sweep.py --corner ss --out build/divider_sweep/ss.csv
+	$(PYTHON) benches/divider_sweep/run_sweep.py --corner tt --freqs 1,1.5,2,2.6,3,4,5 --points 8:600,8:750,8:900,10:750,6:900 --out build/divider_sweep/tt.csv
+	$(PYTHON) benches/divider_sweep/run_sweep.py --corner ff --freqs 1,1.5,2,2.6,3,4,5 --points 8:600,8:750,8:900,10:750,6:900 --out build/divider_sweep/ff.csv
+	$(PYTHON) tools/div_sizing.py --confirm build/divider_sweep/ss.csv build/divider_sweep/tt.csv build/divider_sweep/ff.csv
+
+build/netlists/cml_div.spice: cells/cml_latch.sch cells/cml_latch.sym
+
+# Redraw the leaf-cell schematics from their generator
+schematics:
+	python3 -m tools.schematics

@@ -1,0 +1,28 @@
+channel insertion loss at 1 GHz between 50 ohm ports
+
+.include benches/parts/channel.spice
+
+* Drive 2 V across the pair, so v(diff) is S21
+vsrcp srcp 0 dc 0 ac 1
+vsrcn srcn 0 dc 0 ac -1
+rsrcp srcp inp 50
+rsrcn srcn inn 50
+
+xchannel inp inn outp outn channel
+
+* Load each side
+rloadp outp 0 50
+rloadn outn 0 50
+
+* Probe the pair difference
+ediff diff 0 outp outn 1
+
+* Save the probe by name, because a batch .meas on vdb() alone leaves the
+* analysis with no vectors
+.save v(diff)
+.ac dec 50 10meg 5g
+
+.meas ac gain_db find vdb(diff) at=1g
+.meas ac loss_db param='-gain_db'
+
+.end

@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -100 -60 100 -60 100 60 -100 60 -100 -60 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=d dir=in}
+L 4 -120 -40 -100 -40 {}
+T {d} -95 -46 0 0 0.2 0.2 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=db dir=in}
+L 4 -120 -20 -100 -20 {}
+T {db} -95 -26 0 0 0.2 0.2 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=ck dir=in}
+L 4 -120 0 -100 0 {}
+T {ck} -95 -6 0 0 0.2 0.2 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=ckb dir=in}
+L 4 -120 20 -100 20 {}
+T {ckb} -95 14 0 0 0.2 0.2 {}
+B 5 117.5 -42.5 122.5 -37.5 {name=q dir=out}
+L 4 100 -40 120 -40 {}
+T {q} 95 -46 0 1 0.2 0.2 {}
+B 5 117.5 -22.5 122.5 -17.5 {name=qb dir=out}
+L 4 100 -20 120 -20 {}
+T {qb} 95 -26 0 1 0.2 0.2 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=ib dir=in}
+L 4 -120 40 -100 40 {}
+T {ib} -95 34 0 0 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=avdd dir=inout}
+L 4 100 0 120 0 {}
+T {avdd} 95 -6 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=vss dir=inout}
+L 4 100 20 120 20 {}
+T {vss} 95 14 0 1 0.2 0.2 {}
+T {@symname} -40 -100 0 0 0.2 0.2 {}
+T {@name} -40 -80 0 0 0.2 0.2 {}

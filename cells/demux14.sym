@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -100 -70 100 -70 100 70 -100 70 -100 -70 {}
+B 5 -122.5 -52.5 -117.5 -47.5 {name=d dir=in}
+L 4 -120 -50 -100 -50 {}
+T {d} -95 -56 0 0 0.2 0.2 {}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=ck dir=in}
+L 4 -120 -30 -100 -30 {}
+T {ck} -95 -36 0 0 0.2 0.2 {}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=ck4 dir=in}
+L 4 -120 -10 -100 -10 {}
+T {ck4} -95 -16 0 0 0.2 0.2 {}
+B 5 117.5 -52.5 122.5 -47.5 {name=q0 dir=out}
+L 4 100 -50 120 -50 {}
+T {q0} 95 -56 0 1 0.2 0.2 {}
+B 5 117.5 -32.5 122.5 -27.5 {name=q1 dir=out}
+L 4 100 -30 120 -30 {}
+T {q1} 95 -36 0 1 0.2 0.2 {}
+B 5 117.5 -12.5 122.5 -7.5 {name=q2 dir=out}
+L 4 100 -10 120 -10 {}
+T {q2} 95 -16 0 1 0.2 0.2 {}
+B 5 117.5 7.5 122.5 12.5 {name=q3 dir=out}
+L 4 100 10 120 10 {}
+T {q3} 95 4 0 1 0.2 0.2 {}
+B 5 117.5 27.5 122.5 32.5 {name=dvdd dir=inout}
+L 4 100 30 120 30 {}
+T {dvdd} 95 24 0 1 0.2 0.2 {}
+B 5 117.5 47.5 122.5 52.5 {name=vss dir=inout}
+L 4 100 50 120 50 {}
+T {vss} 95 44 0 1 0.2 0.2 {}
+T {@symname} -40 -110 0 0 0.2 0.2 {}
+T {@name} -40 -90 0 0 0.2 0.2 {}

@@ -1,0 +1,54 @@
+* giera receiver lane
+
+* Symbol k of rx_data is bits 2k+1 (msb) and 2k (lsb). The even half fills the even symbols and the odd half
+* the odd ones; which half holds the earlier symbol of a pair depends on the divider's start state.
+.subckt rx_lane padp padn ckpadp ckpadn iref cal
++ ce_lo6 ce_lo5 ce_lo4 ce_lo3 ce_lo2 ce_lo1 ce_lo0
++ ce_mid6 ce_mid5 ce_mid4 ce_mid3 ce_mid2 ce_mid1 ce_mid0
++ ce_hi6 ce_hi5 ce_hi4 ce_hi3 ce_hi2 ce_hi1 ce_hi0
++ co_lo6 co_lo5 co_lo4 co_lo3 co_lo2 co_lo1 co_lo0
++ co_mid6 co_mid5 co_mid4 co_mid3 co_mid2 co_mid1 co_mid0
++ co_hi6 co_hi5 co_hi4 co_hi3 co_hi2 co_hi1 co_hi0
++ rx_data15 rx_data14 rx_data13 rx_data12 rx_data11 rx_data10 rx_data9 rx_data8
++ rx_data7 rx_data6 rx_data5 rx_data4 rx_data3 rx_data2 rx_data1 rx_data0
++ rx_clk avdd dvdd vss
+
+* Terminations and bias
+xterm_data padp padn vcm_rx vss term
+xterm_clock ckpadp ckpadn vcm_ck vss term
+xbias iref ib vcm_rx vcm_ck avdd vss bias
+
+* Data path
+xctle padp padn dp dn cal ib vcm_rx avdd vss ctle
+
+* Clock path
+xdiv ckpadp ckpadn ip in qp qn ib avdd vss cml_div
+xckbuf_i ip in ck_e ck_o ib avdd vss ckbuf
+xckbuf_q qp qn ck_q ck_qb ib avdd vss ckbuf
+xckload ck_q ck_qb vss ckload
+
+* Even half, on ck_e
+xdac_e_lo ce_lo6 ce_lo5 ce_lo4 ce_lo3 ce_lo2 ce_lo1 ce_lo0 rp_e_lo rn_e_lo ib avdd vss thr_dac
+xdac_e_mid ce_mid6 ce_mid5 ce_mid4 ce_mid3 ce_mid2 ce_mid1 ce_mid0 rp_e_mid rn_e_mid ib avdd vss thr_dac
+xdac_e_hi ce_hi6 ce_hi5 ce_hi4 ce_hi3 ce_hi2 ce_hi1 ce_hi0 rp_e_hi rn_e_hi ib avdd vss thr_dac
+xsl_e_lo dp dn rp_e_lo rn_e_lo ck_e t_e_lo tb_e_lo avdd vss slicer
+xsl_e_mid dp dn rp_e_mid rn_e_mid ck_e t_e_mid tb_e_mid avdd vss slicer
+xsl_e_hi dp dn rp_e_hi rn_e_hi ck_e t_e_hi tb_e_hi avdd vss slicer
+xgray_e t_e_lo t_e_mid t_e_hi msb_e lsb_e dvdd vss therm2gray
+
+* Odd half, on ck_o
+xdac_o_lo co_lo6 co_lo5 co_lo4 co_lo3 co_lo2 co_lo1 co_lo0 rp_o_lo rn_o_lo ib avdd vss thr_dac
+xdac_o_mid co_mid6 co_mid5 co_mid4 co_mid3 co_mid2 co_mid1 co_mid0 rp_o_mid rn_o_mid ib avdd vss thr_dac
+xdac_o_hi co_hi6 co_hi5 co_hi4 co_hi3 co_hi2 co_hi1 co_hi0 rp_o_hi rn_o_hi ib avdd vss thr_dac
+xsl_o_lo dp dn rp_o_lo rn_o_lo ck_o t_o_lo tb_o_lo avdd vss slicer
+xsl_o_mid dp dn rp_o_mid rn_o_mid ck_o t_o_mid tb_o_mid avdd vss slicer
+xsl_o_hi dp dn rp_o_hi rn_o_hi ck_o t_o_hi tb_o_hi avdd vss slicer
+xgray_o t_o_lo t_o_mid t_o_hi msb_o lsb_o dvdd vss therm2gray
+
+* Word clock and demux
+xtspc ck_e ck2 rx_clk dvdd vss tspc_div
+xdmx_e_msb msb_e ck_e rx_clk rx_data1 rx_data5 rx_data9 rx_data13 dvdd vss demux14
+xdmx_e_lsb lsb_e ck_e rx_clk rx_data0 rx_data4 rx_data8 rx_data12 dvdd vss demux14
+xdmx_o_msb msb_o ck_o rx_clk rx_data3 rx_data7 rx_data11 rx_data15 dvdd vss demux14
+xdmx_o_lsb lsb_o ck_o rx_clk rx_data2 rx_data6 rx_data10 rx_data14 dvdd vss demux14
+.ends rx_lane

@@ -1,0 +1,106 @@
+Design failures
+===============
+
+Each failure met while designing giera, with its cause and the fix taken. The newest entries are last.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Block
+     - Symptom
+     - Cause
+     - Fix
+   * - channel bench
+     - ``.meas ac ... find vdb(outp,outn)`` failed in batch mode with "can't parse 'vd'" and no AC data.
+     - The batch measure parser does not take a two-node ``vdb()``.
+     - The bench probes the pair difference on one node and saves that node.
+   * - channel bench
+     - A measure on ``vdb(diff)`` still found no AC data.
+     - With only ``vdb()`` in the measures, ngspice saved no vectors.
+     - ``.save v(diff)`` was added.
+   * - channel
+     - The first fit gave 59 ohm of characteristic impedance at 1 GHz.
+     - The inductance inside the skin-effect branches was not counted.
+     - The branches' inductance at 1 GHz is subtracted from the series L, as the dielectric branches' capacitance
+       already was from C.
+   * - term
+     - One side read 197 ohm instead of 49 ohm with four legs in parallel.
+     - ``res_high_po_5p73`` given both mult=4 and m=4, as its symbol writes them, did not put the legs in parallel.
+     - The legs are ``res_high_po`` W=5.73 with mult=4, which reads 50.05 ohm at tt.
+   * - ctle
+     - The output CM was 1.345 V at tt, 45 mV high.
+     - The tail mirror sat at 0.28 V of drain voltage and gave 1.82 mA instead of 2 mA.
+     - The pair was widened from W=40 to W=120 (tail at 0.37 V, 1.88 mA) and the load set to 265 ohm, which holds
+       the 0.5 V drop.
+   * - ctle bench
+     - The boost read 9.61 dB where the response showed 9.72 dB.
+     - In .ac, ``v()`` in a measure takes the real part.
+     - The bench measures ``vm()``.
+   * - demux14
+     - Every word read 1111.
+     - SPICE ignores case, so the internal net ``S1_b`` and the stage output ``s1_b`` were one net.
+     - The internal nets were renamed.
+   * - lane bench
+     - A 30 ns characterisation run of the lane had not finished after 15 minutes.
+     - ngspice caps its time step at the print step, so ``tran 1p`` forced 1 ps steps over 1,500 devices.
+     - The lane runs with a 10 ps print step, about 3.5 s of CPU a nanosecond.
+   * - lane bench
+     - The settled levels at the slicer input were 0, 191, 394 and 613 mV instead of about ±290 and ±100 mV.
+     - The board capacitors charged at the operating point to the driver's first symbol, so that level became the
+       lane's zero.
+     - The driver idles at its CM until the first symbol.
+   * - ctle
+     - With 9.7 dB of boost at 1 GHz the lane's pulse had h1 = -0.19 against h0 = 0.89, and the peak-distortion
+       eye was 28 mV at tt.
+     - A 1.2 pF degeneration capacitor put the zero near 260 MHz and over-equalised this channel.
+     - Cs is 0.54 pF. A sweep of Cs on term, channel and ctle gave h1 near 0 and peak-distortion eyes of 77 to
+       83 mV at tt, ss and ff, with 5.8 dB of boost at tt and 6.9 dB at ss.
+   * - slicer
+     - With 2 mV of overdrive, q repeated the previous decision.
+     - A 0.5 um precharge device left about 20 mV on the regeneration nodes in the 500 ps reset phase.
+     - The precharge devices are 0.7 um wide, and equalisers are placed across both node pairs.
+   * - slicer
+     - The previous decision still showed through the SR latch.
+     - The NAND latch loaded the regeneration nodes differently in its two states.
+     - A two-inverter buffer is placed between the regeneration nodes and the NAND latch.
+   * - slicer
+     - A NOR latch behind one inverter gave about 440 ps from clock to q at tt.
+     - The rise through two PMOS in series was slow.
+     - The output stage is two inverters and a NAND latch.
+   * - slicer
+     - The second output of the NAND latch lagged the first by about 90 ps.
+     - It waited on the series hold NMOS.
+     - Direct pull-down NMOS are driven from the opposite buffer, and the hold pull-ups are weak (0.5 um).
+   * - thr_dac
+     - The bias chain gave 94 uA instead of 100 uA.
+     - A W=20 L=1 PMOS diode needs 1.38 V of Vsg, which left the ib unit at 0.42 V of Vds.
+     - The diode is four PMOS units of W=10 L=0.5, mirrored by one unit at 25 uA.
+   * - thr_dac
+     - An NMOS of W=2.5 L=0.5 on ib gave 20.9 uA instead of 25 uA.
+     - Narrow-width effect, so width ratios do not track.
+     - The full ib unit and identical PMOS units set the ratio.
+   * - cml_div
+     - The latch tail gave 0.94 mA with its node at 0.14 V.
+     - A W=10 clock pair needs about 0.96 V of Vgs at vcm_ck = 1.1 V, so the tail was in triode.
+     - The clock pair is W=40 (nf=4). The tail node sits at 0.2 to 0.25 V and gives 1.05 to 1.1 mA per latch.
+   * - cml_div
+     - The divider never toggled from the operating point (1e-13 V of output difference).
+     - The netlist is exactly symmetric, so it sat at its metastable balance, and the simulator has no noise.
+     - One load of each latch is about 4 % longer (ΔL = 0.28 um, about 30 ohm). A 6 ohm offset was not enough at
+       ss with -20 % poly. The layout must keep this offset.
+   * - cml_div
+     - The optimum of the unity-gain bound (W=5 um, R=627 ohm, 7.96 GHz at ss) did not divide at any input
+       frequency at ss in transient.
+     - The bound peaks where 1/R + 2/rds equals gm, at a latch loop gain of about 1, which leaves no regeneration
+       margin with this kit's threshold and 0.2 V of tail headroom.
+     - The divider uses the highest bound among the points that transient runs confirm (W=8 um, R=785 ohm at
+       125 C, 6.57 GHz), which divides from 1 to 12 GHz at ss.
+   * - ckbuf
+     - The ff grid returned no data.
+     - A W=7 nf=2 driver NMOS falls in a model bin whose Pclm is negative at ff and -40 C, a fatal BSIM4 error.
+     - The driver NMOS is W=8 nf=2.
+   * - ckbuf
+     - ck_e rose in 64 ps (20 to 80 %) at ss.
+     - The driver PMOS was too weak.
+     - The driver PMOS is W=20 (nf=2) and the stage before it 6.5/3.

@@ -1,0 +1,178 @@
+"""Lane bench measurements"""
+
+import numpy as np
+import pytest
+
+from model import lane, lanedeck, prbs
+
+UI = lane.UI
+
+
+def triangle_pulse(peak_at, width=UI, step=1e-12, span=(-2 * UI, 10 * UI)):
+    time = np.arange(span[0], span[1], step)
+    pulse = np.clip(1 - np.abs(time - peak_at) / width, 0, None)
+    return time, pulse
+
+
+def test_pulse_cursors_known_shape():
+    print("cursors of a triangle with a known peak")
+    time, pulse = triangle_pulse(300e-12, width=2 * UI)
+    peak, cursors = lane.pulse_cursors(time, 0.8 * pulse)
+    assert peak == pytest.approx(300e-12, abs=1.5e-12)
+    assert cursors[0] == pytest.approx(0.8, rel=1e-3)
+    assert cursors[1] == pytest.approx(0.4, rel=1e-2)
+    assert cursors[-1] == pytest.approx(0.4, rel=1e-2)
+    assert cursors[2] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_pulse_cursors_reject_edge_peak():
+    time = np.linspace(0, 5 * UI, 500)
+    with pytest.raises(ValueError):
+        lane.pulse_cursors(time, time.copy())
+
+
+def test_pulse_cursors_reject_short_record():
+    time, pulse = triangle_pulse(300e-12, span=(0, 3 * UI))
+    with pytest.raises(ValueError):
+        lane.pulse_cursors(time, pulse, after=8)
+
+
+def test_clock_crossing_sign():
+    print("bench clock phase puts the sampling instant on the peak")
+    crossing = lane.clock_crossing(peak_delay=700e-12, clock_delay=150e-12, aperture=20e-12)
+    assert crossing == pytest.approx((lane.START + 700e-12 - 150e-12 - 20e-12) % UI)
+    later = lane.clock_crossing(peak_delay=800e-12, clock_delay=150e-12, aperture=20e-12)
+    assert (later - crossing) % UI == pytest.approx(100e-12)
+    slower = lane.clock_crossing(peak_delay=700e-12, clock_delay=250e-12, aperture=20e-12)
+    assert (crossing - slower) % UI == pytest.approx(100e-12)
+
+
+def test_circular_mean_wraps():
+    assert lanedeck.circular_mean([490e-12, 10e-12], UI) == pytest.approx(0.0, abs=1e-15) or \
+        lanedeck.circular_mean([490e-12, 10e-12], UI) == pytest.approx(UI, abs=1e-15)
+    assert lanedeck.circular_mean([100e-12, 120e-12, 600e-12], UI) == pytest.approx(106.67e-12, rel=1e-3)
+    with pytest.raises(ValueError):
+        lanedeck.circular_mean([0.0, UI / 2], UI)
+
+
+def test_fit_dac_known_line():
+    codes = np.array([0, 32, 64, 127])
+    outputs = (codes - 63.5) * 7e-3
+    slope, intercept = lane.fit_dac(codes, outputs)
+    assert slope == pytest.approx(7e-3)
+    assert intercept == pytest.approx(-63.5 * 7e-3)
+    with pytest.raises(ValueError):
+        lane.fit_dac(codes, outputs[::-1])
+    with pytest.raises(ValueError):
+        lane.fit_dac(codes, np.array([0.0, np.nan, 0.1, 0.2]))
+
+
+def test_standin_codes_midway():
+    print("stand-in codes land midway between level estimates")
+    cursors = {-1: 0.0, 0: 0.6, 1: 0.2, 2: 0.0}
+    settled = np.array([-0.32, -0.1, 0.1, 0.32])
+    dac = (7e-3, -63.5 * 7e-3)
+    codes, estimates, thresholds = lane.standin_codes(settled, cursors, dac)
+    assert estimates == pytest.approx(settled * 0.75)
+    assert thresholds["hi"] == pytest.approx(0.1575)
+    assert thresholds["lo"] == pytest.approx(-0.1575)
+    assert codes["ce_hi"] == round(0.1575 / 7e-3 + 63.5) == codes["co_hi"]
+    assert codes["ce_lo"] == round(-0.1575 / 7e-3 + 63.5)
+    assert codes["ce_mid"] in (63, 64)
+    assert codes["ce_hi"] - 64 == pytest.approx(63 - codes["ce_lo"], abs=1)
+
+
+def test_standin_codes_cancel_stair_tail():
+    print("a common bias of the settled levels leaves the thresholds symmetric")
+    cursors = {0: 0.6, 1: 0.2}
+    settled = np.array([-0.32, -0.1, 0.1, 0.32]) - 0.012
+    dac = (7e-3, -63.5 * 7e-3)
+    _, estimates, thresholds = lane.standin_codes(settled, cursors, dac)
+    assert estimates == pytest.approx(np.array([-0.32, -0.1, 0.1, 0.32]) * 0.75)
+    assert thresholds["mid"] == pytest.approx(0.0, abs=1e-12)
+    assert thresholds["hi"] == pytest.approx(-thresholds["lo"])
+
+
+def test_standin_codes_out_of_reach():
+    cursors = {0: 1.0}
+    with pytest.raises(ValueError):
+        lane.standin_codes(np.array([-2.0, -1.0, 1.0, 2.0]), cursors, (7e-3, -63.5 * 7e-3))
+
+
+def synthetic_characterisation(settled, delay_e, vdd=1.8, step=2e-12):
+    """A record shaped like the characterisation run: a pulse from idle, then the stair."""
+    stop = lane.START + len(lane.CHARACTERISE_SIDE) * UI
+    time = np.arange(0, stop, step)
+    signal = np.zeros(time.size)
+
+    # Delay the stair as the channel does
+    for level in range(4):
+        begin = lane.START + (lane.STAIR_START + level * lane.STAIR_STEP) * UI + 300e-12
+        signal[time >= begin] = settled[level]
+    bump = np.clip(1 - np.abs(time - lane.START - 600e-12) / UI, 0, None)
+    signal = signal + 0.5 * prbs.LEVEL_VOLTS[2] * bump
+    clock_e = np.where(((time - delay_e) % 1e-9) < 0.5e-9, vdd, 0.0)
+    clock_o = vdd - clock_e
+    return {"time": time, lane.WAVE_NODES["dp"]: signal / 2, lane.WAVE_NODES["dn"]: -signal / 2,
+            lane.WAVE_NODES["ck_e"]: clock_e, lane.WAVE_NODES["ck_o"]: clock_o}
+
+
+def test_characterisation_known_record():
+    print("settled levels, pulse peak and clock delay of a synthetic record")
+    settled = np.array([-0.3, -0.1, 0.1, 0.3])
+    record = synthetic_characterisation(settled, delay_e=130e-12)
+    result = lane.analyse_characterisation(record, 1.8)
+    assert result.settled == pytest.approx(settled, abs=1e-9)
+    assert result.peak_delay == pytest.approx(600e-12, abs=3e-12)
+    assert result.cursors[0] == pytest.approx(0.5, rel=1e-2)
+    assert result.clock_delay == pytest.approx(130e-12, abs=3e-12)
+    assert abs(result.duty_error) < 3e-12
+
+
+def test_characterisation_rejects_swapped_levels():
+    record = synthetic_characterisation(np.array([0.3, 0.1, -0.1, -0.3]), delay_e=130e-12)
+    with pytest.raises(ValueError):
+        lane.analyse_characterisation(record, 1.8)
+
+
+def test_characterisation_rejects_dead_clock():
+    record = synthetic_characterisation(np.array([-0.3, -0.1, 0.1, 0.3]), delay_e=130e-12)
+    record[lane.WAVE_NODES["ck_e"]] = np.zeros_like(record["time"])
+    with pytest.raises(ValueError):
+        lane.analyse_characterisation(record, 1.8)
+
+
+def test_received_words_known_pattern():
+    print("rx_data strobed at falling rx_clk")
+    vdd, period, step = 1.8, 4e-9, 10e-12
+    time = np.arange(0, 10 * period, step)
+    record = {"time": time, lane.WAVE_NODES["rx_clk"]: np.where((time % period) < period / 2, vdd, 0.0)}
+    expected = [0x1234 + 977 * n & 0xFFFF for n in range(10)]
+    index = np.minimum((time // period).astype(int), 9)
+    for bit in range(16):
+        record[f"v(rx_data{bit})"] = np.array([vdd * (expected[i] >> bit & 1) for i in index], dtype=float)
+    strobes, words = lane.received_words(record, vdd, 1e-9, time[-1])
+    assert list(words) == expected[: words.size]
+    assert strobes[0] == pytest.approx(period / 2, abs=step)
+
+
+def test_received_words_reject_undecided_bit():
+    vdd, period, step = 1.8, 4e-9, 10e-12
+    time = np.arange(0, 6 * period, step)
+    record = {"time": time, lane.WAVE_NODES["rx_clk"]: np.where((time % period) < period / 2, vdd, 0.0)}
+    for bit in range(16):
+        record[f"v(rx_data{bit})"] = np.zeros_like(time)
+    record["v(rx_data7)"] = np.full_like(time, vdd / 2)
+    with pytest.raises(ValueError):
+        lane.received_words(record, vdd, 1e-9, time[-1])
+
+
+def test_code_nodes_msb_first():
+    codes = {name: 0 for name in lanedeck.CODE_NAMES}
+    codes["ce_lo"] = 0b1000001
+    nodes = lanedeck.code_nodes(codes)
+    assert len(nodes) == 42
+    assert nodes[:7] == ["code_hi", "0", "0", "0", "0", "0", "code_hi"]
+    codes["co_hi"] = 128
+    with pytest.raises(ValueError):
+        lanedeck.code_nodes(codes)

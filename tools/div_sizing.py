@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+"""Divider latch sizing from the small-signal unity-gain bound."""
+
+import argparse
+import csv
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLISTS = ROOT / "build" / "netlists"
+MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+RUN_DIR = Path(os.environ.get("GIERA_RUN", ROOT / "build" / "div_sizing"))
+
+CORNERS = {"tt": (1.8, 27), "ss": (1.71, 125), "ff": (1.89, -40)}
+WIDTHS = [1, 1.5, 2, 3, 4, 5, 6, 8, 10, 12, 16]
+LOADS = list(range(250, 1201, 50))
+TARGET_SS = 3.2e9
+REUSE = False
+PROBE_FREQ = 1e9
+
+# Resistance of res_high_po_2p85 per the kit model: one head plus the body
+HEAD_OHM = 345.8312 / (2.85 + 0.1558)
+BODY_OHM_PER_UM = 325.0 / 2.85
+BODY_EXTRA_UM = 0.247
+
+FET = "@m.x1.x1.x{0}.msky130_fd_pr__nfet_01v8[{1}]"
+
+
+def load_length(ohms):
+    return round((ohms - HEAD_OHM) / BODY_OHM_PER_UM - BODY_EXTRA_UM, 3)
+
+
+def parametric_divider():
+    """Return the cml_div netlist with the latch pair width and load length as parameters."""
+    text = (NETLISTS / "cml_div.spice").read_text()
+    lengths = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(XR[12]) .*\bL=([0-9.]+)", text, re.M)}
+    skew = round(lengths["XR2"] - lengths["XR1"], 4)
+    lines = []
+    for line in text.splitlines():
+        if re.match(r"^XM[4-7] ", line):
+            line = re.sub(r"\bW=[0-9.]+", "W={wp}", line)
+        if re.match(r"^XR1 ", line):
+            line = re.sub(r"\bL=[0-9.]+", "L={lr}", line)
+        if re.match(r"^XR2 ", line):
+            line = re.sub(r"\bL=[0-9.]+", f"L={{lr+{skew}}}", line)
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def sizing_deck(corner):
+    vdd, temp = CORNERS[corner]
+    loops = []
+    for width in WIDTHS:
+        for ohms in LOADS:
+            length = load_length(ohms)
+            loops.append(f"""alterparam wp={width}
+alterparam lr={length}
+reset
+op
+let rload = 1/abs(i(vrt))
+let vtail = v(x1.x1.tail)
+let vout = v(ip)
+echo "DC {width} {ohms} $&rload $&vtail $&vout"
+ac lin 1 {PROBE_FREQ:g} {PROBE_FREQ:g}
+let y = -i(vdp)/v(ip)
+let cl = imag(y)/(2*pi*{PROBE_FREQ:g})
+let gy = real(y)
+let gmt = {FET.format('m5', 'gm')}
+let gmh = {FET.format('m7', 'gm')}
+let gdt = {FET.format('m5', 'gds')}
+let gdh = {FET.format('m7', 'gds')}
+let idh = {FET.format('m7', 'id')}
+echo "AC {width} {ohms} $&cl $&gy $&gmt $&gmh $&gdt $&gdh $&idh"
+""")
+    return f"""* divider unity-gain bound, {corner}
+.lib {MODELS} {corner}
+.include {NETLISTS / 'ckbuf.spice'}
+{parametric_divider()}
+.param vdd={vdd} wp=4 lr=3
+.temp {temp}
+
+* supplies and bias
+vsup avdd 0 {{vdd}}
+iref avdd ib 100u
+xref ib ib 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+
+* clock held at its common mode through the termination
+vck ckc 0 {{0.611*vdd}}
+rckp ckc ckp 50
+rckn ckc ckn 50
+
+* divider with both clock buffers as load
+x1 ckp ckn ip in qp qn ib avdd 0 cml_div
+xbi ip in cke cko ib avdd 0 ckbuf
+xbq qp qn cqe cqo ib avdd 0 ckbuf
+ce cke 0 80f
+co cko 0 80f
+cqe cqe 0 80f
+cqo cqo 0 80f
+
+* differential probe on the master outputs, slave outputs held
+vdp dp 0 0 ac 0.5
+vdn dn 0 0 ac 0.5 180
+cdp dp ip 1u
+cdn dn in 1u
+cgp qp 0 1u
+cgn qn 0 1u
+
+* load resistor alone for its value at this corner
+vrt rt 0 1
+xrt rt 0 0 sky130_fd_pr__res_high_po_2p85 L={{lr}} mult=1 m=1
+
+.control
+set num_threads=1
+{''.join(loops)}
+quit
+.endc
+.end
+"""
+
+
+def run_corner(corner):
+    RUN_DIR.mkdir(parents=True, exist_ok=True)
+    deck = RUN_DIR / f"sizing_{corner}.sp"
+    deck.write_text(sizing_deck(corner))
+    log = RUN_DIR / f"sizing_{corner}.log"
+    if not (REUSE and log.exists()):
+        print(f"div_sizing: running {corner} grid ({len(WIDTHS)} widths x {len(LOADS)} loads)", flush=True)
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=RUN_DIR, capture_output=True, text=True)
+        log.write_text(result.stdout + result.stderr)
+    dc, ac = {}, {}
+    for line in log.read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 3 and fields[0] in ("DC", "AC"):
+            key = (float(fields[1]), int(fields[2]))
+            (dc if fields[0] == "DC" else ac)[key] = [float(x) for x in fields[3:]]
+    rows = []
+    for key in sorted(ac):
+        if key not in dc:
+            continue
+        rload, vtail, vout = dc[key]
+        c_load, g_node, gm_track, gm_hold, gds_track, gds_hold, id_hold = ac[key]
+        gm = 0.5 * (gm_track + gm_hold)
+        excess = 1 / rload + gds_track + gds_hold - gm
+        radicand = gm ** 2 - excess ** 2
+        bound = math.sqrt(radicand) / (2 * math.pi * c_load) if radicand > 0 else 0.0
+        rows.append({
+            "corner": corner, "w_um": key[0], "r_target_ohm": key[1], "r_ohm": round(rload, 1),
+            "gm_ms": round(gm * 1e3, 4), "rds_kohm": round(2 / (gds_track + gds_hold) / 1e3, 3),
+            "cl_ff": round(c_load * 1e15, 3), "id_ua": round(id_hold * 1e6, 1),
+            "vout_v": round(vout, 4), "vtail_v": round(vtail, 4), "bound_ghz": round(bound / 1e9, 4),
+        })
+    print(f"div_sizing: {corner} done, {len(rows)} points", flush=True)
+    return rows
+
+
+def band_ok(note):
+    """True when the transient divides at every swept input frequency up to the ss target."""
+    failed = note.split("fails at ")[1].split(" GHz")[0].split() if "fails at " in note else []
+    divided = "divides at " in note
+    return divided and all(float(f.split("(")[0]) > TARGET_SS / 1e9 for f in failed if f[0].isdigit())
+
+
+def pick(rows):
+    """Highest ss bound among the transient-confirmed points, and the model's own optimum."""
+    ss = [r for r in rows if r["corner"] == "ss"]
+    if not ss:
+        raise SystemExit("div_sizing: the ss grid gave no points")
+    confirmed = [r for r in ss if r.get("tran_note") and band_ok(r["tran_note"])]
+    model_best = max(ss, key=lambda r: r["bound_ghz"])
+    return (max(confirmed, key=lambda r: r["bound_ghz"]) if confirmed else None), model_best
+
+
+def write_csv(path, rows, fieldnames):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        handle.write("# written by tools/div_sizing.py\n")
+        writer = csv.DictWriter(handle, fieldnames=fieldnames, extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def plot(path, rows, confirmed):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    ss = [r for r in rows if r["corner"] == "ss"]
+    for ohms in sorted({r["r_target_ohm"] for r in ss}):
+        if ohms % 100:
+            continue
+        pts = sorted((r["w_um"], r["bound_ghz"]) for r in ss if r["r_target_ohm"] == ohms)
+        ax.plot([p[0] for p in pts], [p[1] for p in pts], lw=1, label=f"{ohms} ohm")
+    for point in confirmed:
+        if point["corner"] != "ss":
+            continue
+        ax.plot(point["w_um"], point["fmax_ghz"] / 2, "kx" if band_ok(point["note"]) else "r+")
+    chosen = next(r for r in ss if r["chosen"].startswith("chosen"))
+    ax.annotate(f"chosen {chosen['w_um']:g} um, {chosen['r_target_ohm']} ohm", (chosen["w_um"], chosen["bound_ghz"]),
+                xytext=(chosen["w_um"] + 2, chosen["bound_ghz"] + 0.8), fontsize=8,
+                arrowprops={"arrowstyle": "->", "lw": 0.8})
+    ax.axhline(TARGET_SS / 1e9, color="grey", ls=":")
+    ax.set_xlabel("latch pair width W (um)")
+    ax.set_ylabel("unity-gain bound at ss (GHz)")
+    ax.set_title("markers: half the highest dividing input frequency at ss\n"
+                 "(black divides at every frequency to the target, red does not)", fontsize=8)
+    ax.legend(fontsize=7, ncol=2)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--confirm", nargs="*", default=[], help="CSVs of transient results to merge")
+    parser.add_argument("--reuse", action="store_true", help="parse the grid logs of an earlier run")
+    args = parser.parse_args()
+    global REUSE
+    REUSE = args.reuse
+
+    for name in ("cml_div", "ckbuf"):
+        if not (NETLISTS / f"{name}.spice").exists():
+            sys.exit(f"div_sizing: build/netlists/{name}.spice missing, run make netlists first")
+
+    # Run the three corner grids
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        rows = [r for part in pool.map(run_corner, CORNERS) for r in part]
+
+    # Merge the transient confirmation
+    confirmed = []
+    for name in args.confirm:
+        with open(name) as handle:
+            confirmed += [dict(r, w_um=float(r["w_um"]), r_target_ohm=int(r["r_target_ohm"]),
+                               fmax_ghz=float(r["fmax_ghz"]))
+                          for r in csv.DictReader(line for line in handle if not line.startswith("#"))]
+    by_point = {(c["corner"], c["w_um"], c["r_target_ohm"]): c for c in confirmed}
+    for r in rows:
+        c = by_point.get((r["corner"], r["w_um"], r["r_target_ohm"]))
+        r["tran_fmax_ghz"] = c["fmax_ghz"] if c else ""
+        r["tran_note"] = c["note"] if c else ""
+
+    # Pick the design point
+    best, model_best = pick(rows)
+    if best is None:
+        if args.confirm:
+            sys.exit("div_sizing: no transient run confirms any ss point")
+        best = model_best
+    for r in rows:
+        r["chosen"] = "model optimum" if r is model_best else ""
+        if r is best:
+            r["chosen"] = "chosen" + (" and model optimum" if r is model_best else "")
+    print(f"div_sizing: ss model optimum W={model_best['w_um']} um R={model_best['r_ohm']} ohm "
+          f"bound {model_best['bound_ghz']} GHz", flush=True)
+    print(f"div_sizing: chosen W={best['w_um']} um R={best['r_ohm']} ohm bound {best['bound_ghz']} GHz "
+          f"transient {best['tran_note'] or 'not run'}", flush=True)
+
+    fields = ["corner", "w_um", "r_target_ohm", "r_ohm", "gm_ms", "rds_kohm", "cl_ff", "id_ua",
+              "vout_v", "vtail_v", "bound_ghz", "tran_fmax_ghz", "tran_note", "chosen"]
+    write_csv(ROOT / "doc" / "div_sizing.csv", rows, fields)
+    plot(ROOT / "doc" / "img" / "div_sizing.png", rows, confirmed)
+    print("div_sizing: wrote doc/div_sizing.csv and doc/img/div_sizing.png", flush=True)
+
+
+if __name__ == "__main__":
+    main()
