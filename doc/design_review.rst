@@ -51,8 +51,10 @@ is not built yet says so.
      - Taking the DC level as the main cursor closes the ss eye to 48 mV, and a stronger CTLE pushes the ff outer
        level past what end-code parking allows.
      - high
-     - The budget is in cursor terms. The CTLE aims at 8 dB of boost at tt and 7 dB at ss. THRESH searches hi and
-       lo without parking. The DAC LSB is 7 mV.
+     - The budget is in cursor terms. THRESH searches hi and lo without parking. The DAC LSB is 7 mV. The plan's
+       aim of 8 dB of CTLE boost at tt was not kept: on this channel it gave h1 = -0.19 and a 28 mV
+       peak-distortion eye, so the degeneration capacitor was cut to 0.54 pF (5.8 dB at tt, 6.9 dB at ss against
+       the 6 dB row), which gives h1 near 0.
      - The lane bench prints h0, the sum of the other cursors and their magnitudes, and the eyes at every corner.
        pda.py and the logic case at a 300 mV outer level wait for the model and the logic.
    * - R6

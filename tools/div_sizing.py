@@ -35,6 +35,22 @@ def load_length(ohms):
     return round((ohms - HEAD_OHM) / BODY_OHM_PER_UM - BODY_EXTRA_UM, 3)
 
 
+# Bias and loaded divider shared by the sizing and transient decks
+BIAS = """* supplies and bias
+vsup avdd 0 {vdd}
+iref avdd ib 100u
+xref ib ib 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1"""
+
+LOADED_DIVIDER = """* divider with both clock buffers as load
+x1 ckp ckn ip in qp qn ib avdd 0 cml_div
+xbi ip in cke cko ib avdd 0 ckbuf
+xbq qp qn cqe cqo ib avdd 0 ckbuf
+ce cke 0 80f
+co cko 0 80f
+cqe cqe 0 80f
+cqo cqo 0 80f"""
+
+
 def parametric_divider():
     """Return the cml_div netlist with the latch pair width and load length as parameters."""
     text = (NETLISTS / "cml_div.spice").read_text()
@@ -84,24 +100,14 @@ echo "AC {width} {ohms} $&cl $&gy $&gmt $&gmh $&gdt $&gdh $&idh"
 .param vdd={vdd} wp=4 lr=3
 .temp {temp}
 
-* supplies and bias
-vsup avdd 0 {{vdd}}
-iref avdd ib 100u
-xref ib ib 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+{BIAS}
 
 * clock held at its common mode through the termination
 vck ckc 0 {{0.611*vdd}}
 rckp ckc ckp 50
 rckn ckc ckn 50
 
-* divider with both clock buffers as load
-x1 ckp ckn ip in qp qn ib avdd 0 cml_div
-xbi ip in cke cko ib avdd 0 ckbuf
-xbq qp qn cqe cqo ib avdd 0 ckbuf
-ce cke 0 80f
-co cko 0 80f
-cqe cqe 0 80f
-cqo cqo 0 80f
+{LOADED_DIVIDER}
 
 * differential probe on the master outputs, slave outputs held
 vdp dp 0 0 ac 0.5

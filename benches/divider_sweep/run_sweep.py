@@ -44,10 +44,7 @@ wrdata {tag}_{fghz:g}.dat v(ip,in) v(qp,qn)
 .param vdd={vdd} wp={width} lr={div_sizing.load_length(ohms)} fck=2e9
 .temp {temp}
 
-* supplies and bias
-vsup avdd 0 {{vdd}}
-iref avdd ib 100u
-xref ib ib 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+{div_sizing.BIAS}
 
 * clock, 200 mV peak per side behind 50 ohm
 vckp ckps 0 sin({{0.611*vdd}} 0.2 {{fck}} 0 0 0)
@@ -55,14 +52,7 @@ vckn ckns 0 sin({{0.611*vdd}} 0.2 {{fck}} 0 0 180)
 rckp ckps ckp 50
 rckn ckns ckn 50
 
-* divider with both clock buffers as load
-x1 ckp ckn ip in qp qn ib avdd 0 cml_div
-xbi ip in cke cko ib avdd 0 ckbuf
-xbq qp qn cqe cqo ib avdd 0 ckbuf
-ce cke 0 80f
-co cko 0 80f
-cqe cqe 0 80f
-cqo cqo 0 80f
+{div_sizing.LOADED_DIVIDER}
 
 .control
 set num_threads=1
