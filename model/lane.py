@@ -248,7 +248,7 @@ def standin_codes(settled, cursors, dac):
 
 # The lane with PRBS7
 
-def run_lane(corner, codes, crossing):
+def run_lane(corner, codes, crossing, peak_delay):
     levels = prbs.pam4_prbs7_symbols(LANE_SYMBOLS + SHIFTS[-1] + 8)
     driven = prbs.LEVEL_VOLTS[levels[:LANE_SYMBOLS]]
     stop = START + LANE_SYMBOLS * UI
@@ -258,7 +258,7 @@ def run_lane(corner, codes, crossing):
                       control([f"tran {TIME_STEP:g} {stop:.4e}", "wrdata lane.txt " + " ".join(names)]))
     spice.run(text, corner.folder, "lane")
     record = waves.read(corner.folder / "lane.txt", names, end_time=stop * 0.999)
-    return record, analyse_lane(record, levels, corner.vdd, stop)
+    return record, analyse_lane(record, levels, corner.vdd, stop, peak_delay)
 
 
 def received_words(record, vdd, first, last):
@@ -278,7 +278,7 @@ def received_words(record, vdd, first, last):
     return strobes, words
 
 
-def analyse_lane(record, levels, vdd, stop):
+def analyse_lane(record, levels, vdd, stop, peak_delay):
     time = record["time"]
 
     # Compare rx_data with the sent symbols
@@ -296,7 +296,6 @@ def analyse_lane(record, levels, vdd, stop):
         halves[half] = instants
 
     # Name each sampling instant's symbol from the pulse peak's own timing
-    peak_delay = analyse_lane.peak_delay
     values, sent, half_of = [], [], []
     for half, instants in halves.items():
         index = np.rint((instants - START - peak_delay) / UI).astype(int)
@@ -342,8 +341,6 @@ def plot_eye(record, instants, thresholds, path, title):
     print(f"lane: wrote {path}", flush=True)
 
 
-analyse_lane.peak_delay = None
-
 
 def report(name, value, unit=""):
     print(f"{name} = {value:.6g}" + (f"  ({unit})" if unit else ""), flush=True)
@@ -381,8 +378,7 @@ def lane_bench(corner):
 
     crossing = clock_crossing(characterisation.peak_delay, characterisation.clock_delay)
     report("clock_phase_ps", crossing * 1e12)
-    analyse_lane.peak_delay = characterisation.peak_delay
-    record, result = run_lane(corner, codes, crossing)
+    record, result = run_lane(corner, codes, crossing, characterisation.peak_delay)
     plot_eye(record, result["instants"], thresholds, corner.folder / "eye.png",
              f"giera lane at {corner.name}, transistors, {2 * LANE_SYMBOLS} bits simulated, stand-in codes")
     alignment = result["alignment"]

@@ -176,3 +176,70 @@ def test_code_nodes_msb_first():
     codes["co_hi"] = 128
     with pytest.raises(ValueError):
         lanedeck.code_nodes(codes)
+
+
+def synthetic_lane(flip=None, vdd=1.8, step=5e-12, peak_delay=700e-12):
+    """A lane record with known slicer-input levels, slicer clocks, rx_clk and rx_data words."""
+    levels = prbs.pam4_prbs7_symbols(lane.LANE_SYMBOLS + lane.SHIFTS[-1] + 8)
+    stop = lane.START + lane.LANE_SYMBOLS * UI
+    time = np.arange(0, stop + 2e-9, step)
+    volts = np.array([-0.3, -0.1, 0.12, 0.3])
+
+    # Hold each symbol's level around its sampling instant
+    index = np.clip(np.rint((time - lane.START - peak_delay) / UI).astype(int), 0, levels.size - 1)
+    signal = volts[levels[index]]
+
+    # Place the slicer clocks so that their sampling instants fall on the symbol centres
+    phase = (time - lane.START - peak_delay + lane.SLICER_APERTURE) % (2 * UI)
+    clock_e = np.where(phase < UI, vdd, 0.0)
+    clock_o = vdd - clock_e
+
+    # Build rx_data words of eight symbols, strobed at the falling rx_clk
+    period = 8 * UI
+    rx_clk = np.where((time % period) < period / 2, vdd, 0.0)
+    word_index = (time // period).astype(int)
+    first = 20
+    record = {"time": time, lane.WAVE_NODES["dp"]: signal / 2, lane.WAVE_NODES["dn"]: -signal / 2,
+              lane.WAVE_NODES["ck_e"]: clock_e, lane.WAVE_NODES["ck_o"]: clock_o, lane.WAVE_NODES["rx_clk"]: rx_clk,
+              lane.WAVE_NODES["iavdd"]: np.full(time.size, -10e-3), lane.WAVE_NODES["idvdd"]: np.full(time.size, -1e-3)}
+    words = {}
+    for word in np.unique(word_index):
+        symbols = levels[first + 8 * word: first + 8 * word + 8]
+        bits = prbs.bits_from_levels(symbols)
+        value = 0
+        for k in range(8):
+            value |= int(bits[2 * k]) << (2 * k + 1) | int(bits[2 * k + 1]) << (2 * k)
+        words[word] = value
+    if flip is not None:
+        words[flip] ^= 1 << 6
+    values = np.array([words[w] for w in word_index])
+    for bit in range(16):
+        record[f"v(rx_data{bit})"] = vdd * ((values >> bit) & 1).astype(float)
+    return record, levels, stop, peak_delay
+
+
+def test_analyse_lane_known_record():
+    print("a clean synthetic lane gives no errors, its eyes and its energy")
+    record, levels, stop, peak_delay = synthetic_lane()
+    result = lane.analyse_lane(record, levels, 1.8, stop, peak_delay)
+    alignment = result["alignment"]
+    assert alignment.errors == 0
+    assert alignment.compared >= 254
+    assert alignment.even_residues.size == alignment.odd_residues.size == 127
+    assert result["heights"] == pytest.approx([0.2, 0.22, 0.18], abs=1e-9)
+    assert result["analog_a"] == pytest.approx(10e-3)
+    assert result["digital_a"] == pytest.approx(1e-3)
+
+
+def test_analyse_lane_counts_one_wrong_symbol():
+    record, levels, stop, peak_delay = synthetic_lane(flip=10)
+    result = lane.analyse_lane(record, levels, 1.8, stop, peak_delay)
+    assert result["alignment"].errors == 1
+
+
+def test_analyse_lane_dead_rx_data():
+    record, levels, stop, peak_delay = synthetic_lane()
+    for bit in range(16):
+        record[f"v(rx_data{bit})"] = np.zeros_like(record["time"])
+    result = lane.analyse_lane(record, levels, 1.8, stop, peak_delay)
+    assert result["alignment"].errors > 100
