@@ -83,4 +83,6 @@ is not built yet says so.
      - The CPU budget was 2.4 times low, and the offset row cannot run at ss and ff.
      - medium
      - The plan carries a CPU table by bench and corner.
-     - CI prints the wall time of each configuration.
+     - CI prints the wall time of each configuration. The lane bench takes about 35 minutes a corner (28 of them
+       in the 166 ns PRBS run), three times the plan's 12, and the whole of signoff/giera.toml took 2224 s on
+       8 cores with the three corners side by side.

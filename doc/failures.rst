@@ -44,7 +44,8 @@ Each failure met while designing giera, with its cause and the fix taken. The ne
    * - lane bench
      - A 30 ns characterisation run of the lane had not finished after 15 minutes.
      - ngspice caps its time step at the print step, so ``tran 1p`` forced 1 ps steps over 1,500 devices.
-     - The lane runs with a 10 ps print step, about 3.5 s of CPU a nanosecond.
+     - The lane runs with a 10 ps print step. The whole lane then takes about 10 s of CPU a nanosecond, so its
+       166 ns PRBS run takes about 28 minutes.
    * - lane bench
      - The settled levels at the slicer input were 0, 191, 394 and 613 mV instead of about ±290 and ±100 mV.
      - The board capacitors charged at the operating point to the driver's first symbol, so that level became the

@@ -67,7 +67,8 @@ rx_data, 152 on each half, so each half sees all 127 positions of the pattern.
 | channel loss at 1 GHz with pads (dB) | 8.0 to 8.5 | 8.25 | | | channel bench |
 
 The eye below is the slicer input at typical, folded on the slicers' sampling instants, from `make lane`. The
-dashed lines are the stand-in thresholds.
+dashed lines are the stand-in thresholds. The sampling instant sits on the pulse peak, which lies about 60 ps
+after the eye's widest opening, so a phase scan will find margin that this fixed phase leaves unused.
 
 ![eye at typical](doc/img/eye_tt.png)
 
