@@ -72,7 +72,7 @@ after the eye's widest opening, so a phase scan will find margin that this fixed
 
 ![eye at typical](doc/img/eye_tt.png)
 
-The divider's latch was sized by `make div-sizing`. The bound of Eq. (1) peaks at W = 5 um and R = 627 ohm
+The divider's latch was sized by `tools/div_sizing.py` and the transient runs of `benches/divider_sweep/run_sweep.py`, the two steps that `make div-sizing` runs (the target itself was not run whole). The bound of Eq. (1) peaks at W = 5 um and R = 627 ohm
 (7.96 GHz at ss), where the latch's loop gain is about 1, and that point does not divide in transient at ss. The
 latch uses the highest bound among the points that transient runs confirm, W = 8 um and R = 785 ohm at 125 °C
 (6.57 GHz), which divides from 1 to 12 GHz at ss. `doc/div_sizing.csv` holds every grid point with its
