@@ -53,8 +53,8 @@ is not built yet says so.
      - high
      - The budget is in cursor terms. THRESH searches hi and lo without parking. The DAC LSB is 7 mV. The plan's
        aim of 8 dB of CTLE boost at tt was not kept: on this channel it gave h1 = -0.19 and a 28 mV
-       peak-distortion eye, so the degeneration capacitor was cut to 0.54 pF (5.8 dB at tt, 6.9 dB at ss against
-       the 6 dB row), which gives h1 near 0.
+       peak-distortion eye (lane characterisation, schematic), so the degeneration capacitor was cut to 0.54 pF (5.8 dB at tt, 6.9 dB at ss against
+       the 6 dB row, ctle bench, schematic), which gives h1 near 0.
      - The lane bench prints h0, the sum of the other cursors and their magnitudes, and the eyes at every corner.
        pda.py and the logic case at a 300 mV outer level wait for the model and the logic.
    * - R6
@@ -84,5 +84,5 @@ is not built yet says so.
      - medium
      - The plan carries a CPU table by bench and corner.
      - CI prints the wall time of each configuration. The lane bench takes about 35 minutes a corner (28 of them
-       in the 166 ns PRBS run), three times the plan's 12, and the whole of signoff/giera.toml took 2224 s on
-       8 cores with the three corners side by side.
+       in the 166 ns PRBS run), three times the plan's 12, and signoff/giera.toml took 2224 s and 1573 s
+       in two whole runs of .ci/run on a clean clone, on 8 cores with the three corners side by side.

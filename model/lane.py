@@ -341,7 +341,6 @@ def plot_eye(record, instants, thresholds, path, title):
     print(f"lane: wrote {path}", flush=True)
 
 
-
 def report(name, value, unit=""):
     print(f"{name} = {value:.6g}" + (f"  ({unit})" if unit else ""), flush=True)
 
