@@ -1,0 +1,136 @@
+"""Pulse response and level map at the slicer input"""
+
+import math
+from numbers import Real
+
+import numpy as np
+
+from model.prbs import LEVEL_VOLTS
+
+CURSOR_KEYS = tuple(range(-2, 9))
+MAP_KEYS = ("gain", "cubic", "offset")
+
+
+def finite_number(value, name):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, Real):
+        raise ValueError(f"{name} must be a number, got {value!r}")
+    value = float(value)
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite: {value}")
+    return value
+
+
+def check_cursors(cursors):
+    """Return the cursors h-2..h8 as a dict of floats, or raise ValueError.
+
+    The main cursor must be positive and the largest, as it is when the cursors are taken at the pulse peak. The
+    rule sum |h_k| >= |DC - h0| (k not 0, DC the sum of every cursor) is the triangle inequality, so only a
+    non-finite cursor can break it, and such a set is refused.
+    """
+    if not isinstance(cursors, dict):
+        raise ValueError(f"cursors must be a dict, got {type(cursors).__name__}")
+    keys = set(cursors)
+    if keys != set(CURSOR_KEYS) or any(isinstance(k, bool) or not isinstance(k, int) for k in keys):
+        raise ValueError(f"cursors must be h{CURSOR_KEYS[0]}..h{CURSOR_KEYS[-1]}, got keys {sorted(keys, key=str)}")
+    checked = {k: finite_number(cursors[k], f"cursor h{k}") for k in CURSOR_KEYS}
+
+    main = checked[0]
+    if main <= 0:
+        raise ValueError(f"main cursor h0 = {main} is not positive")
+    larger = [k for k, v in checked.items() if v > main]
+    if larger:
+        raise ValueError(f"cursors {larger} exceed h0 = {main}, so they were not taken at the pulse peak")
+    return checked
+
+
+def dc_gain(cursors):
+    """DC gain of the pulse, the sum of every cursor."""
+    return float(sum(check_cursors(cursors).values()))
+
+
+def cursors_from_pulse(pulse_time, pulse):
+    """Peak delay (s) and cursors h-2..h8 of a pulse record normalised per volt of driver level."""
+    pulse_time = np.asarray(pulse_time, dtype=float)
+    pulse = np.asarray(pulse, dtype=float)
+    if pulse_time.ndim != 1 or pulse_time.shape != pulse.shape:
+        raise ValueError(f"pulse record has {pulse_time.size} times for {pulse.size} samples")
+    if not (np.isfinite(pulse_time).all() and np.isfinite(pulse).all()):
+        raise ValueError("pulse record contains NaN or infinite samples")
+
+    # Import the lane bench here, because it imports this module and the model must load without it
+    from benches.lane.lane import pulse_cursors
+
+    peak_delay, cursors = pulse_cursors(pulse_time, pulse, before=-CURSOR_KEYS[0], after=CURSOR_KEYS[-1])
+    return peak_delay, check_cursors(cursors)
+
+
+def check_level_map(level_map, dc=None):
+    """Return the map {"gain", "cubic", "offset"} as floats, or raise ValueError.
+
+    With the pulse's DC gain given, the map must also keep the four levels in order.
+    """
+    if not isinstance(level_map, dict) or set(level_map) != set(MAP_KEYS):
+        raise ValueError(f"level map must hold exactly {', '.join(MAP_KEYS)}, got {level_map!r}")
+    checked = {key: finite_number(level_map[key], f"level map {key}") for key in MAP_KEYS}
+    if dc is not None:
+        levels = apply_level_map(checked, finite_number(dc, "DC gain") * LEVEL_VOLTS)
+        if not np.all(np.diff(levels) > 0):
+            raise ValueError(f"level map puts the four levels out of order: {levels}")
+    return checked
+
+
+def apply_level_map(level_map, x):
+    """v = c0 + g1 x + g3 x^3, elementwise."""
+    x = np.asarray(x, dtype=float)
+    return level_map["offset"] + level_map["gain"] * x + level_map["cubic"] * x ** 3
+
+
+def fit_level_map(settled, dc):
+    """Least-squares map v = c0 + g1 x + g3 x^3 through the four settled levels, x = DC * LEVEL_VOLTS.
+
+    The pulse is measured at small amplitude, so g1 near 1 means the small-signal gain agrees with the pulse and
+    g3 carries the compression of the outer levels against the inner ones.
+    """
+    settled = np.asarray(settled, dtype=float)
+    if settled.shape != (4,):
+        raise ValueError(f"need four settled levels, got shape {settled.shape}")
+    if not np.isfinite(settled).all():
+        raise ValueError(f"settled levels are not finite: {settled}")
+    if not np.all(np.diff(settled) > 0):
+        raise ValueError(f"settled levels are out of order: {settled}")
+    dc = finite_number(dc, "DC gain")
+    if dc <= 0:
+        raise ValueError(f"DC gain {dc} is not positive")
+
+    # Solve the three coefficients over four levels
+    x = dc * LEVEL_VOLTS
+    basis = np.column_stack([np.ones(4), x, x ** 3])
+    (offset, gain, cubic), *_ = np.linalg.lstsq(basis, settled, rcond=None)
+    return check_level_map({"gain": float(gain), "cubic": float(cubic), "offset": float(offset)}, dc)
+
+
+def mapped_levels(level_map, dc):
+    """The four levels at the slicer input after a long run of each, volts."""
+    return apply_level_map(check_level_map(level_map), finite_number(dc, "DC gain") * LEVEL_VOLTS)
+
+
+def level_mismatch_ratio(levels):
+    """RLM = 3 * min(level spacing) / (top - bottom) of four levels."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (4,) or not np.isfinite(levels).all():
+        raise ValueError(f"need four finite levels, got {levels}")
+    spacing = np.diff(levels)
+    if not np.all(spacing > 0):
+        raise ValueError(f"levels are out of order: {levels}")
+    return float(3 * spacing.min() / (levels[-1] - levels[0]))
+
+
+def from_characterisation(record):
+    """Peak delay, cursors and level map of the lane from its characterisation record.
+
+    The record needs pulse_time, pulse (per volt of driver level) and the four settled levels, as the lane bench's
+    characterisation gives them.
+    """
+    peak_delay, cursors = cursors_from_pulse(record.pulse_time, record.pulse)
+    level_map = fit_level_map(record.settled, sum(cursors.values()))
+    return peak_delay, cursors, level_map

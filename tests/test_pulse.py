@@ -1,0 +1,195 @@
+"""Pulse response and level map tests"""
+
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from model import afe, prbs, pulse
+
+UI = 500e-12
+A = prbs.LEVEL_VOLTS[2]
+
+# Typed-in lane at tt: h0 0.648, DC 0.720
+TT_CURSORS = {-2: 0.004, -1: -0.012, 0: 0.648, 1: 0.055, 2: 0.02, 3: 0.009, 4: -0.006, 5: 0.004, 6: -0.003,
+              7: 0.001, 8: 0.0}
+
+
+def main_cursor_only(h0):
+    return {k: (h0 if k == 0 else 0.0) for k in pulse.CURSOR_KEYS}
+
+
+def test_cubic_compression_at_rlm_0_9():
+    # Inputs +-u and +-3u through f(x) = g1 x + g3 x^3, with c = g3 u^2:
+    #   middle eye  f(u) - f(-u) = 2 g1 u + 2 c u
+    #   outer eye   f(3u) - f(u) = 2 g1 u + 26 c u
+    #   span        f(3u) - f(-3u) = 6 g1 u + 54 c u
+    # RLM = 3 (2 g1 u + 26 c u) / (6 g1 u + 54 c u) = (g1 + 13 c) / (g1 + 9 c) = 0.9 gives c = -g1 / 49.
+    # With g1 = 1 and u = 0.1 V, g3 = -1 / (49 u^2) = -2.0408 /V^2, and against the 200 mV of a linear map:
+    #   middle eye  200 * 48 / 49 = 195.92 mV (1/49 lost)
+    #   outer eye   200 * 36 / 49 = 146.94 mV (13/49 = 53.06 mV lost), 0.75 of the middle eye
+    u = 0.1
+    level_map = {"gain": 1.0, "cubic": -1.0 / (49 * u ** 2), "offset": 0.0}
+    dc = u / A
+    levels = pulse.mapped_levels(level_map, dc)
+    print(f"mapped levels (mV) {np.round(levels * 1e3, 2)}, RLM {pulse.level_mismatch_ratio(levels):.4f}")
+    assert levels == pytest.approx([-0.3 * 120 / 147, -0.1 * 48 / 49, 0.1 * 48 / 49, 0.3 * 120 / 147])
+    assert pulse.level_mismatch_ratio(levels) == pytest.approx(0.9, abs=1e-12)
+
+    # The same eyes from the model's slicer input, no ISI
+    params = afe.AfeParams("nokit", main_cursor_only(dc), level_map, [0, 127], [-0.635, 0.635], [0.0] * 6, 0.0, 0,
+                           "even_first")
+    model = afe.Afe(params)
+    stream = prbs.pam4_prbs7_symbols(127)
+    values = model.slicer_input(stream)
+    lowest = [values[stream == level].min() for level in range(4)]
+    highest = [values[stream == level].max() for level in range(4)]
+    eyes = [lowest[k + 1] - highest[k] for k in range(3)]
+    print(f"eyes (mV) {np.round(np.array(eyes) * 1e3, 2)}, outer over middle {eyes[2] / eyes[1]:.4f}")
+    assert eyes[1] == pytest.approx(0.2 * 48 / 49, abs=1e-12)
+    assert eyes[0] == eyes[2] == pytest.approx(0.2 * 36 / 49, abs=1e-12)
+    assert 0.2 - eyes[2] == pytest.approx(0.2 * 13 / 49, abs=1e-12)
+    assert eyes[2] / eyes[1] == pytest.approx(0.75, abs=1e-12)
+
+
+def test_level_mismatch_ratio_known_levels():
+    print("RLM of a linear map, of the typical lane's levels and of an uneven set")
+    assert pulse.level_mismatch_ratio([-0.3, -0.1, 0.1, 0.3]) == pytest.approx(1.0)
+    assert pulse.level_mismatch_ratio([-0.290, -0.097, 0.097, 0.290]) == pytest.approx(3 * 0.193 / 0.580)
+    assert pulse.level_mismatch_ratio([-0.3, -0.15, 0.1, 0.3]) == pytest.approx(3 * 0.15 / 0.6)
+    assert pulse.level_mismatch_ratio([-0.3, -0.1, 0.15, 0.3]) == pytest.approx(3 * 0.15 / 0.6)
+
+
+@pytest.mark.parametrize("levels", [[-0.3, -0.1, 0.1], [-0.3, 0.1, -0.1, 0.3], [-0.3, -0.1, 0.1, np.nan]])
+def test_level_mismatch_ratio_refuses_garbled_levels(levels):
+    print(f"RLM refuses {levels}")
+    with pytest.raises(ValueError):
+        pulse.level_mismatch_ratio(levels)
+
+
+@pytest.mark.parametrize("gain, cubic, offset", [(1.02, -0.8, 0.002), (0.97, 0.3, -0.004)])
+def test_fit_recovers_map(gain, cubic, offset):
+    print(f"fit on four levels from g1 {gain}, g3 {cubic}, c0 {offset}")
+    dc = sum(TT_CURSORS.values())
+    x = dc * prbs.LEVEL_VOLTS
+    settled = offset + gain * x + cubic * x ** 3
+    fit = pulse.fit_level_map(settled, dc)
+    assert fit["gain"] == pytest.approx(gain, abs=1e-9)
+    assert fit["cubic"] == pytest.approx(cubic, abs=1e-7)
+    assert fit["offset"] == pytest.approx(offset, abs=1e-12)
+
+
+def test_fit_on_typical_levels():
+    print("fit on the typical lane's settled levels, -290 -97 97 290 mV")
+    dc = sum(TT_CURSORS.values())
+    fit = pulse.fit_level_map([-0.290, -0.097, 0.097, 0.290], dc)
+    print(f"g1 {fit['gain']:.4f}, g3 {fit['cubic']:.4f}, c0 {fit['offset']:.2e}")
+
+    # Odd levels give no offset, and the two odd equations solve exactly
+    x1, x3 = dc * A, 3 * dc * A
+    cubic = (0.290 - 3 * 0.097) / (x3 ** 3 - 3 * x1 ** 3)
+    gain = (0.097 - cubic * x1 ** 3) / x1
+    assert fit["offset"] == pytest.approx(0.0, abs=1e-15)
+    assert fit["gain"] == pytest.approx(gain, rel=1e-9)
+    assert fit["cubic"] == pytest.approx(cubic, rel=1e-9)
+    assert cubic < 0
+
+
+def test_fit_offset_is_mean_level():
+    print("a common shift of the four levels lands in c0")
+    dc = 0.72
+    fit = pulse.fit_level_map(np.array([-0.290, -0.097, 0.097, 0.290]) + 0.005, dc)
+    assert fit["offset"] == pytest.approx(0.005, abs=1e-12)
+
+
+@pytest.mark.parametrize("settled, dc", [
+    ([-0.29, -0.097, np.nan, 0.29], 0.72),
+    ([-0.29, -0.097, 0.097], 0.72),
+    ([-0.29, -0.097, 0.097, 0.29, 0.3], 0.72),
+    ([-0.29, 0.097, -0.097, 0.29], 0.72),
+    ([-0.29, -0.097, 0.097, 0.29], 0.0),
+    ([-0.29, -0.097, 0.097, 0.29], float("nan")),
+])
+def test_fit_refuses_garbled_record(settled, dc):
+    print(f"fit refuses levels {settled} with DC {dc}")
+    with pytest.raises(ValueError):
+        pulse.fit_level_map(settled, dc)
+
+
+def triangle_record(peak_at=900e-12, height=0.7, width=2 * UI, step=1e-12):
+    time = np.arange(-2 * UI, 16 * UI, step)
+    return time, height * np.clip(1 - np.abs(time - peak_at) / width, 0, None)
+
+
+def test_cursors_from_a_known_pulse():
+    print("cursors of a triangle pulse, 0.7 high and 2 UI wide at half height")
+    time, record = triangle_record()
+    peak, cursors = pulse.cursors_from_pulse(time, record)
+    assert peak == pytest.approx(900e-12, abs=1.5e-12)
+    assert sorted(cursors) == list(range(-2, 9))
+    assert cursors[0] == pytest.approx(0.7, rel=1e-6)
+    assert cursors[1] == pytest.approx(0.35, rel=1e-2)
+    assert cursors[-1] == pytest.approx(0.35, rel=1e-2)
+    assert cursors[2] == pytest.approx(0.0, abs=1e-3)
+    assert pulse.dc_gain(cursors) == pytest.approx(1.4, rel=1e-2)
+
+
+def test_from_characterisation():
+    print("cursors and level map from a characterisation record")
+    time, record = triangle_record()
+    dc = 1.4
+    x = dc * prbs.LEVEL_VOLTS
+    settled = 1.01 * x - 0.05 * x ** 3
+    peak, cursors, level_map = pulse.from_characterisation(SimpleNamespace(pulse_time=time, pulse=record,
+                                                                           settled=settled))
+    assert peak == pytest.approx(900e-12, abs=1.5e-12)
+    assert level_map["gain"] == pytest.approx(1.01 * dc / pulse.dc_gain(cursors), rel=1e-6)
+
+
+def test_garbled_pulse_records():
+    time, record = triangle_record()
+
+    print("NaN sample, wrong length, reversed time")
+    spoiled = record.copy()
+    spoiled[100] = np.nan
+    with pytest.raises(ValueError):
+        pulse.cursors_from_pulse(time, spoiled)
+    with pytest.raises(ValueError):
+        pulse.cursors_from_pulse(time[:-1], record)
+    with pytest.raises(ValueError):
+        pulse.cursors_from_pulse(time[::-1], record)
+
+
+def test_cursor_rule_and_garbled_sets():
+    print("cursor sets: the typical one passes, garbled ones fail")
+    assert pulse.check_cursors(TT_CURSORS) == TT_CURSORS
+
+    # With DC the sum of the same cursors, sum |h_k| >= |DC - h0| fails only when DC is undefined
+    with pytest.raises(ValueError):
+        pulse.check_cursors(TT_CURSORS | {1: float("inf"), 2: float("-inf")})
+    with pytest.raises(ValueError):
+        pulse.check_cursors(TT_CURSORS | {3: float("nan")})
+
+    # Cursors shifted by one UI put the peak on h-1
+    shifted = {k: TT_CURSORS.get(k + 1, 0.0) for k in pulse.CURSOR_KEYS}
+    with pytest.raises(ValueError):
+        pulse.check_cursors(shifted)
+    with pytest.raises(ValueError):
+        pulse.check_cursors({k: -v for k, v in TT_CURSORS.items()})
+    with pytest.raises(ValueError):
+        pulse.check_cursors({k: v for k, v in TT_CURSORS.items() if k != 8})
+    with pytest.raises(ValueError):
+        pulse.check_cursors(TT_CURSORS | {9: 0.0})
+    with pytest.raises(ValueError):
+        pulse.check_cursors(TT_CURSORS | {4: "0.01"})
+
+
+def test_level_map_refuses_garbled_maps():
+    print("level maps with a missing key, a NaN, or levels out of order")
+    with pytest.raises(ValueError):
+        pulse.check_level_map({"gain": 1.0, "cubic": 0.0})
+    with pytest.raises(ValueError):
+        pulse.check_level_map({"gain": 1.0, "cubic": float("nan"), "offset": 0.0})
+    with pytest.raises(ValueError):
+        pulse.check_level_map({"gain": 1.0, "cubic": -20.0, "offset": 0.0}, dc=0.72)
+    assert pulse.check_level_map({"gain": 1.0, "cubic": -0.05, "offset": 0.0}, dc=0.72)["cubic"] == -0.05
