@@ -6,7 +6,7 @@ PYTHON ?= .venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells'
 
-.PHONY: all netlists venv check test signoff lane channel div-sizing schematics clean
+.PHONY: all netlists venv check test signoff lane channel div-sizing rtl-check afe-cases clean
 
 all: netlists
 
@@ -19,8 +19,12 @@ venv: .venv/.installed
 	touch $@
 
 # Unit tests
-test: venv netlists
+test: venv netlists rtl-check
 	$(PYTHON) -m pytest -q tests
+
+# Lint and synthesise the logic
+rtl-check:
+	bash rtl/check.sh
 
 # Every configuration in signoff/, whole
 signoff: venv netlists
@@ -48,12 +52,18 @@ clean:
 	rm -rf build
 
 # Lane at typical, with its eye
-# signoff sim exits 1 while a row of the lane bench is open (model_agreement waits for the model), so the
-# target stands on the eye plot, which the bench writes only after a whole run and signoff clears before each.
 lane: venv netlists
-	signoff sim signoff/giera.toml lane --corner tt || echo "lane: signoff sim reports open rows, listed above"
+	signoff sim signoff/giera.toml lane --corner tt
 	@mkdir -p doc/img
 	cp build/signoff/giera.sim.lane/spec/lane/tt/eye.png doc/img/eye_tt.png
+
+# Logic bench parameters from the model bench at each corner, about 4 minutes a corner
+afe-cases: venv netlists
+	@for corner in tt ss ff; do \
+	    signoff sim signoff/giera.toml model --corner $$corner --out build/afe-cases/$$corner || exit 1; \
+	    $(PYTHON) -m model.afe --case build/afe-cases/$$corner/spec/model/$$corner/afe.json \
+	        --out tests/cases/afe_$$corner.json || exit 1; \
+	done
 
 # Channel model and its loss plot
 channel: venv
@@ -68,6 +78,3 @@ div-sizing: venv build/netlists/cml_div.spice build/netlists/ckbuf.spice
 
 build/netlists/cml_div.spice: cells/cml_latch.sch cells/cml_latch.sym
 
-# Redraw the leaf-cell schematics from their generator
-schematics:
-	python3 -m tools.schematics

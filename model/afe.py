@@ -83,6 +83,10 @@ class AfeParams:
             raise ValueError(f"cannot read model parameters from {path}: {error}") from error
         if not isinstance(data, dict):
             raise ValueError(f"{path} does not hold an object")
+        # A committed case names the command that wrote it
+        generator = data.pop("generator", None)
+        if generator is not None and not isinstance(generator, str):
+            raise ValueError(f"{path}: generator must be a string")
         names = set(cls.__dataclass_fields__)
         if set(data) != names:
             missing, unknown = sorted(names - set(data)), sorted(set(data) - names)
@@ -98,8 +102,9 @@ class AfeParams:
             raise ValueError(f"{path}: cursor index is not an integer: {error}") from error
         return cls(**data)
 
-    def to_json(self, path):
-        data = asdict(self)
+    def to_json(self, path, generator=None):
+        data = {"generator": generator} if generator else {}
+        data.update(asdict(self))
         data["cursors"] = {str(k): v for k, v in sorted(self.cursors.items())}
         Path(path).write_text(json.dumps(data, indent=2) + "\n")
 
@@ -134,8 +139,8 @@ class Afe:
         # One pattern period of levels and noise-free slicer inputs
         generator, self.period = PATTERNS[pattern]
         self._levels = prbs.symbol_levels(generator(2 * self.period))
-        self._cursor_k = np.array(pulse.CURSOR_KEYS)
-        self._cursor_h = np.array([params.cursors[k] for k in pulse.CURSOR_KEYS])
+        self._cursor_k = np.array(sorted(params.cursors))
+        self._cursor_h = np.array([params.cursors[k] for k in sorted(params.cursors)])
         self._summed = self._linear(self._levels, periodic=True)
         self._v = pulse.apply_level_map(params.level_map, self._summed)
         mirror = prbs.LEVEL_VOLTS[3 - self._levels] - prbs.LEVEL_VOLTS[self._levels]
@@ -325,3 +330,19 @@ class Afe:
             else:
                 codes.append(int(np.argmin(np.abs(thresholds - targets[position]))))
         return codes
+
+
+def main(argv=None):
+    import argparse
+    parser = argparse.ArgumentParser(description="Check model parameters and write them as a logic bench case")
+    parser.add_argument("--case", required=True, help="parameters written by the model bench")
+    parser.add_argument("--out", required=True, help="case file to write")
+    args = parser.parse_args(argv)
+    params = AfeParams.from_json(args.case)
+    params.to_json(args.out, generator=f"make afe-cases (model bench at the {params.corner} corner, "
+                                       "benches/lane/lane.py model)")
+    print(f"afe: wrote {args.out} from {args.case}")
+
+
+if __name__ == "__main__":
+    main()

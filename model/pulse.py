@@ -7,8 +7,14 @@ import numpy as np
 
 from model.prbs import LEVEL_VOLTS
 
+# The fewest cursors a pulse may have; a longer record adds post-cursors beyond h8
 CURSOR_KEYS = tuple(range(-2, 9))
 MAP_KEYS = ("gain", "cubic", "offset")
+
+# Geometric tail past the measured cursors
+TAIL_FIT_FIRST = 11
+TAIL_FLOOR = 1e-4
+TAIL_LONGEST = 200
 
 
 def finite_number(value, name):
@@ -21,7 +27,7 @@ def finite_number(value, name):
 
 
 def check_cursors(cursors):
-    """Return the cursors h-2..h8 as a dict of floats, or raise ValueError.
+    """Return the cursors h-2..hN (N at least 8, none missing) as a dict of floats, or raise ValueError.
 
     The main cursor must be positive and the largest, as it is when the cursors are taken at the pulse peak. The
     rule sum |h_k| >= |DC - h0| (k not 0, DC the sum of every cursor) is the triangle inequality, so only a
@@ -30,9 +36,13 @@ def check_cursors(cursors):
     if not isinstance(cursors, dict):
         raise ValueError(f"cursors must be a dict, got {type(cursors).__name__}")
     keys = set(cursors)
-    if keys != set(CURSOR_KEYS) or any(isinstance(k, bool) or not isinstance(k, int) for k in keys):
-        raise ValueError(f"cursors must be h{CURSOR_KEYS[0]}..h{CURSOR_KEYS[-1]}, got keys {sorted(keys, key=str)}")
-    checked = {k: finite_number(cursors[k], f"cursor h{k}") for k in CURSOR_KEYS}
+    if any(isinstance(k, bool) or not isinstance(k, int) for k in keys):
+        raise ValueError(f"cursor keys must be integers, got {sorted(keys, key=str)}")
+    last = max(keys, default=CURSOR_KEYS[-1])
+    if last < CURSOR_KEYS[-1] or keys != set(range(CURSOR_KEYS[0], last + 1)):
+        raise ValueError(f"cursors must be h{CURSOR_KEYS[0]}..hN with N >= {CURSOR_KEYS[-1]}, "
+                         f"got keys {sorted(keys, key=str)}")
+    checked = {k: finite_number(cursors[k], f"cursor h{k}") for k in sorted(keys)}
 
     main = checked[0]
     if main <= 0:
@@ -107,6 +117,78 @@ def fit_level_map(settled, dc):
     basis = np.column_stack([np.ones(4), x, x ** 3])
     (offset, gain, cubic), *_ = np.linalg.lstsq(basis, settled, rcond=None)
     return check_level_map({"gain": float(gain), "cubic": float(cubic), "offset": float(offset)}, dc)
+
+
+def linear_response(cursors, side, index):
+    """Linear slicer input x[n] = sum_k h_k side[n - k] at the symbol indices INDEX of a driven sequence.
+
+    side holds the matched-load level of each driven symbol in volts, and the driver is idle (0 V) outside it.
+    """
+    cursors = check_cursors(cursors)
+    side = np.asarray(side, dtype=float)
+    index = np.asarray(index)
+    if side.ndim != 1 or side.size == 0 or not np.isfinite(side).all():
+        raise ValueError("driven levels must be a non-empty, finite 1-D sequence")
+    if index.ndim != 1 or index.size == 0 or not np.issubdtype(index.dtype, np.integer):
+        raise ValueError("symbol indices must be a non-empty 1-D integer sequence")
+    x = np.zeros(index.size)
+    for k, h in cursors.items():
+        source = index - k
+        inside = (source >= 0) & (source < side.size)
+        x[inside] += h * side[source[inside]]
+    return x
+
+
+def extend_tail(cursors, first=TAIL_FIT_FIRST, floor=TAIL_FLOOR, longest=TAIL_LONGEST):
+    """The cursors with a geometric tail fitted to h_first..h_last and continued until it falls below FLOOR.
+
+    The lane's pulse decays slowly over tens of UIs, so a record of 20 UIs leaves part of the DC gain out. A tail
+    that does not decay, or that changes sign, is left as measured.
+    """
+    cursors = check_cursors(cursors)
+    last = max(cursors)
+    keys = np.arange(first, last + 1)
+    if keys.size < 3:
+        raise ValueError(f"a tail fit needs h{first} to h{last}, three cursors or more")
+    values = np.array([cursors[k] for k in keys])
+    if np.any(values <= 0):
+        return cursors
+    slope, intercept = np.polyfit(keys, np.log(values), 1)
+    ratio = math.exp(slope)
+    if not 0 < ratio < 1:
+        return cursors
+    extended = dict(cursors)
+    k = last + 1
+    while k <= last + longest:
+        value = math.exp(intercept + slope * k)
+        if value < floor:
+            break
+        extended[k] = value
+        k += 1
+    return extended
+
+
+def fit_level_map_samples(x, v, dc):
+    """Least-squares odd map v = g1 x + g3 x^3 through sampled pairs of linear prediction and slicer input.
+
+    The nominal lane is symmetric, so the map has no offset term. The samples must reach both outer levels, so
+    that the cubic term is defined by the data and not by noise.
+    """
+    x = np.asarray(x, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if x.ndim != 1 or x.shape != v.shape or x.size < 4:
+        raise ValueError(f"need four or more pairs of equal length, got {x.size} and {v.size}")
+    if not (np.isfinite(x).all() and np.isfinite(v).all()):
+        raise ValueError("level map samples are not finite")
+    dc = finite_number(dc, "DC gain")
+    if dc <= 0:
+        raise ValueError(f"DC gain {dc} is not positive")
+    reach = dc * LEVEL_VOLTS[-1]
+    if x.max() < 0.5 * reach or x.min() > -0.5 * reach:
+        raise ValueError(f"samples span {x.min():.3f} to {x.max():.3f} V, short of the outer levels near +-{reach:.3f} V")
+    basis = np.column_stack([x, x ** 3])
+    (gain, cubic), *_ = np.linalg.lstsq(basis, v, rcond=None)
+    return check_level_map({"gain": float(gain), "cubic": float(cubic), "offset": 0.0}, dc)
 
 
 def mapped_levels(level_map, dc):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model.compare import compare, decode_levels, decode_words
+from benches.lane.compare import compare, decode_levels, decode_words
 from model.prbs import pam4_prbs7_symbols
 
 SENT = pam4_prbs7_symbols(600)

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model.energy import (BIT_RATE, DRAWN, NGSPICE_SOURCE, SYMBOL_RATE,
+from benches.lane.energy import (BIT_RATE, DRAWN, NGSPICE_SOURCE, SYMBOL_RATE,
                           average_current, energy_pj_per_bit)
 
 

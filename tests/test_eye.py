@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model.eye import eye_min, eyes
+from benches.lane.eye import eye_min, eyes
 
 # Two samples per level, eyes of 160, 170 and 140 mV
 VALUES = np.array([-0.30, -0.28, -0.12, -0.08, 0.09, 0.13, 0.27, 0.31])

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from model import lane, lanedeck, prbs
+from benches.lane import lane, lanedeck
+from model import prbs
 
 UI = lane.UI
 
@@ -56,52 +57,23 @@ def test_circular_mean_wraps():
 
 
 def test_fit_dac_known_line():
+    print("DAC fit of a known line, rising and falling")
     codes = np.array([0, 32, 64, 127])
     outputs = (codes - 63.5) * 7e-3
     slope, intercept = lane.fit_dac(codes, outputs)
     assert slope == pytest.approx(7e-3)
     assert intercept == pytest.approx(-63.5 * 7e-3)
-    with pytest.raises(ValueError):
-        lane.fit_dac(codes, outputs[::-1])
+    slope, _ = lane.fit_dac(codes, outputs[::-1])
+    assert slope == pytest.approx(-7e-3 * 127 / 127, rel=0.05)
     with pytest.raises(ValueError):
         lane.fit_dac(codes, np.array([0.0, np.nan, 0.1, 0.2]))
-
-
-def test_standin_codes_midway():
-    print("stand-in codes land midway between level estimates")
-    cursors = {-1: 0.0, 0: 0.6, 1: 0.2, 2: 0.0}
-    settled = np.array([-0.32, -0.1, 0.1, 0.32])
-    dac = (7e-3, -63.5 * 7e-3)
-    codes, estimates, thresholds = lane.standin_codes(settled, cursors, dac)
-    assert estimates == pytest.approx(settled * 0.75)
-    assert thresholds["hi"] == pytest.approx(0.1575)
-    assert thresholds["lo"] == pytest.approx(-0.1575)
-    assert codes["ce_hi"] == round(0.1575 / 7e-3 + 63.5) == codes["co_hi"]
-    assert codes["ce_lo"] == round(-0.1575 / 7e-3 + 63.5)
-    assert codes["ce_mid"] in (63, 64)
-    assert codes["ce_hi"] - 64 == pytest.approx(63 - codes["ce_lo"], abs=1)
-
-
-def test_standin_codes_cancel_stair_tail():
-    print("a common bias of the settled levels leaves the thresholds symmetric")
-    cursors = {0: 0.6, 1: 0.2}
-    settled = np.array([-0.32, -0.1, 0.1, 0.32]) - 0.012
-    dac = (7e-3, -63.5 * 7e-3)
-    _, estimates, thresholds = lane.standin_codes(settled, cursors, dac)
-    assert estimates == pytest.approx(np.array([-0.32, -0.1, 0.1, 0.32]) * 0.75)
-    assert thresholds["mid"] == pytest.approx(0.0, abs=1e-12)
-    assert thresholds["hi"] == pytest.approx(-thresholds["lo"])
-
-
-def test_standin_codes_out_of_reach():
-    cursors = {0: 1.0}
     with pytest.raises(ValueError):
-        lane.standin_codes(np.array([-2.0, -1.0, 1.0, 2.0]), cursors, (7e-3, -63.5 * 7e-3))
+        lane.fit_dac(codes[:1], outputs[:1])
 
 
 def synthetic_characterisation(settled, delay_e, vdd=1.8, step=2e-12):
     """A record shaped like the characterisation run: a pulse from idle, then the stair."""
-    stop = lane.START + len(lane.CHARACTERISE_SIDE) * UI
+    stop = lane.START + len(lane.CHARACTERISE_SIDE) * UI + lane.CHARACTERISE_TAIL
     time = np.arange(0, stop, step)
     signal = np.zeros(time.size)
 
@@ -178,9 +150,13 @@ def test_code_nodes_msb_first():
         lanedeck.code_nodes(codes)
 
 
-def synthetic_lane(flip=None, vdd=1.8, step=5e-12, peak_delay=700e-12):
-    """A lane record with known slicer-input levels, slicer clocks, rx_clk and rx_data words."""
-    levels = prbs.pam4_prbs7_symbols(lane.LANE_SYMBOLS + lane.SHIFTS[-1] + 8)
+def synthetic_lane(flip=None, vdd=1.8, step=5e-12, peak_delay=700e-12, start_symbol=0, delay_words=3):
+    """A lane record with known slicer-input levels, slicer clocks, rx_clk and rx_data words.
+
+    Word w, strobed at the falling rx_clk edge at (4 w + 2) ns, holds symbols 8 (w - delay_words) onwards.
+    """
+    pattern = prbs.pam4_prbs7_symbols(start_symbol + lane.LANE_SYMBOLS + lane.SHIFTS[-1] + 8)
+    levels = pattern[start_symbol:]
     stop = lane.START + lane.LANE_SYMBOLS * UI
     time = np.arange(0, stop + 2e-9, step)
     volts = np.array([-0.3, -0.1, 0.12, 0.3])
@@ -198,14 +174,16 @@ def synthetic_lane(flip=None, vdd=1.8, step=5e-12, peak_delay=700e-12):
     period = 8 * UI
     rx_clk = np.where((time % period) < period / 2, vdd, 0.0)
     word_index = (time // period).astype(int)
-    first = 20
     record = {"time": time, lane.WAVE_NODES["dp"]: signal / 2, lane.WAVE_NODES["dn"]: -signal / 2,
               lane.WAVE_NODES["ck_e"]: clock_e, lane.WAVE_NODES["ck_o"]: clock_o, lane.WAVE_NODES["rx_clk"]: rx_clk,
               lane.WAVE_NODES["iavdd"]: np.full(time.size, -10e-3), lane.WAVE_NODES["idvdd"]: np.full(time.size, -1e-3)}
     words = {}
     for word in np.unique(word_index):
-        symbols = levels[first + 8 * word: first + 8 * word + 8]
-        bits = prbs.bits_from_levels(symbols)
+        first = 8 * (word - delay_words)
+        if first < 0:
+            words[word] = 0
+            continue
+        bits = prbs.bits_from_levels(levels[first: first + 8])
         value = 0
         for k in range(8):
             value |= int(bits[2 * k]) << (2 * k + 1) | int(bits[2 * k + 1]) << (2 * k)
@@ -219,16 +197,39 @@ def synthetic_lane(flip=None, vdd=1.8, step=5e-12, peak_delay=700e-12):
 
 
 def test_analyse_lane_known_record():
-    print("a clean synthetic lane gives no errors, its eyes and its energy")
+    print("a clean synthetic lane gives no errors, its eyes, its pipeline delay and its energy")
     record, levels, stop, peak_delay = synthetic_lane()
     result = lane.analyse_lane(record, levels, 1.8, stop, peak_delay)
     alignment = result["alignment"]
     assert alignment.errors == 0
-    assert alignment.compared >= 254
-    assert alignment.even_residues.size == alignment.odd_residues.size == 127
+    assert alignment.compared >= lane.MIN_COMPARED
+    assert alignment.shift == 0
     assert result["heights"] == pytest.approx([0.2, 0.22, 0.18], abs=1e-9)
+    assert result["pipeline_s"] == pytest.approx(3 * 4e-9 + 2e-9 - lane.START - peak_delay, abs=20e-12)
     assert result["analog_a"] == pytest.approx(10e-3)
     assert result["digital_a"] == pytest.approx(1e-3)
+
+
+def test_analyse_lane_pipeline_follows_delay():
+    print("one word more of demux delay adds exactly 4 ns to the pipeline")
+    record, levels, stop, peak_delay = synthetic_lane(delay_words=4)
+    result = lane.analyse_lane(record, levels, 1.8, stop, peak_delay)
+    assert result["pipeline_s"] == pytest.approx(4 * 4e-9 + 2e-9 - lane.START - peak_delay, abs=20e-12)
+
+
+def test_two_runs_cover_every_position():
+    print("two runs one symbol apart show each half all 127 PRBS7 positions")
+    even, odd = set(), set()
+    for first in lane.RUN_STARTS:
+        record, levels, stop, peak_delay = synthetic_lane(start_symbol=first)
+        alignment = lane.analyse_lane(record, levels, 1.8, stop, peak_delay)["alignment"]
+        assert alignment.errors == 0
+        assert alignment.compared >= 128
+        seen_even, seen_odd = lane.pattern_positions(alignment, first)
+        assert len(seen_even) < 127 and len(seen_odd) < 127
+        even |= seen_even
+        odd |= seen_odd
+    assert len(even) == len(odd) == 127
 
 
 def test_analyse_lane_counts_one_wrong_symbol():
@@ -242,4 +243,4 @@ def test_analyse_lane_dead_rx_data():
     for bit in range(16):
         record[f"v(rx_data{bit})"] = np.zeros_like(record["time"])
     result = lane.analyse_lane(record, levels, 1.8, stop, peak_delay)
-    assert result["alignment"].errors > 100
+    assert result["alignment"].errors > 50

@@ -179,7 +179,8 @@ def test_cursor_rule_and_garbled_sets():
     with pytest.raises(ValueError):
         pulse.check_cursors({k: v for k, v in TT_CURSORS.items() if k != 8})
     with pytest.raises(ValueError):
-        pulse.check_cursors(TT_CURSORS | {9: 0.0})
+        pulse.check_cursors(TT_CURSORS | {10: 0.0})
+    assert set(pulse.check_cursors(TT_CURSORS | {9: 0.001, 10: 0.0005})) == set(range(-2, 11))
     with pytest.raises(ValueError):
         pulse.check_cursors(TT_CURSORS | {4: "0.01"})
 
@@ -193,3 +194,65 @@ def test_level_map_refuses_garbled_maps():
     with pytest.raises(ValueError):
         pulse.check_level_map({"gain": 1.0, "cubic": -20.0, "offset": 0.0}, dc=0.72)
     assert pulse.check_level_map({"gain": 1.0, "cubic": -0.05, "offset": 0.0}, dc=0.72)["cubic"] == -0.05
+
+
+def test_linear_response_of_a_known_sequence():
+    print("linear slicer input of a pulse and a step, with post-cursors past h8")
+    cursors = {k: 0.0 for k in range(-2, 13)}
+    cursors.update({-1: 0.05, 0: 0.6, 1: 0.1, 12: 0.02})
+    side = np.zeros(30)
+    side[5] = 0.4
+    x = pulse.linear_response(cursors, side, np.arange(30))
+    assert x[5] == pytest.approx(0.24)
+    assert x[4] == pytest.approx(0.02)
+    assert x[6] == pytest.approx(0.04)
+    assert x[17] == pytest.approx(0.008)
+    assert x[16] == pytest.approx(0.0)
+    step = np.full(30, -0.4)
+    x = pulse.linear_response(cursors, step, np.array([20, 29]))
+    assert x[0] == pytest.approx(-0.4 * 0.77)
+    assert x[1] == pytest.approx(-0.4 * 0.72)
+    with pytest.raises(ValueError):
+        pulse.linear_response(cursors, side, np.array([1.5]))
+    with pytest.raises(ValueError):
+        pulse.linear_response(cursors, np.array([np.nan]), np.array([0]))
+
+
+def test_fit_level_map_samples_recovers_a_cubic():
+    print("a cubic through stair samples is recovered, and a stair short of the outer levels fails")
+    x = np.concatenate([np.linspace(-0.29, -0.27, 4), np.linspace(-0.1, -0.09, 4),
+                        np.linspace(0.09, 0.1, 4), np.linspace(0.27, 0.29, 4)])
+    v = 0.98 * x - 0.4 * x ** 3
+    fit = pulse.fit_level_map_samples(x, v, 0.72)
+    assert fit["gain"] == pytest.approx(0.98, rel=1e-9)
+    assert fit["cubic"] == pytest.approx(-0.4, rel=1e-9)
+    assert fit["offset"] == 0.0
+    with pytest.raises(ValueError):
+        pulse.fit_level_map_samples(x[4:12], v[4:12], 0.72)
+    with pytest.raises(ValueError):
+        pulse.fit_level_map_samples(x, v[:-1], 0.72)
+    with pytest.raises(ValueError):
+        pulse.fit_level_map_samples(x, np.where(x > 0.2, np.nan, v), 0.72)
+
+
+def test_extend_tail_continues_a_geometric_decay():
+    print("a geometric tail past h20 is continued until it falls under the floor")
+    cursors = {k: 0.0 for k in range(-2, 21)}
+    cursors[0] = 0.7
+    for k in range(1, 21):
+        cursors[k] = 0.02 * 0.9 ** k
+    extended = pulse.extend_tail(cursors)
+    assert extended[25] == pytest.approx(0.02 * 0.9 ** 25, rel=1e-6)
+    assert min(extended.values()) >= 0
+    last = max(extended)
+    assert 0.02 * 0.9 ** last >= pulse.TAIL_FLOOR > 0.02 * 0.9 ** (last + 1)
+    assert sum(extended.values()) == pytest.approx(0.7 + sum(0.02 * 0.9 ** k for k in range(1, last + 1)), rel=1e-9)
+    assert sum(extended.values()) == pytest.approx(0.7 + 0.02 * 0.9 / 0.1, abs=1e-3)
+    assert all(extended[k] == cursors[k] for k in cursors)
+
+    # A tail that rings through zero is left alone
+    ringing = dict(cursors)
+    ringing[15] = -0.001
+    assert pulse.extend_tail(ringing) == pulse.check_cursors(ringing)
+    with pytest.raises(ValueError):
+        pulse.extend_tail({k: v for k, v in cursors.items() if k <= 12})

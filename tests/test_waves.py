@@ -6,9 +6,9 @@ import subprocess
 import numpy as np
 import pytest
 
-from model import waves
+from benches.lane import waves
 from model.prbs import LEVEL_VOLTS, pam4_prbs7_symbols
-from model.stimulus import EDGE, UI, driver_elements, driver_waveforms, write_driver
+from benches.lane.stimulus import EDGE, UI, driver_elements, driver_waveforms, write_driver
 
 
 def write_wrdata(path, names, columns, header=True):

@@ -54,6 +54,9 @@ rckn ckns ckn 50
 
 {div_sizing.LOADED_DIVIDER}
 
+* Start the loop from one latch, because both loads are equal
+.ic v(ip)={0.8 * vdd:.4f} v(in)={0.55 * vdd:.4f}
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -9,6 +9,7 @@ BOARD_CAP = "100n"
 CODE_NAMES = [f"c{half}_{slicer}" for half in "eo" for slicer in ("lo", "mid", "hi")]
 DATA_BITS = 16
 LOGIC_INPUT_LOAD = "5f"
+DIVIDER_START = ".ic v(xlane.ip)={0.8 * vdd} v(xlane.in)={0.55 * vdd}"
 
 
 def code_nodes(codes):
@@ -62,6 +63,12 @@ def deck(title, header, netlist, root, driver, codes, clock_crossing, analysis, 
              "* Logic input loads",
              *(f"cload{bit} rx_data{bit} 0 {LOGIC_INPUT_LOAD}" for bit in range(DATA_BITS)),
              "cload_clk rx_clk 0 20f",
+             "",
+             "* Start the divider from one latch, because both latches are symmetric",
+             DIVIDER_START,
+             "",
+             "* KLU is faster on the whole lane; never use it with .noise",
+             ".option klu",
              "",
              *analysis,
              ".end", ""]

@@ -1,0 +1,614 @@
+"""giera lane bench"""
+
+import argparse
+import math
+import os
+import sys
+import time as time_module
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from benches.lane import compare, energy, eye, lanedeck, margin, spice, stimulus, waves  # noqa: E402
+from model import afe, prbs, pulse  # noqa: E402
+from tb import train as training  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
+UI = lanedeck.UI
+START = 1e-9
+
+# Slicer aperture delay after its clock's mid-rail rising crossing, 26.6 ps at tt on the slicer block bench
+SLICER_APERTURE = 27e-12
+
+# ngspice caps its time step at the print step, so this sets the lane's longest step and most of its CPU time
+TIME_STEP = 10e-12
+
+OP_LIMIT = 0.020
+DRIVER_COMMON_MODES = (0.0, 0.8, 1.6)
+
+# One symbol at +a from an idle, settled lane, then a stair of the four levels
+PULSE_TAIL = 22
+STAIR_STEP = 8
+POST_CURSORS = 20
+CHARACTERISE_SIDE = ([prbs.LEVEL_VOLTS[2]] + [0.0] * (PULSE_TAIL - 1)
+                     + [volts for volts in prbs.LEVEL_VOLTS for _ in range(STAIR_STEP)])
+STAIR_START = PULSE_TAIL
+SETTLED_SYMBOLS = 3
+
+# The stair's first edge reaches the slicers a channel delay after it leaves the driver
+PULSE_GUARD = 250e-12
+
+# The stair's last samples arrive a pulse delay after the driver's last symbol
+CHARACTERISE_TAIL = 2e-9
+
+CLOCK_SETTLE = 4e-9
+WARM_UP = 12e-9
+SHIFTS = range(0, 64)
+
+# Two PRBS7 runs side by side, the second one symbol later in the pattern, so that each half sees every position
+LANE_SYMBOLS = 160
+RUN_STARTS = (0, 1)
+MIN_COMPARED = 128
+
+DAC_CODES = (0, 16, 32, 48, 63, 64, 80, 96, 112, 127)
+
+# Code-to-rx_data latency of the model, and the DAC's settling allowed for in the measured one
+MODEL_LATENCY_CYCLES = 3
+RX_CLK_PERIOD = 4e-9
+DAC_SETTLE = 2e-9
+
+# Training over seeds for the lock time, with the slicer offset and noise that the model states
+TRAINING_SEEDS = (1, 2, 3, 4, 5)
+OFFSET_SIGMA = 20e-3
+NOISE_SIGMA = 2e-3
+
+WAVE_NODES = {
+    "dp": "v(xlane.dp)", "dn": "v(xlane.dn)",
+    "ck_e": "v(xlane.ck_e)", "ck_o": "v(xlane.ck_o)",
+    "rx_clk": "v(rx_clk)", "iavdd": "i(vavdd)", "idvdd": "i(vdvdd)",
+}
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+@dataclass
+class Characterisation:
+    settled: np.ndarray
+    pulse_time: np.ndarray
+    pulse: np.ndarray
+    peak_delay: float
+    cursors: dict
+    clock_delay: float
+    duty_error: float
+    stair_index: np.ndarray
+    stair_values: np.ndarray
+
+
+def corner_from_environment():
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"lane: {', '.join(missing)} not set; run this bench through signoff")
+    return Corner(os.environ.get("SIGNOFF_CORNER", "tt"), float(os.environ["SIGNOFF_VDD"]),
+                  Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+
+
+def write_deck(corner, title, side, codes, crossing, analysis, cal=0):
+    """A lane deck whose driver sends the per-symbol matched-load volts SIDE after an idle lead-in."""
+    def driver(common_mode):
+        times, plus, minus = stimulus.side_waveforms(side, common_mode, start=START, idle=True)
+        return [stimulus.pwl_element("vdrv_p", "drv_p", "0", times, plus).strip(),
+                stimulus.pwl_element("vdrv_n", "drv_n", "0", times, minus).strip()]
+    return lanedeck.deck(title, corner.header, corner.netlist, ROOT, driver, codes, crossing, analysis, cal=cal)
+
+
+def control(commands):
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", *commands, ".endc"]
+
+
+def midscale_codes():
+    return {name: 64 for name in lanedeck.CODE_NAMES}
+
+
+# Operating point
+
+def front_end_deck(corner, common_mode):
+    """Terminations, bias and CTLE behind the channel and board capacitors, the driver idle at COMMON_MODE."""
+    lines = [f"giera front end operating point {corner.name}",
+             f'.include "{corner.header}"', f'.include "{corner.netlist}"',
+             f'.include "{ROOT}/benches/parts/channel.spice"', "",
+             "vavdd avdd 0 {vdd}", "iref avdd iref 100u", "vcal cal 0 0", "",
+             "* Bench driver idle at its CM, and the bench clock",
+             f"vdrv_p drv_p 0 {common_mode}", f"vdrv_n drv_n 0 {common_mode}",
+             "rdrv_p drv_p tx_p 50", "rdrv_n drv_n tx_n 50",
+             "xchannel tx_p tx_n rx_p rx_n channel",
+             f"cac_p rx_p padp {lanedeck.BOARD_CAP}", f"cac_n rx_n padn {lanedeck.BOARD_CAP}",
+             *lanedeck.clock_source(0.0), "",
+             "* Front end",
+             "xterm_data padp padn vcm_rx 0 term", "xterm_clock ckpadp ckpadn vcm_ck 0 term",
+             "xbias iref ib vcm_rx vcm_ck avdd 0 bias",
+             "xctle padp padn dp dn cal ib vcm_rx avdd 0 ctle", "",
+             ".option klu",
+             *control(["op",
+                       "let pad_cm = (v(xctle.gp) + v(xctle.gn)) / 2 - v(vcm_rx)",
+                       "let clock_cm = (v(ckpadp) + v(ckpadn)) / 2 - v(vcm_ck)",
+                       "print pad_cm clock_cm v(vcm_rx) v(vcm_ck)"]),
+             ".end", ""]
+    return "\n".join(lines)
+
+
+def operating_point(corner):
+    """CTLE gate CM against vcm_rx and clock-pad CM against vcm_ck.
+
+    The driver CM cases run on the front end alone; the whole lane is checked once at the bench's own CM.
+    """
+    worst = 0.0
+    for common_mode in DRIVER_COMMON_MODES:
+        found = spice.values(spice.run(front_end_deck(corner, common_mode), corner.folder, f"op_cm{common_mode:g}"))
+        worst = max(worst, report_op(f"front end, driver CM {common_mode:.1f} V", found, "v(vcm_rx)", "v(vcm_ck)"))
+
+    def driver(_cm):
+        return ["vdrv_p drv_p 0 0", "vdrv_n drv_n 0 0"]
+    text = lanedeck.deck(f"giera lane operating point {corner.name}", corner.header, corner.netlist, ROOT, driver,
+                         midscale_codes(), 0.0, control([
+                             "op",
+                             "let pad_cm = (v(xlane.xctle.gp) + v(xlane.xctle.gn)) / 2 - v(xlane.vcm_rx)",
+                             "let clock_cm = (v(ckpadp) + v(ckpadn)) / 2 - v(xlane.vcm_ck)",
+                             "print pad_cm clock_cm v(xlane.vcm_rx) v(xlane.vcm_ck)"]))
+    found = spice.values(spice.run(text, corner.folder, "op_lane"))
+    worst = max(worst, report_op("whole lane, driver CM 0.0 V", found, "v(xlane.vcm_rx)", "v(xlane.vcm_ck)"))
+    if worst > OP_LIMIT:
+        raise SystemExit(f"lane: operating point off by {worst * 1e3:.1f} mV, more than {OP_LIMIT * 1e3:.0f} mV")
+    return worst
+
+
+def report_op(what, found, vcm_rx, vcm_ck):
+    pad, clock = found["pad_cm"], found["clock_cm"]
+    print(f"lane: {what}, CTLE gate CM off vcm_rx by {pad * 1e3:.2f} mV, clock pad CM off vcm_ck by "
+          f"{clock * 1e3:.2f} mV, vcm_rx {found[vcm_rx]:.4f} V, vcm_ck {found[vcm_ck]:.4f} V", flush=True)
+    return max(abs(pad), abs(clock))
+
+
+# Pulse response, settled levels and clock delay
+
+def characterise(corner):
+    stop = START + len(CHARACTERISE_SIDE) * UI + CHARACTERISE_TAIL
+    vectors = " ".join(WAVE_NODES[name] for name in ("dp", "dn", "ck_e", "ck_o"))
+    text = write_deck(corner, f"giera lane characterisation {corner.name}", CHARACTERISE_SIDE, midscale_codes(), 0.0,
+                      control([f"tran {TIME_STEP:g} {stop:.4e}", f"wrdata characterise.txt {vectors}"]))
+    spice.run(text, corner.folder, "characterise")
+    record = waves.read(corner.folder / "characterise.txt", list(WAVE_NODES[n] for n in ("dp", "dn", "ck_e", "ck_o")), end_time=stop * 0.999)
+    return analyse_characterisation(record, corner.vdd)
+
+
+def analyse_characterisation(record, vdd):
+    time = record["time"]
+    signal = record[WAVE_NODES["dp"]] - record[WAVE_NODES["dn"]]
+
+    # Take the pulse against the idle lane before it
+    pulse_start = START
+    base_window = (time > pulse_start - 3 * UI) & (time <= pulse_start)
+    if not base_window.any():
+        raise ValueError("no samples before the pulse")
+    base = float(np.mean(signal[base_window]))
+    step = prbs.LEVEL_VOLTS[2]
+    pulse_window = (time >= pulse_start - 2 * UI) & (time <= pulse_start + PULSE_TAIL * UI + PULSE_GUARD)
+    pulse_time = time[pulse_window] - pulse_start
+    pulse = (signal[pulse_window] - base) / step
+    peak_delay, cursors = pulse_cursors(pulse_time, pulse, after=POST_CURSORS)
+
+    # Sample the stair at its sampling instants, and average the last three of each step
+    stair_index = np.arange(STAIR_START, STAIR_START + 4 * STAIR_STEP)
+    stair_values = waves.sample(time, signal, START + peak_delay + stair_index * UI)
+    settled = stair_values.reshape(4, STAIR_STEP)[:, -SETTLED_SYMBOLS:].mean(axis=1)
+    if not np.all(np.diff(settled) > 0):
+        raise ValueError(f"settled levels {settled} are not in order")
+
+    # Clock delay from the bench clock's rising crossings to each slicer clock edge
+    edges_e = waves.crossings(time, record[WAVE_NODES["ck_e"]], vdd / 2, rising=True)
+    edges_o = waves.crossings(time, record[WAVE_NODES["ck_o"]], vdd / 2, rising=True)
+    edges_e, edges_o = edges_e[edges_e > CLOCK_SETTLE], edges_o[edges_o > CLOCK_SETTLE]
+    if edges_e.size < 4 or edges_o.size < 4:
+        raise ValueError(f"the divider gave {edges_e.size} ck_e and {edges_o.size} ck_o edges after 4 ns")
+    delay_e = lanedeck.circular_mean(list(edges_e), UI)
+    delay_o = lanedeck.circular_mean(list(edges_o), UI)
+    clock_delay = lanedeck.circular_mean([delay_e, delay_o], UI)
+    duty_error = ((delay_o - delay_e + UI / 2) % UI) - UI / 2
+    return Characterisation(settled, pulse_time, pulse, peak_delay, cursors, clock_delay, duty_error,
+                            stair_index, stair_values)
+
+
+def pulse_cursors(pulse_time, pulse, before=2, after=8):
+    """Peak delay and cursors h-before..h+after at whole UIs from the peak."""
+    if pulse_time.size < 3 or not np.all(np.diff(pulse_time) > 0):
+        raise ValueError("pulse record is too short or out of order")
+    index = int(np.argmax(pulse))
+    if index == 0 or index == pulse.size - 1:
+        raise ValueError("pulse peak lies at the edge of its record")
+    peak_delay = float(pulse_time[index])
+    cursors = {}
+    for k in range(-before, after + 1):
+        instant = peak_delay + k * UI
+        if not pulse_time[0] <= instant <= pulse_time[-1]:
+            raise ValueError(f"cursor {k} at {instant:.3e} s lies outside the pulse record")
+        cursors[k] = float(np.interp(instant, pulse_time, pulse))
+    return peak_delay, cursors
+
+
+def clock_crossing(peak_delay, clock_delay, aperture=SLICER_APERTURE):
+    """The bench clock's rising crossing that puts every slicer's sampling instant on a pulse peak."""
+    return (START + peak_delay - clock_delay - aperture) % UI
+
+
+# DAC transfer
+
+def dac_transfer(corner):
+    """refp - refn of thr_dac at every code, from one operating point of 128 instances."""
+    lines = [f"giera thr_dac transfer {corner.name}", f'.include "{corner.header}"', f'.include "{corner.netlist}"',
+             "vavdd avdd 0 {vdd}", "vcode code_hi 0 {vdd}", "iref avdd ib 100u",
+             "xbias_ref ib ib 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1"]
+    for code in DAC_CODES:
+        bits = " ".join("code_hi" if code >> bit & 1 else "0" for bit in range(6, -1, -1))
+        lines.append(f"xdac{code} {bits} refp{code} refn{code} ib avdd 0 thr_dac")
+    lines += [".option klu"]
+    lines += control(["op", *(f"let dac{code} = v(refp{code}) - v(refn{code})" for code in DAC_CODES),
+                      *(f"print dac{code}" for code in DAC_CODES)]) + [".end", ""]
+    found = spice.values(spice.run("\n".join(lines), corner.folder, "dac_transfer"))
+    missing = [code for code in DAC_CODES if f"dac{code}" not in found]
+    if missing:
+        raise ValueError(f"the DAC transfer run printed no output for codes {missing[:5]}")
+    return np.array(DAC_CODES), np.array([found[f"dac{code}"] for code in DAC_CODES])
+
+
+def fit_dac(codes, outputs):
+    """Least-squares slope and intercept of the DAC transfer; a falling DAC gives a negative slope."""
+    codes, outputs = np.asarray(codes, dtype=float), np.asarray(outputs, dtype=float)
+    if codes.size < 2 or codes.shape != outputs.shape or not np.isfinite(outputs).all():
+        raise ValueError("DAC transfer needs two finite points or more")
+    slope, intercept = np.polyfit(codes, outputs, 1)
+    return float(slope), float(intercept)
+
+
+# Model parameters
+
+def afe_parameters(corner, characterisation, dac_codes, dac_volts):
+    """The model of the nominal lane at this corner: no offsets and no noise."""
+    cursors = pulse.extend_tail(characterisation.cursors)
+    linear = pulse.linear_response(cursors, CHARACTERISE_SIDE, characterisation.stair_index)
+    fit = pulse.fit_level_map_samples(linear, characterisation.stair_values, sum(cursors.values()))
+    return afe.AfeParams(corner=corner.name, cursors=dict(cursors), level_map=fit,
+                         dac_codes=[int(c) for c in dac_codes], dac_volts=[float(v) for v in dac_volts],
+                         offsets_v=[0.0] * 6, noise_v=0.0, latency_cycles=MODEL_LATENCY_CYCLES,
+                         order="even_first")
+
+
+def prepare(corner):
+    """Steps 1 to 3: operating point, characterisation and the model's parameters."""
+    with step("operating point"):
+        report("op_cm_error_mv", operating_point(corner) * 1e3)
+
+    with step("characterisation"):
+        characterisation = characterise(corner)
+    cursors = characterisation.cursors
+    others = {k: v for k, v in cursors.items() if k != 0}
+    a = prbs.LEVEL_VOLTS[2]
+    print("lane: settled levels at the slicer input (mV): "
+          + " ".join(f"{v * 1e3:.1f}" for v in characterisation.settled), flush=True)
+    print("lane: cursors " + " ".join(f"h{k} {v:.4f}" for k, v in sorted(cursors.items())), flush=True)
+    report("h0", cursors[0])
+    report("isi_sum", sum(others.values()))
+    report("isi_abs_sum", sum(abs(v) for v in others.values()))
+    report("pda_eye_mv", 2 * a * (cursors[0] - 3 * sum(abs(v) for v in others.values())) * 1e3)
+    report("peak_delay_ps", characterisation.peak_delay * 1e12)
+    report("clock_delay_ps", characterisation.clock_delay * 1e12)
+    report("duty_error_ps", abs(characterisation.duty_error) * 1e12)
+
+    with step("DAC transfer"):
+        dac_codes, dac_volts = dac_transfer(corner)
+    report("dac_lsb_mv", fit_dac(dac_codes, dac_volts)[0] * 1e3)
+
+    params = afe_parameters(corner, characterisation, dac_codes, dac_volts)
+    params.to_json(corner.folder / "afe.json")
+    print(f"lane: model parameters written to {corner.folder / 'afe.json'}", flush=True)
+    return characterisation, params
+
+
+def train_codes(params, folder, **options):
+    """Step 4: the RTL trained in Icarus on the model, and the codes read from its registers."""
+    result = training.train(params, folder, **options)
+    if not result["locked"] or len(result["codes"]) != 6:
+        raise ValueError(f"training on the model did not lock: state {result['state']}, "
+                         f"time-outs {result['timeouts']}, unreachable {result['unreachable']}")
+    return result
+
+
+# The lane with PRBS7
+
+def run_lane(corner, codes, crossing, peak_delay, start_symbol):
+    """One PRBS7 run whose pattern starts START_SYMBOL symbols into the sequence."""
+    pattern = prbs.pam4_prbs7_symbols(start_symbol + LANE_SYMBOLS + SHIFTS[-1] + 8)
+    levels = pattern[start_symbol:]
+    driven = prbs.LEVEL_VOLTS[levels[:LANE_SYMBOLS]]
+    stop = START + LANE_SYMBOLS * UI
+    names = [WAVE_NODES[name] for name in ("dp", "dn", "ck_e", "ck_o", "rx_clk", "iavdd", "idvdd")]
+    names += [f"v(rx_data{bit})" for bit in range(lanedeck.DATA_BITS)]
+    name = f"lane{start_symbol}"
+    text = write_deck(corner, f"giera lane PRBS7 {corner.name}, pattern from symbol {start_symbol}", driven, codes,
+                      crossing, control([f"tran {TIME_STEP:g} {stop:.4e}", f"wrdata {name}.txt " + " ".join(names)]))
+    spice.run(text, corner.folder, name)
+    record = waves.read(corner.folder / f"{name}.txt", names, end_time=stop * 0.999)
+    return record, levels, analyse_lane(record, levels, corner.vdd, stop, peak_delay)
+
+
+def received_words(record, vdd, first, last):
+    """rx_data sampled at each falling rx_clk crossing between FIRST and LAST."""
+    time = record["time"]
+    strobes = waves.crossings(time, record[WAVE_NODES["rx_clk"]], vdd / 2, rising=False)
+    strobes = strobes[(strobes > first) & (strobes < last)]
+    if strobes.size < 2:
+        raise ValueError("rx_clk gave fewer than two strobes in the compare window")
+    words = np.zeros(strobes.size, dtype=np.int64)
+    for bit in range(lanedeck.DATA_BITS):
+        samples = waves.sample(time, record[f"v(rx_data{bit})"], strobes)
+        undecided = np.abs(samples - vdd / 2) < 0.3 * vdd
+        if undecided.any():
+            raise ValueError(f"rx_data{bit} sits between the rails at {np.count_nonzero(undecided)} strobes")
+        words |= (samples > vdd / 2).astype(np.int64) << bit
+    return strobes, words
+
+
+def analyse_lane(record, levels, vdd, stop, peak_delay, min_symbols=MIN_COMPARED):
+    time = record["time"]
+
+    # Compare rx_data with the sent symbols
+    strobes, words = received_words(record, vdd, WARM_UP, stop - 0.2e-9)
+    symbols = compare.decode_words(words)
+    even, odd = symbols[0::2], symbols[1::2]
+    alignment = compare.compare(levels, even, odd, SHIFTS, min_symbols=min_symbols)
+
+    # Time each word's earliest symbol from its sampling instant to the strobe that captures it
+    earliest = START + peak_delay + (8 * np.arange(strobes.size) + alignment.shift) * UI
+    pipeline = float(np.max(strobes - earliest))
+
+    # Sample the slicer input at each slicer's sampling instant
+    signal = record[WAVE_NODES["dp"]] - record[WAVE_NODES["dn"]]
+    halves = {}
+    for half in ("ck_e", "ck_o"):
+        instants = waves.crossings(time, record[WAVE_NODES[half]], vdd / 2, rising=True) + SLICER_APERTURE
+        instants = instants[(instants > WARM_UP) & (instants < stop - UI)]
+        halves[half] = instants
+
+    # Name each sampling instant's symbol from the pulse peak's own timing
+    values, sent, index_of, half_of = [], [], [], []
+    for half, instants in halves.items():
+        index = np.rint((instants - START - peak_delay) / UI).astype(int)
+        keep = (index >= 0) & (index < levels.size)
+        values.append(waves.sample(time, signal, instants[keep]))
+        sent.append(levels[index[keep]])
+        index_of.append(index[keep])
+        half_of.append(np.full(np.count_nonzero(keep), half))
+    values, sent = np.concatenate(values), np.concatenate(sent)
+    index_of, half_of = np.concatenate(index_of), np.concatenate(half_of)
+    heights, centres = eye.eyes(values, sent)
+    per_half = {half: eye.eyes(values[half_of == half], sent[half_of == half])[0] for half in halves}
+
+    # Average the analog and digital supply currents
+    window = (WARM_UP, stop - UI)
+    analog = energy.average_current(time, record[WAVE_NODES["iavdd"]], *window, sign=energy.NGSPICE_SOURCE)
+    digital = energy.average_current(time, record[WAVE_NODES["idvdd"]], *window, sign=energy.NGSPICE_SOURCE)
+    return {"alignment": alignment, "words": words.size, "heights": heights, "centres": centres, "per_half": per_half,
+            "analog_a": analog, "digital_a": digital, "samples": values.size, "instants": halves,
+            "values": values, "sent": sent, "index": index_of, "half": half_of, "pipeline_s": pipeline}
+
+
+def pattern_positions(alignment, start_symbol, period=prbs.PRBS7_PERIOD):
+    """PRBS7 positions seen by each half, counted in the pattern rather than in this run's stream."""
+    return ({int(r + start_symbol) % period for r in alignment.even_residues},
+            {int(r + start_symbol) % period for r in alignment.odd_residues})
+
+
+def half_thresholds(params, codes, half_of):
+    """lo, mid and hi thresholds in use for each sample, from its half's codes."""
+    model = afe.Afe(params)
+    table = {}
+    for half, first in (("ck_e", 0), ("ck_o", 3)):
+        table[half] = [model.threshold(first + k, codes[first + k]) for k in range(3)]
+    return np.array([table[half] for half in half_of])
+
+
+def plot_eye(record, instants, thresholds, path, title):
+    """Fold the slicer input over two UIs around each sampling instant."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time = record["time"]
+    signal = record[WAVE_NODES["dp"]] - record[WAVE_NODES["dn"]]
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    offsets = np.linspace(-UI, UI, 201)
+    for half, colour in (("ck_e", "tab:blue"), ("ck_o", "tab:orange")):
+        for instant in instants[half]:
+            if time[0] <= instant - UI and instant + UI <= time[-1]:
+                axes.plot(offsets * 1e12, np.interp(instant + offsets, time, signal) * 1e3, color=colour, alpha=0.08, lw=0.8)
+    for value in thresholds:
+        axes.axhline(value * 1e3, color="k", lw=0.6, ls="--")
+    axes.axvline(0, color="k", lw=0.6)
+    axes.set_xlabel("time from sampling instant (ps)")
+    axes.set_ylabel("slicer input (mV, differential)")
+    axes.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+    print(f"lane: wrote {path}", flush=True)
+
+
+def report(name, value, unit=""):
+    print(f"{name} = {value:.6g}" + (f"  ({unit})" if unit else ""), flush=True)
+
+
+@contextmanager
+def step(name):
+    """Print the wall time of one bench step."""
+    begin = time_module.monotonic()
+    print(f"lane: step {name} started", flush=True)
+    yield
+    print(f"lane: step {name} took {time_module.monotonic() - begin:.0f} s", flush=True)
+
+
+def print_training(label, result):
+    names = ("e_lo", "e_mid", "e_hi", "o_lo", "o_mid", "o_hi")
+    print(f"lane: {label}: locked {result['locked']}, lock cycles {result['lock_cycles']}, "
+          f"order {result['order']}, codes " + " ".join(f"{n} {c}" for n, c in zip(names, result["codes"])),
+          flush=True)
+
+
+def model_bench(corner):
+    print(f"lane: model bench, corner {corner.name}, vdd {corner.vdd} V", flush=True)
+    _, params = prepare(corner)
+
+    with step("training on the nominal model"):
+        nominal = train_codes(params, corner.folder / "train_nominal")
+    print_training("nominal model", nominal)
+    report("nominal_lock_us", nominal["lock_us"])
+
+    # Train again with seeded offsets and noise
+    worst = 0.0
+    with step(f"training over {len(TRAINING_SEEDS)} seeds"):
+        for seed in TRAINING_SEEDS:
+            offsets = np.random.default_rng(seed).normal(0.0, OFFSET_SIGMA, 6)
+            result = training.train(params, corner.folder / f"train_seed{seed}", seed=seed,
+                                    offsets_v=[float(v) for v in offsets], noise_v=NOISE_SIGMA)
+            print(f"lane: seed {seed}, offsets (mV) " + " ".join(f"{v * 1e3:.1f}" for v in offsets)
+                  + f", lock_us {result['lock_us']:.3f}, locked {result['locked']}", flush=True)
+            worst = max(worst, result["lock_us"])
+    print(f"lane: training assumed slicer offsets of {OFFSET_SIGMA * 1e3:.0f} mV sigma and "
+          f"{NOISE_SIGMA * 1e3:.1f} mV rms noise a decision; a time-out counts as "
+          f"{training.TIMEOUT_US:.3f} us", flush=True)
+    report("lock_us", worst)
+
+
+def lane_bench(corner):
+    print(f"lane: lane bench, corner {corner.name}, vdd {corner.vdd} V, every block of the data path on "
+          "transistors", flush=True)
+    characterisation, params = prepare(corner)
+
+    with step("training on the nominal model"):
+        trained = train_codes(params, corner.folder / "train_nominal")
+    print_training("codes trained by the RTL on the nominal model", trained)
+    report("lock_cycles", trained["lock_cycles"])
+    codes = [int(c) for c in trained["codes"]]
+    code_map = dict(zip(lanedeck.CODE_NAMES, codes))
+
+    # Run both PRBS7 runs side by side
+    crossing = clock_crossing(characterisation.peak_delay, characterisation.clock_delay)
+    report("clock_phase_ps", crossing * 1e12)
+    with step("two PRBS7 runs"):
+        with ThreadPoolExecutor(max_workers=len(RUN_STARTS)) as pool:
+            runs = list(pool.map(lambda first: run_lane(corner, code_map, crossing, characterisation.peak_delay,
+                                                        first), RUN_STARTS))
+
+    # Count errors and pattern positions over both runs
+    errors = compared = even_errors = odd_errors = even_compared = odd_compared = 0
+    even_positions, odd_positions = set(), set()
+    for first, (_, _, result) in zip(RUN_STARTS, runs):
+        alignment = result["alignment"]
+        print(f"lane: run from symbol {first}: {result['words']} words, shift {alignment.shift}, order "
+              f"{alignment.order}, {alignment.errors} errors in {alignment.compared} symbols", flush=True)
+        errors += alignment.errors
+        compared += alignment.compared
+        even_errors += alignment.even_errors
+        odd_errors += alignment.odd_errors
+        even_compared += alignment.even_compared
+        odd_compared += alignment.odd_compared
+        seen_even, seen_odd = pattern_positions(alignment, first)
+        even_positions |= seen_even
+        odd_positions |= seen_odd
+    report("symbol_errors", errors)
+    report("symbols_compared", compared)
+    report("even_errors", even_errors)
+    report("odd_errors", odd_errors)
+    report("even_compared", even_compared)
+    report("odd_compared", odd_compared)
+    report("even_positions", len(even_positions))
+    report("odd_positions", len(odd_positions))
+
+    # Eyes over both runs
+    values = np.concatenate([result["values"] for _, _, result in runs])
+    sent = np.concatenate([result["sent"] for _, _, result in runs])
+    half_of = np.concatenate([result["half"] for _, _, result in runs])
+    heights, centres = eye.eyes(values, sent)
+    for index, height in enumerate(heights):
+        report(f"eye{index}_mv", height * 1e3)
+    report("eye_min_mv", min(heights) * 1e3)
+    report("eye_even_min_mv", min(eye.eyes(values[half_of == "ck_e"], sent[half_of == "ck_e"])[0]) * 1e3)
+    report("eye_odd_min_mv", min(eye.eyes(values[half_of == "ck_o"], sent[half_of == "ck_o"])[0]) * 1e3)
+
+    # Model against transistors at the same codes, symbols and sampling instants
+    model = afe.Afe(params)
+    model_values = np.concatenate([model.slicer_input(levels)[result["index"]] for _, levels, result in runs])
+    thresholds = half_thresholds(params, codes, half_of)
+    model_heights, model_centres = eye.eyes(model_values, sent)
+    transistor_levels = [float(np.mean(values[sent == level])) for level in range(4)]
+    model_levels = [float(np.mean(model_values[sent == level])) for level in range(4)]
+    print("lane: four levels (mV), transistors " + " ".join(f"{v * 1e3:.1f}" for v in transistor_levels)
+          + ", model " + " ".join(f"{v * 1e3:.1f}" for v in model_levels), flush=True)
+    print("lane: eye centres (mV), transistors " + " ".join(f"{v * 1e3:.1f}" for v in centres)
+          + ", model " + " ".join(f"{v * 1e3:.1f}" for v in model_centres), flush=True)
+    print("lane: eye heights (mV), transistors " + " ".join(f"{v * 1e3:.1f}" for v in heights)
+          + ", model " + " ".join(f"{v * 1e3:.1f}" for v in model_heights), flush=True)
+    transistor_margin = margin.sampling_margin(values, sent, thresholds)
+    model_margin = margin.sampling_margin(model_values, sent, thresholds)
+    report("margin_mv", transistor_margin * 1e3)
+    report("model_margin_mv", model_margin * 1e3)
+    report("margin_error_pct", margin.margin_error_pct(model_margin, transistor_margin))
+
+    # Code latency against the model's
+    pipeline = max(result["pipeline_s"] for _, _, result in runs)
+    needed = math.ceil((pipeline + DAC_SETTLE - RX_CLK_PERIOD / 2) / RX_CLK_PERIOD)
+    report("pipeline_ns", pipeline * 1e9)
+    report("code_latency_cycles", needed)
+    report("model_latency_cycles", params.latency_cycles)
+    if needed > params.latency_cycles:
+        print(f"lane: the model's code latency of {params.latency_cycles} rx_clk cycles is shorter than the "
+              f"{needed} cycles measured here", flush=True)
+
+    # Energy and eye plot from the first run
+    record, _, first = runs[0]
+    analog = np.mean([result["analog_a"] for _, _, result in runs])
+    digital = np.mean([result["digital_a"] for _, _, result in runs])
+    plot_eye(record, first["instants"], thresholds[0], corner.folder / "eye.png",
+             f"giera lane at {corner.name}, transistors, codes trained by the RTL on the model")
+    report("energy_pj_bit", energy.energy_pj_per_bit(analog, corner.vdd))
+    report("avdd_mw", analog * corner.vdd * 1e3)
+    report("dvdd_mw", digital * corner.vdd * 1e3)
+    report("bits_simulated", 2 * LANE_SYMBOLS * len(RUN_STARTS))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="giera lane and model benches")
+    parser.add_argument("bench", choices=["lane", "model"])
+    args = parser.parse_args(argv)
+    corner = corner_from_environment()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    try:
+        (lane_bench if args.bench == "lane" else model_bench)(corner)
+    except (spice.SimulationError, ValueError, RuntimeError) as error:
+        print(f"lane: failed: {error}", flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
