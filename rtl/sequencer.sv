@@ -1,0 +1,293 @@
+// Training sequencer
+module sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        advance,
+    input  logic        start,
+    input  logic        warm,
+    input  logic        scan_start,
+    input  logic [ 2:0] scan_slicer,
+    input  logic [ 7:0] code_wait,
+    input  logic [ 7:0] settle_cycles,
+    input  logic [ 7:0] train_limit,
+    input  logic [ 7:0] lock_limit,
+    input  logic [31:0] samples,
+    input  logic        checked,
+    input  logic [ 4:0] errors,
+    output logic [41:0] codes,
+    output logic        cal,
+    output logic        seed,
+    output logic        monitor,
+    output logic        locking,
+    output logic        order,
+    output logic [ 2:0] state,
+    output logic        locked,
+    output logic [ 3:0] timeouts,
+    output logic [ 5:0] unreachable,
+    output logic        scan_done,
+    output logic        scan_valid,
+    output logic [ 6:0] scan_low,
+    output logic [ 6:0] scan_high,
+    output logic [15:0] lock_time
+);
+
+  localparam logic [2:0] SETTLE = 3'd0;
+  localparam logic [2:0] OFFSET = 3'd1;
+  localparam logic [2:0] THRESH = 3'd2;
+  localparam logic [2:0] LOCK = 3'd3;
+  localparam logic [2:0] LOCKED = 3'd4;
+  localparam logic [2:0] SCAN = 3'd5;
+  localparam logic [2:0] FAILED = 3'd6;
+
+  localparam logic [1:0] LOCK_WAIT = 2'd0;
+  localparam logic [1:0] LOCK_SEED = 2'd1;
+  localparam logic [1:0] LOCK_CHECK = 2'd2;
+
+  localparam int TIMEOUT_OFFSET = 1;
+  localparam int TIMEOUT_THRESH = 2;
+  localparam int TIMEOUT_LOCK = 3;
+
+  localparam logic [41:0] CODES_RESET = {6{7'd64}};
+  localparam logic [1:0] LOCK_WORDS = 2'd3;
+
+  logic [41:0] kept;
+  logic [12:0] state_cycles;
+  logic        warm_start;
+  logic [ 1:0] lock_phase;
+  logic [ 7:0] lock_wait;
+  logic [ 1:0] good_words;
+  logic [ 2:0] scan_index;
+
+  logic [41:0] trim_codes;
+  logic [ 5:0] trim_flags;
+  logic        trim_done;
+  logic [41:0] adapt_codes;
+  logic        adapt_done;
+  logic [ 6:0] scan_code;
+  logic        scan_finished;
+  logic [13:0] mid_codes;
+  logic [ 6:0] trained_code;
+
+  logic        settle_over;
+  logic        train_over;
+  logic        lock_over;
+  logic [12:0] cycles_next;
+  logic        training;
+
+  // Compare with the time limits
+  always_comb begin
+    settle_over = {1'b0, state_cycles} + 14'd1 >= {6'd0, settle_cycles};
+    train_over  = state_cycles >= {1'b0, train_limit, 4'd0};
+    lock_over   = state_cycles >= {1'b0, lock_limit, 4'd0};
+    cycles_next = (state_cycles == 13'h1FFF) ? state_cycles : state_cycles + 13'd1;
+    training    = state == SETTLE || state == OFFSET || state == THRESH || state == LOCK;
+    mid_codes   = {kept[28+:7], kept[7+:7]};
+    trained_code = kept[6:0];
+    for (int i = 0; i < 6; i++) begin
+      if (scan_index == 3'(i)) trained_code = kept[7*i+:7];
+    end
+  end
+
+  trim offset_trim (
+      .clk        (clk),
+      .rst_n      (rst_n),
+      .run        (state == OFFSET),
+      .advance    (advance),
+      .code_wait  (code_wait),
+      .samples    (samples),
+      .codes      (trim_codes),
+      .unreachable(trim_flags),
+      .done       (trim_done)
+  );
+
+  adapt threshold_adapt (
+      .clk      (clk),
+      .rst_n    (rst_n),
+      .run      (state == THRESH),
+      .advance  (advance),
+      .code_wait(code_wait),
+      .samples  (samples),
+      .mid_codes(mid_codes),
+      .codes    (adapt_codes),
+      .done     (adapt_done)
+  );
+
+  margin_scan scan (
+      .clk         (clk),
+      .rst_n       (rst_n),
+      .run         (state == SCAN),
+      .advance     (advance),
+      .code_wait   (code_wait),
+      .trained_code(trained_code),
+      .word_error  (checked && errors != 5'd0),
+      .scan_code   (scan_code),
+      .lowest      (scan_low),
+      .highest     (scan_high),
+      .done        (scan_finished)
+  );
+
+  // Lock on 64 error-free symbols after the seed word
+  always_comb begin
+    seed    = advance && state == LOCK && lock_phase == LOCK_SEED;
+    locking = advance && state == LOCK && !lock_over && lock_phase == LOCK_CHECK && checked &&
+        errors == 5'd0 && good_words == LOCK_WORDS;
+    monitor = state == LOCKED;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= SETTLE;
+      state_cycles <= 13'd0;
+      kept         <= CODES_RESET;
+      warm_start   <= 1'b0;
+      order        <= 1'b0;
+      locked       <= 1'b0;
+      timeouts     <= 4'd0;
+      unreachable  <= 6'd0;
+      scan_done    <= 1'b0;
+      scan_valid   <= 1'b0;
+      scan_index   <= 3'd0;
+      lock_time    <= 16'd0;
+      lock_phase   <= LOCK_WAIT;
+      lock_wait    <= 8'd0;
+      good_words   <= 2'd0;
+    end else if (start) begin
+
+      // Restart, keeping codes and order on a warm start
+      state        <= SETTLE;
+      state_cycles <= 13'd0;
+      warm_start   <= warm;
+      locked       <= 1'b0;
+      timeouts     <= 4'd0;
+      unreachable  <= 6'd0;
+      scan_done    <= 1'b0;
+      scan_valid   <= 1'b0;
+      lock_time    <= 16'd0;
+      if (!warm) begin
+        kept  <= CODES_RESET;
+        order <= 1'b0;
+      end
+    end else if (advance) begin
+      state_cycles <= cycles_next;
+      if (training && lock_time != 16'hFFFF) lock_time <= lock_time + 16'd1;
+
+      case (state)
+        SETTLE: begin
+          if (settle_over) begin
+            state_cycles <= 13'd0;
+            if (warm_start) begin
+              state      <= LOCK;
+              lock_phase <= LOCK_WAIT;
+              lock_wait  <= code_wait;
+            end else begin
+              state <= OFFSET;
+            end
+          end
+        end
+
+        OFFSET: begin
+          if (trim_done) begin
+            state_cycles <= 13'd0;
+            kept         <= trim_codes;
+            unreachable  <= trim_flags;
+            if (trim_flags != 6'd0) begin
+              state                    <= FAILED;
+              timeouts[TIMEOUT_OFFSET] <= 1'b1;
+            end else begin
+              state <= THRESH;
+            end
+          end else if (train_over) begin
+            state                    <= FAILED;
+            kept                     <= codes;
+            unreachable              <= trim_flags;
+            timeouts[TIMEOUT_OFFSET] <= 1'b1;
+          end
+        end
+
+        THRESH: begin
+          if (adapt_done) begin
+            state_cycles <= 13'd0;
+            kept         <= adapt_codes;
+            state        <= LOCK;
+            lock_phase   <= LOCK_WAIT;
+            lock_wait    <= code_wait;
+          end else if (train_over) begin
+            state                    <= FAILED;
+            kept                     <= codes;
+            timeouts[TIMEOUT_THRESH] <= 1'b1;
+          end
+        end
+
+        LOCK: begin
+          if (lock_over) begin
+            state                  <= FAILED;
+            timeouts[TIMEOUT_LOCK] <= 1'b1;
+          end else begin
+            case (lock_phase)
+              LOCK_WAIT: begin
+                if (lock_wait == 8'd0) lock_phase <= LOCK_SEED;
+                else lock_wait <= lock_wait - 8'd1;
+              end
+              LOCK_SEED: begin
+                lock_phase <= LOCK_CHECK;
+                good_words <= 2'd0;
+              end
+              default: begin
+                if (checked) begin
+                  if (errors != 5'd0) begin
+                    order      <= !order;
+                    lock_phase <= LOCK_SEED;
+                  end else if (locking) begin
+                    state        <= LOCKED;
+                    state_cycles <= 13'd0;
+                    locked       <= 1'b1;
+                  end else begin
+                    good_words <= good_words + 2'd1;
+                  end
+                end
+              end
+            endcase
+          end
+        end
+
+        LOCKED: begin
+          if (scan_start && scan_slicer <= 3'd5) begin
+            state        <= SCAN;
+            state_cycles <= 13'd0;
+            scan_index   <= scan_slicer;
+            scan_done    <= 1'b0;
+            scan_valid   <= 1'b0;
+          end
+        end
+
+        SCAN: begin
+          if (scan_finished) begin
+            state        <= LOCKED;
+            state_cycles <= 13'd0;
+            scan_done    <= 1'b1;
+            scan_valid   <= 1'b1;
+          end
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+  // Select the codes in use by state
+  always_comb begin
+    case (state)
+      OFFSET:  codes = trim_codes;
+      THRESH:  codes = adapt_codes;
+      SCAN: begin
+        codes = kept;
+        for (int i = 0; i < 6; i++) begin
+          if (scan_index == 3'(i)) codes[7*i+:7] = scan_code;
+        end
+      end
+      default: codes = kept;
+    endcase
+    cal = state == SETTLE || state == OFFSET;
+  end
+
+endmodule

@@ -1,0 +1,1 @@
+"""Testbenches for giera_logic"""

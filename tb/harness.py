@@ -1,0 +1,237 @@
+"""cocotb harness for giera_logic"""
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+RX_PERIOD_NS = 4
+WORD_NS = 8
+SLICERS = 6
+CODE_BITS = 7
+
+# Register addresses
+CTRL = 0x00
+STATUS = 0x01
+LOCKTIME = 0x02
+ERRCNT = 0x03
+SCAN = 0x04
+CODE0 = 0x05
+TIMEOUT = 0x0B
+
+# CTRL fields
+CTRL_START = 1 << 0
+CTRL_WARM = 1 << 1
+CTRL_PRBS15 = 1 << 2
+CTRL_SCAN_START = 1 << 3
+CTRL_SCAN_SLICER_SHIFT = 4
+CTRL_CODE_OVERRIDE = 1 << 7
+
+STATES = ("SETTLE", "OFFSET", "THRESH", "LOCK", "LOCKED", "SCAN", "FAILED", "IDLE")
+TIMEOUT_STATES = ("SETTLE", "OFFSET", "THRESH", "LOCK")
+RELEASE_CYCLES = 3
+
+# Time-out worst case: SETTLE, OFFSET and THRESH at their limits, then LOCK
+WORST_TRAIN_CYCLES = 64 + 2 * 16 * 80 + 16 * 32
+WORST_TRAIN_US = WORST_TRAIN_CYCLES * WORD_NS / 1000.0
+
+
+def known(value, name):
+    """Integer of a signal value, raising on any X or Z bit."""
+    if not value.is_resolvable:
+        raise ValueError(f"{name} is not known: {value}")
+    return int(value)
+
+
+def split_codes(value):
+    """Six 7-bit slicer codes from the packed dac_code value."""
+    return [(value >> (CODE_BITS * i)) & ((1 << CODE_BITS) - 1) for i in range(SLICERS)]
+
+
+def decode_status(status):
+    """STATUS fields by name."""
+    if not isinstance(status, int) or isinstance(status, bool) or not 0 <= status < 1 << 32:
+        raise ValueError(f"STATUS must be a 32-bit integer, got {status!r}")
+    timeout_bits = (status >> 4) & 0xF
+    unreachable_bits = (status >> 8) & 0x3F
+    return {
+        "state": STATES[status & 0x7],
+        "locked": bool(status >> 3 & 1),
+        "timeouts": [name for i, name in enumerate(TIMEOUT_STATES) if timeout_bits >> i & 1],
+        "unreachable": [i for i in range(SLICERS) if unreachable_bits >> i & 1],
+        "order": "odd_first" if status >> 14 & 1 else "even_first",
+        "scan_done": bool(status >> 15 & 1),
+    }
+
+
+def timeout_word(code_wait=8, settle=64, train_limit=80, lock_limit=32):
+    """TIMEOUT register value from its four fields."""
+    fields = (code_wait, settle, train_limit, lock_limit)
+    if any(isinstance(f, bool) or not isinstance(f, int) or not 0 <= f <= 255 for f in fields):
+        raise ValueError(f"TIMEOUT fields must be integers 0..255, got {fields}")
+    return code_wait | settle << 8 | train_limit << 16 | lock_limit << 24
+
+
+class Lane:
+    """rx_clk and rx_data from an Afe, which sees the codes and cal the logic drives."""
+
+    def __init__(self, dut, afe, delay_ns=0.5):
+        self.dut = dut
+        self.afe = afe
+        self.delay_ns = delay_ns
+        self.cycles = 0
+        self._task = None
+
+    def start(self):
+        if self._task is not None:
+            raise RuntimeError("lane already started")
+        if not 0 < self.delay_ns < RX_PERIOD_NS / 2:
+            raise ValueError(f"rx_data delay {self.delay_ns} ns must lie inside the first half period")
+        self.dut.rx_data.value = 0
+        Clock(self.dut.rx_clk, RX_PERIOD_NS, unit="ns").start()
+        self._task = cocotb.start_soon(self._drive())
+        return self._task
+
+    async def _drive(self):
+        while True:
+            await RisingEdge(self.dut.rx_clk)
+            await Timer(self.delay_ns, unit="ns")
+            codes = split_codes(known(self.dut.dac_code.value, "dac_code"))
+            cal = known(self.dut.cal.value, "cal")
+            self.dut.rx_data.value = self.afe.step(codes, cal)
+            self.cycles += 1
+
+
+async def write_register(dut, address, value):
+    """Write one register, set up on a falling edge of clk125."""
+    await FallingEdge(dut.clk125)
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = value
+    dut.reg_we.value = 1
+    await FallingEdge(dut.clk125)
+    dut.reg_we.value = 0
+
+
+async def read_register(dut, address):
+    """Read one register between the clk125 edges."""
+    await FallingEdge(dut.clk125)
+    dut.reg_addr.value = address
+    await Timer(1, unit="ns")
+    return known(dut.reg_rdata.value, f"register {address:#04x}")
+
+
+def idle_inputs(dut):
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    dut.reg_we.value = 0
+
+
+async def reset(dut, rx_cycles=16):
+    """Assert rst_n for a number of rx_clk cycles, release it and wait out the synchronisers."""
+    dut.rst_n.value = 0
+    idle_inputs(dut)
+    for _ in range(rx_cycles):
+        await RisingEdge(dut.rx_clk)
+    await FallingEdge(dut.rx_clk)
+    dut.rst_n.value = 1
+
+    # Registers take writes from the third clk125 edge after release
+    for _ in range(RELEASE_CYCLES):
+        await RisingEdge(dut.clk125)
+
+
+async def read_result(dut):
+    """Codes, LOCKTIME and the decoded STATUS."""
+    status = await read_register(dut, STATUS)
+    result = decode_status(status)
+    result["status"] = status
+    result["codes"] = [await read_register(dut, CODE0 + i) for i in range(SLICERS)]
+    result["locktime"] = await read_register(dut, LOCKTIME)
+    result["errcnt"] = await read_register(dut, ERRCNT)
+    result["lock_cycles"] = result["locktime"] if result["locked"] else None
+    return result
+
+
+async def wait_verdict(dut, cycle_bound, poll_cycles=8):
+    """Poll STATUS until locked or FAILED; raise when the bound passes first."""
+    cycles = 0
+    while cycles < cycle_bound:
+        status = decode_status(await read_register(dut, STATUS))
+        if status["locked"] or status["state"] == "FAILED":
+            return cycles
+        for _ in range(poll_cycles):
+            await RisingEdge(dut.clk125)
+        cycles += poll_cycles
+    raise RuntimeError(f"no lock and no FAILED within {cycle_bound} clk125 cycles")
+
+
+def cycle_bound(timeout):
+    """Cycles after which the sequencer must have locked or failed, with some slack."""
+    settle = timeout >> 8 & 0xFF
+    train_limit = timeout >> 16 & 0xFF
+    lock_limit = timeout >> 24 & 0xFF
+    return settle + 16 * (2 * train_limit + lock_limit) + 64
+
+
+async def train(dut, afe, rx_delay_ns=0.5, prbs15=False, timeout=None, lane=None):
+    """Reset, train to lock or FAILED, and return the result.
+
+    With a TIMEOUT value given, it is written after reset and training restarts under it.
+    """
+    if lane is None:
+        lane = Lane(dut, afe, rx_delay_ns)
+        lane.start()
+    await reset(dut)
+
+    # Mode and limits, then a restart when the limits changed
+    ctrl = CTRL_PRBS15 if prbs15 else 0
+    await write_register(dut, CTRL, ctrl)
+    if timeout is not None:
+        await write_register(dut, TIMEOUT, timeout)
+        await write_register(dut, CTRL, ctrl | CTRL_START)
+    timeout = await read_register(dut, TIMEOUT)
+
+    dut._log.info("train: waiting for lock or FAILED")
+    await wait_verdict(dut, cycle_bound(timeout))
+    result = await read_result(dut)
+    dut._log.info(f"train: {result['state']}, codes {result['codes']}, LOCKTIME {result['locktime']}")
+    return result
+
+
+async def update_ctrl(dut, set_bits=0, clear_bits=0):
+    """Write CTRL with bits set and cleared, keeping the other stored fields."""
+    ctrl = await read_register(dut, CTRL) & ~(CTRL_START | CTRL_SCAN_START)
+    await write_register(dut, CTRL, (ctrl & ~clear_bits) | set_bits)
+
+
+async def restart(dut, warm=False):
+    """Restart training from CTRL and return the result."""
+    await update_ctrl(dut, CTRL_START | (CTRL_WARM if warm else 0), 0 if warm else CTRL_WARM)
+    timeout = await read_register(dut, TIMEOUT)
+    await wait_verdict(dut, cycle_bound(timeout))
+    return await read_result(dut)
+
+
+async def margin_scan(dut, slicer):
+    """Run the margin scan on one slicer and return (lowest, highest) error-free codes."""
+    if isinstance(slicer, bool) or not isinstance(slicer, int) or not 0 <= slicer < SLICERS:
+        raise ValueError(f"slicer must be 0..{SLICERS - 1}, got {slicer!r}")
+    code_wait = await read_register(dut, TIMEOUT) & 0xFF
+    await update_ctrl(dut, CTRL_SCAN_START | slicer << CTRL_SCAN_SLICER_SHIFT, 0x7 << CTRL_SCAN_SLICER_SHIFT)
+
+    # Every code once, each a code wait and 32 words, and the restore
+    bound = (2 ** CODE_BITS + 2) * (code_wait + 34) + 64
+    cycles = 0
+    while cycles < bound:
+        status = decode_status(await read_register(dut, STATUS))
+        if status["scan_done"]:
+            break
+        for _ in range(8):
+            await RisingEdge(dut.clk125)
+        cycles += 8
+    else:
+        raise RuntimeError(f"margin scan of slicer {slicer} not done within {bound} clk125 cycles")
+
+    scan = await read_register(dut, SCAN)
+    if not scan >> 16 & 1:
+        raise RuntimeError(f"margin scan of slicer {slicer} done without a valid result ({scan:#x})")
+    return scan & 0x7F, scan >> 8 & 0x7F
