@@ -58,8 +58,10 @@ lane: venv netlists
 	cp build/signoff/giera.sim.lane/spec/lane/tt/eye.png doc/img/eye_tt.png
 
 # Logic bench parameters from the model bench at each corner, about 4 minutes a corner
+AFE_CORNERS ?= tt ss ff
 afe-cases: venv netlists
-	@for corner in tt ss ff; do \
+	@mkdir -p tests/cases
+	@for corner in $(AFE_CORNERS); do \
 	    signoff sim signoff/giera.toml model --corner $$corner --out build/afe-cases/$$corner || exit 1; \
 	    $(PYTHON) -m model.afe --case build/afe-cases/$$corner/spec/model/$$corner/afe.json \
 	        --out tests/cases/afe_$$corner.json || exit 1; \

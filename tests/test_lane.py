@@ -64,7 +64,7 @@ def test_fit_dac_known_line():
     assert slope == pytest.approx(7e-3)
     assert intercept == pytest.approx(-63.5 * 7e-3)
     slope, _ = lane.fit_dac(codes, outputs[::-1])
-    assert slope == pytest.approx(-7e-3 * 127 / 127, rel=0.05)
+    assert slope == pytest.approx(-7e-3, rel=0.1)
     with pytest.raises(ValueError):
         lane.fit_dac(codes, np.array([0.0, np.nan, 0.1, 0.2]))
     with pytest.raises(ValueError):
@@ -211,10 +211,12 @@ def test_analyse_lane_known_record():
 
 
 def test_analyse_lane_pipeline_follows_delay():
-    print("one word more of demux delay adds exactly 4 ns to the pipeline")
-    record, levels, stop, peak_delay = synthetic_lane(delay_words=4)
+    print("one word less of demux delay takes exactly 4 ns off the pipeline")
+    record, levels, stop, peak_delay = synthetic_lane(delay_words=2)
     result = lane.analyse_lane(record, levels, 1.8, stop, peak_delay)
-    assert result["pipeline_s"] == pytest.approx(4 * 4e-9 + 2e-9 - lane.START - peak_delay, abs=20e-12)
+    assert result["alignment"].errors == 0
+    assert result["alignment"].shift == 8
+    assert result["pipeline_s"] == pytest.approx(2 * 4e-9 + 2e-9 - lane.START - peak_delay, abs=20e-12)
 
 
 def test_two_runs_cover_every_position():

@@ -17,7 +17,7 @@ if __package__ in (None, ""):
 
 from benches.lane import compare, energy, eye, lanedeck, margin, spice, stimulus, waves  # noqa: E402
 from model import afe, prbs, pulse  # noqa: E402
-from tb import train as training  # noqa: E402
+from tb import harness, train as training  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 UI = lanedeck.UI
@@ -495,7 +495,7 @@ def model_bench(corner):
             worst = max(worst, result["lock_us"])
     print(f"lane: training assumed slicer offsets of {OFFSET_SIGMA * 1e3:.0f} mV sigma and "
           f"{NOISE_SIGMA * 1e3:.1f} mV rms noise a decision; a time-out counts as "
-          f"{training.TIMEOUT_US:.3f} us", flush=True)
+          f"{harness.WORST_TRAIN_US:.3f} us", flush=True)
     report("lock_us", worst)
 
 
