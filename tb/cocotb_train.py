@@ -21,4 +21,8 @@ async def train_once(dut):
 
     result = await harness.train(dut, afe, rx_delay_ns=config["rx_delay_ns"],
                                  prbs15=config["pattern"] == "prbs15")
+
+    # Restart warm from the trained codes, and keep the cold result
+    if config.get("warm") and result["locked"]:
+        result["warm"] = await harness.restart(dut, warm=True)
     Path(config["result"]).write_text(json.dumps(result, indent=2) + "\n")

@@ -10,7 +10,8 @@ import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT) not in [str(Path(p).resolve()) for p in sys.path if p]:
+# The simulator's Python starts in the run folder, so the root goes on the path as an absolute name
+if str(ROOT) not in sys.path:
     sys.path.append(str(ROOT))
 
 from model.afe import AfeParams  # noqa: E402
@@ -88,7 +89,13 @@ def check_result(raw):
 
     # A time-out reads as the worst training time
     lock_us = lock_cycles * harness.WORD_NS / 1000.0 if locked else harness.WORST_TRAIN_US
-    return {
+    checked = {}
+    if "warm" in raw:
+        warm = check_result({key: value for key, value in raw["warm"].items() if key != "warm"}
+                            if isinstance(raw["warm"], dict) else raw["warm"])
+        checked = {"warm_lock_cycles": warm["lock_cycles"], "warm_lock_us": warm["lock_us"],
+                   "warm_codes": warm["codes"], "warm_locked": warm["locked"]}
+    return checked | {
         "codes": codes,
         "lock_cycles": lock_cycles,
         "lock_us": lock_us,
@@ -155,8 +162,12 @@ def simulate(runner, folder, test_module, extra_env=None, seed=1, name="sim"):
     return results_xml
 
 
-def train(params, folder, seed=1, offsets_v=None, noise_v=None, pattern="prbs7", rx_delay_ns=0.5):
-    """Train the RTL on the model in Icarus and return the result."""
+def train(params, folder, seed=1, offsets_v=None, noise_v=None, pattern="prbs7", rx_delay_ns=0.5, warm=False):
+    """Train the RTL on the model in Icarus and return the result.
+
+    With warm, a locked training is followed by a warm restart, whose lock cycles, lock time and codes are
+    returned as warm_lock_cycles, warm_lock_us and warm_codes.
+    """
     if pattern not in PATTERNS:
         raise ValueError(f"pattern must be one of {PATTERNS}, got {pattern!r}")
     if isinstance(seed, bool) or not isinstance(seed, int):
@@ -173,7 +184,7 @@ def train(params, folder, seed=1, offsets_v=None, noise_v=None, pattern="prbs7",
     result_path.unlink(missing_ok=True)
     params.to_json(params_path)
     config = {"params": str(params_path), "result": str(result_path), "seed": seed, "pattern": pattern,
-              "rx_delay_ns": rx_delay_ns}
+              "rx_delay_ns": rx_delay_ns, "warm": bool(warm)}
     config_path.write_text(json.dumps(config, indent=2) + "\n")
 
     runner = build(folder)

@@ -1,10 +1,12 @@
 """Lane bench measurements"""
 
+import dataclasses
+
 import numpy as np
 import pytest
 
 from benches.lane import lane, lanedeck
-from model import prbs
+from model import afe, prbs
 
 UI = lane.UI
 
@@ -246,3 +248,19 @@ def test_analyse_lane_dead_rx_data():
         record[f"v(rx_data{bit})"] = np.zeros_like(record["time"])
     result = lane.analyse_lane(record, levels, 1.8, stop, peak_delay)
     assert result["alignment"].errors > 50
+
+
+def test_lane_model_is_nominal_whatever_the_logic_bench_uses():
+    print("the lane's model has no offsets and no noise, and a +30 mV offset elsewhere leaves its codes alone")
+    settled = np.array([-0.3, -0.1, 0.1, 0.3])
+    record = synthetic_characterisation(settled, delay_e=130e-12)
+    characterisation = lane.analyse_characterisation(record, 1.8)
+    corner = lane.Corner("tt", 1.8, None, None, None)
+    codes = np.array(lane.DAC_CODES)
+    params = lane.afe_parameters(corner, characterisation, codes, (codes - 63.5) * 6.84e-3)
+    assert params.offsets_v == [0.0] * 6 and params.noise_v == 0.0
+    before = afe.Afe(params).ideal_codes()
+    logic_case = dataclasses.replace(params, offsets_v=[0.0, 0.0, 0.0, 0.0, 0.0, 0.030], noise_v=2e-3)
+    assert afe.Afe(logic_case).ideal_codes()[5] != before[5]
+    assert afe.Afe(params).ideal_codes() == before
+    assert params.offsets_v == [0.0] * 6

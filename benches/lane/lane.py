@@ -478,13 +478,17 @@ def model_bench(corner):
     print(f"lane: model bench, corner {corner.name}, vdd {corner.vdd} V", flush=True)
     _, params = prepare(corner)
 
-    with step("training on the nominal model"):
-        nominal = train_codes(params, corner.folder / "train_nominal")
+    # A training that ends in a time-out is a figure here, not a failed bench
+    with step("training on the nominal model, then a warm restart"):
+        nominal = training.train(params, corner.folder / "train_nominal", warm=True)
     print_training("nominal model", nominal)
     report("nominal_lock_us", nominal["lock_us"])
+    if "warm_lock_us" in nominal:
+        print(f"lane: warm restart kept codes {nominal['warm_codes']}, locked {nominal['warm_locked']}", flush=True)
+        report("warm_lock_us", nominal["warm_lock_us"])
 
     # Train again with seeded offsets and noise
-    worst = 0.0
+    worst = nominal["lock_us"]
     with step(f"training over {len(TRAINING_SEEDS)} seeds"):
         for seed in TRAINING_SEEDS:
             offsets = np.random.default_rng(seed).normal(0.0, OFFSET_SIGMA, 6)
