@@ -1,0 +1,555 @@
+"""Self-checking cases of giera_logic on the lane model"""
+
+import dataclasses
+import os
+import random
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.types import LogicArray
+from scipy.optimize import brentq
+
+from model.afe import Afe, AfeParams
+from tb import harness
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES_ENV = "GIERA_LOGIC_CASES"
+OUTPUTS = ("reg_rdata", "clk125", "word", "word_valid", "dac_code", "cal")
+
+# Slicer offset and decision noise that the model states
+OFFSET_SIGMA_V = 0.020
+NOISE_V = 0.002
+
+LOCK_LIMIT_CYCLES = 3125
+BEYOND_REACH_V = 0.1
+OUTER_LEVEL_V = 0.300
+RX_DELAYS_NS = (0.1, 0.5, 1.0, 1.5, 1.8)
+SATURATED = 0xFFFF
+
+# Simulated time limits of the cases (40 us is 5000 clk125 cycles)
+TRAIN_US = 40
+SCAN_US = 200
+
+
+def corner_params(corner):
+    folder = Path(os.environ.get(CASES_ENV, ROOT / "tests" / "cases"))
+    return AfeParams.from_json(folder / f"afe_{corner}.json")
+
+
+def seeded_offsets(seed):
+    rng = np.random.default_rng(seed)
+    return [float(v) for v in rng.normal(0.0, OFFSET_SIGMA_V, harness.SLICERS)]
+
+
+def lane_params(corner, seed, **changes):
+    """Corner parameters with seeded offsets and the stated noise."""
+    params = corner_params(corner)
+    return dataclasses.replace(params, offsets_v=seeded_offsets(seed), noise_v=NOISE_V, **changes)
+
+
+def check_near(codes, expected, slicers=range(harness.SLICERS)):
+    far = [i for i in slicers if abs(codes[i] - expected[i]) > 1]
+    assert not far, f"codes {codes} against {expected}: slicers {far} more than 1 code off"
+
+
+def trip_code(afe, slicer):
+    """Largest code whose threshold is still below 0 V, where the offset trim ends."""
+    below = [code for code in range(128) if afe.threshold(slicer, code) < 0]
+    return below[-1] if below else 0
+
+
+def check_locked(result):
+    assert result["state"] == "LOCKED" and result["locked"], result
+    assert result["timeouts"] == [] and result["unreachable"] == [], result
+
+
+async def wait_cycles(dut, cycles):
+    for _ in range(cycles):
+        await RisingEdge(dut.clk125)
+
+
+async def read_codes(dut):
+    return [await harness.read_register(dut, harness.CODE0 + i) for i in range(harness.SLICERS)]
+
+
+async def capture_words(dut, count):
+    words = []
+    for _ in range(count):
+        await RisingEdge(dut.clk125)
+        await ReadOnly()
+        assert harness.known(dut.word_valid.value, "word_valid") == 1, "word_valid fell"
+        words.append(harness.known(dut.word.value, "word"))
+    return words
+
+
+def check_pattern(words, order, tap):
+    """Words hold the PRBS b[k] = b[k-tap] ^ b[k-order] in time order, msb first in each symbol."""
+    bits = []
+    for word in words:
+        bits += [word >> (n ^ 1) & 1 for n in range(32)]
+    wrong = [k for k in range(order, len(bits)) if bits[k] != bits[k - tap] ^ bits[k - order]]
+    assert not wrong, f"{len(wrong)} bits break the PRBS{order} recurrence, first at bit {wrong[0]}"
+
+
+def started_lane(dut, params):
+    lane = harness.Lane(dut, Afe(params))
+    lane.start()
+    return lane
+
+
+async def trained(dut, params, seed, pattern="prbs7", lane=None):
+    """Reset and train on a fresh lane model, in a running lane when one is given."""
+    if lane is not None:
+        # Swap the model where no rx_data change is pending, so that every run sees the same symbols
+        await FallingEdge(dut.rx_clk)
+    afe = Afe(params, pattern=pattern, seed=seed)
+    if lane is not None:
+        lane.afe = afe
+    result = await harness.train(dut, afe, prbs15=pattern == "prbs15", lane=lane)
+    return afe, result
+
+
+# Unknown values after reset, first of all cases while every flop still holds X from time 0
+
+MSB_BITS = 0xAAAA
+PARKED_LSB_LEAN = 0.8
+
+
+def unknown_outputs(dut):
+    return [name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable]
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def reset_outputs_known(dut):
+    """Every output is known at every edge after rst_n is asserted, with rx_data unknown in reset and random
+    after release, through every training state to FAILED."""
+    harness.idle_inputs(dut)
+    dut.rst_n.value = 0
+    dut.rx_data.value = LogicArray("X" * 16)
+    Clock(dut.rx_clk, harness.RX_PERIOD_NS, unit="ns").start()
+
+    # Unknown data with rst_n held, clk125 stopped
+    for edge in range(128):
+        await (RisingEdge(dut.rx_clk) if edge % 2 == 0 else FallingEdge(dut.rx_clk))
+        await ReadOnly()
+        unknown = unknown_outputs(dut)
+        assert not unknown, f"{unknown} unknown at rx_clk edge {edge} in reset"
+        assert int(dut.clk125.value) == 0, "clk125 runs in reset"
+
+    # Random data after release, at every clk125 edge
+    await FallingEdge(dut.rx_clk)
+    dut.rst_n.value = 1
+    rng = random.Random(116)
+    states = set()
+    for edge in range(2 * harness.WORST_TRAIN_CYCLES):
+        await RisingEdge(dut.rx_clk)
+        await ReadOnly()
+        unknown = unknown_outputs(dut)
+        assert not unknown, f"{unknown} unknown at clk125 edge {edge} after release"
+        codes = harness.split_codes(int(dut.dac_code.value))
+        await Timer(0.5, unit="ns")
+
+        # Lean lsb towards 1 while both outer slicers are parked, so that the pre-check passes and training
+        # goes on through THRESH and LOCK
+        parked = all(codes[half] == 0 and codes[half + 2] == 127 for half in (0, 3))
+        lean = PARKED_LSB_LEAN if parked else 0.5
+        lsb = sum(int(rng.random() < lean) << 2 * k for k in range(8))
+        dut.rx_data.value = rng.getrandbits(16) & MSB_BITS | lsb
+        dut.reg_addr.value = rng.randrange(32)
+        if edge % 64 == 0:
+            await Timer(0.5, unit="ns")
+            dut.reg_addr.value = harness.STATUS
+            await Timer(0.5, unit="ns")
+            states.add(harness.STATES[harness.known(dut.reg_rdata.value, "STATUS") & 0x7])
+    dut._log.info(f"states seen on random data: {sorted(states)}")
+    missed = [state for state in ("OFFSET", "THRESH", "LOCK", "FAILED") if state not in states]
+    assert not missed, f"random data never reached {missed}"
+
+
+# Cold training at each corner
+
+async def cold_training(dut, corner, seed):
+    params = lane_params(corner, seed)
+    dut._log.info(f"{corner}: offsets {[round(v * 1e3, 1) for v in params.offsets_v]} mV")
+    afe, result = await trained(dut, params, seed)
+    ideal = afe.ideal_codes()
+    dut._log.info(f"{corner}: codes {result['codes']}, ideal {ideal}, LOCKTIME {result['locktime']}")
+    check_locked(result)
+    assert result["order"] == params.order, result
+    check_near(result["codes"], ideal)
+    assert 0 < result["locktime"] < LOCK_LIMIT_CYCLES, result["locktime"]
+
+    # LOCKTIME stays latched and no errors follow the lock
+    await wait_cycles(dut, 64)
+    assert await harness.read_register(dut, harness.LOCKTIME) == result["locktime"]
+    assert await harness.read_register(dut, harness.ERRCNT) == 0
+
+
+@cocotb.test(timeout_time=TRAIN_US, timeout_unit="us")
+async def cold_training_tt(dut):
+    """Training at tt with seeded offsets and noise locks near the model's ideal codes within 25 us."""
+    await cold_training(dut, "tt", 101)
+
+
+@cocotb.test(timeout_time=TRAIN_US, timeout_unit="us")
+async def cold_training_ss(dut):
+    """Training at ss with seeded offsets and noise locks near the model's ideal codes within 25 us."""
+    await cold_training(dut, "ss", 102)
+
+
+@cocotb.test(timeout_time=TRAIN_US, timeout_unit="us")
+async def cold_training_ff(dut):
+    """Training at ff with seeded offsets and noise locks near the model's ideal codes within 25 us."""
+    await cold_training(dut, "ff", 103)
+
+
+@cocotb.test(timeout_time=TRAIN_US, timeout_unit="us")
+async def prbs15_lock(dut):
+    """PRBS15 data locks the PRBS15 checker, the words follow x^15 + x^14 + 1 and no errors are counted."""
+    params = lane_params("tt", 104)
+    afe, result = await trained(dut, params, 104, pattern="prbs15")
+    check_locked(result)
+    check_near(result["codes"], afe.ideal_codes())
+    check_pattern(await capture_words(dut, 16), 15, 14)
+    assert await harness.read_register(dut, harness.ERRCNT) == 0
+
+
+# Offsets beyond the DAC's reach
+
+async def beyond_reach(dut, slicer, polarity, flagged):
+    params = lane_params("tt", 105)
+    probe = Afe(dataclasses.replace(params, offsets_v=[0.0] * harness.SLICERS))
+    ends = (probe.threshold(slicer, 0), probe.threshold(slicer, 127))
+
+    # Put the trip point beyond both end codes
+    offsets = list(params.offsets_v)
+    offsets[slicer] = -(max(ends) + BEYOND_REACH_V) if polarity < 0 else BEYOND_REACH_V - min(ends)
+    params = dataclasses.replace(params, offsets_v=offsets)
+    dut._log.info(f"slicer {slicer} offset {offsets[slicer] * 1e3:.0f} mV")
+
+    afe, result = await trained(dut, params, 105)
+    assert result["state"] == "FAILED" and not result["locked"], result
+    assert result["timeouts"] == ["OFFSET"], result
+    assert result["unreachable"] == flagged, result
+    trips = [trip_code(afe, i) for i in range(harness.SLICERS)]
+    check_near(result["codes"], trips, [i for i in range(harness.SLICERS) if i not in flagged])
+
+
+@cocotb.test(timeout_time=TRAIN_US, timeout_unit="us")
+async def lo_offset_beyond_reach_negative(dut):
+    """e_lo always fires: its search ends at 127, so e_lo alone is flagged and the others are trimmed."""
+    await beyond_reach(dut, 0, -1, [0])
+
+
+@cocotb.test(timeout_time=TRAIN_US, timeout_unit="us")
+async def lo_offset_beyond_reach_positive(dut):
+    """o_lo never fires: lsb reads 0 in the pre-check, which cannot tell it from o_hi always firing, so o_lo
+    and o_hi are both flagged."""
+    await beyond_reach(dut, 3, 1, [3, 5])
+
+
+@cocotb.test(timeout_time=TRAIN_US, timeout_unit="us")
+async def hi_offset_beyond_reach_negative(dut):
+    """e_hi always fires: lsb reads 0 in the pre-check, which cannot tell it from e_lo never firing, so e_lo
+    and e_hi are both flagged."""
+    await beyond_reach(dut, 2, -1, [0, 2])
+
+
+@cocotb.test(timeout_time=TRAIN_US, timeout_unit="us")
+async def hi_offset_beyond_reach_positive(dut):
+    """o_hi never fires: its search ends at 0, so o_hi alone is flagged and the others are trimmed."""
+    await beyond_reach(dut, 5, 1, [5])
+
+
+# Outer level near the DAC's reach
+
+def level_medians(afe):
+    levels = afe.levels(0, afe.period)
+    inputs = afe.slicer_input(levels, periodic=True)
+    return [float(np.median(inputs[levels == level])) for level in range(4)]
+
+
+@cocotb.test(timeout_time=TRAIN_US, timeout_unit="us")
+async def outer_level_300mv_ff(dut):
+    """With the ff level map gain raised so that the outer level is 300 mV, hi and lo sit midway between the
+    adjacent level medians."""
+    params = lane_params("ff", 106)
+
+    # Solve the gain for the outer level median
+    def outer_error(gain):
+        level_map = dict(params.level_map, gain=gain)
+        return level_medians(Afe(dataclasses.replace(params, level_map=level_map)))[3] - OUTER_LEVEL_V
+
+    gain = brentq(outer_error, 0.5 * params.level_map["gain"], 3.0 * params.level_map["gain"], xtol=1e-9)
+    params = dataclasses.replace(params, level_map=dict(params.level_map, gain=gain))
+    afe, result = await trained(dut, params, 106)
+    medians = level_medians(afe)
+    dut._log.info(f"gain {gain:.4f}, level medians {[round(m * 1e3, 1) for m in medians]} mV")
+    assert abs(medians[3] - OUTER_LEVEL_V) < 1e-6, medians
+
+    # Codes nearest to the midpoints
+    targets = {0: (medians[0] + medians[1]) / 2, 2: (medians[2] + medians[3]) / 2}
+    expected = list(result["codes"])
+    for slicer in (0, 2, 3, 5):
+        target = targets[slicer % 3]
+        expected[slicer] = min(range(128), key=lambda code: abs(afe.threshold(slicer, code) - target))
+    dut._log.info(f"codes {result['codes']}, expected outer codes {expected}")
+    check_locked(result)
+    check_near(result["codes"], expected, (0, 2, 3, 5))
+    check_near(result["codes"], afe.ideal_codes(), (1, 4))
+
+
+# Margin scan
+
+async def margin_scans(dut, extra_latency, slicers, seed):
+    base = corner_params("tt")
+    params = lane_params("tt", seed, latency_cycles=base.latency_cycles + extra_latency)
+    afe, result = await trained(dut, params, seed)
+    check_locked(result)
+    codes = result["codes"]
+
+    for slicer in slicers:
+        low, high = await harness.margin_scan(dut, slicer)
+        expected = afe.error_free_range(slicer, codes)
+        dut._log.info(f"slicer {slicer}: SCAN {low}..{high}, model {expected[0]}..{expected[1]}")
+        assert abs(low - expected[0]) <= 1 and abs(high - expected[1]) <= 1, (slicer, low, high, expected)
+
+        # Code back, still locked, result valid
+        status = harness.decode_status(await harness.read_register(dut, harness.STATUS))
+        assert status["locked"] and status["state"] == "LOCKED" and status["scan_done"], status
+        scan = await harness.read_register(dut, harness.SCAN)
+        assert scan >> 16 & 1 and (scan & 0x7F, scan >> 8 & 0x7F) == (low, high), f"SCAN {scan:#x}"
+        assert await read_codes(dut) == codes
+        assert harness.split_codes(harness.known(dut.dac_code.value, "dac_code")) == codes
+    assert await harness.read_register(dut, harness.ERRCNT) == 0
+
+
+@cocotb.test(timeout_time=SCAN_US, timeout_unit="us")
+async def margin_scan_at_latency(dut):
+    """SCAN matches the model's error-free range within 1 code at the model's code latency."""
+    await margin_scans(dut, 0, (0, 1, 5), 107)
+
+
+@cocotb.test(timeout_time=SCAN_US, timeout_unit="us")
+async def margin_scan_at_latency_plus_two(dut):
+    """SCAN matches the model's error-free range within 1 code with the code latency 2 rx_clk cycles longer."""
+    await margin_scans(dut, 2, (2, 3, 4), 108)
+
+
+# Registers
+
+RESET_VALUES = {harness.CTRL: 0, harness.STATUS: 0, harness.LOCKTIME: 0, harness.ERRCNT: 0, harness.SCAN: 0,
+                harness.TIMEOUT: harness.timeout_word()}
+RESET_VALUES.update({harness.CODE0 + i: 64 for i in range(harness.SLICERS)})
+
+
+@cocotb.test(timeout_time=20, timeout_unit="us")
+async def registers(dut):
+    """Reset value of every address, write and read back of the writable fields, and the code override."""
+    started_lane(dut, corner_params("tt"))
+    harness.idle_inputs(dut)
+    dut.rst_n.value = 0
+    for _ in range(8):
+        await RisingEdge(dut.rx_clk)
+
+    # Read every address while rst_n is low, as reg_rdata is combinational
+    for address in range(32):
+        dut.reg_addr.value = address
+        await Timer(1, unit="ns")
+        value = harness.known(dut.reg_rdata.value, f"register {address:#04x}")
+        assert value == RESET_VALUES.get(address, 0), f"{address:#04x} resets to {value:#x}"
+    assert harness.split_codes(harness.known(dut.dac_code.value, "dac_code")) == [64] * harness.SLICERS
+    assert harness.known(dut.cal.value, "cal") == 1 and harness.known(dut.word_valid.value, "word_valid") == 0
+    await harness.reset(dut)
+
+    # CTRL keeps its stored fields, start and scan_start clear themselves
+    for value in (0xD6, 0x00, 0x56, 0x80):
+        await harness.write_register(dut, harness.CTRL, value)
+        assert await harness.read_register(dut, harness.CTRL) == value
+    await harness.write_register(dut, harness.CTRL, 0xFFFFFFFF)
+    assert await harness.read_register(dut, harness.CTRL) == 0xF6
+    await harness.write_register(dut, harness.CTRL, 0)
+
+    # TIMEOUT holds all 32 bits
+    for value in (0x11223344, 0xFFFFFFFF, 0x00000000, 0xA55AC33C, harness.timeout_word()):
+        await harness.write_register(dut, harness.TIMEOUT, value)
+        assert await harness.read_register(dut, harness.TIMEOUT) == value
+
+    # Any write clears ERRCNT, read-only and unmapped addresses ignore writes
+    await harness.write_register(dut, harness.CTRL, harness.CTRL_START)
+    await harness.write_register(dut, harness.ERRCNT, 0x1234)
+    assert await harness.read_register(dut, harness.ERRCNT) == 0
+    await harness.write_register(dut, harness.SCAN, 0xFFFFFFFF)
+    assert await harness.read_register(dut, harness.SCAN) == 0
+    await harness.write_register(dut, harness.LOCKTIME, 0xFFFFFFFF)
+    assert await harness.read_register(dut, harness.LOCKTIME) < 64
+    await harness.write_register(dut, harness.STATUS, 0xFFFFFFFF)
+    status = harness.decode_status(await harness.read_register(dut, harness.STATUS))
+    assert status["timeouts"] == [] and status["unreachable"] == [] and not status["scan_done"], status
+    for address in (0x0C, 0x15, 0x1F):
+        await harness.write_register(dut, address, 0xFFFFFFFF)
+        assert await harness.read_register(dut, address) == 0
+
+    # CODE reads give the codes in use until the override is set
+    override = [5, 17, 99, 120, 1, 77]
+    for i, code in enumerate(override):
+        await harness.write_register(dut, harness.CODE0 + i, code | 0x80)
+    in_use = await read_codes(dut)
+    assert in_use == harness.split_codes(harness.known(dut.dac_code.value, "dac_code")), in_use
+    assert in_use != override
+
+    # Override codes drive dac_code and hold training
+    await harness.update_ctrl(dut, harness.CTRL_CODE_OVERRIDE)
+    await wait_cycles(dut, 2)
+    assert await read_codes(dut) == override
+    assert harness.split_codes(harness.known(dut.dac_code.value, "dac_code")) == override
+    status = harness.decode_status(await harness.read_register(dut, harness.STATUS))
+    assert status["state"] == "IDLE", status
+    held = await harness.read_register(dut, harness.LOCKTIME)
+    await wait_cycles(dut, 40)
+    assert await harness.read_register(dut, harness.LOCKTIME) == held
+    assert harness.split_codes(harness.known(dut.dac_code.value, "dac_code")) == override
+
+    # Training resumes when the override is cleared
+    await harness.update_ctrl(dut, 0, harness.CTRL_CODE_OVERRIDE)
+    await wait_cycles(dut, 4)
+    status = harness.decode_status(await harness.read_register(dut, harness.STATUS))
+    assert status["state"] != "IDLE", status
+    assert await harness.read_register(dut, harness.LOCKTIME) > held
+
+
+# Injected symbol errors
+
+@cocotb.test(timeout_time=TRAIN_US, timeout_unit="us")
+async def symbol_errors_counted(dut):
+    """Seven spaced wrong symbols give ERRCNT 7, and a write clears it."""
+    afe, result = await trained(dut, lane_params("tt", 109), 109)
+    check_locked(result)
+    await wait_cycles(dut, 32)
+    assert await harness.read_register(dut, harness.ERRCNT) == 0
+
+    # Space the errors by an odd number of rx_clk cycles so that both word halves are hit
+    for index in range(7):
+        afe.corrupt(1)
+        for _ in range(41 + 2 * index):
+            await RisingEdge(dut.rx_clk)
+    await wait_cycles(dut, 16)
+    count = await harness.read_register(dut, harness.ERRCNT)
+    assert count == 7, f"ERRCNT {count} after 7 wrong symbols"
+    status = harness.decode_status(await harness.read_register(dut, harness.STATUS))
+    assert status["locked"] and status["state"] == "LOCKED", status
+    await harness.write_register(dut, harness.ERRCNT, 0)
+    assert await harness.read_register(dut, harness.ERRCNT) == 0
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def error_count_saturates(dut):
+    """A long run of wrong symbols takes ERRCNT to 0xFFFF without wrapping, and it stays there."""
+    afe, result = await trained(dut, lane_params("tt", 110), 110)
+    check_locked(result)
+
+    # Corrupt 256 words at a time until saturation
+    chunk_cycles = 256
+    counts = [0]
+    for _ in range(40):
+        afe.corrupt(16 * chunk_cycles)
+        await wait_cycles(dut, chunk_cycles)
+        counts.append(await harness.read_register(dut, harness.ERRCNT))
+        if counts[-1] == SATURATED:
+            break
+    dut._log.info(f"ERRCNT by chunk: {counts}")
+    assert counts[-1] == SATURATED, f"ERRCNT {counts[-1]:#x} after {len(counts) - 1} chunks"
+    assert all(b >= a for a, b in zip(counts, counts[1:])), f"ERRCNT went down: {counts}"
+
+    # Saturated under more errors, and after they stop
+    afe.corrupt(16 * chunk_cycles)
+    for _ in range(chunk_cycles // 16):
+        await wait_cycles(dut, 16)
+        assert await harness.read_register(dut, harness.ERRCNT) == SATURATED
+    await wait_cycles(dut, 128)
+    assert await harness.read_register(dut, harness.ERRCNT) == SATURATED
+    status = harness.decode_status(await harness.read_register(dut, harness.STATUS))
+    assert status["locked"] and status["state"] == "LOCKED", status
+
+
+# Reset during training
+
+# Cycles to stay in the state before rst_n is asserted
+RESET_DEPTH = {"SETTLE": 30, "OFFSET": 150, "THRESH": 250, "LOCK": 2}
+
+
+async def reset_in_state(dut, state, seed):
+    params = lane_params("tt", seed)
+    lane = started_lane(dut, params)
+    _, reference = await trained(dut, params, seed, lane=lane)
+    check_locked(reference)
+
+    # Run the same lane again up to the state
+    await FallingEdge(dut.rx_clk)
+    lane.afe = Afe(params, seed=seed)
+    await harness.reset(dut)
+    for cycle in range(harness.WORST_TRAIN_CYCLES):
+        if harness.decode_status(await harness.read_register(dut, harness.STATUS))["state"] == state:
+            break
+    else:
+        raise AssertionError(f"training never reached {state}")
+    for _ in range(RESET_DEPTH[state]):
+        await RisingEdge(dut.clk125)
+    status = harness.decode_status(await harness.read_register(dut, harness.STATUS))
+    assert status["state"] == state, f"left {state} before the reset, in {status['state']}"
+    dut._log.info(f"asserting rst_n {cycle + RESET_DEPTH[state]} cycles into training, in {state}")
+
+    # Reset there, then train to lock
+    _, result = await trained(dut, params, seed, lane=lane)
+    check_locked(result)
+    assert result["order"] == reference["order"], (result, reference)
+    check_near(result["codes"], reference["codes"])
+    assert abs(result["locktime"] - reference["locktime"]) <= 3, (result["locktime"], reference["locktime"])
+
+
+@cocotb.test(timeout_time=2 * TRAIN_US, timeout_unit="us")
+async def reset_in_settle(dut):
+    """rst_n asserted in SETTLE: training restarts and locks on the undisturbed run's codes."""
+    await reset_in_state(dut, "SETTLE", 111)
+
+
+@cocotb.test(timeout_time=2 * TRAIN_US, timeout_unit="us")
+async def reset_in_offset(dut):
+    """rst_n asserted in OFFSET: training restarts and locks on the undisturbed run's codes."""
+    await reset_in_state(dut, "OFFSET", 112)
+
+
+@cocotb.test(timeout_time=2 * TRAIN_US, timeout_unit="us")
+async def reset_in_thresh(dut):
+    """rst_n asserted in THRESH: training restarts and locks on the undisturbed run's codes."""
+    await reset_in_state(dut, "THRESH", 113)
+
+
+@cocotb.test(timeout_time=2 * TRAIN_US, timeout_unit="us")
+async def reset_in_lock(dut):
+    """rst_n asserted in LOCK: training restarts and locks on the undisturbed run's codes."""
+    await reset_in_state(dut, "LOCK", 114)
+
+
+# rx_data timing
+
+@cocotb.test(timeout_time=len(RX_DELAYS_NS) * TRAIN_US, timeout_unit="us")
+async def rx_data_delay(dut):
+    """rx_data changing 0.1 to 1.8 ns after rx_clk rises gives the same codes and the same words."""
+    params = lane_params("tt", 115)
+    lane = started_lane(dut, params)
+    runs = {}
+    for delay in RX_DELAYS_NS:
+        lane.delay_ns = delay
+        _, result = await trained(dut, params, 115, lane=lane)
+        check_locked(result)
+        words = await capture_words(dut, 16)
+        check_pattern(words, 7, 6)
+        runs[delay] = (result["codes"], result["locktime"], words)
+        dut._log.info(f"rx_data {delay} ns after rx_clk: codes {result['codes']}, LOCKTIME {result['locktime']}")
+    first = runs[RX_DELAYS_NS[0]]
+    differing = [delay for delay, run in runs.items() if run != first]
+    assert not differing, f"rx_data delays {differing} ns differ from {RX_DELAYS_NS[0]} ns"
