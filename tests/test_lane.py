@@ -73,16 +73,19 @@ def test_fit_dac_known_line():
         lane.fit_dac(codes[:1], outputs[:1])
 
 
-def synthetic_characterisation(settled, delay_e, vdd=1.8, step=2e-12):
-    """A record shaped like the characterisation run: a pulse from idle, then the stair."""
+def synthetic_characterisation(level_volts, delay_e, vdd=1.8, step=2e-12):
+    """A record shaped like the characterisation run: a pulse from idle, then the level run.
+
+    Each symbol of the level run holds LEVEL_VOLTS[level] around its sampling instant 600 ps after its driver slot.
+    """
     stop = lane.START + len(lane.CHARACTERISE_SIDE) * UI + lane.CHARACTERISE_TAIL
     time = np.arange(0, stop, step)
     signal = np.zeros(time.size)
 
-    # Delay the stair as the channel does
-    for level in range(4):
-        begin = lane.START + (lane.STAIR_START + level * lane.STAIR_STEP) * UI + 300e-12
-        signal[time >= begin] = settled[level]
+    # Hold each level-run symbol over its UI, delayed as the channel does
+    for n, level in enumerate(lane.LEVEL_RUN_LEVELS):
+        begin = lane.START + (lane.LEVEL_RUN_FIRST + n) * UI + 350e-12
+        signal[(time >= begin) & (time < begin + UI)] = level_volts[level]
     bump = np.clip(1 - np.abs(time - lane.START - 600e-12) / UI, 0, None)
     signal = signal + 0.5 * prbs.LEVEL_VOLTS[2] * bump
     clock_e = np.where(((time - delay_e) % 1e-9) < 0.5e-9, vdd, 0.0)
@@ -92,13 +95,16 @@ def synthetic_characterisation(settled, delay_e, vdd=1.8, step=2e-12):
 
 
 def test_characterisation_known_record():
-    print("settled levels, pulse peak and clock delay of a synthetic record")
-    settled = np.array([-0.3, -0.1, 0.1, 0.3])
-    record = synthetic_characterisation(settled, delay_e=130e-12)
+    print("level means, pulse peak and clock delay of a synthetic record")
+    level_volts = np.array([-0.3, -0.1, 0.1, 0.3])
+    record = synthetic_characterisation(level_volts, delay_e=130e-12)
     result = lane.analyse_characterisation(record, 1.8)
-    assert result.settled == pytest.approx(settled, abs=1e-9)
+    assert result.level_means == pytest.approx(level_volts, abs=1e-9)
+    assert result.level_values == pytest.approx(level_volts[lane.LEVEL_RUN_LEVELS], abs=1e-9)
     assert result.peak_delay == pytest.approx(600e-12, abs=3e-12)
     assert result.cursors[0] == pytest.approx(0.5, rel=1e-2)
+    assert result.cursors[1] == pytest.approx(0.0, abs=1e-3)
+    assert max(result.cursors) == lane.POST_CURSORS
     assert result.clock_delay == pytest.approx(130e-12, abs=3e-12)
     assert abs(result.duty_error) < 3e-12
 
@@ -252,8 +258,7 @@ def test_analyse_lane_dead_rx_data():
 
 def test_lane_model_is_nominal_whatever_the_logic_bench_uses():
     print("the lane's model has no offsets and no noise, and a +30 mV offset elsewhere leaves its codes alone")
-    settled = np.array([-0.3, -0.1, 0.1, 0.3])
-    record = synthetic_characterisation(settled, delay_e=130e-12)
+    record = synthetic_characterisation(np.array([-0.3, -0.1, 0.1, 0.3]), delay_e=130e-12)
     characterisation = lane.analyse_characterisation(record, 1.8)
     corner = lane.Corner("tt", 1.8, None, None, None)
     codes = np.array(lane.DAC_CODES)
@@ -264,3 +269,17 @@ def test_lane_model_is_nominal_whatever_the_logic_bench_uses():
     assert afe.Afe(logic_case).ideal_codes()[5] != before[5]
     assert afe.Afe(params).ideal_codes() == before
     assert params.offsets_v == [0.0] * 6
+
+
+def test_clock_source_starts_at_zero():
+    print("the bench clock starts from zero at its delay, so the board capacitors charge to no offset")
+    for crossing, delay in ((130e-12, 130e-12), (630e-12, 130e-12), (-70e-12, 430e-12)):
+        lines = lanedeck.clock_source(crossing)
+        for line in lines[:2]:
+            words = line.split("sin(")[1].rstrip(")").split()
+            offset, amplitude, frequency, start, damping, phase = (float(w) for w in words)
+            assert offset == 0.0 and phase == 0.0 and damping == 0.0
+            assert frequency == pytest.approx(2e9)
+            assert start == pytest.approx(delay, abs=1e-15)
+            assert abs(amplitude) == pytest.approx(lanedeck.CLOCK_AMPLITUDE)
+        assert float(lines[0].split()[4]) == -float(lines[1].split()[4])

@@ -32,19 +32,21 @@ TIME_STEP = 10e-12
 OP_LIMIT = 0.020
 DRIVER_COMMON_MODES = (0.0, 0.8, 1.6)
 
-# One symbol at +a from an idle, settled lane, then a stair of the four levels
+# One symbol at +a from an idle, settled lane, then a short PRBS7 run for the level map. The map is fitted to
+# random data rather than to a stair, because the CTLE compresses fast swings more than slow ones.
 PULSE_TAIL = 22
-STAIR_STEP = 8
 POST_CURSORS = 20
+LEVEL_RUN_START = 96
+LEVEL_RUN = 40
+LEVEL_RUN_LEVELS = np.roll(prbs.pam4_prbs7_symbols(prbs.PRBS7_PERIOD), -LEVEL_RUN_START)[:LEVEL_RUN]
 CHARACTERISE_SIDE = ([prbs.LEVEL_VOLTS[2]] + [0.0] * (PULSE_TAIL - 1)
-                     + [volts for volts in prbs.LEVEL_VOLTS for _ in range(STAIR_STEP)])
-STAIR_START = PULSE_TAIL
-SETTLED_SYMBOLS = 3
+                     + list(prbs.LEVEL_VOLTS[LEVEL_RUN_LEVELS]))
+LEVEL_RUN_FIRST = PULSE_TAIL
 
-# The stair's first edge reaches the slicers a channel delay after it leaves the driver
+# The level run's first edge reaches the slicers a channel delay after it leaves the driver
 PULSE_GUARD = 250e-12
 
-# The stair's last samples arrive a pulse delay after the driver's last symbol
+# The level run's last samples arrive a pulse delay after the driver's last symbol
 CHARACTERISE_TAIL = 2e-9
 
 CLOCK_SETTLE = 4e-9
@@ -86,15 +88,15 @@ class Corner:
 
 @dataclass
 class Characterisation:
-    settled: np.ndarray
+    level_means: np.ndarray
     pulse_time: np.ndarray
     pulse: np.ndarray
     peak_delay: float
     cursors: dict
     clock_delay: float
     duty_error: float
-    stair_index: np.ndarray
-    stair_values: np.ndarray
+    level_index: np.ndarray
+    level_values: np.ndarray
 
 
 def corner_from_environment():
@@ -181,7 +183,7 @@ def report_op(what, found, vcm_rx, vcm_ck):
     return max(abs(pad), abs(clock))
 
 
-# Pulse response, settled levels and clock delay
+# Pulse response, level run and clock delay
 
 def characterise(corner):
     stop = START + len(CHARACTERISE_SIDE) * UI + CHARACTERISE_TAIL
@@ -209,12 +211,12 @@ def analyse_characterisation(record, vdd):
     pulse = (signal[pulse_window] - base) / step
     peak_delay, cursors = pulse_cursors(pulse_time, pulse, after=POST_CURSORS)
 
-    # Sample the stair at its sampling instants, and average the last three of each step
-    stair_index = np.arange(STAIR_START, STAIR_START + 4 * STAIR_STEP)
-    stair_values = waves.sample(time, signal, START + peak_delay + stair_index * UI)
-    settled = stair_values.reshape(4, STAIR_STEP)[:, -SETTLED_SYMBOLS:].mean(axis=1)
-    if not np.all(np.diff(settled) > 0):
-        raise ValueError(f"settled levels {settled} are not in order")
+    # Sample the level run at its sampling instants, and check that its level means are in order
+    level_index = np.arange(LEVEL_RUN_FIRST, LEVEL_RUN_FIRST + LEVEL_RUN)
+    level_values = waves.sample(time, signal, START + peak_delay + level_index * UI)
+    level_means = np.array([level_values[LEVEL_RUN_LEVELS == level].mean() for level in range(4)])
+    if not np.all(np.diff(level_means) > 0):
+        raise ValueError(f"level means {level_means} of the level run are not in order")
 
     # Clock delay from the bench clock's rising crossings to each slicer clock edge
     edges_e = waves.crossings(time, record[WAVE_NODES["ck_e"]], vdd / 2, rising=True)
@@ -226,8 +228,8 @@ def analyse_characterisation(record, vdd):
     delay_o = lanedeck.circular_mean(list(edges_o), UI)
     clock_delay = lanedeck.circular_mean([delay_e, delay_o], UI)
     duty_error = ((delay_o - delay_e + UI / 2) % UI) - UI / 2
-    return Characterisation(settled, pulse_time, pulse, peak_delay, cursors, clock_delay, duty_error,
-                            stair_index, stair_values)
+    return Characterisation(level_means, pulse_time, pulse, peak_delay, cursors, clock_delay, duty_error,
+                            level_index, level_values)
 
 
 def pulse_cursors(pulse_time, pulse, before=2, after=8):
@@ -286,8 +288,8 @@ def fit_dac(codes, outputs):
 def afe_parameters(corner, characterisation, dac_codes, dac_volts):
     """The model of the nominal lane at this corner: no offsets and no noise."""
     cursors = pulse.extend_tail(characterisation.cursors)
-    linear = pulse.linear_response(cursors, CHARACTERISE_SIDE, characterisation.stair_index)
-    fit = pulse.fit_level_map_samples(linear, characterisation.stair_values, sum(cursors.values()))
+    linear = pulse.linear_response(cursors, CHARACTERISE_SIDE, characterisation.level_index)
+    fit = pulse.fit_level_map_samples(linear, characterisation.level_values, sum(cursors.values()))
     return afe.AfeParams(corner=corner.name, cursors=dict(cursors), level_map=fit,
                          dac_codes=[int(c) for c in dac_codes], dac_volts=[float(v) for v in dac_volts],
                          offsets_v=[0.0] * 6, noise_v=0.0, latency_cycles=MODEL_LATENCY_CYCLES,
@@ -304,8 +306,8 @@ def prepare(corner):
     cursors = characterisation.cursors
     others = {k: v for k, v in cursors.items() if k != 0}
     a = prbs.LEVEL_VOLTS[2]
-    print("lane: settled levels at the slicer input (mV): "
-          + " ".join(f"{v * 1e3:.1f}" for v in characterisation.settled), flush=True)
+    print("lane: level means of the characterisation's PRBS7 run at the slicer input (mV): "
+          + " ".join(f"{v * 1e3:.1f}" for v in characterisation.level_means), flush=True)
     print("lane: cursors " + " ".join(f"h{k} {v:.4f}" for k, v in sorted(cursors.items())), flush=True)
     report("h0", cursors[0])
     report("isi_sum", sum(others.values()))
@@ -320,6 +322,10 @@ def prepare(corner):
     report("dac_lsb_mv", fit_dac(dac_codes, dac_volts)[0] * 1e3)
 
     params = afe_parameters(corner, characterisation, dac_codes, dac_volts)
+    levels = pulse.mapped_levels(params.level_map, cursors[0])
+    print(f"lane: level map gain {params.level_map['gain']:.4f}, cubic {params.level_map['cubic']:.4f} per V^2, "
+          f"{len(params.cursors)} cursors with the fitted tail summing to {sum(params.cursors.values()):.4f}; "
+          "isolated levels at the main cursor (mV) " + " ".join(f"{v * 1e3:.1f}" for v in levels), flush=True)
     params.to_json(corner.folder / "afe.json")
     print(f"lane: model parameters written to {corner.folder / 'afe.json'}", flush=True)
     return characterisation, params

@@ -24,10 +24,14 @@ def code_nodes(codes):
 
 
 def clock_source(crossing):
-    """The 2 GHz bench clock, differential, with a rising zero crossing at time CROSSING (modulo its period)."""
-    phase = -360.0 * ((crossing * CLOCK_HZ) % 1.0)
-    return [f"vck_p ck_src_p 0 sin(0 {CLOCK_AMPLITUDE} {CLOCK_HZ:g} 0 0 {phase:.4f})",
-            f"vck_n ck_src_n 0 sin(0 {-CLOCK_AMPLITUDE} {CLOCK_HZ:g} 0 0 {phase:.4f})",
+    """The 2 GHz bench clock, differential, with a rising zero crossing at time CROSSING (modulo its period).
+
+    The sine starts at zero after a delay rather than with a phase, because the operating point charges the board
+    capacitors to the source's value at time zero, which would then sit on the pads as a differential offset.
+    """
+    delay = crossing % (1.0 / CLOCK_HZ)
+    return [f"vck_p ck_src_p 0 sin(0 {CLOCK_AMPLITUDE} {CLOCK_HZ:g} {delay:.6e} 0 0)",
+            f"vck_n ck_src_n 0 sin(0 {-CLOCK_AMPLITUDE} {CLOCK_HZ:g} {delay:.6e} 0 0)",
             "rck_p ck_src_p ck_r_p 50", "rck_n ck_src_n ck_r_n 50",
             f"cck_p ck_r_p ckpadp {BOARD_CAP}", f"cck_n ck_r_n ckpadn {BOARD_CAP}"]
 
