@@ -283,3 +283,19 @@ def test_clock_source_starts_at_zero():
             assert start == pytest.approx(delay, abs=1e-15)
             assert abs(amplitude) == pytest.approx(lanedeck.CLOCK_AMPLITUDE)
         assert float(lines[0].split()[4]) == -float(lines[1].split()[4])
+
+
+def test_placed_codes_midway_between_isolated_levels():
+    print("characterisation codes midway between the isolated levels, and mid-scale for a falling DAC")
+    codes = np.array(lane.DAC_CODES)
+    volts = (codes - 63.5) * 7e-3
+    placed = lane.placed_codes(0.6, codes, volts)
+    hi = 0.6 * (0.4 + 0.4 / 3) / 2
+    assert placed["ce_hi"] == placed["co_hi"] == round(hi / 7e-3 + 63.5)
+    assert placed["ce_lo"] == placed["co_lo"] == round(-hi / 7e-3 + 63.5)
+    assert placed["ce_mid"] in (63, 64)
+    assert lane.placed_codes(0.8, codes, volts)["ce_hi"] > placed["ce_hi"]
+    assert lane.placed_codes(0.6, codes, volts[::-1]) == lane.midscale_codes()
+    assert lane.placed_codes(5.0, codes, volts)["ce_hi"] == 127
+    with pytest.raises(ValueError):
+        lane.placed_codes(-0.1, codes, volts)

@@ -43,6 +43,9 @@ CHARACTERISE_SIDE = ([prbs.LEVEL_VOLTS[2]] + [0.0] * (PULSE_TAIL - 1)
                      + list(prbs.LEVEL_VOLTS[LEVEL_RUN_LEVELS]))
 LEVEL_RUN_FIRST = PULSE_TAIL
 
+# Only the main cursor is taken from the first pulse
+FIRST_PULSE_TAIL = 4
+
 # The level run's first edge reaches the slicers a channel delay after it leaves the driver
 PULSE_GUARD = 250e-12
 
@@ -185,14 +188,55 @@ def report_op(what, found, vcm_rx, vcm_ck):
 
 # Pulse response, level run and clock delay
 
-def characterise(corner):
+def characterise(corner, codes):
+    """The pulse and the level run with the slicers clocking at the given codes."""
     stop = START + len(CHARACTERISE_SIDE) * UI + CHARACTERISE_TAIL
-    vectors = " ".join(WAVE_NODES[name] for name in ("dp", "dn", "ck_e", "ck_o"))
-    text = write_deck(corner, f"giera lane characterisation {corner.name}", CHARACTERISE_SIDE, midscale_codes(), 0.0,
-                      control([f"tran {TIME_STEP:g} {stop:.4e}", f"wrdata characterise.txt {vectors}"]))
+    names = [WAVE_NODES[name] for name in ("dp", "dn", "ck_e", "ck_o")]
+    text = write_deck(corner, f"giera lane characterisation {corner.name}", CHARACTERISE_SIDE, codes, 0.0,
+                      control([f"tran {TIME_STEP:g} {stop:.4e}", "wrdata characterise.txt " + " ".join(names)]))
     spice.run(text, corner.folder, "characterise")
-    record = waves.read(corner.folder / "characterise.txt", list(WAVE_NODES[n] for n in ("dp", "dn", "ck_e", "ck_o")), end_time=stop * 0.999)
+    record = waves.read(corner.folder / "characterise.txt", names, end_time=stop * 0.999)
     return analyse_characterisation(record, corner.vdd)
+
+
+def first_pulse(corner):
+    """The main cursor of a pulse taken with every DAC at mid-scale, to place the characterisation's codes."""
+    stop = START + FIRST_PULSE_TAIL * UI + CHARACTERISE_TAIL
+    names = [WAVE_NODES[name] for name in ("dp", "dn")]
+    text = write_deck(corner, f"giera lane first pulse {corner.name}", CHARACTERISE_SIDE[:FIRST_PULSE_TAIL],
+                      midscale_codes(), 0.0,
+                      control([f"tran {TIME_STEP:g} {stop:.4e}", "wrdata first_pulse.txt " + " ".join(names)]))
+    spice.run(text, corner.folder, "first_pulse")
+    record = waves.read(corner.folder / "first_pulse.txt", names, end_time=stop * 0.999)
+    time = record["time"]
+    signal = record[WAVE_NODES["dp"]] - record[WAVE_NODES["dn"]]
+    base_window = (time > START - 3 * UI) & (time <= START)
+    window = (time >= START - 2 * UI) & (time <= stop)
+    if not base_window.any() or not window.any():
+        raise ValueError("the first pulse record misses its base or its pulse")
+    pulse_record = (signal[window] - float(np.mean(signal[base_window]))) / prbs.LEVEL_VOLTS[2]
+    return pulse_cursors(time[window] - START, pulse_record, after=2)[1][0]
+
+
+def placed_codes(main_cursor, dac_codes, dac_volts):
+    """Codes that put lo, mid and hi midway between the isolated levels at the main cursor.
+
+    The slicers' kickback depends on where their thresholds sit, so the characterisation runs near the codes that
+    training will find. A DAC that does not rise with code gets mid-scale codes.
+    """
+    dac_codes, dac_volts = np.asarray(dac_codes, dtype=float), np.asarray(dac_volts, dtype=float)
+    if main_cursor <= 0 or not np.isfinite(main_cursor):
+        raise ValueError(f"main cursor {main_cursor} is not positive")
+    if not np.all(np.diff(dac_volts) > 0):
+        return midscale_codes()
+    levels = main_cursor * prbs.LEVEL_VOLTS
+    thresholds = {"lo": (levels[0] + levels[1]) / 2, "mid": 0.0, "hi": (levels[2] + levels[3]) / 2}
+    codes = {}
+    for half in "eo":
+        for slicer, threshold in thresholds.items():
+            code = int(round(float(np.interp(threshold, dac_volts, dac_codes))))
+            codes[f"c{half}_{slicer}"] = min(max(code, 0), 127)
+    return codes
 
 
 def analyse_characterisation(record, vdd):
@@ -301,8 +345,18 @@ def prepare(corner):
     with step("operating point"):
         report("op_cm_error_mv", operating_point(corner) * 1e3)
 
+    with step("DAC transfer"):
+        dac_codes, dac_volts = dac_transfer(corner)
+    report("dac_lsb_mv", fit_dac(dac_codes, dac_volts)[0] * 1e3)
+
+    with step("first pulse"):
+        main_cursor = first_pulse(corner)
+    codes = placed_codes(main_cursor, dac_codes, dac_volts)
+    print(f"lane: first pulse h0 {main_cursor:.4f}, characterisation codes "
+          + " ".join(f"{name} {code}" for name, code in codes.items()), flush=True)
+
     with step("characterisation"):
-        characterisation = characterise(corner)
+        characterisation = characterise(corner, codes)
     cursors = characterisation.cursors
     others = {k: v for k, v in cursors.items() if k != 0}
     a = prbs.LEVEL_VOLTS[2]
@@ -316,10 +370,6 @@ def prepare(corner):
     report("peak_delay_ps", characterisation.peak_delay * 1e12)
     report("clock_delay_ps", characterisation.clock_delay * 1e12)
     report("duty_error_ps", abs(characterisation.duty_error) * 1e12)
-
-    with step("DAC transfer"):
-        dac_codes, dac_volts = dac_transfer(corner)
-    report("dac_lsb_mv", fit_dac(dac_codes, dac_volts)[0] * 1e3)
 
     params = afe_parameters(corner, characterisation, dac_codes, dac_volts)
     levels = pulse.mapped_levels(params.level_map, cursors[0])
