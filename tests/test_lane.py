@@ -299,3 +299,12 @@ def test_placed_codes_midway_between_isolated_levels():
     assert lane.placed_codes(5.0, codes, volts)["ce_hi"] == 127
     with pytest.raises(ValueError):
         lane.placed_codes(-0.1, codes, volts)
+
+
+def test_clock_delay_counts_from_the_bench_crossing():
+    print("the clock delay is taken from the bench clock's own crossing, in both directions")
+    record = synthetic_characterisation(np.array([-0.3, -0.1, 0.1, 0.3]), delay_e=130e-12)
+    assert lane.analyse_characterisation(record, 1.8, 100e-12).clock_delay == pytest.approx(30e-12, abs=3e-12)
+    assert lane.analyse_characterisation(record, 1.8, -100e-12).clock_delay == pytest.approx(230e-12, abs=3e-12)
+    delay, duty = lane.clock_delays(record, 1.8, 20e-12)
+    assert delay == pytest.approx(110e-12, abs=3e-12) and abs(duty) < 3e-12

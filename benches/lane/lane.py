@@ -43,8 +43,8 @@ CHARACTERISE_SIDE = ([prbs.LEVEL_VOLTS[2]] + [0.0] * (PULSE_TAIL - 1)
                      + list(prbs.LEVEL_VOLTS[LEVEL_RUN_LEVELS]))
 LEVEL_RUN_FIRST = PULSE_TAIL
 
-# Only the main cursor is taken from the first pulse
-FIRST_PULSE_TAIL = 4
+# Only the main cursor, the peak and the clock delay are taken from the first pulse
+FIRST_PULSE_TAIL = 10
 
 # The level run's first edge reaches the slicers a channel delay after it leaves the driver
 PULSE_GUARD = 250e-12
@@ -188,21 +188,25 @@ def report_op(what, found, vcm_rx, vcm_ck):
 
 # Pulse response, level run and clock delay
 
-def characterise(corner, codes):
-    """The pulse and the level run with the slicers clocking at the given codes."""
+def characterise(corner, codes, crossing):
+    """The pulse and the level run with the slicers clocking at the given codes and bench clock crossing."""
     stop = START + len(CHARACTERISE_SIDE) * UI + CHARACTERISE_TAIL
     names = [WAVE_NODES[name] for name in ("dp", "dn", "ck_e", "ck_o")]
-    text = write_deck(corner, f"giera lane characterisation {corner.name}", CHARACTERISE_SIDE, codes, 0.0,
+    text = write_deck(corner, f"giera lane characterisation {corner.name}", CHARACTERISE_SIDE, codes, crossing,
                       control([f"tran {TIME_STEP:g} {stop:.4e}", "wrdata characterise.txt " + " ".join(names)]))
     spice.run(text, corner.folder, "characterise")
     record = waves.read(corner.folder / "characterise.txt", names, end_time=stop * 0.999)
-    return analyse_characterisation(record, corner.vdd)
+    return analyse_characterisation(record, corner.vdd, crossing)
 
 
 def first_pulse(corner):
-    """The main cursor of a pulse taken with every DAC at mid-scale, to place the characterisation's codes."""
+    """Main cursor, peak delay and clock delay of a pulse taken with every DAC at mid-scale.
+
+    They place the characterisation's codes and its bench clock, so that the slicers kick back there as they will
+    in the PRBS runs.
+    """
     stop = START + FIRST_PULSE_TAIL * UI + CHARACTERISE_TAIL
-    names = [WAVE_NODES[name] for name in ("dp", "dn")]
+    names = [WAVE_NODES[name] for name in ("dp", "dn", "ck_e", "ck_o")]
     text = write_deck(corner, f"giera lane first pulse {corner.name}", CHARACTERISE_SIDE[:FIRST_PULSE_TAIL],
                       midscale_codes(), 0.0,
                       control([f"tran {TIME_STEP:g} {stop:.4e}", "wrdata first_pulse.txt " + " ".join(names)]))
@@ -215,7 +219,9 @@ def first_pulse(corner):
     if not base_window.any() or not window.any():
         raise ValueError("the first pulse record misses its base or its pulse")
     pulse_record = (signal[window] - float(np.mean(signal[base_window]))) / prbs.LEVEL_VOLTS[2]
-    return pulse_cursors(time[window] - START, pulse_record, after=2)[1][0]
+    peak_delay, cursors = pulse_cursors(time[window] - START, pulse_record, after=2)
+    clock_delay, _ = clock_delays(record, corner.vdd)
+    return cursors[0], peak_delay, clock_delay
 
 
 def placed_codes(main_cursor, dac_codes, dac_volts):
@@ -239,7 +245,8 @@ def placed_codes(main_cursor, dac_codes, dac_volts):
     return codes
 
 
-def analyse_characterisation(record, vdd):
+def analyse_characterisation(record, vdd, crossing=0.0):
+    """Pulse cursors, level run and clock delay of a characterisation record whose bench clock rises at CROSSING."""
     time = record["time"]
     signal = record[WAVE_NODES["dp"]] - record[WAVE_NODES["dn"]]
 
@@ -262,18 +269,24 @@ def analyse_characterisation(record, vdd):
     if not np.all(np.diff(level_means) > 0):
         raise ValueError(f"level means {level_means} of the level run are not in order")
 
-    # Clock delay from the bench clock's rising crossings to each slicer clock edge
+    clock_delay, duty_error = clock_delays(record, vdd, crossing)
+    return Characterisation(level_means, pulse_time, pulse, peak_delay, cursors, clock_delay, duty_error,
+                            level_index, level_values)
+
+
+def clock_delays(record, vdd, crossing=0.0):
+    """Delay from the bench clock's rising crossings to the slicer clocks' rising edges, and their duty error."""
+    time = record["time"]
     edges_e = waves.crossings(time, record[WAVE_NODES["ck_e"]], vdd / 2, rising=True)
     edges_o = waves.crossings(time, record[WAVE_NODES["ck_o"]], vdd / 2, rising=True)
     edges_e, edges_o = edges_e[edges_e > CLOCK_SETTLE], edges_o[edges_o > CLOCK_SETTLE]
     if edges_e.size < 4 or edges_o.size < 4:
         raise ValueError(f"the divider gave {edges_e.size} ck_e and {edges_o.size} ck_o edges after 4 ns")
-    delay_e = lanedeck.circular_mean(list(edges_e), UI)
-    delay_o = lanedeck.circular_mean(list(edges_o), UI)
+    delay_e = lanedeck.circular_mean(list(edges_e - crossing), UI)
+    delay_o = lanedeck.circular_mean(list(edges_o - crossing), UI)
     clock_delay = lanedeck.circular_mean([delay_e, delay_o], UI)
     duty_error = ((delay_o - delay_e + UI / 2) % UI) - UI / 2
-    return Characterisation(level_means, pulse_time, pulse, peak_delay, cursors, clock_delay, duty_error,
-                            level_index, level_values)
+    return clock_delay, duty_error
 
 
 def pulse_cursors(pulse_time, pulse, before=2, after=8):
@@ -350,13 +363,16 @@ def prepare(corner):
     report("dac_lsb_mv", fit_dac(dac_codes, dac_volts)[0] * 1e3)
 
     with step("first pulse"):
-        main_cursor = first_pulse(corner)
+        main_cursor, first_peak, first_delay = first_pulse(corner)
     codes = placed_codes(main_cursor, dac_codes, dac_volts)
-    print(f"lane: first pulse h0 {main_cursor:.4f}, characterisation codes "
-          + " ".join(f"{name} {code}" for name, code in codes.items()), flush=True)
+    first_crossing = clock_crossing(first_peak, first_delay)
+    print(f"lane: first pulse h0 {main_cursor:.4f}, peak {first_peak * 1e12:.1f} ps, clock delay "
+          f"{first_delay * 1e12:.1f} ps; characterisation codes "
+          + " ".join(f"{name} {code}" for name, code in codes.items())
+          + f", bench clock crossing {first_crossing * 1e12:.1f} ps", flush=True)
 
     with step("characterisation"):
-        characterisation = characterise(corner, codes)
+        characterisation = characterise(corner, codes, first_crossing)
     cursors = characterisation.cursors
     others = {k: v for k, v in cursors.items() if k != 0}
     a = prbs.LEVEL_VOLTS[2]
