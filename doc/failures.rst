@@ -108,3 +108,61 @@ bench. None comes from the model or from an extracted layout.
      - ck_e rose in 64 ps (20 to 80 %) at ss.
      - The driver PMOS was too weak.
      - The driver PMOS is W=20 (nf=2) and the stage before it 6.5/3.
+   * - cml_div
+     - The 4 % longer load in each latch was a built-in offset, a static quadrature error that the layout would
+       have had to copy.
+     - The offset was there only to start the divider in a simulator without noise.
+     - Both loads of each latch are equal (L = 5.321 um). Every transient deck starts the loop with
+       ``.ic v(ip)=0.8 vdd v(in)=0.55 vdd`` on the first latch's outputs, with no source. The lane carries PRBS7
+       with no error at tt, ss and ff on the symmetric divider (lane bench, schematic).
+   * - lane bench
+     - The thr_dac transfer at all 128 codes in one operating point, with KLU, was stopped after 3 minutes at
+       9.6 GB of memory.
+     - 128 DAC instances with their high-impedance unit mirrors made one very large operating point.
+     - The transfer is taken at ten probe codes (0, 16, 32, 48, 63, 64, 80, 96, 112, 127) in 4 s, and the model
+       interpolates between them.
+   * - lane bench
+     - With the characterisation shortened to 8-UI stair steps, the settled levels at tt read -288.9, -107.9,
+       87.8 and 289.8 mV, 20 mV apart at the inner pair.
+     - The pulse decays slowly over tens of UIs, so each step had not settled, and cursors to h8 leave out about
+       3 % of the DC gain at tt and 12 % at ss.
+     - The pulse is recorded to h20 and continued by a geometric tail fitted to h11 to h20.
+   * - lane bench
+     - A level map fitted to the stair's samples expanded the outer levels (cubic +0.09 per V^2 at tt and +0.26
+       at ss) and put them 10 mV (tt) and 35 mV (ss) outside the PRBS7 means on transistors. A free offset term
+       took +6.6 mV at ss.
+     - The CTLE compresses fast swings more than the slow ones of a stair, and at ss the stair's response also
+       depends on its history, which a static map cannot follow. The lane is symmetric, so an offset term only
+       absorbed that history.
+     - The map is odd (g1 x + g3 x^3) and is fitted to a 40-symbol PRBS7 run that follows the pulse in the
+       characterisation.
+   * - lane bench
+     - At ff the two PRBS7 runs decoded 104 symbols instead of 136 and the bench stopped, because ck_e missed
+       edges. At tt and ss the slicers sampled 110 to 128 ps after the pulse peak instead of on it.
+     - The bench clock's phase put up to 345 mV on each side at time zero. The operating point charged the
+       100 nF board capacitors to it, so the clock pads carried a DC offset for the whole run and moved the clock
+       buffers' crossings.
+     - The bench clock is a sine that starts from zero after a delay, with no phase, so the board capacitors
+       charge to no offset.
+   * - model bench
+     - A training that ended in a time-out raised an error, so the DAC-sign fault would have crashed the bench
+       instead of failing lock_time.
+     - The bench required a locked training before it printed anything.
+     - A time-out is printed as lock_us of 25.088 us, the longest training before STATUS reports it. With the
+       fault's patch the training ends in FAILED with all six slicers unreachable.
+   * - training runner
+     - The simulator's Python could not import the training test when the caller put the project root on its
+       path as a relative name.
+     - cocotb starts the simulator in the run folder and passes the caller's path on.
+     - tb/train.py puts the root on the path by its absolute name.
+   * - lane bench
+     - With every DAC at mid-scale and the bench clock at phase 0 in the characterisation, the pulse's slow tail
+       fitted past h20 summed to 0.12 at ss, the peak-distortion eye read 57, 18 and -6 mV at tt, ss and ff, and
+       the level map expanded at ff.
+     - The slicers' kickback on the CTLE output depends on where their thresholds sit and on when they regenerate
+       against the data, and both differed from the PRBS runs.
+     - An 8 ns first pulse at mid-scale gives h0, the peak and the clock delay. The characterisation then runs at
+       codes midway between the isolated levels and with the bench clock at the PRBS runs' phase. The tail now
+       spans 32 to 40 cursors, the peak-distortion eye reads 71, 79 and 19 mV, the map compresses at every corner,
+       and the model's four levels match the transistors' PRBS7 means within 1 mV at ss, 2.3 mV at ff and 7.2 mV
+       at tt (lane bench, schematic).
