@@ -128,8 +128,9 @@ run, and the table names that run. A finding that waits for a block bench or for
        a flow input delay typed as a share of the period reports positive hold slack.
      - high
      - The logic captures rx_data on the falling edge of rx_clk, 2 ns from where it changes.
-     - The logic bench case with rx_data changing 0.1 to 1.8 ns after the rising edge. The demux bench that sets
-       the flow's input delays, and flow_hold_slack, wait for the block benches and the flow.
+     - The logic bench case with rx_data changing 0.1 to 1.8 ns after the rising edge, held at no failure by the
+       project row logic_rx_delay. The demux bench that sets the flow's input delays, and flow_hold_slack, wait for
+       the block benches and the flow.
    * - R13
      - The eye budget used an ISI figure that its own main cursor rules out, because pulse samples add up to the
        DC level. On the lane as built, with cursors to h20, the peak-distortion eye is 71 mV at tt, 79 mV at ss
