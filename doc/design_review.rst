@@ -147,8 +147,9 @@ run, and the table names that run. A finding that waits for a block bench or for
      - One whole-lane operating point with the driver CM cases on the front end alone, an 8 ns first pulse and a
        34 ns characterisation, KLU for every whole-lane run, and two PRBS7 runs of 160 symbols side by side, the
        second one symbol later in the pattern.
-     - The lane bench prints the time of each of its steps, about 11 minutes a corner with the three corners and
-       the model bench side by side, and CI prints its wall time and CPU time.
+     - The lane bench prints the time of each of its steps, 10 to 12 minutes a corner in CI with every bench side
+       by side. CI prints its wall time and CPU time: a whole .ci/run on a clean clone took 1304 s and 81.1
+       CPU-minutes on 8 cores, with the three planted faults after the spec runs.
    * - R15
      - The ff corner has no voltage budget, because the CTLE's gain falls with the low poly corner.
      - high
