@@ -74,8 +74,8 @@ is not built yet says so.
      - medium
      - The logic waits the latency plus 2 cycles after each code change (TIMEOUT field, 8 cycles by default).
      - The lane bench measures the delay from a symbol's sampling instant to the rx_clk edge that captures it
-       (6.8 ns at tt), which with a 2 ns allowance for the DAC's settling needs 2 rx_clk cycles of code latency
-       against the model's 3. The logic bench's margin scan cases at the model's latency and at 2 cycles more
+       (6.8 ns at tt, schematic), which with a 2 ns allowance for the DAC's settling needs 2 rx_clk cycles of code
+       latency against the model's 3. The logic bench's margin scan cases at the model's latency and at 2 cycles more
        match the model's error-free range.
    * - R8
      - dac_monotonic cannot fail on nominal devices, since a binary DAC's steps are equal without mismatch.
@@ -148,7 +148,7 @@ run, and the table names that run. A finding that waits for a block bench or for
        34 ns characterisation, KLU for every whole-lane run, and two PRBS7 runs of 160 symbols side by side, the
        second one symbol later in the pattern.
      - The lane bench prints the time of each of its steps, 10 to 12 minutes a corner in CI with every bench side
-       by side. CI prints its wall time and CPU time: a whole .ci/run on a clean clone took 1304 s and 81.1
+       by side. CI prints its wall time and CPU time: a whole .ci/run on a clean clone took 1431 s and 87.6
        CPU-minutes on 8 cores, with the three planted faults after the spec runs.
    * - R15
      - The ff corner has no voltage budget, because the CTLE's gain falls with the low poly corner.

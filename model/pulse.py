@@ -10,6 +10,7 @@ from model.prbs import LEVEL_VOLTS
 # The fewest cursors a pulse may have; a longer record adds post-cursors beyond h8
 CURSOR_KEYS = tuple(range(-2, 9))
 MAP_KEYS = ("gain", "cubic", "offset")
+UI = 500e-12
 
 # Geometric tail past the measured cursors
 TAIL_FIT_FIRST = 11
@@ -53,25 +54,27 @@ def check_cursors(cursors):
     return checked
 
 
-def dc_gain(cursors):
-    """DC gain of the pulse, the sum of every cursor."""
-    return float(sum(check_cursors(cursors).values()))
-
-
-def cursors_from_pulse(pulse_time, pulse):
-    """Peak delay (s) and cursors h-2..h8 of a pulse record normalised per volt of driver level."""
+def pulse_cursors(pulse_time, pulse, before=2, after=8, ui=UI):
+    """Peak delay (s) and cursors h-before..h+after at whole UIs from the peak of a pulse record."""
     pulse_time = np.asarray(pulse_time, dtype=float)
     pulse = np.asarray(pulse, dtype=float)
     if pulse_time.ndim != 1 or pulse_time.shape != pulse.shape:
         raise ValueError(f"pulse record has {pulse_time.size} times for {pulse.size} samples")
     if not (np.isfinite(pulse_time).all() and np.isfinite(pulse).all()):
         raise ValueError("pulse record contains NaN or infinite samples")
-
-    # Import the lane bench here, because it imports this module and the model must load without it
-    from benches.lane.lane import pulse_cursors
-
-    peak_delay, cursors = pulse_cursors(pulse_time, pulse, before=-CURSOR_KEYS[0], after=CURSOR_KEYS[-1])
-    return peak_delay, check_cursors(cursors)
+    if pulse_time.size < 3 or not np.all(np.diff(pulse_time) > 0):
+        raise ValueError("pulse record is too short or out of order")
+    index = int(np.argmax(pulse))
+    if index == 0 or index == pulse.size - 1:
+        raise ValueError("pulse peak lies at the edge of its record")
+    peak_delay = float(pulse_time[index])
+    cursors = {}
+    for k in range(-before, after + 1):
+        instant = peak_delay + k * ui
+        if not pulse_time[0] <= instant <= pulse_time[-1]:
+            raise ValueError(f"cursor {k} at {instant:.3e} s lies outside the pulse record")
+        cursors[k] = float(np.interp(instant, pulse_time, pulse))
+    return peak_delay, cursors
 
 
 def check_level_map(level_map, dc=None):
@@ -93,30 +96,6 @@ def apply_level_map(level_map, x):
     """v = c0 + g1 x + g3 x^3, elementwise."""
     x = np.asarray(x, dtype=float)
     return level_map["offset"] + level_map["gain"] * x + level_map["cubic"] * x ** 3
-
-
-def fit_level_map(settled, dc):
-    """Least-squares map v = c0 + g1 x + g3 x^3 through the four settled levels, x = DC * LEVEL_VOLTS.
-
-    The pulse is measured at small amplitude, so g1 near 1 means the small-signal gain agrees with the pulse and
-    g3 carries the compression of the outer levels against the inner ones.
-    """
-    settled = np.asarray(settled, dtype=float)
-    if settled.shape != (4,):
-        raise ValueError(f"need four settled levels, got shape {settled.shape}")
-    if not np.isfinite(settled).all():
-        raise ValueError(f"settled levels are not finite: {settled}")
-    if not np.all(np.diff(settled) > 0):
-        raise ValueError(f"settled levels are out of order: {settled}")
-    dc = finite_number(dc, "DC gain")
-    if dc <= 0:
-        raise ValueError(f"DC gain {dc} is not positive")
-
-    # Solve the three coefficients over four levels
-    x = dc * LEVEL_VOLTS
-    basis = np.column_stack([np.ones(4), x, x ** 3])
-    (offset, gain, cubic), *_ = np.linalg.lstsq(basis, settled, rcond=None)
-    return check_level_map({"gain": float(gain), "cubic": float(cubic), "offset": float(offset)}, dc)
 
 
 def linear_response(cursors, side, index):
@@ -205,14 +184,3 @@ def level_mismatch_ratio(levels):
     if not np.all(spacing > 0):
         raise ValueError(f"levels are out of order: {levels}")
     return float(3 * spacing.min() / (levels[-1] - levels[0]))
-
-
-def from_characterisation(record):
-    """Peak delay, cursors and level map of the lane from its characterisation record.
-
-    The record needs pulse_time, pulse (per volt of driver level) and the four settled levels, as the lane bench's
-    characterisation gives them.
-    """
-    peak_delay, cursors = cursors_from_pulse(record.pulse_time, record.pulse)
-    level_map = fit_level_map(record.settled, sum(cursors.values()))
-    return peak_delay, cursors, level_map

@@ -6,38 +6,9 @@ import numpy as np
 import pytest
 
 from benches.lane import lane, lanedeck
-from model import afe, prbs
+from model import afe, prbs, pulse
 
 UI = lane.UI
-
-
-def triangle_pulse(peak_at, width=UI, step=1e-12, span=(-2 * UI, 10 * UI)):
-    time = np.arange(span[0], span[1], step)
-    pulse = np.clip(1 - np.abs(time - peak_at) / width, 0, None)
-    return time, pulse
-
-
-def test_pulse_cursors_known_shape():
-    print("cursors of a triangle with a known peak")
-    time, pulse = triangle_pulse(300e-12, width=2 * UI)
-    peak, cursors = lane.pulse_cursors(time, 0.8 * pulse)
-    assert peak == pytest.approx(300e-12, abs=1.5e-12)
-    assert cursors[0] == pytest.approx(0.8, rel=1e-3)
-    assert cursors[1] == pytest.approx(0.4, rel=1e-2)
-    assert cursors[-1] == pytest.approx(0.4, rel=1e-2)
-    assert cursors[2] == pytest.approx(0.0, abs=1e-3)
-
-
-def test_pulse_cursors_reject_edge_peak():
-    time = np.linspace(0, 5 * UI, 500)
-    with pytest.raises(ValueError):
-        lane.pulse_cursors(time, time.copy())
-
-
-def test_pulse_cursors_reject_short_record():
-    time, pulse = triangle_pulse(300e-12, span=(0, 3 * UI))
-    with pytest.raises(ValueError):
-        lane.pulse_cursors(time, pulse, after=8)
 
 
 def test_clock_crossing_sign():

@@ -1,6 +1,5 @@
 """Pulse response and level map tests"""
 
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -67,55 +66,6 @@ def test_level_mismatch_ratio_refuses_garbled_levels(levels):
         pulse.level_mismatch_ratio(levels)
 
 
-@pytest.mark.parametrize("gain, cubic, offset", [(1.02, -0.8, 0.002), (0.97, 0.3, -0.004)])
-def test_fit_recovers_map(gain, cubic, offset):
-    print(f"fit on four levels from g1 {gain}, g3 {cubic}, c0 {offset}")
-    dc = sum(TT_CURSORS.values())
-    x = dc * prbs.LEVEL_VOLTS
-    settled = offset + gain * x + cubic * x ** 3
-    fit = pulse.fit_level_map(settled, dc)
-    assert fit["gain"] == pytest.approx(gain, abs=1e-9)
-    assert fit["cubic"] == pytest.approx(cubic, abs=1e-7)
-    assert fit["offset"] == pytest.approx(offset, abs=1e-12)
-
-
-def test_fit_on_typical_levels():
-    print("fit on the typical lane's settled levels, -290 -97 97 290 mV")
-    dc = sum(TT_CURSORS.values())
-    fit = pulse.fit_level_map([-0.290, -0.097, 0.097, 0.290], dc)
-    print(f"g1 {fit['gain']:.4f}, g3 {fit['cubic']:.4f}, c0 {fit['offset']:.2e}")
-
-    # Odd levels give no offset, and the two odd equations solve exactly
-    x1, x3 = dc * A, 3 * dc * A
-    cubic = (0.290 - 3 * 0.097) / (x3 ** 3 - 3 * x1 ** 3)
-    gain = (0.097 - cubic * x1 ** 3) / x1
-    assert fit["offset"] == pytest.approx(0.0, abs=1e-15)
-    assert fit["gain"] == pytest.approx(gain, rel=1e-9)
-    assert fit["cubic"] == pytest.approx(cubic, rel=1e-9)
-    assert cubic < 0
-
-
-def test_fit_offset_is_mean_level():
-    print("a common shift of the four levels lands in c0")
-    dc = 0.72
-    fit = pulse.fit_level_map(np.array([-0.290, -0.097, 0.097, 0.290]) + 0.005, dc)
-    assert fit["offset"] == pytest.approx(0.005, abs=1e-12)
-
-
-@pytest.mark.parametrize("settled, dc", [
-    ([-0.29, -0.097, np.nan, 0.29], 0.72),
-    ([-0.29, -0.097, 0.097], 0.72),
-    ([-0.29, -0.097, 0.097, 0.29, 0.3], 0.72),
-    ([-0.29, 0.097, -0.097, 0.29], 0.72),
-    ([-0.29, -0.097, 0.097, 0.29], 0.0),
-    ([-0.29, -0.097, 0.097, 0.29], float("nan")),
-])
-def test_fit_refuses_garbled_record(settled, dc):
-    print(f"fit refuses levels {settled} with DC {dc}")
-    with pytest.raises(ValueError):
-        pulse.fit_level_map(settled, dc)
-
-
 def triangle_record(peak_at=900e-12, height=0.7, width=2 * UI, step=1e-12):
     time = np.arange(-2 * UI, 16 * UI, step)
     return time, height * np.clip(1 - np.abs(time - peak_at) / width, 0, None)
@@ -124,26 +74,27 @@ def triangle_record(peak_at=900e-12, height=0.7, width=2 * UI, step=1e-12):
 def test_cursors_from_a_known_pulse():
     print("cursors of a triangle pulse, 0.7 high and 2 UI wide at half height")
     time, record = triangle_record()
-    peak, cursors = pulse.cursors_from_pulse(time, record)
+    peak, cursors = pulse.pulse_cursors(time, record)
     assert peak == pytest.approx(900e-12, abs=1.5e-12)
     assert sorted(cursors) == list(range(-2, 9))
     assert cursors[0] == pytest.approx(0.7, rel=1e-6)
     assert cursors[1] == pytest.approx(0.35, rel=1e-2)
     assert cursors[-1] == pytest.approx(0.35, rel=1e-2)
     assert cursors[2] == pytest.approx(0.0, abs=1e-3)
-    assert pulse.dc_gain(cursors) == pytest.approx(1.4, rel=1e-2)
+    assert sum(cursors.values()) == pytest.approx(1.4, rel=1e-2)
+    assert pulse.check_cursors(cursors) == cursors
 
 
-def test_from_characterisation():
-    print("cursors and level map from a characterisation record")
-    time, record = triangle_record()
-    dc = 1.4
-    x = dc * prbs.LEVEL_VOLTS
-    settled = 1.01 * x - 0.05 * x ** 3
-    peak, cursors, level_map = pulse.from_characterisation(SimpleNamespace(pulse_time=time, pulse=record,
-                                                                           settled=settled))
-    assert peak == pytest.approx(900e-12, abs=1.5e-12)
-    assert level_map["gain"] == pytest.approx(1.01 * dc / pulse.dc_gain(cursors), rel=1e-6)
+def test_pulse_cursors_refuse_an_edge_peak_or_a_short_record():
+    print("a peak at the record's edge, and cursors past its end, fail")
+    time = np.linspace(0, 5 * UI, 500)
+    with pytest.raises(ValueError):
+        pulse.pulse_cursors(time, time.copy())
+    time, record = triangle_record(peak_at=300e-12)
+    short = time < 3 * UI
+    with pytest.raises(ValueError):
+        pulse.pulse_cursors(time[short], record[short], after=8)
+    assert pulse.pulse_cursors(time[short], record[short], after=2)[1][0] == pytest.approx(0.7, rel=1e-6)
 
 
 def test_garbled_pulse_records():
@@ -153,11 +104,11 @@ def test_garbled_pulse_records():
     spoiled = record.copy()
     spoiled[100] = np.nan
     with pytest.raises(ValueError):
-        pulse.cursors_from_pulse(time, spoiled)
+        pulse.pulse_cursors(time, spoiled)
     with pytest.raises(ValueError):
-        pulse.cursors_from_pulse(time[:-1], record)
+        pulse.pulse_cursors(time[:-1], record)
     with pytest.raises(ValueError):
-        pulse.cursors_from_pulse(time[::-1], record)
+        pulse.pulse_cursors(time[::-1], record)
 
 
 def test_cursor_rule_and_garbled_sets():

@@ -212,14 +212,9 @@ def first_pulse(corner):
                       control([f"tran {TIME_STEP:g} {stop:.4e}", "wrdata first_pulse.txt " + " ".join(names)]))
     spice.run(text, corner.folder, "first_pulse")
     record = waves.read(corner.folder / "first_pulse.txt", names, end_time=stop * 0.999)
-    time = record["time"]
     signal = record[WAVE_NODES["dp"]] - record[WAVE_NODES["dn"]]
-    base_window = (time > START - 3 * UI) & (time <= START)
-    window = (time >= START - 2 * UI) & (time <= stop)
-    if not base_window.any() or not window.any():
-        raise ValueError("the first pulse record misses its base or its pulse")
-    pulse_record = (signal[window] - float(np.mean(signal[base_window]))) / prbs.LEVEL_VOLTS[2]
-    peak_delay, cursors = pulse_cursors(time[window] - START, pulse_record, after=2)
+    pulse_time, per_volt = pulse_record(record["time"], signal, stop)
+    peak_delay, cursors = pulse.pulse_cursors(pulse_time, per_volt, after=2)
     clock_delay, _ = clock_delays(record, corner.vdd)
     return cursors[0], peak_delay, clock_delay
 
@@ -245,22 +240,21 @@ def placed_codes(main_cursor, dac_codes, dac_volts):
     return codes
 
 
+def pulse_record(time, signal, end):
+    """The pulse from START to END against the idle lane before it, per volt of the driver's +a symbol."""
+    base_window = (time > START - 3 * UI) & (time <= START)
+    window = (time >= START - 2 * UI) & (time <= end)
+    if not base_window.any() or not window.any():
+        raise ValueError("the record misses the idle lane before the pulse or the pulse itself")
+    return time[window] - START, (signal[window] - float(np.mean(signal[base_window]))) / prbs.LEVEL_VOLTS[2]
+
+
 def analyse_characterisation(record, vdd, crossing=0.0):
     """Pulse cursors, level run and clock delay of a characterisation record whose bench clock rises at CROSSING."""
     time = record["time"]
     signal = record[WAVE_NODES["dp"]] - record[WAVE_NODES["dn"]]
-
-    # Take the pulse against the idle lane before it
-    pulse_start = START
-    base_window = (time > pulse_start - 3 * UI) & (time <= pulse_start)
-    if not base_window.any():
-        raise ValueError("no samples before the pulse")
-    base = float(np.mean(signal[base_window]))
-    step = prbs.LEVEL_VOLTS[2]
-    pulse_window = (time >= pulse_start - 2 * UI) & (time <= pulse_start + PULSE_TAIL * UI + PULSE_GUARD)
-    pulse_time = time[pulse_window] - pulse_start
-    pulse = (signal[pulse_window] - base) / step
-    peak_delay, cursors = pulse_cursors(pulse_time, pulse, after=POST_CURSORS)
+    pulse_time, per_volt = pulse_record(time, signal, START + PULSE_TAIL * UI + PULSE_GUARD)
+    peak_delay, cursors = pulse.pulse_cursors(pulse_time, per_volt, after=POST_CURSORS)
 
     # Sample the level run at its sampling instants, and check that its level means are in order
     level_index = np.arange(LEVEL_RUN_FIRST, LEVEL_RUN_FIRST + LEVEL_RUN)
@@ -270,7 +264,7 @@ def analyse_characterisation(record, vdd, crossing=0.0):
         raise ValueError(f"level means {level_means} of the level run are not in order")
 
     clock_delay, duty_error = clock_delays(record, vdd, crossing)
-    return Characterisation(level_means, pulse_time, pulse, peak_delay, cursors, clock_delay, duty_error,
+    return Characterisation(level_means, pulse_time, per_volt, peak_delay, cursors, clock_delay, duty_error,
                             level_index, level_values)
 
 
@@ -287,23 +281,6 @@ def clock_delays(record, vdd, crossing=0.0):
     clock_delay = lanedeck.circular_mean([delay_e, delay_o], UI)
     duty_error = ((delay_o - delay_e + UI / 2) % UI) - UI / 2
     return clock_delay, duty_error
-
-
-def pulse_cursors(pulse_time, pulse, before=2, after=8):
-    """Peak delay and cursors h-before..h+after at whole UIs from the peak."""
-    if pulse_time.size < 3 or not np.all(np.diff(pulse_time) > 0):
-        raise ValueError("pulse record is too short or out of order")
-    index = int(np.argmax(pulse))
-    if index == 0 or index == pulse.size - 1:
-        raise ValueError("pulse peak lies at the edge of its record")
-    peak_delay = float(pulse_time[index])
-    cursors = {}
-    for k in range(-before, after + 1):
-        instant = peak_delay + k * UI
-        if not pulse_time[0] <= instant <= pulse_time[-1]:
-            raise ValueError(f"cursor {k} at {instant:.3e} s lies outside the pulse record")
-        cursors[k] = float(np.interp(instant, pulse_time, pulse))
-    return peak_delay, cursors
 
 
 def clock_crossing(peak_delay, clock_delay, aperture=SLICER_APERTURE):

@@ -107,7 +107,7 @@ rising edge of rx_clk and the reset test that fails on any unknown output. All 2
 ctle_degeneration, dac_sign and prbs15_tap must each be caught by the row they aim at.
 
 The model's four levels, from a pulse and a short PRBS7 run of the characterisation, match the transistors'
-PRBS7 means within 7.2 mV at tt, 1.4 mV at ss and 2.3 mV at ff. The peak-distortion eye at ff is below the 50 mV
+PRBS7 means within 7.2 mV at tt, 1.4 mV at ss and 2.3 mV at ff (lane bench, model against schematic). The peak-distortion eye at ff is below the 50 mV
 that a budget with a trimmed offset needs, which stays open in `signoff/pending` with the CTLE's gain over the
 corners.
 
