@@ -41,14 +41,16 @@ is not built yet says so.
      - high
      - The lane's codes come from the RTL trained in Icarus on the model of the nominal lane at its corner, with
        no offsets and no noise. Offsets and noise stay in the logic bench and the lock-time runs.
-     - The tests that a +30 mV offset on one slicer of the logic bench's parameters leaves the nominal model's
-       ideal codes and the lane bench's parameters unchanged. model_agreement at every corner.
+     - tests/test_afe.py and tests/test_lane.py check that a +30 mV offset on one slicer of the logic bench's
+       parameters leaves the nominal model's ideal codes and the lane bench's parameters unchanged.
+       model_agreement at every corner.
    * - R4
      - DC-coupled bench sources set the pad CM, so vcm_rx and vcm_ck are never tested.
      - medium
      - The bench couples data and clock through 100 nF board capacitors per side and starts from the operating
        point.
-     - The lane bench's operating-point check at every corner, with the driver's CM at 0 V and 1.6 V as well. The
+     - The lane bench's operating-point check at every corner, with the driver's CM at 0, 0.8 and 1.6 V on the
+       front end behind the channel, and once on the whole lane. The
        divider bench waits for the block benches.
    * - R5
      - Taking the DC level as the main cursor closes the ss eye to 48 mV, and a stronger CTLE pushes the ff outer

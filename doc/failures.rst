@@ -3,8 +3,8 @@ Design failures
 
 Each failure met while designing giera, with its cause and the fix taken. The newest entries are last.
 Every figure here comes from an ngspice run of the schematic netlists with the kit's models: a block's own
-testbench at the corner it names, the lane bench's characterisation run for the lane, or the channel's own
-bench. None comes from the model or from an extracted layout.
+testbench at the corner it names, the lane bench's runs for the lane, the divider sweep, or the channel's own
+bench. An entry that compares the model with the transistors says so. None comes from an extracted layout.
 
 .. list-table::
    :header-rows: 1
