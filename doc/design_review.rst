@@ -50,8 +50,7 @@ is not built yet says so.
      - The bench couples data and clock through 100 nF board capacitors per side and starts from the operating
        point.
      - The lane bench's operating-point check at every corner, with the driver's CM at 0, 0.8 and 1.6 V on the
-       front end behind the channel, and once on the whole lane. The
-       divider bench waits for the block benches.
+       front end behind the channel, and once on the whole lane. The divider bench waits for the block benches.
    * - R5
      - Taking the DC level as the main cursor closes the ss eye to 48 mV, and a stronger CTLE pushes the ff outer
        level past what end-code parking allows.
