@@ -6,7 +6,7 @@ PYTHON ?= .venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells'
 
-.PHONY: all netlists venv check test signoff lane channel div-sizing rtl-check afe-cases clean
+.PHONY: all netlists venv check test signoff lane channel div-sizing rtl-check afe-cases plots clean
 
 all: netlists
 
@@ -65,6 +65,14 @@ afe-cases: venv netlists
 	    signoff sim signoff/giera.toml model --corner $$corner --out build/afe-cases/$$corner || exit 1; \
 	    $(PYTHON) -m model.afe --case build/afe-cases/$$corner/spec/model/$$corner/afe.json \
 	        --out tests/cases/afe_$$corner.json || exit 1; \
+	done
+
+# Bathtub and statistical eye from the model bench, about 5 minutes a corner
+PLOT_CORNERS ?= ss ff
+plots: venv netlists
+	@for corner in $(PLOT_CORNERS); do \
+	    signoff sim signoff/giera.toml model --corner $$corner --out build/plots/$$corner || exit 1; \
+	    $(PYTHON) -m model.plots build/plots/$$corner/spec/model/$$corner/budget.npz --out doc/img || exit 1; \
 	done
 
 # Channel model and its loss plot

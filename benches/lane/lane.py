@@ -15,8 +15,8 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.lane import compare, energy, eye, lanedeck, margin, spice, stimulus, waves  # noqa: E402
-from model import afe, prbs, pulse  # noqa: E402
+from benches.lane import compare, energy, eye, lanedeck, margin, noise, spice, stimulus, waves  # noqa: E402
+from model import afe, budget, pda, prbs, pulse  # noqa: E402
 from tb import harness, train as training  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -63,10 +63,11 @@ MIN_COMPARED = 128
 
 DAC_CODES = (0, 16, 32, 48, 63, 64, 80, 96, 112, 127)
 
-# Code-to-rx_data latency of the model, and the DAC's settling allowed for in the measured one
-MODEL_LATENCY_CYCLES = 3
+# Code-to-rx_data latency of the model, and the DAC's settling allowed for in the measured one. The settling is
+# the dac bench's full-scale step at ss (10.2 ns), the slowest corner, rounded up.
+MODEL_LATENCY_CYCLES = 4
 RX_CLK_PERIOD = 4e-9
-DAC_SETTLE = 2e-9
+DAC_SETTLE = 10.5e-9
 
 # Training over seeds for the lock time, with the slicer offset and noise that the model states
 TRAINING_SEEDS = (1, 2, 3, 4, 5)
@@ -77,7 +78,14 @@ WAVE_NODES = {
     "dp": "v(xlane.dp)", "dn": "v(xlane.dn)",
     "ck_e": "v(xlane.ck_e)", "ck_o": "v(xlane.ck_o)",
     "rx_clk": "v(rx_clk)", "iavdd": "i(vavdd)", "idvdd": "i(vdvdd)",
+    "s2p": "v(xlane.xckbuf_i.s2p)", "s2n": "v(xlane.xckbuf_i.s2n)",
 }
+
+# The characterisation also records ckbuf's inner nodes, whose slopes time the model bench's clock jitter
+CHARACTERISE_NODES = ("dp", "dn", "ck_e", "ck_o", "s2p", "s2n")
+
+# Slicer clock levels between which its rise time is taken as the slicer's aperture window
+APERTURE_LEVELS = (0.2, 0.8)
 
 
 @dataclass
@@ -191,7 +199,7 @@ def report_op(what, found, vcm_rx, vcm_ck):
 def characterise(corner, codes, crossing):
     """The pulse and the level run with the slicers clocking at the given codes and bench clock crossing."""
     stop = START + len(CHARACTERISE_SIDE) * UI + CHARACTERISE_TAIL
-    names = [WAVE_NODES[name] for name in ("dp", "dn", "ck_e", "ck_o")]
+    names = [WAVE_NODES[name] for name in CHARACTERISE_NODES]
     text = write_deck(corner, f"giera lane characterisation {corner.name}", CHARACTERISE_SIDE, codes, crossing,
                       control([f"tran {TIME_STEP:g} {stop:.4e}", "wrdata characterise.txt " + " ".join(names)]))
     spice.run(text, corner.folder, "characterise")
@@ -352,19 +360,19 @@ def prepare(corner):
         characterisation = characterise(corner, codes, first_crossing)
     cursors = characterisation.cursors
     others = {k: v for k, v in cursors.items() if k != 0}
-    a = prbs.LEVEL_VOLTS[2]
     print("lane: level means of the characterisation's PRBS7 run at the slicer input (mV): "
           + " ".join(f"{v * 1e3:.1f}" for v in characterisation.level_means), flush=True)
     print("lane: cursors " + " ".join(f"h{k} {v:.4f}" for k, v in sorted(cursors.items())), flush=True)
     report("h0", cursors[0])
     report("isi_sum", sum(others.values()))
     report("isi_abs_sum", sum(abs(v) for v in others.values()))
-    report("pda_eye_mv", 2 * a * (cursors[0] - 3 * sum(abs(v) for v in others.values())) * 1e3)
     report("peak_delay_ps", characterisation.peak_delay * 1e12)
     report("clock_delay_ps", characterisation.clock_delay * 1e12)
     report("duty_error_ps", abs(characterisation.duty_error) * 1e12)
 
     params = afe_parameters(corner, characterisation, dac_codes, dac_volts)
+    report("isi_abs_sum_tail", sum(abs(v) for k, v in params.cursors.items() if k != 0))
+    report("pda_eye_mv", pda.worst_eye(params.cursors) * 1e3)
     levels = pulse.mapped_levels(params.level_map, cursors[0])
     print(f"lane: level map gain {params.level_map['gain']:.4f}, cubic {params.level_map['cubic']:.4f} per V^2, "
           f"{len(params.cursors)} cursors with the fitted tail summing to {sum(params.cursors.values()):.4f}; "
@@ -523,9 +531,128 @@ def print_training(label, result):
           flush=True)
 
 
+# Noise, jitter and the budget
+
+def measure_noise(corner, codes):
+    """CTLE output and DAC noise at CODES, and ckbuf's noise at its crossing, from .noise runs at the corner."""
+    text = spice.run(noise.ctle_deck(f"giera CTLE noise {corner.name}", corner.header, corner.netlist, ROOT, codes),
+                     corner.folder, "ctle_noise")
+    front = ["ctle_noise_v", "dac_noise_v"]
+    front_end = noise.positive_noise(noise.read_figures(text, front), front)
+
+    text = spice.run(noise.clock_deck(f"giera ckbuf noise {corner.name}", corner.header, corner.netlist),
+                     corner.folder, "clock_noise")
+    noises = [f"noise_{node}_v" for node in noise.CLOCK_NODES]
+    clock = noise.read_figures(text, noises + [f"op_{node}_v" for node in noise.CLOCK_NODES])
+    return front_end, noise.positive_noise(clock, noises)
+
+
+def characterisation_record(corner):
+    stop = START + len(CHARACTERISE_SIDE) * UI + CHARACTERISE_TAIL
+    names = [WAVE_NODES[name] for name in CHARACTERISE_NODES]
+    return waves.read(corner.folder / "characterise.txt", names, end_time=stop * 0.999)
+
+
+def clock_jitter(record, clock):
+    """ckbuf's jitter on each slicer clock: the noise at s2p or s2n over its slope where it crosses its operating
+    point on the edge that becomes the clock's rising edge, in the characterisation run."""
+    found = {}
+    for node, output in noise.CLOCK_OUTPUT_NODES.items():
+        slopes = noise.crossing_slopes(record["time"], record[WAVE_NODES[node]], clock[f"op_{node}_v"], rising=True,
+                                       after=CLOCK_SETTLE)
+        found[output] = noise.jitter(clock[f"noise_{node}_v"], float(np.mean(slopes)))
+        print(f"lane: {output}: {node} at {clock[f'op_{node}_v']:.3f} V carries "
+              f"{clock[f'noise_{node}_v'] * 1e3:.2f} mV rms, slope {np.mean(slopes) * 1e-9:.2f} mV/ps over "
+              f"{slopes.size} edges, {found[output] * 1e12:.3f} ps rms", flush=True)
+    return max(found.values())
+
+
+def slicer_aperture(record, vdd):
+    """The slicer clocks' rise time between APERTURE_LEVELS of the supply, taken as the aperture window."""
+    low, high = (level * vdd for level in APERTURE_LEVELS)
+    return float(np.mean([noise.rise_time(record["time"], record[WAVE_NODES[clock]], low, high, after=CLOCK_SETTLE)
+                          for clock in ("ck_e", "ck_o")]))
+
+
+def model_budget(corner, characterisation, params):
+    """Noise and jitter from .noise runs, the voltage budget at each threshold and the bathtub."""
+    codes = list(placed_codes(params.cursors[0], params.dac_codes, params.dac_volts).values())
+    with step("noise runs"):
+        front_end, clock = measure_noise(corner, codes)
+    record = characterisation_record(corner)
+    ckbuf_jitter = clock_jitter(record, clock)
+    aperture = slicer_aperture(record, corner.vdd)
+
+    # Sum the noise and jitter parts
+    dac_noise = front_end["dac_noise_v"]
+    noise_v = budget.total_noise(front_end["ctle_noise_v"], dac_noise, budget.SLICER_NOISE)
+    jitter_s = budget.total_noise(budget.BENCH_CLOCK_JITTER, ckbuf_jitter)
+    print(f"lane: noise integrated from {noise.NOISE_START_HZ:.0e} to {noise.NOISE_STOP_HZ:.0e} Hz: CTLE output "
+          f"{front_end['ctle_noise_v'] * 1e3:.3f} mV rms with six slicers in reset and their DACs as load, DAC "
+          f"{dac_noise * 1e3:.3f} mV rms, slicer {budget.SLICER_NOISE * 1e3:.1f} mV rms assumed; jitter: bench clock "
+          f"{budget.BENCH_CLOCK_JITTER * 1e12:.1f} ps rms assumed, ckbuf {ckbuf_jitter * 1e12:.3f} ps rms", flush=True)
+    report("ctle_noise_mv", front_end["ctle_noise_v"] * 1e3)
+    report("dac_noise_mv", dac_noise * 1e3)
+    report("slicer_noise_mv", budget.SLICER_NOISE * 1e3)
+    report("noise_mv", noise_v * 1e3)
+    report("ckbuf_jitter_ps", ckbuf_jitter * 1e12)
+    report("bench_jitter_ps", budget.BENCH_CLOCK_JITTER * 1e12)
+    report("jitter_ps", jitter_s * 1e12)
+    report("aperture_ps", aperture * 1e12)
+    report("q_factor", pda.q_factor())
+
+    # Voltage budget, with the DAC step as a magnitude so that a falling DAC still gives a budget
+    step_v = abs(fit_dac(params.dac_codes, params.dac_volts)[0])
+    voltage = budget.voltage_budget(params.cursors, params.level_map, noise_v, step_v)
+    names = ("lo", "mid", "hi")
+    print("lane: statistical eyes at 1e-12 (mV), linear "
+          + " ".join(f"{v * 1e3:.2f}" for v in voltage.linear.heights) + ", with the level map "
+          + " ".join(f"{v * 1e3:.2f}" for v in voltage.mapped.heights)
+          + f"; trimmed offset {step_v * 1e3:.2f} mV, placement {step_v / 2 * 1e3:.2f} mV", flush=True)
+    for index, name in enumerate(names):
+        print(f"lane: {name} threshold at {voltage.mapped.thresholds[index] * 1e3:.2f} mV: half eye "
+              f"{voltage.half_eyes[index] * 1e3:.2f} mV, compression above and below "
+              f"{voltage.compression[index, 0] * 1e3:.2f} and {voltage.compression[index, 1] * 1e3:.2f} mV, budget "
+              f"{voltage.per_side[index, 0] * 1e3:.2f} and {voltage.per_side[index, 1] * 1e3:.2f} mV", flush=True)
+        report(f"budget_{name}_mv", voltage.per_side[index].min() * 1e3)
+    report("stat_eye_mv", voltage.linear.heights.min() * 1e3)
+    report("stat_eye_mapped_mv", voltage.mapped.heights.min() * 1e3)
+    report("outer_compression_mv", voltage.outer_compression * 1e3)
+    report("budget_eye_mv", voltage.eye * 1e3)
+
+    # Bathtub over the sampling phase, thresholds and offsets as in the voltage budget
+    with step("bathtub"):
+        tub = budget.bathtub(characterisation.pulse_time, characterisation.pulse, characterisation.peak_delay,
+                             params.cursors, voltage.mapped.thresholds, noise_v, jitter_s,
+                             characterisation.duty_error, aperture, voltage.offset_v + voltage.placement_v,
+                             params.level_map)
+    if tub.interval is None:
+        print("lane: the smallest eye is closed at 1e-12 at every sampling phase", flush=True)
+    else:
+        print(f"lane: the smallest eye is open at 1e-12 from {tub.interval[0] * 1e12:.1f} to "
+              f"{tub.interval[1] * 1e12:.1f} ps about the pulse peak, with the thresholds moved "
+              f"{(voltage.offset_v + voltage.placement_v) * 1e3:.2f} mV against each side", flush=True)
+        report("timing_early_ps", -tub.interval[0] * 1e12)
+        report("timing_late_ps", tub.interval[1] * 1e12)
+    report("timing_margin_ui", tub.width / UI)
+    write_budget_records(corner, voltage, tub, noise_v, jitter_s, aperture, characterisation.duty_error)
+
+
+def write_budget_records(corner, voltage, tub, noise_v, jitter_s, aperture, duty_error):
+    """The bathtub and statistical eye behind the figures, for make plots."""
+    path = corner.folder / "budget.npz"
+    np.savez(path, corner=corner.name, phases=tub.phases, rates=tub.rates, edges=tub.edges,
+             fine_phases=tub.fine_phases, eye_rates=tub.eye_rates, lane_rates=tub.lane_rates,
+             interval=np.array(tub.interval if tub.interval else (np.nan, np.nan)), rate=tub.rate,
+             thresholds=voltage.mapped.thresholds, density_grid=tub.density_grid, density=tub.density,
+             noise_v=noise_v, jitter_s=jitter_s, aperture_s=aperture, duty_error_s=duty_error,
+             displacement_v=voltage.offset_v + voltage.placement_v)
+    print(f"lane: bathtub and statistical eye written to {path}", flush=True)
+
+
 def model_bench(corner):
     print(f"lane: model bench, corner {corner.name}, vdd {corner.vdd} V", flush=True)
-    _, params = prepare(corner)
+    characterisation, params = prepare(corner)
 
     # A training that ends in a time-out is a figure here, not a failed bench
     with step("training on the nominal model, then a warm restart"):
@@ -550,6 +677,8 @@ def model_bench(corner):
           f"{NOISE_SIGMA * 1e3:.1f} mV rms noise a decision; a time-out counts as "
           f"{harness.WORST_TRAIN_US:.3f} us", flush=True)
     report("lock_us", worst)
+
+    model_budget(corner, characterisation, params)
 
 
 def lane_bench(corner):
