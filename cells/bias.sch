@@ -28,17 +28,17 @@ C {sky130_fd_pr/res_high_po.sym} 0 300 0 0 {name=RX0 W=1 L=1.9 model=res_high_po
 C {devices/lab_pin.sym} 0 270 0 1 {name=l9 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l10 sig_type=std_logic lab=rx1}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l11 sig_type=std_logic lab=vss}
-T {1 k unit, 9 units set 200 uA and 2/3} 30 340 0 0 0.2 0.2 {}
+T {1 k unit, 9 units set 200 uA, vcm_rx at 7/9 keeps the CTLE tail 50 mV over Vdsat at ss} 30 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 80 300 0 0 {name=RX1 W=1 L=1.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 80 270 0 1 {name=l12 sig_type=std_logic lab=rx1}
-C {devices/lab_pin.sym} 80 330 0 1 {name=l13 sig_type=std_logic lab=rx2}
+C {devices/lab_pin.sym} 80 330 0 1 {name=l13 sig_type=std_logic lab=vcm_rx}
 C {devices/lab_pin.sym} 60 300 0 0 {name=l14 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 160 300 0 0 {name=RX2 W=1 L=1.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 160 270 0 1 {name=l15 sig_type=std_logic lab=rx2}
-C {devices/lab_pin.sym} 160 330 0 1 {name=l16 sig_type=std_logic lab=vcm_rx}
+C {devices/lab_pin.sym} 160 270 0 1 {name=l15 sig_type=std_logic lab=vcm_rx}
+C {devices/lab_pin.sym} 160 330 0 1 {name=l16 sig_type=std_logic lab=rx2}
 C {devices/lab_pin.sym} 140 300 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 240 300 0 0 {name=RX3 W=1 L=1.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 240 270 0 1 {name=l18 sig_type=std_logic lab=vcm_rx}
+C {devices/lab_pin.sym} 240 270 0 1 {name=l18 sig_type=std_logic lab=rx2}
 C {devices/lab_pin.sym} 240 330 0 1 {name=l19 sig_type=std_logic lab=rx3}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 320 300 0 0 {name=RX4 W=1 L=1.9 model=res_high_po spiceprefix=X mult=1}

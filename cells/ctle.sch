@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 280 -300 0 0 {name=l9 sig_type=std_logic lab=cal}
 C {devices/lab_pin.sym} 320 -270 0 1 {name=l10 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 320 -330 0 1 {name=l11 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l12 sig_type=std_logic lab=avdd}
-T {series pass, PMOS carries it at 1.2 V CM} 350 -260 0 0 0.2 0.2 {}
+T {series pass, PMOS carries it at the 1.4 V CM} 350 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=MSN1 W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -150 0 0 {name=l13 sig_type=std_logic lab=calb}
 C {devices/lab_pin.sym} 320 -180 0 1 {name=l14 sig_type=std_logic lab=gp}
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 780 -300 0 0 {name=l25 sig_type=std_logic lab=cal}
 C {devices/lab_pin.sym} 820 -270 0 1 {name=l26 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 820 -330 0 1 {name=l27 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l28 sig_type=std_logic lab=avdd}
-T {series pass, PMOS carries it at 1.2 V CM} 850 -260 0 0 0.2 0.2 {}
+T {series pass, PMOS carries it at the 1.4 V CM} 850 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=MSN2 W=20 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l29 sig_type=std_logic lab=calb}
 C {devices/lab_pin.sym} 820 -180 0 1 {name=l30 sig_type=std_logic lab=gn}
@@ -77,12 +77,12 @@ C {sky130_fd_pr/res_high_po.sym} 300 100 0 0 {name=RL1 W=5.73 L=3.41 model=res_h
 C {devices/lab_pin.sym} 300 70 0 1 {name=l41 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 300 130 0 1 {name=l42 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {265 ohm, 0.5 V drop at the 1.88 mA tail} 330 140 0 0 0.2 0.2 {}
+T {265 ohm, 0.51 V drop at the 1.93 mA tail} 330 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 100 0 0 {name=RL2 W=5.73 L=3.41 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 70 0 1 {name=l44 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 800 130 0 1 {name=l45 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 780 100 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {265 ohm, 0.5 V drop at the 1.88 mA tail} 830 140 0 0 0.2 0.2 {}
+T {265 ohm, 0.51 V drop at the 1.93 mA tail} 830 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M1 W=120 L=0.15 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l47 sig_type=std_logic lab=gp}
 C {devices/lab_pin.sym} 320 270 0 1 {name=l48 sig_type=std_logic lab=outn}
@@ -95,27 +95,50 @@ C {devices/lab_pin.sym} 820 270 0 1 {name=l52 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l53 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l54 sig_type=std_logic lab=vss}
 T {wide pair, low Vgs leaves the tail its headroom} 850 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 550 450 0 0 {name=RS W=2.85 L=3.4 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 550 420 0 1 {name=l55 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 550 480 0 1 {name=l56 sig_type=std_logic lab=sn}
-C {devices/lab_pin.sym} 530 450 0 0 {name=l57 sig_type=std_logic lab=vss}
-T {530 ohm, sets the -2 dB DC gain} 580 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 450 0 0 {name=CS model=cap_mim_m3_1 W=17 L=16 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 700 420 0 1 {name=l58 sig_type=std_logic lab=sp}
-C {devices/lab_pin.sym} 700 480 0 1 {name=l59 sig_type=std_logic lab=sn}
-T {0.54 pF, zero near 550 MHz, set by the lane pulse response} 730 490 0 0 0.2 0.2 {}
+T {degeneration in three sections, mirrored about RS2 so that a CM input stays CM} 450 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 450 450 0 0 {name=RSP W=2.85 L=1.6 model=res_high_po spiceprefix=X mult=2}
+C {devices/lab_pin.sym} 450 420 0 1 {name=l55 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 450 480 0 1 {name=l56 sig_type=std_logic lab=sxp}
+C {devices/lab_pin.sym} 430 450 0 0 {name=l57 sig_type=std_logic lab=vss}
+T {163 ohm, two 325 ohm legs, half the HF degeneration} 480 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 450 0 0 {name=RS2 W=5.73 L=3.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 420 0 1 {name=l58 sig_type=std_logic lab=sxp}
+C {devices/lab_pin.sym} 700 480 0 1 {name=l59 sig_type=std_logic lab=sxn}
+C {devices/lab_pin.sym} 680 450 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {243 ohm, with CS2 a low-frequency shelf against the channel's long tail} 730 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 950 450 0 0 {name=RSN W=2.85 L=1.6 model=res_high_po spiceprefix=X mult=2}
+C {devices/lab_pin.sym} 950 420 0 1 {name=l87 sig_type=std_logic lab=sxn}
+C {devices/lab_pin.sym} 950 480 0 1 {name=l88 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 930 450 0 0 {name=l89 sig_type=std_logic lab=vss}
+T {163 ohm, mirror of RSP} 980 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 450 0 0 {name=CSP model=cap_mim_m3_1 W=17 L=19 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 420 0 1 {name=l90 sig_type=std_logic lab=sxp}
+C {devices/lab_pin.sym} 1200 480 0 1 {name=l91 sig_type=std_logic lab=sp}
+T {1.3 pF, two 0.66 pF, HF zero near 750 MHz, bottom plate on sp} 1230 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 450 0 0 {name=CS2A model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1450 420 0 1 {name=l92 sig_type=std_logic lab=sxp}
+C {devices/lab_pin.sym} 1450 480 0 1 {name=l93 sig_type=std_logic lab=sxn}
+T {3.6 pF, half the 7.3 pF of the 90 MHz LF zero, bottom plate on sxn} 1480 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 450 0 0 {name=CS2B model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 420 0 1 {name=l94 sig_type=std_logic lab=sxn}
+C {devices/lab_pin.sym} 1700 480 0 1 {name=l95 sig_type=std_logic lab=sxp}
+T {3.6 pF, other half reversed, so sxp and sxn carry equal bottom plates} 1730 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1950 450 0 0 {name=CSN model=cap_mim_m3_1 W=17 L=19 MF=2 spiceprefix=X}
+C {devices/lab_pin.sym} 1950 420 0 1 {name=l96 sig_type=std_logic lab=sxn}
+C {devices/lab_pin.sym} 1950 480 0 1 {name=l97 sig_type=std_logic lab=sn}
+T {1.3 pF, mirror of CSP, bottom plate on sn} 1980 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=MT1 W=10 L=0.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l60 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 320 570 0 1 {name=l61 sig_type=std_logic lab=sp}
 C {devices/lab_pin.sym} 320 630 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l63 sig_type=std_logic lab=vss}
-T {20 units of the 100 uA mirror, 1.88 mA at 0.37 V} 350 640 0 0 0.2 0.2 {}
+T {20 units of the 100 uA mirror, 1.93 mA at 0.54 V} 350 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MT2 W=10 L=0.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l64 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l65 sig_type=std_logic lab=sn}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 600 0 1 {name=l67 sig_type=std_logic lab=vss}
-T {20 units of the 100 uA mirror, 1.88 mA at 0.37 V} 850 640 0 0 0.2 0.2 {}
+T {20 units of the 100 uA mirror, 1.93 mA at 0.54 V} 850 640 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 800 0 0 {name=CW1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {devices/lab_pin.sym} 1200 770 0 1 {name=l68 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1200 830 0 1 {name=l69 sig_type=std_logic lab=vss}
@@ -152,3 +175,27 @@ C {devices/capa.sym} 2400 800 0 0 {name=CW9 m=1 value=2f footprint=1206 device="
 C {devices/lab_pin.sym} 2400 770 0 1 {name=l84 sig_type=std_logic lab=calb}
 C {devices/lab_pin.sym} 2400 830 0 1 {name=l85 sig_type=std_logic lab=vss}
 T {wire-load estimate, calb} 2420 840 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2550 800 0 0 {name=CBP1 m=1 value=14f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2550 770 0 1 {name=l98 sig_type=std_logic lab=sp}
+C {devices/lab_pin.sym} 2550 830 0 1 {name=l99 sig_type=std_logic lab=vss}
+T {bottom-plate estimate of CSP, metal3 to substrate} 2570 840 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 800 0 0 {name=CBP2 m=1 value=14f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2700 770 0 1 {name=l100 sig_type=std_logic lab=sn}
+C {devices/lab_pin.sym} 2700 830 0 1 {name=l101 sig_type=std_logic lab=vss}
+T {bottom-plate estimate of CSN} 2720 870 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2850 800 0 0 {name=CBP3 m=1 value=33f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2850 770 0 1 {name=l102 sig_type=std_logic lab=sxp}
+C {devices/lab_pin.sym} 2850 830 0 1 {name=l103 sig_type=std_logic lab=vss}
+T {bottom-plate estimate of CS2B} 2870 840 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3000 800 0 0 {name=CBP4 m=1 value=33f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3000 770 0 1 {name=l104 sig_type=std_logic lab=sxn}
+C {devices/lab_pin.sym} 3000 830 0 1 {name=l105 sig_type=std_logic lab=vss}
+T {bottom-plate estimate of CS2A} 3020 870 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3150 800 0 0 {name=CW10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3150 770 0 1 {name=l106 sig_type=std_logic lab=sxp}
+C {devices/lab_pin.sym} 3150 830 0 1 {name=l107 sig_type=std_logic lab=vss}
+T {wire-load estimate, sxp} 3170 840 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3300 800 0 0 {name=CW11 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 3300 770 0 1 {name=l108 sig_type=std_logic lab=sxn}
+C {devices/lab_pin.sym} 3300 830 0 1 {name=l109 sig_type=std_logic lab=vss}
+T {wire-load estimate, sxn} 3320 870 0 0 0.2 0.2 {}
