@@ -21,12 +21,24 @@ cslicers_o ck_o 0 30f
 cwire_e ck_e 0 10f
 cwire_o ck_o 0 10f
 
-* Word clock and demux
+* Odd half retimed on ck_o, as in rx_lane
+xrt_o_msb msb_o ck_o msb_or dvdd 0 retime
+xrt_o_lsb lsb_o ck_o lsb_or dvdd 0 retime
+
+* Word clock and demux, every shift register on ck_e
 xtspc ck_e ck2 rx_clk dvdd 0 tspc_div
 xdmx_e_msb msb_e ck_e rx_clk rx_data1 rx_data5 rx_data9 rx_data13 dvdd 0 demux14
 xdmx_e_lsb lsb_e ck_e rx_clk rx_data0 rx_data4 rx_data8 rx_data12 dvdd 0 demux14
-xdmx_o_msb msb_o ck_o rx_clk rx_data3 rx_data7 rx_data11 rx_data15 dvdd 0 demux14
-xdmx_o_lsb lsb_o ck_o rx_clk rx_data2 rx_data6 rx_data10 rx_data14 dvdd 0 demux14
+xdmx_o_msb msb_or ck_e rx_clk rx_data3 rx_data7 rx_data11 rx_data15 dvdd 0 demux14
+xdmx_o_lsb lsb_or ck_e rx_clk rx_data2 rx_data6 rx_data10 rx_data14 dvdd 0 demux14
+
+* Dummy clock loads on ck_o, as in rx_lane, so that each clock drives 17 TSPC stages
+xdmy_o_0 dvdd ck_o 0 dmy_q0 dmy_q1 dmy_q2 dmy_q3 dvdd 0 demux14
+xdmy_o_1 dvdd ck_o 0 dmy_q4 dmy_q5 dmy_q6 dmy_q7 dvdd 0 demux14
+xdmy_o_2 dvdd ck_o 0 dmy_q8 dmy_q9 dmy_q10 dmy_q11 dvdd 0 demux14
+xdmy_o_3 dvdd ck_o dmy_q12 dvdd 0 retime
+xdmy_o_4 dvdd ck_o dmy_q13 dvdd 0 retime
+xdmy_o_5 dvdd ck_o dmy_q14 dvdd 0 retime
 
 * Decoders
 xgray_e t_e_lo t_e_mid t_e_hi msb_e lsb_e dvdd 0 therm2gray

@@ -45,10 +45,26 @@ xsl_o_mid dp dn rp_o_mid rn_o_mid ck_o t_o_mid tb_o_mid avdd vss slicer
 xsl_o_hi dp dn rp_o_hi rn_o_hi ck_o t_o_hi tb_o_hi avdd vss slicer
 xgray_o t_o_lo t_o_mid t_o_hi msb_o lsb_o dvdd vss therm2gray
 
+* Retime the odd decisions on ck_o, then shift them on ck_e with the even half. Shifted on ck_o, they changed
+* within 50 ps of the output registers' clock at ss, which tspc_div derives from ck_e. The flop still gives each
+* odd slicer a whole ck_o period to decide.
+xrt_o_msb msb_o ck_o msb_or dvdd vss retime
+xrt_o_lsb lsb_o ck_o lsb_or dvdd vss retime
+
 * Word clock and demux
 xtspc ck_e ck2 rx_clk dvdd vss tspc_div
 xdmx_e_msb msb_e ck_e rx_clk rx_data1 rx_data5 rx_data9 rx_data13 dvdd vss demux14
 xdmx_e_lsb lsb_e ck_e rx_clk rx_data0 rx_data4 rx_data8 rx_data12 dvdd vss demux14
-xdmx_o_msb msb_o ck_o rx_clk rx_data3 rx_data7 rx_data11 rx_data15 dvdd vss demux14
-xdmx_o_lsb lsb_o ck_o rx_clk rx_data2 rx_data6 rx_data10 rx_data14 dvdd vss demux14
+xdmx_o_msb msb_or ck_e rx_clk rx_data3 rx_data7 rx_data11 rx_data15 dvdd vss demux14
+xdmx_o_lsb lsb_or ck_e rx_clk rx_data2 rx_data6 rx_data10 rx_data14 dvdd vss demux14
+
+* Dummy clock loads on ck_o. ck_e clocks 17 TSPC stages (four shift registers and tspc_div) and ck_o only the two
+* retiming flops, so three idle shift registers and three idle flops give ck_o the same 17 stages. Without them
+* ck_e lags ck_o by 22 ps more than half a period at tt. Their inputs are held high so that no inner node toggles.
+xdmy_o_0 dvdd ck_o vss dmy_q0 dmy_q1 dmy_q2 dmy_q3 dvdd vss demux14
+xdmy_o_1 dvdd ck_o vss dmy_q4 dmy_q5 dmy_q6 dmy_q7 dvdd vss demux14
+xdmy_o_2 dvdd ck_o vss dmy_q8 dmy_q9 dmy_q10 dmy_q11 dvdd vss demux14
+xdmy_o_3 dvdd ck_o dmy_q12 dvdd vss retime
+xdmy_o_4 dvdd ck_o dmy_q13 dvdd vss retime
+xdmy_o_5 dvdd ck_o dmy_q14 dvdd vss retime
 .ends rx_lane
