@@ -94,7 +94,7 @@ def phase_cursors(pulse_time, pulse_values, peak_delay, phase, peak_cursors, bef
     """Cursors of a pulse record sampled PHASE from its peak.
 
     h-before..h+measured are read from the record, each the mean over an aperture window of width APERTURE centred
-    on its instant. Later cursors come from PEAK_CURSORS, the set at the peak with its fitted tail, interpolated at
+    on its instant. Later cursors come from PEAK_CURSORS, the set at the peak with its tail from the mid-band gain, interpolated at
     k + PHASE / UI. The record carries the slicers' kickback at the clock phase of its own run, which in the lane
     moves with the clock, so the small late cursors are taken from the peak's set rather than read off phase.
     """

@@ -12,10 +12,17 @@ CURSOR_KEYS = tuple(range(-2, 9))
 MAP_KEYS = ("gain", "cubic", "offset")
 UI = 500e-12
 
-# Geometric tail past the measured cursors
-TAIL_FIT_FIRST = 11
-TAIL_FLOOR = 1e-4
+# Geometric tail past the measured cursors, summing to the mid-band gain. At the outer level the floor moves the
+# slicer input by 4 uV, under the statistical eye's grid step.
+TAIL_FLOOR = 1e-5
 TAIL_LONGEST = 200
+
+# Decay of a tail that cannot start from the last measured cursor, a time constant of about 20 UIs. The
+# peak-distortion eye takes the tail's sum alone, so the shape matters to the statistical eye and the model.
+TAIL_FALLBACK_RATIO = 0.95
+
+# A tail from the last cursor that would leave more than this share of its sum undelivered takes the fixed decay
+TAIL_DROP_SHARE = 0.1
 
 
 def finite_number(value, name):
@@ -118,33 +125,60 @@ def linear_response(cursors, side, index):
     return x
 
 
-def extend_tail(cursors, first=TAIL_FIT_FIRST, floor=TAIL_FLOOR, longest=TAIL_LONGEST):
-    """The cursors with a geometric tail fitted to h_first..h_last and continued until it falls below FLOOR.
+def geometric_tail(start, ratio, sign, floor=TAIL_FLOOR, longest=TAIL_LONGEST):
+    """Cursors sign * start * ratio^n for n = 1, 2, ..., up to LONGEST of them and none below FLOOR."""
+    values = []
+    value = start * ratio
+    while len(values) < longest and value >= floor:
+        values.append(sign * value)
+        value *= ratio
+    return values
 
-    The lane's pulse decays slowly over tens of UIs, so a record of 20 UIs leaves part of the DC gain out. A tail
-    that does not decay, or that changes sign, is left as measured.
+
+def tail_shape(last, shortfall, floor=TAIL_FLOOR, longest=TAIL_LONGEST):
+    """Start, ratio and sign of the tail after a last measured cursor LAST that must add up to SHORTFALL.
+
+    The tail goes on from |LAST| with ratio r = |S| / (|LAST| + |S|), whose infinite sum is exactly |S|. A last
+    cursor of the other sign, or one from which the tail would leave more than TAIL_DROP_SHARE of S beyond LONGEST
+    cursors, is taken as ripple. The tail then starts from |S| alone and decays by TAIL_FALLBACK_RATIO, which also
+    sums to |S|.
+    """
+    last = finite_number(last, "last cursor")
+    shortfall = finite_number(shortfall, "tail sum")
+    sign = math.copysign(1.0, shortfall)
+    size = abs(shortfall)
+    if size == 0.0:
+        return 0.0, 0.0, sign
+    if last * shortfall > 0:
+        ratio = size / (abs(last) + size)
+        delivered = math.fsum(geometric_tail(abs(last), ratio, 1.0, floor, longest))
+        if size - delivered <= TAIL_DROP_SHARE * size:
+            return abs(last), ratio, sign
+    ratio = TAIL_FALLBACK_RATIO
+    return size * (1 - ratio) / ratio, ratio, sign
+
+
+def extend_tail(cursors, dc, floor=TAIL_FLOOR, longest=TAIL_LONGEST):
+    """The cursors with a geometric tail after the last one, so that the whole set adds up to the DC level DC.
+
+    Pulse samples add up to the mid-band gain, so the tail must sum to S = DC - sum of the measured cursors. Its
+    shape comes from tail_shape. The tail stops at its first cursor below FLOOR or after LONGEST cursors, and the
+    rest of S is dropped: DC - sum(result) says how much. A DC level that is not a positive number, or one that
+    needs a tail cursor as large as h0, is refused.
     """
     cursors = check_cursors(cursors)
+    dc = finite_number(dc, "DC gain")
+    if dc <= 0:
+        raise ValueError(f"DC gain {dc} is not positive")
     last = max(cursors)
-    keys = np.arange(first, last + 1)
-    if keys.size < 3:
-        raise ValueError(f"a tail fit needs h{first} to h{last}, three cursors or more")
-    values = np.array([cursors[k] for k in keys])
-    if np.any(values <= 0):
-        return cursors
-    slope, intercept = np.polyfit(keys, np.log(values), 1)
-    ratio = math.exp(slope)
-    if not 0 < ratio < 1:
-        return cursors
+    shortfall = dc - math.fsum(cursors.values())
+    start, ratio, sign = tail_shape(cursors[last], shortfall, floor, longest)
+    tail = geometric_tail(start, ratio, sign, floor, longest) if start else []
+    if tail and abs(tail[0]) >= cursors[0]:
+        raise ValueError(f"DC gain {dc} needs a tail from h{last + 1} = {tail[0]:.4g}, not below h0 = {cursors[0]:.4g}")
     extended = dict(cursors)
-    k = last + 1
-    while k <= last + longest:
-        value = math.exp(intercept + slope * k)
-        if value < floor:
-            break
-        extended[k] = value
-        k += 1
-    return extended
+    extended.update({last + 1 + n: value for n, value in enumerate(tail)})
+    return check_cursors(extended)
 
 
 def fit_level_map_samples(x, v, dc):

@@ -20,7 +20,7 @@ CASES_ENV = "GIERA_LOGIC_CASES"
 OUTPUTS = ("reg_rdata", "clk125", "word", "word_valid", "dac_code", "cal")
 
 # Slicer offset and decision noise that the model states
-OFFSET_SIGMA_V = 0.020
+OFFSET_SIGMA_V = 0.030
 NOISE_V = 0.002
 
 LOCK_LIMIT_CYCLES = 3125

@@ -233,13 +233,19 @@ def test_lane_model_is_nominal_whatever_the_logic_bench_uses():
     characterisation = lane.analyse_characterisation(record, 1.8)
     corner = lane.Corner("tt", 1.8, None, None, None)
     codes = np.array(lane.DAC_CODES)
-    params = lane.afe_parameters(corner, characterisation, codes, (codes - 63.5) * 6.84e-3)
+    params = lane.afe_parameters(corner, characterisation, 0.5, codes, (codes - 63.5) * 6.84e-3)
     assert params.offsets_v == [0.0] * 6 and params.noise_v == 0.0
     before = afe.Afe(params).ideal_codes()
     logic_case = dataclasses.replace(params, offsets_v=[0.0, 0.0, 0.0, 0.0, 0.0, 0.030], noise_v=2e-3)
     assert afe.Afe(logic_case).ideal_codes()[5] != before[5]
     assert afe.Afe(params).ideal_codes() == before
     assert params.offsets_v == [0.0] * 6
+
+    # The tail brings the cursors to the mid-band gain
+    assert sum(params.cursors.values()) == pytest.approx(0.5, abs=3e-3)
+    raised = lane.afe_parameters(corner, characterisation, 0.53, codes, (codes - 63.5) * 6.84e-3)
+    assert max(raised.cursors) > lane.POST_CURSORS
+    assert sum(raised.cursors.values()) == pytest.approx(0.53, abs=pulse.TAIL_FLOOR / (1 - pulse.TAIL_FALLBACK_RATIO))
 
 
 def test_clock_source_starts_at_zero():
@@ -279,3 +285,40 @@ def test_clock_delay_counts_from_the_bench_crossing():
     assert lane.analyse_characterisation(record, 1.8, -100e-12).clock_delay == pytest.approx(230e-12, abs=3e-12)
     delay, duty = lane.clock_delays(record, 1.8, 20e-12)
     assert delay == pytest.approx(110e-12, abs=3e-12) and abs(duty) < 3e-12
+
+
+def test_midband_deck_drives_both_sides_and_loads_the_ctle():
+    print("the mid-band deck drives p at +1 and n at -1 and loads dp and dn with six slicers in reset")
+    corner = lane.Corner("tt", 1.8, "header.spice", "cells.spice", None)
+    codes = lane.placed_codes(0.6, np.array(lane.DAC_CODES), (np.array(lane.DAC_CODES) - 63.5) * 7e-3)
+    text = lane.midband_deck(corner, codes)
+    assert "vdrv_p drv_p 0 0 ac 1\n" in text and "vdrv_n drv_n 0 0 ac 1 180\n" in text
+    assert sum(line.startswith("xsl_") and " dp dn " in line for line in text.splitlines()) == 6
+    assert f"xdac_e_hi {lane.noise.code_bits(codes['ce_hi'])} " in text
+    assert "real(v(dp) - v(dn))" in text and "at=1e+06" in text
+    assert "klu" not in text.lower()
+
+
+def midband_log(midband, low):
+    lines = []
+    for label, gain in (("midband", midband), ("low", low)):
+        if gain is not None:
+            lines += [f"{label}_re = {gain.real:g}", f"{label}_im = {gain.imag:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def test_midband_gain_reads_both_points(monkeypatch, tmp_path):
+    print("mid-band gain from a known log, and a log without a point fails")
+    corner = lane.Corner("tt", 1.8, "header.spice", "cells.spice", tmp_path)
+    codes = lane.midscale_codes()
+    monkeypatch.setattr(lane.spice, "run", lambda *args: midband_log(0.6 + 0.008j, 0.59 + 0.035j))
+    midband, low = lane.midband_gain(corner, codes)
+    assert midband == pytest.approx(abs(0.6 + 0.008j)) and low == pytest.approx(abs(0.59 + 0.035j))
+    monkeypatch.setattr(lane.spice, "run", lambda *args: midband_log(0.59 + 0.035j, 0.6 + 0.008j))
+    assert lane.midband_gain(corner, codes) == (pytest.approx(abs(0.59 + 0.035j)), pytest.approx(abs(0.6 + 0.008j)))
+    monkeypatch.setattr(lane.spice, "run", lambda *args: midband_log(0.6 + 0.008j, None))
+    with pytest.raises(ValueError):
+        lane.midband_gain(corner, codes)
+    monkeypatch.setattr(lane.spice, "run", lambda *args: "midband_re =\nmidband_im =\nlow_re =\nlow_im =\n")
+    with pytest.raises(ValueError):
+        lane.midband_gain(corner, codes)

@@ -186,24 +186,96 @@ def test_fit_level_map_samples_recovers_a_cubic():
         pulse.fit_level_map_samples(x, np.where(x > 0.2, np.nan, v), 0.72)
 
 
-def test_extend_tail_continues_a_geometric_decay():
-    print("a geometric tail past h20 is continued until it falls under the floor")
-    cursors = {k: 0.0 for k in range(-2, 21)}
+def geometric_pulse(ratio=0.9, first=0.02, last=20):
+    """h0 = 0.7 and h_k = FIRST * RATIO^k after it, measured to h_LAST, and the DC level of the whole decay."""
+    cursors = {k: 0.0 for k in range(-2, last + 1)}
     cursors[0] = 0.7
-    for k in range(1, 21):
-        cursors[k] = 0.02 * 0.9 ** k
-    extended = pulse.extend_tail(cursors)
-    assert extended[25] == pytest.approx(0.02 * 0.9 ** 25, rel=1e-6)
-    assert min(extended.values()) >= 0
+    for k in range(1, last + 1):
+        cursors[k] = first * ratio ** k
+    return cursors, 0.7 + first * ratio / (1 - ratio)
+
+
+def test_extend_tail_recovers_a_geometric_pulse():
+    print("a pulse decaying by 0.9 a UI, measured to h20, gets its own tail back from its DC level")
+    cursors, dc = geometric_pulse()
+    shortfall = dc - sum(cursors.values())
+    assert shortfall == pytest.approx(0.2 * 0.9 ** 21)
+    start, ratio, sign = pulse.tail_shape(cursors[20], shortfall)
+    assert (start, sign) == (pytest.approx(0.02 * 0.9 ** 20), 1.0)
+    assert ratio == pytest.approx(0.9, rel=1e-12)
+
+    extended = pulse.extend_tail(cursors, dc)
+    assert all(extended[k] == cursors[k] for k in cursors)
+    assert extended[21] == pytest.approx(0.02 * 0.9 ** 21, rel=1e-12)
+    assert extended[50] == pytest.approx(0.02 * 0.9 ** 50, rel=1e-12)
     last = max(extended)
     assert 0.02 * 0.9 ** last >= pulse.TAIL_FLOOR > 0.02 * 0.9 ** (last + 1)
-    assert sum(extended.values()) == pytest.approx(0.7 + sum(0.02 * 0.9 ** k for k in range(1, last + 1)), rel=1e-9)
-    assert sum(extended.values()) == pytest.approx(0.7 + 0.02 * 0.9 / 0.1, abs=1e-3)
-    assert all(extended[k] == cursors[k] for k in cursors)
+    tail = sum(v for k, v in extended.items() if k > 20)
+    assert tail == pytest.approx(shortfall - 0.2 * 0.9 ** (last + 1), rel=1e-9)
+    assert sum(extended.values()) == pytest.approx(dc, abs=pulse.TAIL_FLOOR * 10)
 
-    # A tail that rings through zero is left alone
-    ringing = dict(cursors)
-    ringing[15] = -0.001
-    assert pulse.extend_tail(ringing) == pulse.check_cursors(ringing)
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_tail_sum_is_dc_less_the_measured_cursors(sign):
+    print(f"a tail of sign {sign:+.0f} after an h20 of the same sign sums to DC less the partial sum")
+    cursors = dict(TT_CURSORS) | {k: sign * 0.001 for k in range(9, 21)}
+    partial = sum(cursors.values())
+    for shortfall in (0.004, 0.03):
+        extended = pulse.extend_tail(cursors, partial + sign * shortfall)
+        tail = [v for k, v in extended.items() if k > 20]
+        _, ratio, _ = pulse.tail_shape(cursors[20], sign * shortfall)
+        assert ratio == pytest.approx(shortfall / (0.001 + shortfall))
+        assert all(v * sign > 0 for v in tail)
+        assert abs(tail[0]) == pytest.approx(0.001 * ratio)
+        assert sum(tail) == pytest.approx(sign * shortfall, abs=pulse.TAIL_FLOOR / (1 - ratio))
+        assert len(tail) <= pulse.TAIL_LONGEST
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_tail_against_the_last_cursor_takes_the_fixed_decay(sign):
+    print(f"an h20 against the tail's sign ({sign:+.0f}), or too small to carry it, gives the fixed decay")
+    cursors = dict(TT_CURSORS) | {k: -sign * 0.0002 for k in range(9, 21)}
+    partial = sum(cursors.values())
+    extended = pulse.extend_tail(cursors, partial + sign * 0.03)
+    tail = [v for k, v in extended.items() if k > 20]
+    assert tail[0] == pytest.approx(sign * 0.03 * (1 - pulse.TAIL_FALLBACK_RATIO))
+    assert tail[1] / tail[0] == pytest.approx(pulse.TAIL_FALLBACK_RATIO)
+    assert sum(tail) == pytest.approx(sign * 0.03, abs=pulse.TAIL_FLOOR / (1 - pulse.TAIL_FALLBACK_RATIO))
+
+    # From an h20 of 2e-4, a sum of 0.03 needs a ratio of 0.9934 and leaves a quarter of itself past 200 cursors,
+    # while a sum of 0.004 is carried at 0.952
+    small = dict(TT_CURSORS) | {k: sign * 2e-4 for k in range(9, 21)}
+    assert pulse.tail_shape(small[20], sign * 0.03)[1] == pulse.TAIL_FALLBACK_RATIO
+    assert pulse.tail_shape(small[20], sign * 0.004)[1] == pytest.approx(0.004 / 0.0042)
+
+
+def test_tail_without_shortfall_is_empty():
+    print("a DC level equal to the measured sum adds no cursor, and one just above it adds under the floor")
+    cursors, _ = geometric_pulse()
+    partial = sum(cursors.values())
+    assert pulse.extend_tail(cursors, partial) == cursors
+    assert pulse.extend_tail(cursors, partial + 1e-7) == cursors
+
+
+@pytest.mark.parametrize("dc", [float("nan"), float("inf"), -float("inf"), "0.88", None, True, 0.0, -0.5])
+def test_extend_tail_refuses_a_garbled_dc_level(dc):
+    print(f"DC level {dc!r} fails")
+    cursors, _ = geometric_pulse()
     with pytest.raises(ValueError):
-        pulse.extend_tail({k: v for k, v in cursors.items() if k <= 12})
+        pulse.extend_tail(cursors, dc)
+
+
+def test_extend_tail_refuses_a_dc_level_that_outgrows_h0():
+    print("a DC level whose tail would need a cursor as large as h0 fails, in both signs of h20")
+    cursors, _ = geometric_pulse()
+    partial = sum(cursors.values())
+    assert max(abs(v) for k, v in pulse.extend_tail(cursors, partial + 5.0).items() if k > 20) < 0.7
+    with pytest.raises(ValueError):
+        pulse.extend_tail(cursors, partial + 0.7 / (1 - pulse.TAIL_FALLBACK_RATIO))
+    negative = cursors | {20: -0.001}
+    with pytest.raises(ValueError):
+        pulse.extend_tail(negative, partial + 20.0)
+    with pytest.raises(ValueError):
+        pulse.extend_tail({k: v for k, v in cursors.items() if k != 8}, 0.88)
+    with pytest.raises(ValueError):
+        pulse.extend_tail(cursors | {5: float("nan")}, 0.88)

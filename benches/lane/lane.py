@@ -32,6 +32,14 @@ TIME_STEP = 10e-12
 OP_LIMIT = 0.020
 DRIVER_COMMON_MODES = (0.0, 0.8, 1.6)
 
+# Mid-band gain, above the board capacitors' corner near 30 kHz and below the CTLE's 90 MHz shelf, with a second
+# point to show that it is flat there
+MIDBAND_HZ = 1e6
+LOW_HZ = 3e5
+MIDBAND_START_HZ = 1e5
+MIDBAND_STOP_HZ = 1e7
+MIDBAND_POINTS_PER_DECADE = 10
+
 # One symbol at +a from an idle, settled lane, then a short PRBS7 run for the level map. The map is fitted to
 # random data rather than to a stair, because the CTLE compresses fast swings more than slow ones.
 PULSE_TAIL = 22
@@ -71,7 +79,7 @@ DAC_SETTLE = 10.5e-9
 
 # Training over seeds for the lock time, with the slicer offset and noise that the model states
 TRAINING_SEEDS = (1, 2, 3, 4, 5)
-OFFSET_SIGMA = 20e-3
+OFFSET_SIGMA = 30e-3
 NOISE_SIGMA = 2e-3
 
 WAVE_NODES = {
@@ -185,6 +193,54 @@ def operating_point(corner):
     if worst > OP_LIMIT:
         raise SystemExit(f"lane: operating point off by {worst * 1e3:.1f} mV, more than {OP_LIMIT * 1e3:.0f} mV")
     return worst
+
+
+def midband_deck(corner, codes):
+    """The front end of front_end_deck, the CTLE loaded by its six slicers in reset and their DACs at CODES, and an
+    .ac run with the driver at +1 on p and -1 on n, so that v(dp) - v(dn) is the gain per matched-load side volt."""
+    lines = [f"giera front end mid-band gain {corner.name}",
+             f'.include "{corner.header}"', f'.include "{corner.netlist}"',
+             f'.include "{ROOT}/benches/parts/channel.spice"', "",
+             "vavdd avdd 0 {vdd}", "vcode code_hi 0 {vdd}", "iref avdd iref 100u", "vcal cal 0 0", "",
+             "* Bench driver idle, one side volt of ac",
+             "vdrv_p drv_p 0 0 ac 1", "vdrv_n drv_n 0 0 ac 1 180",
+             "rdrv_p drv_p tx_p 50", "rdrv_n drv_n tx_n 50",
+             "xchannel tx_p tx_n rx_p rx_n channel",
+             f"cac_p rx_p padp {lanedeck.BOARD_CAP}", f"cac_n rx_n padn {lanedeck.BOARD_CAP}", "",
+             "* Front end",
+             "xterm_data padp padn vcm_rx 0 term",
+             "xbias iref ib vcm_rx vcm_ck avdd 0 bias",
+             "xctle padp padn dp dn cal ib vcm_rx avdd 0 ctle", "",
+             "* Slicers in reset and their DACs"]
+    for name, code in zip(noise.SLICER_NAMES, codes.values()):
+        lines += [f"xdac_{name} {noise.code_bits(code)} rp_{name} rn_{name} ib avdd 0 thr_dac",
+                  f"xsl_{name} dp dn rp_{name} rn_{name} 0 q_{name} qb_{name} avdd 0 slicer"]
+    commands = [f"ac dec {MIDBAND_POINTS_PER_DECADE} {MIDBAND_START_HZ:g} {MIDBAND_STOP_HZ:g}",
+                "let gain_re = real(v(dp) - v(dn))", "let gain_im = imag(v(dp) - v(dn))"]
+    for label, frequency in (("midband", MIDBAND_HZ), ("low", LOW_HZ)):
+        commands += [f"meas ac {label}_re find gain_re at={frequency:g}",
+                     f"meas ac {label}_im find gain_im at={frequency:g}",
+                     f"echo {label}_re = $&{label}_re", f"echo {label}_im = $&{label}_im"]
+    lines += ["", *control(commands), ".end", ""]
+    return "\n".join(lines)
+
+
+def midband_gain(corner, codes):
+    """Differential gain from the driver's side volts to the slicer input at MIDBAND_HZ and at LOW_HZ.
+
+    Pulse samples add up to this gain, so it is the DC level that the cursors and their tail must reach.
+    """
+    found = spice.values(spice.run(midband_deck(corner, codes), corner.folder, "midband"))
+    gains = {}
+    for label, frequency in (("midband", MIDBAND_HZ), ("low", LOW_HZ)):
+        parts = [found.get(f"{label}_{part}") for part in ("re", "im")]
+        if any(part is None or not math.isfinite(part) for part in parts):
+            raise ValueError(f"the mid-band run printed no gain at {frequency:g} Hz")
+        gains[frequency] = complex(*parts)
+    for frequency, gain in gains.items():
+        print(f"lane: front-end gain at {frequency / 1e3:g} kHz {abs(gain):.4f} per side volt, phase "
+              f"{math.degrees(math.atan2(gain.imag, gain.real)):.2f} deg", flush=True)
+    return abs(gains[MIDBAND_HZ]), abs(gains[LOW_HZ])
 
 
 def report_op(what, found, vcm_rx, vcm_ck):
@@ -327,9 +383,9 @@ def fit_dac(codes, outputs):
 
 # Model parameters
 
-def afe_parameters(corner, characterisation, dac_codes, dac_volts):
-    """The model of the nominal lane at this corner: no offsets and no noise."""
-    cursors = pulse.extend_tail(characterisation.cursors)
+def afe_parameters(corner, characterisation, dc_gain, dac_codes, dac_volts):
+    """The model of the nominal lane at this corner, its tail summing to DC_GAIN: no offsets and no noise."""
+    cursors = pulse.extend_tail(characterisation.cursors, dc_gain)
     linear = pulse.linear_response(cursors, CHARACTERISE_SIDE, characterisation.level_index)
     fit = pulse.fit_level_map_samples(linear, characterisation.level_values, sum(cursors.values()))
     return afe.AfeParams(corner=corner.name, cursors=dict(cursors), level_map=fit,
@@ -351,6 +407,11 @@ def prepare(corner):
         main_cursor, first_peak, first_delay = first_pulse(corner)
     codes = placed_codes(main_cursor, dac_codes, dac_volts)
     first_crossing = clock_crossing(first_peak, first_delay)
+
+    with step("mid-band gain"):
+        dc_gain, low_gain = midband_gain(corner, codes)
+    report("dc_gain", dc_gain)
+    report("low_gain", low_gain)
     print(f"lane: first pulse h0 {main_cursor:.4f}, peak {first_peak * 1e12:.1f} ps, clock delay "
           f"{first_delay * 1e12:.1f} ps; characterisation codes "
           + " ".join(f"{name} {code}" for name, code in codes.items())
@@ -370,12 +431,25 @@ def prepare(corner):
     report("clock_delay_ps", characterisation.clock_delay * 1e12)
     report("duty_error_ps", abs(characterisation.duty_error) * 1e12)
 
-    params = afe_parameters(corner, characterisation, dac_codes, dac_volts)
+    # Extend the cursors with a tail that brings their sum to the mid-band gain
+    params = afe_parameters(corner, characterisation, dc_gain, dac_codes, dac_volts)
+    measured = math.fsum(cursors.values())
+    tailed = math.fsum(params.cursors.values())
+    _, ratio, _ = pulse.tail_shape(cursors[max(cursors)], dc_gain - measured)
+    tail = [v for k, v in params.cursors.items() if k > max(cursors)]
+    first = f", first {tail[0]:.5f}" if tail else ""
+    print(f"lane: cursors h{min(cursors)}..h{max(cursors)} sum to {measured:.4f} against a mid-band gain of "
+          f"{dc_gain:.4f}; tail of {len(tail)} cursors{first}, ratio {ratio:.4f}, sums to {math.fsum(tail):.4f} and "
+          f"leaves {dc_gain - tailed:.2e} past its last cursor", flush=True)
+    report("cursor_sum", measured)
+    report("tail_sum", math.fsum(tail))
+    report("tail_ratio", ratio)
+    report("tail_dropped", abs(dc_gain - tailed))
     report("isi_abs_sum_tail", sum(abs(v) for k, v in params.cursors.items() if k != 0))
     report("pda_eye_mv", pda.worst_eye(params.cursors) * 1e3)
     levels = pulse.mapped_levels(params.level_map, cursors[0])
     print(f"lane: level map gain {params.level_map['gain']:.4f}, cubic {params.level_map['cubic']:.4f} per V^2, "
-          f"{len(params.cursors)} cursors with the fitted tail summing to {sum(params.cursors.values()):.4f}; "
+          f"{len(params.cursors)} cursors with the tail summing to {tailed:.4f}; "
           "isolated levels at the main cursor (mV) " + " ".join(f"{v * 1e3:.1f}" for v in levels), flush=True)
     params.to_json(corner.folder / "afe.json")
     print(f"lane: model parameters written to {corner.folder / 'afe.json'}", flush=True)
