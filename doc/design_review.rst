@@ -22,8 +22,10 @@ is not built yet says so.
      - high
      - thr_dac ties its two poly resistors to avdd and draws a fixed current from each, so its CM drop
        (63.5 Iu + Ifix) Rdac equals the CTLE's 0.5 V load drop. Both are IREF times kit poly and track.
-     - Not covered by a bench yet. The dac bench (loaded ctle with cal asserted, CM difference printed beside span
-       and step) waits for the block benches. The lane's operating point is printed by the lane bench.
+     - The dac bench drives the slicer's main pair from a loaded ctle with cal asserted and prints cm_offset_mv,
+       the worst over all 128 codes, held to 20 mV by the project row dac_cm_match. It read 23.0 mV at ss with the
+       first CTLE, whose tail had left saturation. With vcm_rx at 7/9 of avdd and 81 units of fixed DAC current it
+       reads 3.6, 6.5 and 5.5 mV at tt, ss and ff (dac bench, schematic).
    * - R2
      - A linear model against a CTLE that compresses and six slicers that kick back gives 35 to 70 % margin error
        against the 20 % agreement limit.
@@ -50,7 +52,8 @@ is not built yet says so.
      - The bench couples data and clock through 100 nF board capacitors per side and starts from the operating
        point.
      - The lane bench's operating-point check at every corner, with the driver's CM at 0, 0.8 and 1.6 V on the
-       front end behind the channel, and once on the whole lane. The divider bench waits for the block benches.
+       front end behind the channel, and once on the whole lane. The divider bench drives the clock term through
+       50 ohm and the board capacitors and starts from the operating point.
    * - R5
      - Taking the DC level as the main cursor closes the ss eye to 48 mV, and a stronger CTLE pushes the ff outer
        level past what end-code parking allows.
@@ -61,7 +64,8 @@ is not built yet says so.
        the 6 dB row, ctle bench, schematic), which gives h1 near 0.
      - The lane bench prints h0, the sum of the other cursors and their magnitudes, and the eyes at every corner.
        The logic bench places hi and lo within 1 code of the level midpoints with the ff outer level at 300 mV.
-       pda.py waits for the model's budget.
+       model/pda.py gives the peak-distortion and statistical eyes from those cursors, and tests/test_pda.py
+       checks it against a hand-worked pulse.
    * - R6
      - A beyond-reach hi slicer is reported as lo and stops OFFSET for all six.
      - medium
@@ -82,7 +86,8 @@ is not built yet says so.
      - dac_monotonic cannot fail on nominal devices, since a binary DAC's steps are equal without mismatch.
      - medium
      - A dac_monotonic_mismatch row on 20 fixed-seed samples, and three unary MSBs in thr_dac.
-     - Not covered yet. The dac_mismatch bench waits for the block benches.
+     - The dac_mismatch bench reads every code by operating point on 20 fixed-seed samples at tt, and the row
+       dac_monotonic_mismatch holds its smallest step at or above 0.
    * - R9
      - 160 compared symbols show each half only 80 of the 127 PRBS7 positions.
      - medium
@@ -121,8 +126,9 @@ run, and the table names that run. A finding that waits for a block bench or for
      - high
      - rst_n must stay low for 5 ms after avdd and IREF are valid, which the README states. The lock time counts
        from the release of rst_n.
-     - Not covered by a bench yet. The powerup bench at every corner, with its project row at the stated hold,
-       waits for the block benches and stands in signoff/pending.
+     - The powerup bench ramps avdd and IREF from zero with the driver's CM at 0 V and at 1.6 V at every corner.
+       The project row powerup_settle holds cm_settle_us under the 5 ms hold. The clock pads settle last, in
+       3.46, 3.99 and 2.98 ms at tt, ss and ff (powerup bench, schematic).
    * - R12
      - No timing was agreed for rx_data into the logic. demux14 changes rx_data just after the rising edge of
        rx_clk, and a capture on that edge after the logic's clock tree takes new data on some bits at ff, while
@@ -130,8 +136,9 @@ run, and the table names that run. A finding that waits for a block bench or for
      - high
      - The logic captures rx_data on the falling edge of rx_clk, 2 ns from where it changes.
      - The logic bench case with rx_data changing 0.1 to 1.8 ns after the rising edge, held at no failure by the
-       project row logic_rx_delay. The demux bench that sets the flow's input delays, and flow_hold_slack, wait for
-       the block benches and the flow.
+       project row logic_rx_delay. The demux bench measures 0.26 to 0.48 ns from the rising edge of rx_clk to any
+       rx_data change over the corners, and the project rows demux_clk_q_min and demux_clk_q_max bind it to the
+       case's 0.1 to 1.8 ns window, which the flow's input delays will use. flow_hold_slack waits for the flow.
    * - R13
      - The eye budget used an ISI figure that its own main cursor rules out, because pulse samples add up to the
        DC level. On the lane as built, with cursors to h20, the peak-distortion eye is 71 mV at tt, 79 mV at ss
@@ -139,8 +146,8 @@ run, and the table names that run. A finding that waits for a block bench or for
      - high
      - The budget starts from the cursors measured on the lane at each corner, and pulse.py refuses a cursor set
        that is not taken at its peak or holds a value that is not finite.
-     - The lane and model benches print pda_eye_mv at every corner. The budget itself (budget.py) waits for the
-       model's budget, and the CTLE's gain over the corners (R15) is still open.
+     - The lane and model benches print pda_eye_mv at every corner, and model/budget.py takes the voltage budget
+       of each threshold from the same cursors. The project row budget_eye holds it above zero at every corner.
    * - R14
      - The CI time could not close with the lane as first built: 28 minutes a corner, 83 CPU-minutes for a CI
        that had not yet the model, logic and block benches.
@@ -155,25 +162,29 @@ run, and the table names that run. A finding that waits for a block bench or for
      - The ff corner has no voltage budget, because the CTLE's gain falls with the low poly corner.
      - high
      - The CTLE must hold its gain over the corners, so that the peak-distortion eye is at least 50 mV at every
-       corner.
-     - Not covered yet. The CTLE change and its review wait for the block benches.
+       corner. The cause turned out to be the channel's slow tail and a zero that moves up at ff, not the gain,
+       so the CTLE gained a second degeneration section near 90 MHz (see the reading of the CTLE change below).
+     - The project row pda_eye holds the model bench's peak-distortion eye at 50 mV or more at every corner.
    * - R16
      - A far-end CM step lifts the AC-coupled pads above avdd for about as long as the power-up settle.
      - medium
-     - The powerup bench will step the driver's CM with avdd up and give the peak pad voltage and the recovery
-       time, which the datasheet will state.
-     - Not covered yet. The powerup bench waits for the block benches.
+     - The powerup bench steps the driver's CM from 0 V to 1.6 V with avdd up and gives the peak pad voltage and
+       the recovery time, which the README states.
+     - The project row cm_step_recover holds the recovery under the README's 5 ms wait. The pads recover in 1.5 ms
+       at ss (powerup bench, schematic). Their peak of 2.65 to 2.94 V over the corners is R23.
    * - R17
      - A noise-free binary trim leaves up to one DAC step of offset, so a 5 mV budget for it cannot be met.
      - high
      - The budget and the offset bench's project row use one DAC step of the corner plus the bisection's
        resolution.
-     - Not covered yet. The offset bench waits for the block benches.
+     - The offset bench's project row offset_residual_step holds every sample's residual under 7.34 mV, one DAC
+       step at tt plus the 0.5 mV bisection, and model/budget.py takes one DAC step of the corner.
    * - R18
      - A replica bias that holds the CTLE's I R constant breaks the DAC's CM match.
      - high
-     - The DAC's currents come from the same replica, and the change is reviewed before it is built.
-     - Not covered yet. The dac bench's cm_offset_mv waits for the block benches.
+     - The DAC's currents come from the same replica, and the change is reviewed before it is built. No replica
+       was built, because the change of R15 took another route and the tail current stays a mirror of IREF.
+     - The dac bench's cm_offset_mv and the row dac_cm_match (see R1).
    * - R19
      - The PRBS15 fault cannot be caught while any logic case is a listed miss.
      - medium
@@ -184,9 +195,111 @@ run, and the table names that run. A finding that waits for a block bench or for
      - An offset bench with 64 decisions a trim step would cost a third of the CPU budget.
      - medium
      - One slicer decision a trim step, stated in the bench.
-     - Not covered yet. The offset bench waits for the block benches.
+     - The offset bench runs the logic's binary search at one decision a step. Each step clocks the slicer three
+       times and counts the last, because the first decision after the operating point differed from later ones by
+       up to 0.75 mV near the trip point. 20 samples cost about 7 CPU-minutes.
    * - R21
      - Two runs of 127 compared symbols, one symbol apart, leave one half one PRBS7 position short.
      - medium
      - At least 128 compared symbols in each run.
      - The lane bench compares 136 symbols in each run and prints 127 positions for each half.
+
+Reading of the CTLE change
+--------------------------
+
+The change of R15 was first worked out on a front-end deck of the channel, board capacitors, term, bias, ctle
+and six clocked slicers with their DACs, which gave the lane's cursors within 1 % on h0. It was then read by one
+reviewer who had no part in it, who worked the headroom, the common modes and the gain at every corner and ran
+short front-end simulations of the cases below (schematic). The change was built with the fixes of findings 1 to 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The DAC's CM moves with code, so at the trained hi code at ss it sat 30.5 mV below the CTLE output, and the
+       offered fix of 76 units of fixed DAC current left 1.9 mV of margin.
+     - high
+     - The tail's headroom was restored (C2) and the fixed current chosen on the dac bench's sweep of every code:
+       81 units.
+     - dac_cm_match at every corner.
+   * - C2
+     - The CTLE tail left saturation at ss in long runs of an outer level. Its drain fell to 0.184 V against a
+       0.220 V saturation voltage and the output CM rose 14.7 mV.
+     - medium
+     - vcm_rx moved from 2/3 to 7/9 of avdd. In the reviewer's long-run pattern the tail now keeps 106 mV over
+       saturation at ss, and the output CM spans 20 mV instead of 54 mV.
+     - dac_cm_match, and the lane at ss.
+   * - C3
+     - The two sections in series were not symmetric, so a CM input became differential with a gain of 0.075 at
+       1 GHz at ss once the LF capacitor's bottom plate was counted.
+     - medium
+     - The HF section is split in two halves mirrored about the LF section, and the LF capacitor in two halves
+       reversed against each other, so both inner nodes carry equal bottom plates. The gain is 2.4e-9.
+     - A front-end .ac at ss (schematic).
+   * - C4
+     - The planted fault ctle_degeneration no longer applied to the cell.
+     - low
+     - The patch sets both HF capacitors to a tenth of their value. The ctle bench then gives 3.84 dB at ss.
+     - The faults check.
+   * - C5
+     - The peak-distortion eye was shown on the front-end deck only.
+     - medium
+     - The lane was run at every corner with the change.
+     - pda_eye, prbs_errors, eye_slow and model_agreement.
+   * - C6
+     - Settling after cal is released and the noise of the new node.
+     - low
+     - None needed. The LF section's time constant is 1.8 ns at tt and 2.4 ns at ss, and the output noise fell
+       from 0.523 to 0.518 mV rms up to 2 GHz at ss.
+     - The model bench's .noise of the CTLE.
+
+Readings during the block benches
+---------------------------------
+
+The block benches found the cases below. Each was shown by a run, which the table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - The odd half's output register in demux14 is clocked by rx_clk 600 ps after ck_e at ss, about 100 ps after
+       ck_o, where the odd shift register changes, so its D changed from 26 ps before to 70 ps after its clock
+       edge (demux bench with inner nodes, schematic). Shifting the odd demuxes on ck_e instead cut the odd
+       slicer's resolution time to 500 ps and lost every decision within 10 mV of a threshold at ss.
+     - high
+     - A retime flop on ck_o after each odd decoder output, and all four shift registers on ck_e.
+     - The demux bench wires the lane's retiming, and the lane's PRBS rows at every corner.
+   * - R23
+     - A far-end CM step of 1.6 V lifts the pads and the CTLE's gates to 2.65 V at ss and 2.94 V at ff (powerup
+       bench, schematic) for about 0.3 ms, above the rating of the 1.8 V devices on the pads.
+     - high
+     - Not fixed yet. It needs a clamp or a rated input device on the pads, or a limit on the link partner's CM
+       step in the datasheet.
+     - Open in signoff/pending.
+   * - R24
+     - The divider does not divide at ss with a 2.6 GHz clock of 0.2 V per side or a 0.5 GHz clock of 0.4 V per
+       side (divider bench, scratch runs).
+     - medium
+     - The bench clock is 0.4 V per side at 2 GHz, and the datasheet must state the clock's least amplitude and
+       frequency.
+     - divider_toggle at 2.6 GHz at every corner. The datasheet is open.
+   * - R25
+     - The pulse's tail past h20 sits at the level of the slicers' kickback ripple, so a geometric fit of h11 to
+       h20 read 0.11 at tt in one run and nothing in another 12 ps of clock delay apart, and the peak-distortion
+       eye read 58 mV and 155 mV.
+     - medium
+     - The tail's sum is taken from the mid-band gain, which a front-end .ac gives, because pulse samples add up
+       to the DC level (R13).
+     - tests/test_pulse.py, and pda_eye at every corner.

@@ -166,3 +166,83 @@ bench. An entry that compares the model with the transistors says so. None comes
        spans 32 to 40 cursors, the peak-distortion eye reads 71, 79 and 19 mV, the map compresses at every corner,
        and the model's four levels match the transistors' PRBS7 means within 1 mV at ss, 2.3 mV at ff and 7.2 mV
        at tt (lane bench, schematic).
+   * - ctle bench
+     - With the CTLE loaded by six slicers and their DACs, the operating point's supply current moved from 5.9 to
+       7.3 mA at ss with a 10 mV change of DAC CM.
+     - A slicer held in evaluation with a balanced input sat at its metastable balance.
+     - The bench holds all six slicers in reset. The boost with one half in evaluation was within 0.02 dB.
+   * - dac bench
+     - With a 2 GHz slicer clock read at the end of the high phase, the slicer gave the wrong sign at code 0 with
+       its input 8.7 mV below the trip point.
+     - At full-scale codes the two reference gates differ by 0.44 V, regeneration is slow, and the NAND latch was
+       still racing at the end of the shorter high phase.
+     - The bench clocks the slicer at 1 GHz, the rate of ck_e and ck_o in the lane, and reads it before the
+       falling edge.
+   * - dac bench
+     - The settling run never stepped the code.
+     - In ``alter @vc$bit[pulse]`` ngspice reads ``$bit[...]`` as an index into the variable.
+     - The seven code sources are altered by name.
+   * - thr_dac with ctle
+     - The reference pair's CM sat 23.0 mV below the CTLE output at ss against the 20 mV of design review R1, and
+       30.5 mV below it at the trained hi code in a front-end run.
+     - The CTLE tail had only 95 mV over its saturation voltage at ss, gave 1.835 mA against 1.873 mA at tt and
+       left saturation in long runs of an outer level, while the DAC's sink held its current.
+     - vcm_rx moved from 2/3 to 7/9 of avdd, which gives the tail 1.93 mA and at least 50 mV over saturation at ss,
+       and the DAC's fixed sink went from 79 to 81 units to match the CTLE's new load drop.
+   * - ctle
+     - The peak-distortion eye with cursors to h20 was 71, 79 and 19 mV at tt, ss and ff (lane bench), against the
+       50 mV that a budget needs at every corner.
+     - Most of the ISI was the channel's slow tail, h2 to h20 summing to 0.11 to 0.14 at every corner, which the
+       single zero near 550 MHz did not cancel, and that zero moved up at ff with the low poly and MIM corners. A
+       replica bias holding I R constant was worked out and not built, because gm R was already highest at ff.
+     - A second degeneration section of 243 ohm and 7.3 pF adds a shelf near 90 MHz against the tail. The
+       sections are mirrored about it, with the LF capacitor split in two reversed halves, so that a CM input stays
+       CM.
+   * - model budget, bathtub
+     - A geometric tail fitted at each phase off the peak gave cursor sums 4 to 7 % off the DC level at tt.
+     - The pulse record carries the slicers' kickback at the record's own clock phase, which shows as a ripple of
+       about 0.25 mV at UI spacing in the tail.
+     - h-2 to h10 are read from the record at each phase and the later cursors come from the peak set shifted by
+       the phase. Each phase's set is checked against the DC level with 5 % allowed.
+   * - model budget, clock noise
+     - .noise at ckbuf's clock output gave no crossing figure.
+     - At the operating point ck sits at 1.64 V, because the inverter chain's trip points differ, so only the
+       preamplifier and the two self-biased inverters sit on the crossing.
+     - The noise is taken at s2p and s2n and divided by their own slope at that voltage.
+   * - cml_div
+     - At ss the divider failed with a 2.6 GHz clock of 0.2 V open circuit per side, and at 0.5 GHz with the
+       bench's 0.4 V (divider bench, scratch runs).
+     - The latch is sized near a loop gain of 1 for speed. A slow or weak clock crossing leaves both latches
+       partly transparent, and the loop rings at 4.2 to 4.5 GHz on its own.
+     - None at the lane's 2 GHz, 0.4 V clock or the 2.6 GHz row, which both divide. The datasheet must state a
+       minimum clock amplitude and frequency.
+   * - demux14
+     - At ss the odd half's output register saw its D change from 26 ps before to about 70 ps after its clock
+       edge (demux bench, inner nodes).
+     - rx_clk comes from ck_e through tspc_div, 600 ps after ck_e at ss, which is about 100 ps after ck_o, where
+       the odd shift register changes.
+     - See the next entry.
+   * - demux14, first fix
+     - Shifting the odd demuxes on ck_e captured the previous symbol for every odd decision within 10 mV of a
+       threshold at ss, 21 of 112 captures.
+     - The odd slicer then has only 500 ps to resolve. Its decision with the decoder takes 482 ps at 10 mV at ss,
+       and the TSPC stage's falling setup is 104 ps.
+     - A retime flop on ck_o after each odd decoder output takes the decision at the next ck_o edge, and all four
+       shift registers run on ck_e. All 112 captures were right at every corner, and the output registers of both
+       halves keep at least 281 ps on either side of their clock.
+   * - slicer, offset bench
+     - After the CTLE change the raw offset's sigma over 20 samples at tt read 27.8 mV, with samples from -33.8 to
+       +53.3 mV, against the 20 mV that the model stated for its lock-time runs (19.1 mV before).
+     - The slicer dominates the raw offset (the CTLE gives at most 14 mV), and its draws moved with the cells'
+       instances. Neither figure is a limit of the specification, and 20 samples place a sigma only to about 16 %.
+     - The model's lock-time runs and the logic bench now draw offsets of 30 mV sigma, and the project row
+       offset_raw_sigma holds the measured sigma under that figure. Every raw offset is far inside the DAC's reach.
+   * - model, pulse tail
+     - With the new CTLE, a geometric tail fitted to h11 to h20 added 0.11 to the cursors' magnitudes at tt in one
+       characterisation and nothing in another 12 ps of clock delay apart, so the peak-distortion eye read 57.6 mV
+       and 155 mV. A 90 UI scratch pulse at tt measured only +0.030 beyond h20.
+     - h11 to h20 sit at about 0.1 mV, the level of the slicers' kickback ripple, and a flat tail fits a ratio near
+       1 that runs for 200 cursors.
+     - The lane bench reads the mid-band gain at 1 MHz from a front-end .ac with the real slicer load, and the tail
+       past h20 brings the cursors' sum to it. The eye reads 134, 132 and 113 mV at tt, ss and ff (model bench,
+       schematic).

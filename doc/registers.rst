@@ -76,9 +76,10 @@ Training
 
 Training runs through the states below. Every code change is followed by the code wait before any decision is
 counted, because a new code reaches the received words only after the DAC settles and the symbols pass the
-slicers, the demultiplexer and the gearbox. The lane bench measures 6.75 to 6.93 ns from a symbol's sampling instant
-to the rx_clk edge that captures it (schematic, every corner), and the model takes 3 rx_clk cycles for a code's
-effect. The cycle counts are for the default TIMEOUT value.
+slicers, the demultiplexer and the gearbox. The dac bench measures up to 10.2 ns for a full-scale code step to
+settle within half an LSB (ss, schematic), the lane bench measures about 7 ns from a symbol's sampling instant to the
+rx_clk edge that captures it (schematic, every corner), and the model takes 4 rx_clk cycles for a code's effect.
+The default code wait of 8 clk125 cycles (64 ns) covers both. The cycle counts are for the default TIMEOUT value.
 
 .. list-table::
    :header-rows: 1

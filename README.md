@@ -2,8 +2,11 @@
 
 giera is a 2 GBd PAM4 receiver slice (4 Gb/s) for the ports of a network switch or retimer, on SKY130 at
 1.8 V ±5 % from −40 to 125 °C. It takes the pad pair of a port through a poly termination and a
-source-degenerated CTLE to six StrongARM slicers, three for each half-rate phase, whose reference pairs are set
-by 7-bit current DACs. Thermometer-to-Gray decoders and four 1:4 demultiplexers give rx_data[15:0] at 250 MHz.
+source-degenerated CTLE, whose degeneration has a second, low-frequency section against the channel's slow tail, to
+six StrongARM slicers, three for each half-rate phase, whose reference pairs are set
+by 7-bit current DACs. Thermometer-to-Gray decoders and four 1:4 demultiplexers give rx_data[15:0] at 250 MHz. The odd half's
+decisions are retimed by one flop on ck_o, so that all four demultiplexers shift on ck_e and their output registers
+see the same timing.
 A CML divide-by-two, two CML D-latches in a loop, turns a 2 GHz differential bench clock into quadrature 1 GHz
 phases. The in-phase pair is buffered to the CMOS slicer clocks ck_e and ck_o, and the quadrature pair drives a
 matched dummy load. The divider's input pair and load are sized from the latch's small-signal unity-gain bound
@@ -59,7 +62,8 @@ last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything 
 | `make lane` | builds the netlists, trains the RTL on the model of the typical corner, runs the whole transistor lane with those codes and PRBS7, and draws its eye into `doc/img/eye_tt.png` (about 12 minutes) |
 | `make check` | creates the Python environment, builds the netlists, lints and synthesises the logic, runs the unit tests and `signoff run` on every configuration in `signoff/` |
 
-`make rtl-check` runs Verilator's lint and a yosys synthesis of the logic, which must report no latch and no
+`make plots` runs the model bench at ss and ff and draws its statistical eye and bathtub into `doc/img` (about
+5 minutes a corner). `make rtl-check` runs Verilator's lint and a yosys synthesis of the logic, which must report no latch and no
 multiply driven net. `make afe-cases` rewrites the logic bench's model parameters in `tests/cases/` from the model
 bench at each corner. `make channel` rewrites the channel's SPICE ladder and its loss plot from
 `model/channel.py`, and `make div-sizing` reruns the divider sizing sweep and its large-signal confirmation.
@@ -140,8 +144,8 @@ Rows that are not met yet, and every part of the design that is not built yet, a
 |---|---|
 | `cells/` | xschem schematics and symbols of the leaf cells, each device with the reason for its size, and `rx_lane.spice`, the hand-written lane above them |
 | `rtl/` | giera_logic in SystemVerilog, one module a file, and `check.sh` (lint and synthesis) |
-| `model/` | the model's equations: the channel, the pulse and level map (`pulse.py`), the lane at the rx_data port (`afe.py`) and the PRBS patterns |
-| `benches/` | ngspice block benches, `parts/` with the bench channel, `lane/` with the lane and model benches and their measurements, and the divider sweep |
+| `model/` | the model's equations: the channel, the pulse and level map (`pulse.py`), the peak-distortion and statistical eyes (`pda.py`), the voltage and timing budget (`budget.py`), the lane at the rx_data port (`afe.py`) and the PRBS patterns |
+| `benches/` | ngspice block benches, `blocks/` with their result readers, `parts/` with the bench channel, `lane/` with the lane and model benches and their measurements, and the divider sweep |
 | `tb/` | the cocotb harness, the training runner that the lane and model benches call, and the logic bench |
 | `tools/` | the divider sizing script |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
