@@ -255,3 +255,20 @@ def test_slower_direction_is_reported(tmp_path, capsys, rise_tau, fall_tau):
     assert dac.main(["--dir", str(folder)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["dac_settle_ns"]) == pytest.approx(max(rising, falling) * 1e9, rel=1e-5)
+
+
+def test_reversed_dac_settles_and_reads_negative_steps():
+    print("a DAC whose output falls with code: the settling band is half the LSB's magnitude, every step is negative")
+    codes = np.arange(128)
+    output = 0.44 - codes * 7e-3
+    tau = 1e-9
+    time = np.linspace(0, dac.STEP_END, 29001)
+    rise = np.clip(time - dac.STEP_EDGES[0], 0, None)
+    fall = np.clip(time - dac.STEP_EDGES[1], 0, None)
+    low, high = output[0], output[127]
+    level = np.where(time < dac.STEP_EDGES[1], low + (high - low) * (1 - np.exp(-rise / tau)),
+                     high - (high - low) * (1 - np.exp(-fall / tau)))
+    rising, falling = dac.step_settling(time, level, output)
+    assert rising == pytest.approx(tau * math.log(abs(high - low) / 3.5e-3), abs=0.01e-9)
+    assert falling == pytest.approx(rising, abs=0.01e-9)
+    assert dac.steps(output).max() < 0

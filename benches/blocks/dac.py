@@ -16,7 +16,9 @@ TRIP_RESOLUTION = 0.5e-3
 # Code step of the settling run: 0 to 127 at the first edge, back to 0 at the second, each window 14 ns
 STEP_EDGES = (1e-9, 15e-9)
 STEP_END = 29e-9
-LATENCY = 12e-9
+
+# Settling that the model's code latency leaves after the lane's pipeline
+SETTLE_ALLOWED = 11e-9
 
 
 class ReadError(ValueError):
@@ -165,7 +167,7 @@ def settle_time(time, output, start, end, final, band):
 def step_settling(time, output, transfer):
     """Settling after the step from code 0 to 127 and after the step back, each to half an LSB of its code's
     operating point."""
-    band = lsb(transfer) / 2
+    band = abs(lsb(transfer)) / 2
     rising = settle_time(time, output, STEP_EDGES[0], STEP_EDGES[1], transfer[CODES - 1], band)
     falling = settle_time(time, output, STEP_EDGES[1], STEP_END, transfer[0], band)
     return rising, falling
@@ -206,7 +208,8 @@ def full_bench(folder):
     figures["dac_settle_rise_ns"] = rising * 1e9
     figures["dac_settle_fall_ns"] = falling * 1e9
     figures["dac_settle_ns"] = max(rising, falling) * 1e9
-    print(f"dac: settling {'within' if max(rising, falling) <= LATENCY else 'beyond'} the 12 ns code latency")
+    print(f"dac: settling {'within' if max(rising, falling) <= SETTLE_ALLOWED else 'beyond'} the "
+          f"{SETTLE_ALLOWED * 1e9:.0f} ns that the model's code latency leaves")
     return figures
 
 
