@@ -198,23 +198,8 @@ def operating_point(corner):
 def midband_deck(corner, codes):
     """The front end of front_end_deck, the CTLE loaded by its six slicers in reset and their DACs at CODES, and an
     .ac run with the driver at +1 on p and -1 on n, so that v(dp) - v(dn) is the gain per matched-load side volt."""
-    lines = [f"giera front end mid-band gain {corner.name}",
-             f'.include "{corner.header}"', f'.include "{corner.netlist}"',
-             f'.include "{ROOT}/benches/parts/channel.spice"', "",
-             "vavdd avdd 0 {vdd}", "vcode code_hi 0 {vdd}", "iref avdd iref 100u", "vcal cal 0 0", "",
-             "* Bench driver idle, one side volt of ac",
-             "vdrv_p drv_p 0 0 ac 1", "vdrv_n drv_n 0 0 ac 1 180",
-             "rdrv_p drv_p tx_p 50", "rdrv_n drv_n tx_n 50",
-             "xchannel tx_p tx_n rx_p rx_n channel",
-             f"cac_p rx_p padp {lanedeck.BOARD_CAP}", f"cac_n rx_n padn {lanedeck.BOARD_CAP}", "",
-             "* Front end",
-             "xterm_data padp padn vcm_rx 0 term",
-             "xbias iref ib vcm_rx vcm_ck avdd 0 bias",
-             "xctle padp padn dp dn cal ib vcm_rx avdd 0 ctle", "",
-             "* Slicers in reset and their DACs"]
-    for name, code in zip(noise.SLICER_NAMES, codes.values()):
-        lines += [f"xdac_{name} {noise.code_bits(code)} rp_{name} rn_{name} ib avdd 0 thr_dac",
-                  f"xsl_{name} dp dn rp_{name} rn_{name} 0 q_{name} qb_{name} avdd 0 slicer"]
+    lines = noise.loaded_front_end(f"giera front end mid-band gain {corner.name}", corner.header, corner.netlist,
+                                   ROOT, list(codes.values()), "0 ac 1 180")
     commands = [f"ac dec {MIDBAND_POINTS_PER_DECADE} {MIDBAND_START_HZ:g} {MIDBAND_STOP_HZ:g}",
                 "let gain_re = real(v(dp) - v(dn))", "let gain_im = imag(v(dp) - v(dn))"]
     for label, frequency in (("midband", MIDBAND_HZ), ("low", LOW_HZ)):

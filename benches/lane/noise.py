@@ -44,18 +44,18 @@ def code_bits(code):
     return " ".join("code_hi" if code >> bit & 1 else "0" for bit in range(6, -1, -1))
 
 
-def ctle_deck(title, header, netlist, root, codes):
-    """The front end behind the channel, the CTLE loaded by its six slicers and their DACs at CODES.
+def loaded_front_end(title, header, netlist, root, codes, driver_n):
+    """Deck lines of the front end behind the channel, the CTLE loaded by its six slicers and their DACs at CODES.
 
-    The slicer clocks are held low, so the CTLE sees the slicers' input pairs in reset. The even half's hi DAC gets a
-    .noise run of its own at refp - refn.
+    The driver's p side carries ac 1 and its n side the source DRIVER_N. The slicer clocks are held low, so the CTLE
+    sees the slicers' input pairs in reset.
     """
     lines = [title, f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{root}/benches/parts/channel.spice"', "",
              "* Supplies and reference",
              "vavdd avdd 0 {vdd}", "vcode code_hi 0 {vdd}", "iref avdd iref 100u", "vcal cal 0 0", "",
              "* Bench driver idle, 50 ohm per side, through the channel and board capacitors",
-             "vdrv_p drv_p 0 0 ac 1", "vdrv_n drv_n 0 0",
+             "vdrv_p drv_p 0 0 ac 1", f"vdrv_n drv_n 0 {driver_n}",
              "rdrv_p drv_p tx_p 50", "rdrv_n drv_n tx_n 50",
              "xchannel tx_p tx_n rx_p rx_n channel",
              f"cac_p rx_p padp {lanedeck.BOARD_CAP}", f"cac_n rx_n padn {lanedeck.BOARD_CAP}", "",
@@ -67,6 +67,12 @@ def ctle_deck(title, header, netlist, root, codes):
     for name, code in zip(SLICER_NAMES, codes):
         lines += [f"xdac_{name} {code_bits(code)} rp_{name} rn_{name} ib avdd 0 thr_dac",
                   f"xsl_{name} dp dn rp_{name} rn_{name} 0 q_{name} qb_{name} avdd 0 slicer"]
+    return lines
+
+
+def ctle_deck(title, header, netlist, root, codes):
+    """.noise of the loaded front end at the slicer input, and of the even half's hi DAC at refp - refn."""
+    lines = loaded_front_end(title, header, netlist, root, codes, "0")
     commands = ["op", "echo ctle_out_cm_v = $&v(dp)"]
     commands += noise_commands("ctle_noise", "v(dp,dn)", "vdrv_p")
     commands += noise_commands("dac_noise", f"v(rp_{NOISE_DAC},rn_{NOISE_DAC})", "vdrv_p")
