@@ -187,8 +187,9 @@ bench. An entry that compares the model with the transistors says so. None comes
        30.5 mV below it at the trained hi code in a front-end run.
      - The CTLE tail had only 95 mV over its saturation voltage at ss, gave 1.835 mA against 1.873 mA at tt and
        left saturation in long runs of an outer level, while the DAC's sink held its current.
-     - vcm_rx moved from 2/3 to 7/9 of avdd, which gives the tail 1.93 mA and at least 50 mV over saturation at ss,
-       and the DAC's fixed sink went from 79 to 81 units to match the CTLE's new load drop.
+     - vcm_rx moved from 2/3 to 7/9 of avdd, which gives the tail 1.93 mA and keeps it 106 mV over saturation at
+       ss in long outer-level runs, and the DAC's fixed sink went from 79 to 81 units to match the CTLE's new load
+       drop. The worst CM difference over every code is now 3.6, 6.5 and 5.5 mV at tt, ss and ff (dac bench).
    * - ctle
      - The peak-distortion eye with cursors to h20 was 71, 79 and 19 mV at tt, ss and ff (lane bench), against the
        50 mV that a budget needs at every corner.
@@ -246,3 +247,10 @@ bench. An entry that compares the model with the transistors says so. None comes
      - The lane bench reads the mid-band gain at 1 MHz from a front-end .ac with the real slicer load, and the tail
        past h20 brings the cursors' sum to it. The eye reads 134, 132 and 113 mV at tt, ss and ff (model bench,
        schematic).
+   * - CI
+     - The first whole CI with the block benches and the model's budget took 2274 s of wall time and 157.3
+       CPU-minutes, against 30 minutes and 150 CPU-minutes.
+     - The dac_sign fault reran the model bench at every corner after the spec runs, 962 s of the faults check.
+     - The fault is aimed at dac_monotonic on the dac bench, which reads every step negative under it. The dac
+       bench's reader took half an LSB as the settling band with its sign, so it refused the reversed DAC's
+       settling run, and it now takes the magnitude.

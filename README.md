@@ -37,17 +37,26 @@ pulse response, less the clock path delay that the same run measures.
 
 ## Power-up and reset
 
-The board capacitors charge through the bias dividers, so the pads reach their common modes slowly. A power-up
-ramp of term and bias with 2 x 100 nF at ss and the driver's CM at 0 V brought the data pads within 20 mV of
-vcm_rx after 1.93 ms and the clock pads within 20 mV of vcm_ck after 3.99 ms (a short ngspice run of those two
-cells on their schematics). You must therefore hold rst_n low for at least 5 ms after avdd and IREF are valid.
-The lock time counts from the release of rst_n. The powerup bench that measures this at every corner is not built
-yet.
+The board capacitors charge through the bias dividers, so the pads reach their common modes slowly. The powerup
+bench ramps avdd and IREF from zero in 10 us with the driver's CM at 0 V and at 1.6 V. vcm_rx, vcm_ck and the
+pad CMs stay within 20 mV of their final values after 3458, 3994 and 2982 us at tt, ss and ff,
+and the clock pads settle last. You must therefore hold rst_n low for at least 5 ms after avdd and IREF are valid.
+The lock time counts from the release of rst_n.
+
+When the link partner turns its driver on after giera is up, a step of its CM passes the board capacitors whole.
+A step from 0 V to 1.6 V lifts the pads to 2.81, 2.65 and 2.94 V at tt, ss and ff, and they recover within 20 mV
+after 1338, 1498 and 1166 us. Release rst_n or a warm restart no earlier than 5 ms after the partner's driver is
+on. The pads' peak lies above the rating of the 1.8 V devices behind them, which stays open in `signoff/pending`.
+All of these figures are from the powerup bench on the schematics.
 
 Training then takes 979 clk125 cycles (7.8 us) on the model of every corner: SETTLE, OFFSET (mid, lo and hi of
 both halves by a 7-step binary search with cal asserted), THRESH (hi and lo placed midway between the level
 medians found on live data) and LOCK. A warm restart keeps the codes and locks in 79 cycles. The registers, the
 training states and their time-outs are described in [doc/registers.rst](doc/registers.rst).
+
+The divider needs a strong, fast clock. At ss it divided a 2.6 GHz clock of 0.3 V per side open circuit, but
+not one of 0.2 V per side, nor a 0.5 GHz clock of 0.4 V per side (divider bench, scratch runs). The bench clock is
+0.4 V per side at 2 GHz.
 
 ## Getting started
 
@@ -70,55 +79,87 @@ bench at each corner. `make channel` rewrites the channel's SPICE ladder and its
 
 ## Results
 
-The figures below come from the lane, model, logic and block benches of `signoff run signoff/giera.toml`, on the
-schematic netlists of the leaf cells with the kit's models. None is from a layout yet. At each corner the lane
-bench trains the RTL in Icarus on the model of that corner's nominal lane (no offsets, no noise) and reads the six
-codes from its registers. It then runs the whole lane on transistors with those codes in two PRBS7 runs of 160
-symbols side by side, the second one symbol later in the pattern, and compares 136 symbols of each from rx_data,
-so each half sees all 127 positions of the pattern. That is 640 bits simulated a corner. A transistor run has no
-noise, so a count of zero errors over a few hundred symbols proves no error rate.
+The figures below come from one whole `.ci/run` on a clean clone of commit 6368e4d (`signoff run
+signoff/giera.toml`), on the schematic netlists of the leaf cells with the kit's models. None is
+from a layout yet, so divider_toggle and the lane rows that name the extracted divider are met on the divider's
+schematic only. At each corner the lane bench trains the RTL in Icarus on the model of that corner's nominal lane
+(no offsets, no noise) and reads the six codes from its registers. It then runs the whole lane on transistors with
+those codes in two PRBS7 runs of 160 symbols side by side, the second one symbol later in the pattern, and
+compares 136 symbols of each from rx_data, so each half sees all 127 positions of the pattern. That is 640 bits
+simulated a corner. A transistor run has no noise, so a count of zero errors over a few hundred symbols proves no
+error rate.
 
 | Figure | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
 | symbol errors over 272 PRBS7 symbols | 0 | 0 | 0 | 0 | lane, schematic |
-| PRBS7 positions seen by each half | | 127, 127 | 127, 127 | 127, 127 | lane, schematic |
-| codes trained by the RTL (lo, mid, hi of each half) | | 39 63 88, 39 63 88 | 36 63 91, 36 63 91 | 39 63 87, 39 63 87 | lane, model |
-| smallest of the three eyes at the slicer inputs (mV) | ≥ 50 at ss | 120.4 | 127.9 | 69.5 | lane, schematic |
-| sampling margin, transistors (mV) | | 56.0 | 57.2 | 31.2 | lane, schematic |
-| sampling margin, model at the same codes, symbols and instants (mV) | | 59.8 | 56.3 | 30.8 | lane, model |
-| model against transistors on the sampling margin (%) | ≤ 20 | 6.7 | 1.4 | 1.4 | lane |
-| reset to PRBS7 lock, worst of five seeds (us) | ≤ 25 | 7.83 | 7.83 | 7.83 | model |
-| warm restart to lock with the codes kept (us) | ≤ 2, stretch | 0.63 | 0.63 | 0.63 | model |
-| energy of the analog blocks with clock buffers (pJ/bit) | ≤ 13 at tt | 4.92 | 4.55 | 5.30 | lane, schematic |
-| avdd and dvdd power (mW) | | 19.7, 0.66 | 18.2, 0.61 | 21.2, 0.70 | lane, schematic |
-| pulse cursor h0 at the slicer input | | 0.645 | 0.847 | 0.547 | lane, schematic |
-| sum of the other cursors' magnitudes, to h20 | | 0.126 | 0.183 | 0.159 | lane, schematic |
-| peak-distortion eye, 2a (h0 − 3 Σ\|h_k\|) (mV) | | 71.4 | 79.4 | 18.8 | lane, schematic |
-| bench clock to slicer clock delay, modulo 500 ps (ps) | | 299.6 | 365.9 | 235.1 | lane, schematic |
-| symbol sampling to its rx_data capture edge (ns) | | 6.82 | 6.93 | 6.75 | lane, schematic |
-| DAC step at the corner, fitted (mV) | | 6.84 | 8.20 | 5.76 | lane, schematic |
-| CTLE boost at 1 GHz over DC (dB) | ≥ 6 at ss | 5.80 | 6.91 | | ctle bench, schematic |
-| channel loss at 1 GHz with pads (dB) | 8.0 to 8.5 | 8.25 | | | channel bench |
+| PRBS7 positions seen by each half | 127 | 127, 127 | 127, 127 | 127, 127 | lane, schematic |
+| codes trained by the RTL (lo, mid, hi of each half) | | 35 63 91, 35 63 91 | 34 63 92, 34 63 92 | 36 63 91, 36 63 91 | lane, model |
+| smallest of the three eyes at the slicer inputs (mV) | ≥ 50 at ss | 164.8 | 169.0 | 128.9 | lane, schematic |
+| sampling margin, transistors (mV) | | 69.5 | 79.0 | 63.8 | lane, schematic |
+| sampling margin, model at the same codes, symbols and instants (mV) | | 77.9 | 78.9 | 64.4 | lane, model |
+| model against transistors on the sampling margin (%) | ≤ 20 | 12.1 | 0.1 | 0.9 | lane |
+| energy of the analog blocks with clock buffers (pJ/bit) | ≤ 13 at tt | 5.05 | 4.69 | 5.44 | lane, schematic |
+| avdd and dvdd power (mW) | | 20.2, 0.70 | 18.8, 0.66 | 21.8, 0.74 | lane, schematic |
+| pulse cursor h0 at the slicer input | | 0.715 | 0.905 | 0.616 | lane, schematic |
+| sum of the other cursors' magnitudes, to h20 and with the tail | | 0.044, 0.071 | 0.129, 0.137 | 0.062, 0.064 | lane, schematic |
+| mid-band gain at 1 MHz, the sum of every cursor | | 0.702 | 0.794 | 0.655 | model bench's front-end .ac, schematic |
+| bench clock to slicer clock delay, modulo 500 ps (ps) | | 311.9 | 379.4 | 245.3 | lane, schematic |
+| symbol sampling to its rx_data capture edge (ns) | | 6.83 | 6.94 | 6.76 | lane, schematic |
 
-The model bench trains the RTL on the model of each corner five more times, with slicer offsets drawn from a
-normal distribution of 20 mV sigma and 2 mV rms of noise a decision, both stated assumptions of the model, with
-seeds 1 to 5. Every training locked in 979 clk125 cycles. A training that ends in a time-out would count as
-25.088 us, the longest training before STATUS reports it. The logic bench runs 20 self-checking cases in
-Icarus around the model of each corner, among them cold training, PRBS15, a slicer offset beyond the DAC's reach on
-lo and on hi in each polarity, the outer level at 300 mV, the margin scan at the model's latency and at 2 cycles
-more, the registers, the error counter, reset in each training state, rx_data changing 0.1 to 1.8 ns after the
-rising edge of rx_clk and the reset test that fails on any unknown output. All 20 pass. The planted faults
-ctle_degeneration, dac_sign and prbs15_tap must each be caught by the row they aim at.
+The model bench repeats the lane's characterisation and training at each corner, takes the noise from .noise runs
+of the CTLE with its six slicers in reset and their DACs as load (integrated to 10 GHz) and of the clock buffer,
+and adds an assumed 1 mV rms of slicer noise and 1.0 ps rms of bench clock jitter. Its budget takes a trimmed
+offset of one DAC step of the corner and half a step of placement from each side of every threshold, and the outer
+eyes' compression from the level map. Its training runs draw slicer offsets of 30 mV sigma and 2 mV rms of noise a
+decision, both stated assumptions of the model, with seeds 1 to 5. A training that ends in a time-out would count
+as 25.088 us, the longest training before STATUS reports it. Every error rate below is an estimate.
 
-The model's four levels, from a pulse and a short PRBS7 run of the characterisation, match the transistors'
-PRBS7 means within 7.2 mV at tt, 1.4 mV at ss and 2.3 mV at ff (lane bench, model against schematic). The peak-distortion eye at ff is below the 50 mV
-that a budget with a trimmed offset needs, which stays open in `signoff/pending` with the CTLE's gain over the
-corners.
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| reset to PRBS7 lock, worst of five seeds (us) | ≤ 25 | 7.83 | 7.83 | 7.83 |
+| warm restart to lock with the codes kept (us) | ≤ 2, stretch | 0.63 | 0.63 | 0.63 |
+| peak-distortion eye, 2a (h0 − 3 Σ\|h_k\|) (mV) | ≥ 50 | 134.1 | 131.8 | 112.7 |
+| statistical eye at 1e-12, smallest (mV) | | 138.1 | 128.2 | 108.7 |
+| voltage budget of the smallest eye at 1e-12 (mV) | > 0 | 116.6 | 98.7 | 86.4 |
+| timing margin of the smallest eye at 1e-12 (UI) | ≥ 0.3, stretch | 0.595 | 0.548 | 0.579 |
+| noise at the slicer input, CTLE, DAC and slicer (mV rms) | | 1.34 | 1.47 | 1.27 |
+| clock jitter, buffer and bench clock (ps rms) | | 1.72 | 2.24 | 1.47 |
 
-The eye below is the slicer input at typical, folded on the slicers' sampling instants, from the lane bench at tt.
-The dashed lines are the thresholds that the RTL trained on the model. The sampling instant sits on the pulse peak.
+The block benches load every block with its next stage and drive it through a real source impedance.
+
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| CTLE boost at 1 GHz over DC, six slicers and their DACs as load (dB) | ≥ 6 at ss | | 8.73 | | ctle |
+| threshold DAC reach, the smaller end, as the slicer sees it (mV) | ≥ 280 | 445.7 | 517.5 | 376.9 | dac |
+| largest and smallest DAC step (mV) | ≤ 10, ≥ 0 | 7.08, 6.57 | 8.23, 7.55 | 5.98, 5.59 | dac |
+| DAC CM against the CTLE output, worst code (mV) | ≤ 20 | 3.6 | 6.5 | 5.5 | dac |
+| DAC settling after a full-scale step (ns) | ≤ 11 | 7.55 | 10.21 | 5.60 | dac |
+| smallest DAC step over 20 mismatch samples (mV) | ≥ 0 | 4.09 | | | dac_mismatch |
+| slicer offset after trim, worst of 20 samples (mV) | ≤ 15, and ≤ 7.34 | 6.75 | | | offset |
+| raw slicer offset, sigma of 20 samples (mV) | ≤ 30 | 27.8 | | | offset |
+| divider output over input period, 2.6 GHz | 1.99 to 2.01 at ss | 2.0000 | 2.0000 | 2.0000 | divider |
+| divider I/Q skew (ps) | ≤ 10 | 0.002 | 0.004 | 0.002 | divider |
+| rx_clk rising edge to rx_data change, earliest and latest (ns) | 0.1 to 1.8 | 0.344, 0.377 | 0.458, 0.475 | 0.255, 0.321 | demux |
+| power-up settle of the input CMs (us) | ≤ 5000 | 3458 | 3994 | 2982 | powerup |
+| recovery after a 1.6 V CM step of the link partner (us) | ≤ 5000 | 1338 | 1498 | 1166 | powerup |
+| channel loss at 1 GHz with pads (dB) | 8.0 to 8.5 | 8.25 | | | channel |
+
+The logic bench runs 20 self-checking cases in Icarus around the model of each corner, among them cold training,
+PRBS15, a slicer offset beyond the DAC's reach on lo and on hi in each polarity, the outer level at 300 mV, the
+margin scan at the model's latency and at 2 cycles more, the registers, the error counter, reset in each training
+state, rx_data changing 0.1 to 1.8 ns after the rising edge of rx_clk and the reset test that fails on any unknown
+output. All 20 pass. The planted faults ctle_degeneration, dac_sign and prbs15_tap must each be caught by the row
+they aim at.
+
+The eye below is the slicer input at typical, folded on the slicers' sampling instants, from the lane bench at tt
+of the same run. The dashed lines are the thresholds that the RTL trained on the model. The statistical eye at ss
+and the bathtub at ff are from the model bench of the same run (`make plots` draws them at ss and ff).
 
 ![eye at typical](doc/img/eye_tt.png)
+
+![statistical eye at ss](doc/img/stat_eye_ss.png)
+
+![bathtub at ff](doc/img/bathtub_ff.png)
 
 The divider's latch was sized by `tools/div_sizing.py` and the transient runs of
 `benches/divider_sweep/run_sweep.py`, the two steps that `make div-sizing` runs (the target itself was not run
