@@ -157,7 +157,8 @@ run, and the table names that run. A finding that waits for a block bench or for
        second one symbol later in the pattern.
      - The lane bench prints the time of each of its steps, 10 to 12 minutes a corner in CI with every bench side
        by side. CI prints its wall time and CPU time: a whole .ci/run on a clean clone took 1431 s and 87.6
-       CPU-minutes on 8 cores, with the three planted faults after the spec runs.
+       CPU-minutes on 8 cores, with the three planted faults after the spec runs. With the block benches and the
+       model's budget, a whole run on a clean clone of 3b9372f took 1557 s and 141.9 CPU-minutes.
    * - R15
      - The ff corner has no voltage budget, because the CTLE's gain falls with the low poly corner.
      - high

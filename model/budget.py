@@ -4,7 +4,6 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.stats import norm
 
 from model import pda, pulse
 from model.prbs import LEVEL_VOLTS
@@ -122,20 +121,10 @@ def phase_cursors(pulse_time, pulse_values, peak_delay, phase, peak_cursors, bef
     return pda.check_cursors(cursors)
 
 
-def gaussian_weights(sigma, step, span=JITTER_SPAN):
-    """Probability masses of a zero-mean Gaussian in bins of STEP, out to SPAN sigma."""
-    if sigma == 0:
-        return np.ones(1)
-    half = int(math.ceil(span * sigma / step))
-    edges = (np.arange(-half, half + 2) - 0.5) * step / sigma
-    weights = np.diff(norm.cdf(edges))
-    return weights / weights.sum()
-
-
 def with_jitter(fine_phases, rates, jitter_s):
     """Error rates averaged over Gaussian random jitter of JITTER_S rms, on a uniform phase grid."""
     step = fine_phases[1] - fine_phases[0]
-    weights = gaussian_weights(jitter_s, step)
+    weights = pda.gaussian_kernel(jitter_s, step, JITTER_SPAN)
     half = weights.size // 2
     padded = np.concatenate([np.full(half, rates[0]), rates, np.full(half, rates[-1])])
     return np.convolve(padded, weights, mode="valid")

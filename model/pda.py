@@ -168,11 +168,11 @@ def isi_distribution(cursors, step=GRID_STEP, levels=LEVEL_VOLTS):
     return Distribution(-half * step, step, masses)
 
 
-def gaussian_kernel(sigma, step):
-    """Masses of a zero-mean Gaussian on a grid of STEP, centred on the middle bin."""
+def gaussian_kernel(sigma, step, span=NOISE_SPAN):
+    """Masses of a zero-mean Gaussian on a grid of STEP out to SPAN sigma, centred on the middle bin."""
     if sigma == 0:
         return np.ones(1)
-    half = int(math.ceil(NOISE_SPAN * sigma / step))
+    half = int(math.ceil(span * sigma / step))
     edges = (np.arange(-half, half + 2) - 0.5) * step / sigma
     kernel = np.diff(norm.cdf(edges))
     return kernel / kernel.sum()
