@@ -137,7 +137,7 @@ run, and the table names that run. A finding that waits for a block bench or for
      - The logic captures rx_data on the falling edge of rx_clk, 2 ns from where it changes.
      - The logic bench case with rx_data changing 0.1 to 1.8 ns after the rising edge, held at no failure by the
        project row logic_rx_delay. The demux bench measures 0.26 to 0.48 ns from the rising edge of rx_clk to any
-       rx_data change over the corners, and the project rows demux_clk_q_min and demux_clk_q_max bind it to the
+       rx_data change over the corners (schematic, in the CI run of 6368e4d), and the project rows demux_clk_q_min and demux_clk_q_max bind it to the
        case's 0.1 to 1.8 ns window, which the flow's input delays will use. flow_hold_slack waits for the flow.
    * - R13
      - The eye budget used an ISI figure that its own main cursor rules out, because pulse samples add up to the

@@ -47,7 +47,8 @@ When the link partner turns its driver on after giera is up, a step of its CM pa
 A step from 0 V to 1.6 V lifts the pads to 2.81, 2.65 and 2.94 V at tt, ss and ff, and they recover within 20 mV
 after 1338, 1498 and 1166 us. Release rst_n or a warm restart no earlier than 5 ms after the partner's driver is
 on. The pads' peak lies above the rating of the 1.8 V devices behind them, which stays open in `signoff/pending`.
-All of these figures are from the powerup bench on the schematics.
+All of these figures are from the powerup bench on the schematics, in the CI run of 6368e4d that the results
+below come from.
 
 Training then takes 979 clk125 cycles (7.8 us) on the model of every corner: SETTLE, OFFSET (mid, lo and hi of
 both halves by a 7-step binary search with cal asserted), THRESH (hi and lo placed midway between the level
