@@ -6,9 +6,9 @@ PYTHON ?= .venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells'
 
-.PHONY: all netlists venv check test signoff lane channel div-sizing rtl-check afe-cases plots clean
+.PHONY: all netlists layout layout-plot venv check test signoff lane channel div-sizing rtl-check afe-cases plots clean
 
-all: netlists
+all: netlists layout
 
 # Python environment
 venv: .venv/.installed
@@ -26,16 +26,9 @@ test: venv netlists rtl-check
 rtl-check:
 	bash rtl/check.sh
 
-# Every configuration in signoff/, whole
-signoff: venv netlists
-	@status=0; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
-	    start=$$(date +%s); \
-	    signoff run $$config || status=1; \
-	    echo "wall time of $$config: $$(( $$(date +%s) - start )) s"; \
-	done; \
-	echo "Open items (signoff/pending):"; cat signoff/pending; \
-	exit $$status
+# Every configuration in signoff/, whole and side by side
+signoff: venv netlists layout
+	bash tools/signoff_all.sh
 
 check: test signoff
 
@@ -47,6 +40,21 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 	$(XSCHEM) -o $(CURDIR)/build/netlists -N $*.spice $(CURDIR)/$<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbol"; rm -f $@; exit 1; }
+
+# Divider layout from its Magic script; Magic reports a script error in its log and still exits 0
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/cml_div.gds
+
+build/layout/cml_div.gds: layout/cml_div.tcl
+	rm -rf build/layout
+	@mkdir -p build/logs
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cml_div.tcl </dev/null >build/logs/layout.log 2>&1
+	@! grep -q '^Error' build/logs/layout.log || { grep '^Error' build/logs/layout.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
+
+# Picture of the divider layout for the README
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/cml_div.gds --out doc/img/cml_div_layout.png
 
 clean:
 	rm -rf build

@@ -35,11 +35,3 @@ C {devices/lab_pin.sym} 600 140 0 0 {name=l16 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 840 100 0 1 {name=l17 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 840 120 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {slave, transparent while ckn is high} 660 210 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 500 0 0 {name=C1 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 470 0 1 {name=l19 sig_type=std_logic lab=ckp}
-C {devices/lab_pin.sym} 200 530 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {wire-load estimate} 140 550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 460 500 0 0 {name=C2 m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 460 470 0 1 {name=l21 sig_type=std_logic lab=ckn}
-C {devices/lab_pin.sym} 460 530 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {wire-load estimate} 400 550 0 0 0.2 0.2 {}

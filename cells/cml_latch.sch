@@ -13,12 +13,12 @@ C {devices/opin.sym} 600 -200 0 0 {name=p6 lab=q}
 C {devices/opin.sym} 720 -200 0 0 {name=p7 lab=qb}
 C {devices/iopin.sym} 840 -200 0 0 {name=p8 lab=avdd}
 C {devices/iopin.sym} 960 -200 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M1 W=10 L=0.5 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M1 W=120 L=0.5 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l2 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {1.2 mA tail, 12 units of ib} 140 150 0 0 0.2 0.2 {}
+T {1.2 mA tail, 12 units of ib drawn as 12 fingers} 140 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=M2 W=40 L=0.15 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 100 0 0 {name=l5 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 480 70 0 1 {name=l6 sig_type=std_logic lab=st}
@@ -31,25 +31,25 @@ C {devices/lab_pin.sym} 740 70 0 1 {name=l10 sig_type=std_logic lab=lt}
 C {devices/lab_pin.sym} 740 130 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 740 100 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {clock pair, wide for tail headroom at vcm_ck} 660 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 100 0 0 {name=M4 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 100 0 0 {name=M4 W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 100 0 0 {name=l13 sig_type=std_logic lab=d}
 C {devices/lab_pin.sym} 1000 70 0 1 {name=l14 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1000 130 0 1 {name=l15 sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 1000 100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {track pair, best bound among transient-confirmed points} 920 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 100 0 0 {name=M5 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {track pair, best bound among transient-confirmed points, two fingers with the drain shared} 920 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 100 0 0 {name=M5 W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l17 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 1260 70 0 1 {name=l18 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1260 130 0 1 {name=l19 sig_type=std_logic lab=st}
 C {devices/lab_pin.sym} 1260 100 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {track pair, best bound among transient-confirmed points} 1180 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=M6 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {track pair, best bound among transient-confirmed points, two fingers with the drain shared} 1180 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=M6 W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 100 0 0 {name=l21 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 1520 70 0 1 {name=l22 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1520 130 0 1 {name=l23 sig_type=std_logic lab=lt}
 C {devices/lab_pin.sym} 1520 100 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {hold pair, same width as track pair} 1440 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M7 W=8 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M7 W=8 L=0.15 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l25 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 220 270 0 1 {name=l26 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l27 sig_type=std_logic lab=lt}
@@ -65,23 +65,3 @@ C {devices/lab_pin.sym} 720 270 0 1 {name=l32 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l33 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {equal to R1, the latch is symmetric} 660 350 0 0 0.2 0.2 {}
-C {devices/capa.sym} 980 300 0 0 {name=C1 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 980 270 0 1 {name=l35 sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 980 330 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {wire-load estimate} 920 350 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1240 300 0 0 {name=C2 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1240 270 0 1 {name=l37 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 1240 330 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {wire-load estimate} 1180 350 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 300 0 0 {name=C3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1500 270 0 1 {name=l39 sig_type=std_logic lab=st}
-C {devices/lab_pin.sym} 1500 330 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {wire-load estimate} 1440 350 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 500 0 0 {name=C4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 470 0 1 {name=l41 sig_type=std_logic lab=lt}
-C {devices/lab_pin.sym} 200 530 0 1 {name=l42 sig_type=std_logic lab=vss}
-T {wire-load estimate} 140 550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 460 500 0 0 {name=C5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 460 470 0 1 {name=l43 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 460 530 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {wire-load estimate} 400 550 0 0 0.2 0.2 {}

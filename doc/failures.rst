@@ -4,7 +4,8 @@ Design failures
 Each failure met while designing giera, with its cause and the fix taken. The newest entries are last.
 Every figure here comes from an ngspice run of the schematic netlists with the kit's models: a block's own
 testbench at the corner it names, the lane bench's runs for the lane, the divider sweep, or the channel's own
-bench. An entry that compares the model with the transistors says so. None comes from an extracted layout.
+bench. An entry that compares the model with the transistors says so. The cml_div layout entries come from
+Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the checks of ``signoff/cml_div.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -254,3 +255,33 @@ bench. An entry that compares the model with the transistors says so. None comes
      - The fault is aimed at dac_monotonic on the dac bench, which reads every step negative under it. The dac
        bench's reader took half an LSB as the settling band with its sign, so it refused the reversed DAC's
        settling run, and it now takes the magnitude.
+   * - cml_div layout
+     - The divider cell came out empty, and Magic said "Cell cml_latch couldn't be read" when the divider placed it.
+     - The script saved the latch as ``build/layout/cml_latch``, which names the cell by that path, so no cell
+       cml_latch was on Magic's search path.
+     - The script works inside ``build/layout`` and saves every cell there by its own name (``writeall force``).
+   * - cml_div layout
+     - Magic's full DRC found 254 metal1 spacing errors (met1.2) along the gate spines of the four pair
+       transistors and 12 LU.2 errors (N-diffusion too far from a P-tap).
+     - ``magic::gencell`` puts the lower left corner of the device's Magic bounding box at the cursor box. The
+       script had taken it from the GDS, whose implants reach 0.125 um further, so every pair transistor sat
+       0.125 um off its wires and the tap.
+     - Each device is generated at the origin, then moved so that the centre of its bounding box lands on the
+       intended point. The devices then lay where the script's wires expect them, and the DRC count fell to 12.
+   * - cml_div layout
+     - 12 metal3 minimum-area errors (met3.6) remained, at the via2 pads on the outputs and on the input gate spines.
+     - Each pad was a lone 0.34 um square of metal3, under the 0.24 um2 minimum.
+     - The loop's cross wires were drawn, and a metal3 riser now leaves every pad. Magic's full DRC and the
+       KLayout deck then found no violation.
+   * - cml_div layout
+     - Magic crashed (segmentation fault) while placing the second latch.
+     - The second copy was placed on the first, which Magic refuses ("Can't place a cell on an exact copy of
+       itself"), so no instance was selected when the script flipped it.
+     - The second copy is placed 30 um away, flipped and then moved to the left of the axis.
+   * - cml_div layout
+     - After the vss and avdd rails were widened to 1.6 um, lvs failed: port ib lacked two gates, and a net of two
+       gates was left over at (-10.095, 2.515).
+     - The vss rail moved the latch's lower edge to y = -0.8 um, and ``getcell`` places a cell by its bounding box,
+       so both latches rose by 0.8 um under the divider's own wires and port labels.
+     - Each copy is moved back onto the latch's own origin after it is placed, from the latch's bounding box read
+       before it is saved. lvs matched again.
