@@ -60,14 +60,14 @@ clean:
 	rm -rf build
 
 # Lane at typical, with its eye
-lane: venv netlists
+lane: venv netlists layout
 	signoff sim signoff/giera.toml lane --corner tt
 	@mkdir -p doc/img
 	cp build/signoff/giera.sim.lane/spec/lane/tt/eye.png doc/img/eye_tt.png
 
 # Logic bench parameters from the model bench at each corner, about 4 minutes a corner
 AFE_CORNERS ?= tt ss ff
-afe-cases: venv netlists
+afe-cases: venv netlists layout
 	@mkdir -p tests/cases
 	@for corner in $(AFE_CORNERS); do \
 	    signoff sim signoff/giera.toml model --corner $$corner --out build/afe-cases/$$corner || exit 1; \
@@ -77,7 +77,7 @@ afe-cases: venv netlists
 
 # Bathtub and statistical eye from the model bench, about 5 minutes a corner
 PLOT_CORNERS ?= ss ff
-plots: venv netlists
+plots: venv netlists layout
 	@for corner in $(PLOT_CORNERS); do \
 	    signoff sim signoff/giera.toml model --corner $$corner --out build/plots/$$corner || exit 1; \
 	    $(PYTHON) -m model.plots build/plots/$$corner/spec/model/$$corner/budget.npz --out doc/img || exit 1; \

@@ -98,7 +98,9 @@ is not built yet says so.
      - The CPU budget was 2.4 times low, and the offset row cannot run at ss and ff.
      - medium
      - The plan carries a CPU table by bench and corner.
-     - CI prints its wall time and CPU time, and the lane bench prints the time of each of its steps. See R14.
+     - CI prints its wall time and CPU time, ``make signoff`` prints the wall time of each configuration and of
+       the whole, and the lane bench prints the time of each of its steps. In the CI run of 44b7c56 the cml_div
+       configuration took 37 s beside the 857 s of giera. See R14.
 
 Later readings
 --------------

@@ -11,6 +11,7 @@ A CML divide-by-two, two CML D-latches in a loop, turns a 2 GHz differential ben
 phases. The in-phase pair is buffered to the CMOS slicer clocks ck_e and ck_o, and the quadrature pair drives a
 matched dummy load. The divider's input pair and load are sized from the latch's small-signal unity-gain bound
 ("Design and Optimization of CMOS Current Mode Logic Dividers", Section IV, Eq. (1)) by `tools/div_sizing.py`.
+The divider is drawn in Magic, and every bench of the lane simulates the netlist extracted from its layout.
 The SystemVerilog logic, giera_logic, captures rx_data on the falling edge of rx_clk, widens it to a 32-bit word
 at 125 MHz, trains the six DAC codes from reset (offset trim with the CTLE inputs switched to the common mode,
 then threshold adaptation on live data), locks a PRBS7 or PRBS15 checker and runs a vertical margin scan from its
@@ -56,12 +57,12 @@ medians found on live data) and LOCK. A warm restart keeps the codes and locks i
 training states and their time-outs are described in [doc/registers.rst](doc/registers.rst).
 
 The divider needs a strong, fast clock. At ss it divided a 2.6 GHz clock of 0.3 V per side open circuit, but
-not one of 0.2 V per side, nor a 0.5 GHz clock of 0.4 V per side (divider bench, scratch runs). The bench clock is
-0.4 V per side at 2 GHz.
+not one of 0.2 V per side, nor a 0.5 GHz clock of 0.4 V per side (scratch copies of the divider bench, on the
+schematic and again on the extracted layout). The bench clock is 0.4 V per side at 2 GHz.
 
 ## Getting started
 
-You need the machine's tools on PATH (ngspice, xschem, iverilog, verilator, yosys, make, python3), the SKY130 PDK
+You need the machine's tools on PATH (ngspice, xschem, magic, iverilog, verilator, yosys, make, python3), the SKY130 PDK
 under `$PDK_ROOT`, and the sign-off command `signoff`, which this project uses and does not ship. Only a run whose
 last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`. The Python packages (numpy, scipy, matplotlib, pytest and cocotb) are installed from
@@ -70,41 +71,48 @@ last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything 
 | Command | What it does |
 |---|---|
 | `make lane` | builds the netlists, trains the RTL on the model of the typical corner, runs the whole transistor lane with those codes and PRBS7, and draws its eye into `doc/img/eye_tt.png` (about 12 minutes) |
-| `make check` | creates the Python environment, builds the netlists, lints and synthesises the logic, runs the unit tests and `signoff run` on every configuration in `signoff/` |
+| `make check` | creates the Python environment, builds the netlists and the divider layout, lints and synthesises the logic, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` side by side, printing the wall time of each and of the whole |
 
 `make plots` runs the model bench at ss and ff and draws its statistical eye and bathtub into `doc/img` (about
 5 minutes a corner). `make rtl-check` runs Verilator's lint and a yosys synthesis of the logic, which must report no latch and no
 multiply driven net. `make afe-cases` rewrites the logic bench's model parameters in `tests/cases/` from the model
 bench at each corner. `make channel` rewrites the channel's SPICE ladder and its loss plot from
 `model/channel.py`, and `make div-sizing` reruns the divider sizing sweep and its large-signal confirmation.
+`make layout` draws the divider into `build/layout` (GDS and Magic cells, never committed), and `make layout-plot`
+draws `doc/img/cml_div_layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`).
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of commit 6368e4d (`signoff run
-signoff/giera.toml`), on the schematic netlists of the leaf cells with the kit's models. None is
-from a layout yet, so divider_toggle and the lane rows that name the extracted divider are met on the divider's
-schematic only. At each corner the lane bench trains the RTL in Icarus on the model of that corner's nominal lane
+The figures below come from one whole `.ci/run` on a clean clone of commit 44b7c56 (`signoff run
+signoff/giera.toml` and `signoff run signoff/cml_div.toml`), with the kit's models. cml_div is the netlist
+extracted from its layout, with wiring capacitance and no wire resistance, in every bench of both configurations.
+Every other block is its schematic netlist with the wire-load estimates drawn in it. In the From column,
+"schematic" stands for that mix. At each corner the lane bench trains the RTL in Icarus on the model of that corner's nominal lane
 (no offsets, no noise) and reads the six codes from its registers. It then runs the whole lane on transistors with
 those codes in two PRBS7 runs of 160 symbols side by side, the second one symbol later in the pattern, and
 compares 136 symbols of each from rx_data, so each half sees all 127 positions of the pattern. That is 640 bits
 simulated a corner. A transistor run has no noise, so a count of zero errors over a few hundred symbols proves no
 error rate.
 
+That run took 912 s of wall time and 85.4 CPU-minutes on 8 cores. `make signoff` ran both configurations side by
+side, `signoff/giera.toml` in 857 s and `signoff/cml_div.toml` in 37 s, so the divider's checks add nothing to the
+lane's critical path.
+
 | Figure | Limit | tt | ss | ff | From |
 |---|---|---|---|---|---|
 | symbol errors over 272 PRBS7 symbols | 0 | 0 | 0 | 0 | lane, schematic |
 | PRBS7 positions seen by each half | 127 | 127, 127 | 127, 127 | 127, 127 | lane, schematic |
-| codes trained by the RTL (lo, mid, hi of each half) | | 35 63 91, 35 63 91 | 34 63 92, 34 63 92 | 36 63 91, 36 63 91 | lane, model |
-| smallest of the three eyes at the slicer inputs (mV) | ≥ 50 at ss | 164.8 | 169.0 | 128.9 | lane, schematic |
-| sampling margin, transistors (mV) | | 69.5 | 79.0 | 63.8 | lane, schematic |
-| sampling margin, model at the same codes, symbols and instants (mV) | | 77.9 | 78.9 | 64.4 | lane, model |
-| model against transistors on the sampling margin (%) | ≤ 20 | 12.1 | 0.1 | 0.9 | lane |
-| energy of the analog blocks with clock buffers (pJ/bit) | ≤ 13 at tt | 5.05 | 4.69 | 5.44 | lane, schematic |
-| avdd and dvdd power (mW) | | 20.2, 0.70 | 18.8, 0.66 | 21.8, 0.74 | lane, schematic |
-| pulse cursor h0 at the slicer input | | 0.715 | 0.905 | 0.616 | lane, schematic |
-| sum of the other cursors' magnitudes, to h20 and with the tail | | 0.044, 0.071 | 0.129, 0.137 | 0.062, 0.064 | lane, schematic |
+| codes trained by the RTL (lo, mid, hi of each half) | | 36 63 91, 36 63 91 | 34 63 92, 34 63 92 | 36 63 91, 36 63 91 | lane, model |
+| smallest of the three eyes at the slicer inputs (mV) | ≥ 50 at ss | 164.9 | 169.2 | 129.7 | lane, schematic |
+| sampling margin, transistors (mV) | | 76.2 | 79.1 | 64.0 | lane, schematic |
+| sampling margin, model at the same codes, symbols and instants (mV) | | 78.3 | 79.3 | 64.4 | lane, model |
+| model against transistors on the sampling margin (%) | ≤ 20 | 2.8 | 0.2 | 0.6 | lane |
+| energy of the analog blocks with clock buffers (pJ/bit) | ≤ 13 at tt | 5.06 | 4.70 | 5.45 | lane, schematic |
+| avdd and dvdd power (mW) | | 20.3, 0.70 | 18.8, 0.66 | 21.8, 0.74 | lane, schematic |
+| pulse cursor h0 at the slicer input | | 0.719 | 0.906 | 0.616 | lane, schematic |
+| sum of the other cursors' magnitudes, to h20 and with the tail | | 0.043, 0.057 | 0.131, 0.139 | 0.062, 0.066 | lane, schematic |
 | mid-band gain at 1 MHz, the sum of every cursor | | 0.702 | 0.794 | 0.655 | model bench's front-end .ac, schematic |
-| bench clock to slicer clock delay, modulo 500 ps (ps) | | 311.9 | 379.4 | 245.3 | lane, schematic |
+| bench clock to slicer clock delay, modulo 500 ps (ps) | | 319.6 | 387.7 | 251.7 | lane, schematic |
 | symbol sampling to its rx_data capture edge (ns) | | 6.83 | 6.94 | 6.76 | lane, schematic |
 
 The model bench repeats the lane's characterisation and training at each corner, takes the noise from .noise runs
@@ -119,10 +127,10 @@ as 25.088 us, the longest training before STATUS reports it. Every error rate be
 |---|---|---|---|---|
 | reset to PRBS7 lock, worst of five seeds (us) | ≤ 25 | 7.83 | 7.83 | 7.83 |
 | warm restart to lock with the codes kept (us) | ≤ 2, stretch | 0.63 | 0.63 | 0.63 |
-| peak-distortion eye, 2a (h0 − 3 Σ\|h_k\|) (mV) | ≥ 50 | 134.1 | 131.8 | 112.7 |
-| statistical eye at 1e-12, smallest (mV) | | 138.1 | 128.2 | 108.7 |
-| voltage budget of the smallest eye at 1e-12 (mV) | > 0 | 116.6 | 98.7 | 86.4 |
-| timing margin of the smallest eye at 1e-12 (UI) | ≥ 0.3, stretch | 0.595 | 0.548 | 0.579 |
+| peak-distortion eye, 2a (h0 − 3 Σ\|h_k\|) (mV) | ≥ 50 | 146.5 | 130.1 | 111.2 |
+| statistical eye at 1e-12, smallest (mV) | | 145.5 | 127.2 | 108.3 |
+| voltage budget of the smallest eye at 1e-12 (mV) | > 0 | 119.0 | 97.8 | 86.3 |
+| timing margin of the smallest eye at 1e-12 (UI) | ≥ 0.3, stretch | 0.596 | 0.548 | 0.579 |
 | noise at the slicer input, CTLE, DAC and slicer (mV rms) | | 1.34 | 1.47 | 1.27 |
 | clock jitter, buffer and bench clock (ps rms) | | 1.72 | 2.24 | 1.47 |
 
@@ -138,8 +146,8 @@ The block benches load every block with its next stage and drive it through a re
 | smallest DAC step over 20 mismatch samples (mV) | ≥ 0 | 4.09 | | | dac_mismatch |
 | slicer offset after trim, worst of 20 samples (mV) | ≤ 15, and ≤ 7.34 | 6.75 | | | offset |
 | raw slicer offset, sigma of 20 samples (mV) | ≤ 30 | 27.8 | | | offset |
-| divider output over input period, 2.6 GHz | 1.99 to 2.01 at ss | 2.0000 | 2.0000 | 2.0000 | divider |
-| divider I/Q skew (ps) | ≤ 10 | 0.002 | 0.004 | 0.002 | divider |
+| divider output over input period, 2.6 GHz, extracted | 1.99 to 2.01 at ss | 2.0000 | 2.0000 | 2.0000 | divider |
+| divider I/Q skew, extracted (ps) | ≤ 10 | 0.369 | 0.436 | 0.317 | divider |
 | rx_clk rising edge to rx_data change, earliest and latest (ns) | 0.1 to 1.8 | 0.344, 0.377 | 0.458, 0.475 | 0.255, 0.321 | demux |
 | power-up settle of the input CMs (us) | ≤ 5000 | 3458 | 3994 | 2982 | powerup |
 | recovery after a 1.6 V CM step of the link partner (us) | ≤ 5000 | 1338 | 1498 | 1166 | powerup |
@@ -150,7 +158,7 @@ PRBS15, a slicer offset beyond the DAC's reach on lo and on hi in each polarity,
 margin scan at the model's latency and at 2 cycles more, the registers, the error counter, reset in each training
 state, rx_data changing 0.1 to 1.8 ns after the rising edge of rx_clk and the reset test that fails on any unknown
 output. All 20 pass. The planted faults ctle_degeneration, dac_sign and prbs15_tap must each be caught by the row
-they aim at.
+they aim at, and divider_contact by the lvs check of `signoff/cml_div.toml`. All four were caught.
 
 The eye below is the slicer input at typical, folded on the slicers' sampling instants, from the lane bench at tt
 of the same run. The dashed lines are the thresholds that the RTL trained on the model. The statistical eye at ss
@@ -175,6 +183,42 @@ latch's outputs. The chosen point was run again that way at ss (`benches/divider
 
 ![divider sizing](doc/img/div_sizing.png)
 
+### Divider layout
+
+`layout/cml_div.tcl` draws the divider in Magic with the kit's device generators. The latch is drawn once and
+placed twice, the second copy flipped about the loop's axis, so the two latches are mirror images. From the bottom,
+each latch holds the vss rail with a substrate tap, the 12-finger tail source, the clock pair, a second tap, the
+track and hold pairs, and the two loads under the avdd rail. ckp and ckn each run across both latches to one inner
+and one outer clock spine, so both carry the same wire. The loop crosses the axis on metal2 tracks over the loads,
+reached by metal3 risers. Every port is labelled on metal in the top cell.
+
+`signoff/cml_div.toml` (kind analog) checks the layout with the kit's KLayout deck and Magic's full rules, matches
+it to the schematic with netgen, extracts its wiring capacitance and runs the divider bench on that netlist at
+every corner. `signoff/giera.toml` names the same layout, so its lane, model and divider benches simulate the
+extracted divider too. The schematic's wire-load estimates, 26 fF in all, were removed when the layout was drawn.
+Antenna rules are not run, and the extraction holds no wire resistance. The planted fault `divider_contact` leaves
+out the via between qb and the lower end of one load, and lvs must catch it.
+
+| Figure | Limit | tt | ss | ff | From |
+|---|---|---|---|---|---|
+| area of the drawn divider (um²) | | 1039.6 | | | lvs, layout |
+| wiring capacitance, every net (fF) | | 146.3 | | | pex, extracted |
+| wire-load estimates of the schematic, removed (fF) | | 26 | | | schematic |
+| output over input period, 2.6 GHz | 1.99 to 2.01 | 2.0000 | 2.0000 | 2.0000 | divider, extracted |
+| output over input period, 2.6 GHz | | 2.0000 | 2.0000 | 2.0000 | divider, schematic |
+| I/Q skew (ps) | ≤ 10 | 0.369 | 0.436 | 0.317 | divider, extracted |
+| I/Q skew (ps) | | 0.002 | 0.004 | 0.002 | divider, schematic |
+
+The layout and extracted figures are from the cml_div configuration of the same CI run, and its own divider
+figures equal those of giera's divider bench. The schematic rows are from `signoff sim signoff/cml_div.toml divider
+--schematic` at each corner, on the schematic without its wire loads. In the extracted netlist each output
+carries 11.1 to 11.9 fF of wiring, counting its coupling to every other net, against the schematic's estimate of
+3 fF, and ckp and ckn carry 11.1 and 11.0 fF, so the loop is slower but stays balanced. Scratch copies of the
+divider bench at ss, with the bench clock's 0.4 V per side at 4, 6, 8 and 10 GHz, divided by two on the extracted
+netlist as on the schematic.
+
+![cml_div layout](doc/img/cml_div_layout.png)
+
 ![channel loss](doc/img/channel_loss.png)
 
 Rows that are not met yet, and every part of the design that is not built yet, are listed with their reasons in
@@ -189,7 +233,8 @@ Rows that are not met yet, and every part of the design that is not built yet, a
 | `model/` | the model's equations: the channel, the pulse and level map (`pulse.py`), the peak-distortion and statistical eyes (`pda.py`), the voltage and timing budget (`budget.py`), the lane at the rx_data port (`afe.py`) and the PRBS patterns |
 | `benches/` | ngspice block benches, `blocks/` with their result readers, `parts/` with the bench channel, `lane/` with the lane and model benches and their measurements, and the divider sweep |
 | `tb/` | the cocotb harness, the training runner that the lane and model benches call, and the logic bench |
-| `tools/` | the divider sizing script |
+| `layout/` | the Magic script that draws cml_div and the script that draws its picture |
+| `tools/` | the divider sizing script and the script that signs off every configuration side by side |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | register guide, design review, design failures, plots |
 | `tests/` | unit tests of every measurement the project writes, `cases/` with the logic bench's model parameters and `faults/` with the planted faults |
