@@ -180,6 +180,8 @@ transient result, failures too. Those transient runs were made while each latch 
 start the loop. Both loads are now equal and every transient deck starts the divider with an `.ic` on the first
 latch's outputs. The chosen point was run again that way at ss (`benches/divider_sweep/run_sweep.py --corner ss
 --points 8:750`) and divides at 1, 2, 2.6, 4, 6, 8, 10 and 12 GHz. The rest of the grid was not run again.
+Every run of the sizing and the sweep was made on the schematic with its wire-load estimates, before the layout
+was drawn.
 
 ![divider sizing](doc/img/div_sizing.png)
 
