@@ -297,7 +297,9 @@ The block benches found the cases below. Each was shown by a run, which the tabl
      - medium
      - The bench clock is 0.4 V per side at 2 GHz, and the datasheet must state the clock's least amplitude and
        frequency.
-     - divider_toggle at 2.6 GHz at every corner. The datasheet is open.
+     - divider_toggle at 2.6 GHz at every corner, on the extracted divider. The scratch runs at ss were repeated
+       on the extracted divider with the same result: 0.3 V per side divides at 2.6 GHz, and neither 0.2 V per
+       side at 2.6 GHz nor 0.4 V per side at 0.5 GHz does. The datasheet is open.
    * - R25
      - The pulse's tail past h20 sits at the level of the slicers' kickback ripple, so a geometric fit of h11 to
        h20 read 0.11 at tt in one run and nothing in another 12 ps of clock delay apart, and the peak-distortion

@@ -261,13 +261,15 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        cml_latch was on Magic's search path.
      - The script works inside ``build/layout`` and saves every cell there by its own name (``writeall force``).
    * - cml_div layout
-     - Magic's full DRC found 254 metal1 spacing errors (met1.2) along the gate spines of the four pair
-       transistors and 12 LU.2 errors (N-diffusion too far from a P-tap).
+     - Magic's full DRC listed, in the divider, 258 metal1 spacing boxes (met1.2) along the gate spines of the four
+       pair transistors, 3 metal1 minimum-area boxes (met1.6) and 12 LU.2 boxes (N-diffusion too far from a P-tap),
+       and in the latch cell alone 7 metal1 width boxes (met1.1).
      - ``magic::gencell`` puts the lower left corner of the device's Magic bounding box at the cursor box. The
        script had taken it from the GDS, whose implants reach 0.125 um further, so every pair transistor sat
        0.125 um off its wires and the tap.
      - Each device is generated at the origin, then moved so that the centre of its bounding box lands on the
-       intended point. The devices then lay where the script's wires expect them, and the DRC count fell to 12.
+       intended point. The devices then lay where the script's wires expect them, and only the 12 met3.6 boxes
+       of the next entry were left.
    * - cml_div layout
      - 12 metal3 minimum-area errors (met3.6) remained, at the via2 pads on the outputs and on the input gate spines.
      - Each pad was a lone 0.34 um square of metal3, under the 0.24 um2 minimum.
