@@ -155,8 +155,8 @@ run, and the table names that run. A finding that waits for a block bench or for
        that had not yet the model, logic and block benches.
      - high
      - One whole-lane operating point with the driver CM cases on the front end alone, an 8 ns first pulse and a
-       34 ns characterisation, KLU for every whole-lane run, and two PRBS7 runs of 160 symbols side by side, the
-       second one symbol later in the pattern.
+       34 ns characterisation, KLU for every whole-lane run, and two PRBS7 runs of 160 symbols, the second one
+       symbol later in the pattern, one after the other on the bench's one core.
      - The lane bench prints the time of each of its steps, 10 to 12 minutes a corner in CI with every bench side
        by side. CI prints its wall time and CPU time: a whole .ci/run on a clean clone took 1431 s and 87.6
        CPU-minutes on 8 cores, with the three planted faults after the spec runs. With the block benches and the

@@ -356,3 +356,14 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
      - With both corners in one session, the divided and forwarded clocks take mixed latencies.
      - The flow bench times the routed design one view to a session (flow/timing.tcl), the flow repairs the worst
        5 % of the failing endpoints (TNS_END_PERCENT), and rx_word to raw_word has its hold multicycle.
+   * - CI time
+     - The CI runs of 8e33711 and 1bdd9ee took 2065 and 2108 s of wall time and 159.6 and 158.0 CPU-minutes,
+       above the aim of 30 minutes and 150 CPU-minutes. The lane bench at tt took 1409 s there, against about
+       510 s alone.
+     - signoff counts each bench as one job, one to a core, but the flow bench routes on 4 threads and the lane
+       bench ran its two PRBS runs side by side, so about 14 threads shared the 8 cores, with cml_div's run
+       beside them. Sixteen copies of one offset deck on the 8 cores each took 1.45 times the CPU time of one
+       alone (28 s of user time against 19 s), and eight copies 1.12 times.
+     - The lane bench runs its two PRBS runs one after the other (at tt alone 1022 s of wall time and 1024 s of
+       CPU time, with the same figures as before), and tools/signoff_all.sh runs giera on 6 jobs and cml_div on
+       2, so that about 8 threads run while the router does.

@@ -4,16 +4,28 @@ set -u
 mkdir -p build/logs
 started=$(date +%s)
 
+# Cores that each configuration's run may fill, 8 in all. signoff counts every bench as one job, but the flow bench
+# routes on 4 threads (benches/flow), so giera's 6 jobs keep about 8 threads busy while the router runs; cml_div's
+# few benches take the other 2. More threads than cores add CPU time to every run (Design failures, CI time).
+cores_of() {
+    case $1 in
+        giera) echo 6 ;;
+        cml_div) echo 2 ;;
+        *) echo "signoff: no core count for configuration $1" >&2; return 1 ;;
+    esac
+}
+
 # Start every configuration in the background
 configs=()
 pids=()
 for config in signoff/*.toml; do
     case $config in *.limits.toml) continue ;; esac
     name=$(basename "$config" .toml)
-    echo "signoff: starting $config"
+    cores=$(cores_of "$name") || exit 1
+    echo "signoff: starting $config on $cores cores"
     (
         begin=$(date +%s)
-        signoff run "$config" > "build/logs/signoff-$name.log" 2>&1
+        signoff run -j "$cores" "$config" > "build/logs/signoff-$name.log" 2>&1
         status=$?
         echo $(( $(date +%s) - begin )) > "build/logs/signoff-$name.wall"
         exit $status

@@ -5,7 +5,6 @@ import math
 import os
 import sys
 import time as time_module
-from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
@@ -67,7 +66,8 @@ CLOCK_SETTLE = 4e-9
 WARM_UP = 12e-9
 SHIFTS = range(0, 64)
 
-# Two PRBS7 runs side by side, the second one symbol later in the pattern, so that each half sees every position
+# Two PRBS7 runs, the second one symbol later in the pattern, so that each half sees every position. They run one
+# after the other: signoff gives each bench one core, and a second ngspice beside it oversubscribes the machine
 LANE_SYMBOLS = 160
 RUN_STARTS = (0, 1)
 MIN_COMPARED = 128
@@ -775,13 +775,11 @@ def lane_bench(corner):
     codes = [int(c) for c in trained["codes"]]
     code_map = dict(zip(lanedeck.CODE_NAMES, codes))
 
-    # Run both PRBS7 runs side by side
+    # Both PRBS7 runs, one after the other on this bench's one core
     crossing = clock_crossing(characterisation.peak_delay, characterisation.clock_delay)
     report("clock_phase_ps", crossing * 1e12)
     with step("two PRBS7 runs"):
-        with ThreadPoolExecutor(max_workers=len(RUN_STARTS)) as pool:
-            runs = list(pool.map(lambda first: run_lane(corner, code_map, crossing, characterisation.peak_delay,
-                                                        first), RUN_STARTS))
+        runs = [run_lane(corner, code_map, crossing, characterisation.peak_delay, first) for first in RUN_STARTS]
 
     # Clock delay of the whole lane against the front end's, which placed the bench clock
     lane_delay = lanedeck.circular_mean([clock_delays(record, corner.vdd, crossing)[0] for record, _, _ in runs], UI)

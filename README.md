@@ -111,7 +111,7 @@ last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything 
 | Command | What it does |
 |---|---|
 | `make lane` | builds the netlists, trains the RTL on the model of the typical corner, runs the whole transistor lane with those codes and PRBS7, and draws its eye into `doc/img/eye_tt.png` (about 12 minutes) |
-| `make check` | creates the Python environment, builds the netlists and the divider layout, lints and synthesises the logic, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` side by side, printing the wall time of each and of the whole |
+| `make check` | creates the Python environment, builds the netlists and the divider layout, lints and synthesises the logic, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` side by side (giera on 6 jobs, whose flow bench routes on 4 threads, and cml_div on 2), printing the wall time of each and of the whole |
 
 `make plots` runs the model bench at ss and ff and draws its statistical eye and bathtub into `doc/img` (about
 5 minutes a corner). `make rtl-check` runs Verilator's lint and a yosys synthesis of the logic, which must report no latch and no
@@ -131,7 +131,7 @@ extracted from its layout, with wiring capacitance and no wire resistance, in ev
 Every other block is its schematic netlist with the wire-load estimates drawn in it. In the From column,
 "schematic" stands for that mix. At each corner the lane bench trains the RTL in Icarus on the model of that corner's nominal lane
 (no offsets, no noise) and reads the six codes from its registers. It then runs the whole lane on transistors with
-those codes in two PRBS7 runs of 160 symbols side by side, the second one symbol later in the pattern, and
+those codes in two PRBS7 runs of 160 symbols, one after the other, the second one symbol later in the pattern, and
 compares 136 symbols of each from rx_data, so each half sees all 127 positions of the pattern. That is 640 bits
 simulated a corner. The pulse response, level run and clock delay that set the model's parameters and the bench
 clock's phase come from a front-end deck, the lane without its decoders, retime flops, TSPC divider and shift
