@@ -30,7 +30,9 @@ rtl-check:
 signoff: venv netlists layout
 	bash tools/signoff_all.sh
 
-check: test signoff
+# The unit tests run beside the sign-off, which takes far longer
+check:
+	$(MAKE) -j2 test signoff
 
 # Netlist each leaf cell
 netlists: $(NETLISTS)
@@ -59,7 +61,7 @@ layout-plot: layout
 # Logic through ORFS on sky130hd into build/flow, with the routed design's timing at slow and fast
 FLOW_GDS := build/flow/results/sky130hd/giera_logic/base/6_final.gds
 flow:
-	NUM_CORES=4 bash flow/run.sh build/flow
+	NUM_CORES=6 bash flow/run.sh build/flow
 
 # Picture of the routed logic for the README, met2 to met5 only, because li1 and met1 hide everything under them
 flow-plot:

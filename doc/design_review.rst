@@ -155,8 +155,8 @@ run, and the table names that run. A finding that waits for a block bench or for
        that had not yet the model, logic and block benches.
      - high
      - One whole-lane operating point with the driver CM cases on the front end alone, an 8 ns first pulse and a
-       34 ns characterisation, KLU for every whole-lane run, and two PRBS7 runs of 160 symbols, the second one
-       symbol later in the pattern, one after the other on the bench's one core.
+       34 ns characterisation, KLU for every whole-lane run, and one PRBS7 run of 296 symbols on the bench's one
+       core.
      - The lane bench prints the time of each of its steps, 10 to 12 minutes a corner in CI with every bench side
        by side. CI prints its wall time and CPU time: a whole .ci/run on a clean clone took 1431 s and 87.6
        CPU-minutes on 8 cores, with the three planted faults after the spec runs. With the block benches and the
@@ -205,7 +205,8 @@ run, and the table names that run. A finding that waits for a block bench or for
      - Two runs of 127 compared symbols, one symbol apart, leave one half one PRBS7 position short.
      - medium
      - At least 128 compared symbols in each run.
-     - The lane bench compares 136 symbols in each run and prints 127 positions for each half.
+     - The lane bench compares 272 symbols of one run of 296, whose odd period shows each half every position,
+       and prints 127 positions for each half.
 
 Reading of the CTLE change
 --------------------------

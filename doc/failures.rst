@@ -364,6 +364,25 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        bench ran its two PRBS runs side by side, so about 14 threads shared the 8 cores, with cml_div's run
        beside them. Sixteen copies of one offset deck on the 8 cores each took 1.45 times the CPU time of one
        alone (28 s of user time against 19 s), and eight copies 1.12 times.
-     - The lane bench runs its two PRBS runs one after the other (at tt alone 1022 s of wall time and 1024 s of
-       CPU time, with the same figures as before), and tools/signoff_all.sh runs giera on 6 jobs and cml_div on
-       2, so that about 8 threads run while the router does.
+     - The lane bench ran its two PRBS runs one after the other (at tt alone 1022 s of wall time and 1024 s of
+       CPU time, with the same figures as before), and giera's run took 6 jobs and cml_div's 2.
+   * - CI time
+     - That CI run, of 275a490, took 2291 s and 161.4 CPU-minutes.
+     - Contention was not the cause. signoff starts the flow bench after the block, model and logic benches, so
+       with 6 jobs it started 623 s into giera's run, and the flow then took 1292 s. Of the CPU time, the three
+       lane benches took about 56 minutes and the flow 54, of which 9 went to pin access again after detailed
+       routing, for the repair of one antenna (net634, a placement buffer's 200 um route to an a21oi input, 657
+       on met3 against the side-area limit of 400, which global routing had put on met5).
+     - The flow places at 50 % utilisation and a density of 0.60, where no antenna is left after detailed
+       routing and the flow takes 44 CPU-minutes (flow runs in scratch folders, 4 and 6 threads, the same
+       routing at both). It runs on 6 threads, giera's run on 7 jobs and cml_div's on 1, the unit tests beside
+       the sign-off, and the lane bench compares 272 symbols of one PRBS7 run of 296, which shows each half all
+       127 positions, in place of two runs of 160.
+   * - logic flow
+     - Three other ways round the antenna repair's second pin access failed (scratch sessions on the routed
+       design of 275a490).
+     - repair_antennas -jumper_only inserted nothing and left the violation. A diode inserted inside an
+       incremental global route stopped detailed routing with DRT-0218 (net634's guide not connected to the
+       design). Global routing adjustments of 0.7 on met1 and 0.6 on met2 cut detailed routing to 17
+       CPU-minutes but left 3 antenna violations at 40 % and 4 at 50 % utilisation.
+     - None kept. The placement density above removes the violation instead.

@@ -32,9 +32,10 @@ override export LIB_FILES = $(SLOW_LIB_FILES)
 # clocks get mixed latencies, so the flow sees misses on the register port that neither corner alone has.
 export TNS_END_PERCENT = 5
 
-# Floorplan and placement
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.50
+# Floorplan and placement. At 40 % and 0.50 one net's detailed route broke the met3 antenna rule, and its repair
+# ran pin access again for 9 CPU-minutes
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY = 0.60
 
 # Buffer the ports with a plain buffer; left to itself the resizer picks a delay cell, which costs 0.45 ns at the
 # slow corner and which the footprint match then keeps

@@ -129,14 +129,15 @@ def test_code_nodes_msb_first():
         lanedeck.code_nodes(codes)
 
 
-def synthetic_lane(flip=None, vdd=1.8, step=5e-12, peak_delay=700e-12, start_symbol=0, delay_words=3):
+def synthetic_lane(flip=None, vdd=1.8, step=5e-12, peak_delay=700e-12, start_symbol=0, delay_words=3,
+                   symbols=lane.LANE_SYMBOLS):
     """A lane record with known slicer-input levels, slicer clocks, rx_clk and rx_data words.
 
     Word w, strobed at the falling rx_clk edge at (4 w + 2) ns, holds symbols 8 (w - delay_words) onwards.
     """
-    pattern = prbs.pam4_prbs7_symbols(start_symbol + lane.LANE_SYMBOLS + lane.SHIFTS[-1] + 8)
+    pattern = prbs.pam4_prbs7_symbols(start_symbol + symbols + lane.SHIFTS[-1] + 8)
     levels = pattern[start_symbol:]
-    stop = lane.START + lane.LANE_SYMBOLS * UI
+    stop = lane.START + symbols * UI
     time = np.arange(0, stop + 2e-9, step)
     volts = np.array([-0.3, -0.1, 0.12, 0.3])
 
@@ -198,19 +199,24 @@ def test_analyse_lane_pipeline_follows_delay():
     assert result["pipeline_s"] == pytest.approx(2 * 4e-9 + 2e-9 - lane.START - peak_delay, abs=20e-12)
 
 
-def test_two_runs_cover_every_position():
-    print("two runs one symbol apart show each half all 127 PRBS7 positions")
+def test_run_covers_every_position():
+    print("the lane's PRBS7 run shows each half all 127 positions, and a run of 160 symbols does not")
     even, odd = set(), set()
     for first in lane.RUN_STARTS:
         record, levels, stop, peak_delay = synthetic_lane(start_symbol=first)
         alignment = lane.analyse_lane(record, levels, 1.8, stop, peak_delay)["alignment"]
         assert alignment.errors == 0
-        assert alignment.compared >= 128
+        assert alignment.compared >= 254
         seen_even, seen_odd = lane.pattern_positions(alignment, first)
-        assert len(seen_even) < 127 and len(seen_odd) < 127
         even |= seen_even
         odd |= seen_odd
     assert len(even) == len(odd) == 127
+
+    record, levels, stop, peak_delay = synthetic_lane(symbols=160)
+    alignment = lane.analyse_lane(record, levels, 1.8, stop, peak_delay)["alignment"]
+    seen_even, seen_odd = lane.pattern_positions(alignment, 0)
+    assert alignment.errors == 0
+    assert len(seen_even) < 127 and len(seen_odd) < 127
 
 
 def test_analyse_lane_counts_one_wrong_symbol():

@@ -4,13 +4,13 @@ set -u
 mkdir -p build/logs
 started=$(date +%s)
 
-# Cores that each configuration's run may fill, 8 in all. signoff counts every bench as one job, but the flow bench
-# routes on 4 threads (benches/flow), so giera's 6 jobs keep about 8 threads busy while the router runs; cml_div's
-# few benches take the other 2. More threads than cores add CPU time to every run (Design failures, CI time).
+# Jobs that each configuration's run may start at once. signoff counts every bench as one job and starts the flow
+# bench after the block, model and logic benches, so giera takes 7 jobs to reach it early, and cml_div's few benches
+# take 1. The flow bench routes on 6 threads, most of them once only the lane benches are left.
 cores_of() {
     case $1 in
-        giera) echo 6 ;;
-        cml_div) echo 2 ;;
+        giera) echo 7 ;;
+        cml_div) echo 1 ;;
         *) echo "signoff: no core count for configuration $1" >&2; return 1 ;;
     esac
 }

@@ -16,7 +16,7 @@ if str(ROOT) not in [str(Path(p).resolve()) for p in sys.path if p]:
 from benches.flow import reports  # noqa: E402
 
 # Fixed so that the flow's CPU time and results do not depend on the machine
-CORES = 4
+CORES = 6
 MINUTES = 40
 STAGE = Path("sky130hd") / "giera_logic" / "base"
 ORFS_FOLDERS = ("logs", "objects", "reports", "results")

@@ -66,10 +66,10 @@ CLOCK_SETTLE = 4e-9
 WARM_UP = 12e-9
 SHIFTS = range(0, 64)
 
-# Two PRBS7 runs, the second one symbol later in the pattern, so that each half sees every position. They run one
-# after the other: signoff gives each bench one core, and a second ngspice beside it oversubscribes the machine
-LANE_SYMBOLS = 160
-RUN_STARTS = (0, 1)
+# One PRBS7 run of 296 symbols, about 272 of them compared after the warm-up. PRBS7's period is odd, so 254
+# compared symbols show each half all 127 positions.
+LANE_SYMBOLS = 296
+RUN_STARTS = (0,)
 MIN_COMPARED = 128
 
 DAC_CODES = (0, 16, 32, 48, 63, 64, 80, 96, 112, 127)
@@ -775,10 +775,10 @@ def lane_bench(corner):
     codes = [int(c) for c in trained["codes"]]
     code_map = dict(zip(lanedeck.CODE_NAMES, codes))
 
-    # Both PRBS7 runs, one after the other on this bench's one core
+    # PRBS7 run
     crossing = clock_crossing(characterisation.peak_delay, characterisation.clock_delay)
     report("clock_phase_ps", crossing * 1e12)
-    with step("two PRBS7 runs"):
+    with step("PRBS7 run"):
         runs = [run_lane(corner, code_map, crossing, characterisation.peak_delay, first) for first in RUN_STARTS]
 
     # Clock delay of the whole lane against the front end's, which placed the bench clock

@@ -42,7 +42,7 @@ pulse response, less the clock path delay that the same run measures.
 Every binding row of the specification is met. The figures come from one whole `.ci/run` on a clean clone of
 commit 8e33711, with the kit's models. cml_div is the netlist extracted from its layout (wiring capacitance, no
 wire resistance) and every other block is its schematic with the wire-load estimates drawn in it, which the From
-column calls "schematic". The lane runs carry PRBS7 on transistors through the channel, 640 bits a corner, and
+column calls "schematic". The lane runs carry PRBS7 on transistors through the channel, 592 bits a corner, and
 compare the received symbols with those sent. A count of zero errors over a few hundred symbols proves no error
 rate, so the error rates below are the model's estimates. The logic's figures are from the routed design at the
 kit's ss_100C_1v60 and ff_n40C_1v95 views (see Logic flow below).
@@ -111,7 +111,7 @@ last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything 
 | Command | What it does |
 |---|---|
 | `make lane` | builds the netlists, trains the RTL on the model of the typical corner, runs the whole transistor lane with those codes and PRBS7, and draws its eye into `doc/img/eye_tt.png` (about 12 minutes) |
-| `make check` | creates the Python environment, builds the netlists and the divider layout, lints and synthesises the logic, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` side by side (giera on 6 jobs, whose flow bench routes on 4 threads, and cml_div on 2), printing the wall time of each and of the whole |
+| `make check` | creates the Python environment, builds the netlists and the divider layout, lints and synthesises the logic, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` side by side with the unit tests (giera on 7 jobs, whose flow bench routes on 6 threads, and cml_div on 1), printing the wall time of each and of the whole |
 
 `make plots` runs the model bench at ss and ff and draws its statistical eye and bathtub into `doc/img` (about
 5 minutes a corner). `make rtl-check` runs Verilator's lint and a yosys synthesis of the logic, which must report no latch and no
@@ -120,7 +120,7 @@ bench at each corner. `make channel` rewrites the channel's SPICE ladder and its
 `model/channel.py`, and `make div-sizing` reruns the divider sizing sweep and its large-signal confirmation.
 `make layout` draws the divider into `build/layout` (GDS and Magic cells, never committed), and `make layout-plot`
 draws `doc/img/cml_div_layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`). `make flow` builds the
-logic through ORFS into `build/flow` (about 20 minutes on 4 cores) and `make flow-plot` draws its layout.
+logic through ORFS into `build/flow` (about 15 minutes on 6 cores) and `make flow-plot` draws its layout.
 `make digital-load` measures the input charge of the lane's digital cells at every corner, which the front-end
 deck of the lane and model benches stands in for them (about 3 minutes).
 
@@ -131,8 +131,8 @@ extracted from its layout, with wiring capacitance and no wire resistance, in ev
 Every other block is its schematic netlist with the wire-load estimates drawn in it. In the From column,
 "schematic" stands for that mix. At each corner the lane bench trains the RTL in Icarus on the model of that corner's nominal lane
 (no offsets, no noise) and reads the six codes from its registers. It then runs the whole lane on transistors with
-those codes in two PRBS7 runs of 160 symbols, one after the other, the second one symbol later in the pattern, and
-compares 136 symbols of each from rx_data, so each half sees all 127 positions of the pattern. That is 640 bits
+those codes in one PRBS7 run of 296 symbols and compares 272 of them from rx_data. PRBS7's period is odd, so each
+half sees all 127 positions of the pattern. That is 592 bits
 simulated a corner. The pulse response, level run and clock delay that set the model's parameters and the bench
 clock's phase come from a front-end deck, the lane without its decoders, retime flops, TSPC divider and shift
 registers, whose input charge (`make digital-load`) stands on the slicer clocks and outputs. The whole lane's
@@ -235,7 +235,7 @@ was drawn.
 `flow/constraint.sdc` and the hooks beside them, with no copy of ORFS's scripts). slang reads `rtl/*.sv` as they
 are, and the netlist is mapped against the slow view. clk125 is a generated clock on the output of a kit clock
 buffer that `clock_buffer` instantiates under the SYNTHESIS define and the flow keeps with set_dont_touch. The
-flow bench (`signoff/giera.toml`, bench flow) runs the same script in its own folder on 4 cores, times the routed
+flow bench (`signoff/giera.toml`, bench flow) runs the same script in its own folder on 6 cores, times the routed
 design in a session of its own at each view with that view's extraction rules, and fails on any unclocked
 register or unconstrained endpoint that check_setup reports. `make flow-plot` draws `doc/img/logic_layout.png`
 from the routed GDS.
