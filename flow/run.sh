@@ -16,6 +16,8 @@ if [ ! -f "$FLOW_HOME/Makefile" ]; then
   echo "flow: no ORFS Makefile in $FLOW_HOME" >&2
   exit 1
 fi
+# ORFS takes no job server from a make that calls this script
+unset MAKEFLAGS MFLAGS MAKELEVEL
 orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores")
 
 # Run every stage to the routed and streamed design
