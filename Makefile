@@ -1,6 +1,6 @@
 # giera build
 
-CELLS := term bias ctle cml_div ckbuf ckload slicer thr_dac therm2gray tspc_div demux14 retime
+CELLS := pad_esd term bias ctle cml_div ckbuf ckload slicer thr_dac therm2gray tspc_div demux14 retime
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 PYTHON ?= .venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

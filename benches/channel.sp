@@ -14,6 +14,10 @@ xchannel inp inn outp outn channel
 rloadp outp 0 50
 rloadn outn 0 50
 
+* Receive pads' diodes (pad_esd) as their 41.5 fF at vcm_rx at tt, which the channel's receive-end pad leaves out
+cesdp outp 0 41.5f
+cesdn outn 0 41.5f
+
 * Probe the pair difference
 ediff diff 0 outp outn 1
 

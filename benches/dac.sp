@@ -6,7 +6,8 @@ vcode code_hi 0 {vdd}
 iref avdd iref 100u
 xbias iref ib vcm_rx vcm_ck avdd 0 bias
 
-* Data pads at vcm_rx through the termination, CTLE with cal asserted
+* Data pads at vcm_rx through the termination, with their diodes, CTLE with cal asserted
+xesd padp padn avdd 0 pad_esd
 xterm padp padn vcm_rx 0 term
 vcal cal 0 {vdd}
 xctle padp padn dp dn cal ib vcm_rx avdd 0 ctle

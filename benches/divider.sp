@@ -5,7 +5,8 @@ vavdd avdd 0 {vdd}
 iref avdd iref 100u
 xbias iref ib vcm_rx vcm_ck avdd 0 bias
 
-* Clock termination
+* Clock pad diodes and termination
+xesd_clock ckpadp ckpadn avdd 0 pad_esd
 xterm_clock ckpadp ckpadn vcm_ck 0 term
 
 * Bench clock, 400 mV open circuit per side through 50 ohm and the board capacitors
@@ -24,11 +25,11 @@ xckbuf_i ip in ck_e ck_o ib avdd 0 ckbuf
 xckbuf_q qp qn ck_q ck_qb ib avdd 0 ckbuf
 xckload ck_q ck_qb 0 ckload
 
-* Slicer clock load estimate
-* Three slicers, tspc_div and two demux14 on ck_e, three slicers and two demux14 on ck_o, each taken as its
-* charge over a 1.8 V edge at tt.
-cload_e ck_e 0 83f
-cload_o ck_o 0 79f
+* I buffer's load
+* Three slicers and 17 TSPC stages on each of ck_e and ck_o, taken as their charge over a rail-to-rail edge at tt
+* (make digital-load). The figures move by less than 2 % over the corners.
+cload_e ck_e 0 125f
+cload_o ck_o 0 113f
 
 * Start the loop from the first latch, because both latches are symmetric
 .ic v(ip)={0.8*vdd} v(in)={0.55*vdd}

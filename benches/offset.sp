@@ -8,6 +8,7 @@ xbias iref ib vcm_rx vcm_ck avdd 0 bias
 
 * Front end with cal asserted, pads at the termination's common mode
 xterm padp padn vcm_rx 0 term
+xesd padp padn avdd 0 pad_esd
 vcal cal 0 {vdd}
 xctle padp padn dp dn cal ib vcm_rx avdd 0 ctle
 

@@ -13,7 +13,9 @@
 + rx_data7 rx_data6 rx_data5 rx_data4 rx_data3 rx_data2 rx_data1 rx_data0
 + rx_clk avdd dvdd vss
 
-* Terminations and bias
+* Pad diodes, terminations and bias
+xesd_data padp padn avdd vss pad_esd
+xesd_clock ckpadp ckpadn avdd vss pad_esd
 xterm_data padp padn vcm_rx vss term
 xterm_clock ckpadp ckpadn vcm_ck vss term
 xbias iref ib vcm_rx vcm_ck avdd vss bias

@@ -289,9 +289,14 @@ The block benches found the cases below. Each was shown by a run, which the tabl
      - A far-end CM step of 1.6 V lifts the pads and the CTLE's gates to 2.65 V at ss and 2.94 V at ff (powerup
        bench, schematic) for about 0.3 ms, above the rating of the 1.8 V devices on the pads.
      - high
-     - Not fixed yet. It needs a clamp or a rated input device on the pads, or a limit on the link partner's CM
-       step in the datasheet.
-     - Open in signoff/pending.
+     - The kit's P+/N-well and N+/P-well diodes on every data and clock pad (pad_esd, 41.5 fF a pad at vcm_rx at
+       tt, taken out of the channel's receive-end 200 fF). A diode to avdd conducts only near avdd plus a diode
+       drop, so the rating is kept by a limit on the partner's CM step from 0 V with avdd up: 0.29 V on the data
+       pads and 0.60 V on the clock pads, ff's largest steps (0.300 and 0.616 V) less 10 mV of margin.
+     - The project row pad_rating holds the worst pad or CTLE gate at the stated steps, with the driver at its top
+       level and the clock at its crest, at or under 1.95 V at every corner (1.897, 1.859 and 1.939 V at tt, ss
+       and ff, powerup bench, schematic, signoff sim). The bench prints each corner's largest steps and the
+       1.6 V case (2.73, 2.42 and 2.94 V) as figures.
    * - R24
      - The divider does not divide at ss with a 2.6 GHz clock of 0.2 V per side or a 0.5 GHz clock of 0.4 V per
        side (divider bench, scratch runs).
@@ -345,8 +350,7 @@ at most 3 symbols, PRBS15 for 7).
      - high
      - The powerup bench is to hold the driver at its top level through the step and to step the clock source's
        CM too, and the limit it gives goes into the datasheet.
-     - Open in signoff/pending as pad_overstress, for the next work order (the pads, the clock load and the
-       divider sweep).
+     - The powerup bench and pad_rating, as R23.
    * - R28
      - A model-row fault rerun at every corner breaks CI's budget. A fault reruns its row at each of the row's
        corners on 8 divided by the number of faults cores, and when dac_sign reran the model bench at three
@@ -432,3 +436,19 @@ and the lane's timing rows. Each exception is listed with the reason that it sta
        through the model of tt and ss in PRBS7 and PRBS15, and loopback_errors_counted (16 planted errors
        counted exactly). A run of the logic bench on a copy with the prbs15_tap patch failed prbs15_lock,
        loopback_lock_prbs15 and loopback_errors_counted, and nothing else.
+   * - D1
+     - The divider sweep sampled each output once an input period, so a point whose outputs toggle three times
+       an input period passed wherever the extra pair fell between samples. On the sweep of the drawn cell it
+       would have chosen W = 6 um and R = 785 ohm, which toggles three to five times an input period from 1 to
+       3.8 GHz at ss.
+     - high
+     - The sweep counts edges with the divider bench's hysteresis and passes a frequency only if each edge lies
+       within a quarter input period of a grid of two input periods.
+     - tests/test_divider_sweep.py, and one whole run of make div-sizing (doc/div_sizing.csv).
+   * - D2
+     - The drawn point, W = 8 um and R = 785 ohm, fails at 1 GHz at ss, where its outputs toggle in bursts, and
+       the sweep now chooses R = 944 ohm.
+     - medium
+     - Open. The lane's 2 GHz clock and the 2.6 GHz row are inside the drawn point's range (1.5 to 14 GHz at ss),
+       and the loads are not redrawn yet.
+     - Open in signoff/pending (divider_point).

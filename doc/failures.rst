@@ -386,3 +386,52 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        design). Global routing adjustments of 0.7 on met1 and 0.6 on met2 cut detailed routing to 17
        CPU-minutes but left 3 antenna violations at 40 % and 4 at 50 % utilisation.
      - None kept. The placement density above removes the violation instead.
+   * - logic flow
+     - With the unit tests beside the sign-off (make -j2), the flow bench stopped after 2 s on "No rule to make
+       target 2_1_floorplan.sdc".
+     - ORFS's make took the calling make's -j2 and job server from MAKEFLAGS, through signoff and the bench, and
+       its finish target does not build that way.
+     - flow/run.sh unsets MAKEFLAGS, MFLAGS and MAKELEVEL before it calls ORFS.
+   * - logic flow
+     - In CI the flow's global placement took 579 CPU-seconds on 6 threads, against 207 in a scratch run.
+     - OpenMP's idle threads spin by default, so every thread that waits on a core that another bench holds
+       burns that bench's time. A scratch global placement of the committed configuration on 6 threads, beside
+       other runs, took 279 s of wall time and 1104 CPU-seconds with spinning threads and 53 s and 62
+       CPU-seconds with OMP_WAIT_POLICY=PASSIVE, and placed the design byte for byte the same.
+     - flow/run.sh sets OMP_WAIT_POLICY=PASSIVE.
+   * - pad_esd
+     - An .ac of the pad diodes gave 0.05 F.
+     - The kit's xschem diode symbol scales area by 1e12 per um², which the combined models do not expect:
+       they take area in um² and perimeter in um as they are.
+     - The cell gives area 40 and perimeter 82 for the diode to avdd, and 10 and 22 for the diode to vss.
+   * - pad_esd
+     - 22 powerup runs stopped on "Timestep too small" once a diode conducted.
+     - The kit's rs_int of 600e-12, divided by the area, left 15 pΩ in series, and its inner node broke
+       convergence. A plain diode model fails the same way with rs = 15e-12 and runs with 0 or 1e-6 and more.
+     - rs_int=0, passed as the kit's own ESD diode models pass it.
+   * - powerup bench
+     - The settle run (1 us steps) stopped with a time step too small at the end of a 60 ps level edge that
+       followed the CM edge.
+     - A 60 ps segment in a run of microsecond steps.
+     - The driver's level edge is 1 ns, which moves no peak.
+   * - divider sweep
+     - The sweep passed records whose outputs toggle three or five times an input period, at ss W = 6 um from 1
+       to 3.8 GHz and W = 8 um with R = 627 ohm at 1 GHz. On those records it would have chosen W = 6 um and
+       R = 785 ohm.
+     - Each output was sampled once an input period at its best phase, so a pair of extra toggles between two
+       samples left the samples alternating.
+     - run_sweep.py counts edges with the divider bench's ±50 mV hysteresis and passes a frequency only if every
+       edge lies within a quarter input period of a grid of two input periods, beside the old swing check.
+   * - div_sizing
+     - The ff grid stopped tools/div_sizing.py on "not enough values to unpack".
+     - Since the layout the input pairs have two fingers, so W = 6 um gives 3 um fingers in an nfet_01v8 bin
+       whose u0 and Pclm are not positive at ff and −40 °C. ngspice aborted those 20 points, and their echoes
+       lost a value or repeated the point before.
+     - An aborted point is kept in doc/div_sizing.csv as "ngspice failed" with no figures, and the pick and the
+       plot leave it out. The ff transient at W = 6 um fails as "no data".
+   * - cml_div
+     - At ss the drawn point (W = 8 um, R = 785 ohm) fails at 1 GHz, with 44 edges where 23 are due, where the
+       sweep before the layout had it dividing.
+     - The two-finger input pairs. A scratch run of the same deck with one-finger pairs divided at 1 and 2 GHz
+       at ss.
+     - Not fixed. The sweep now chooses R = 944 ohm, and redrawing the loads stays open (divider_point).

@@ -18,6 +18,9 @@ if [ ! -f "$FLOW_HOME/Makefile" ]; then
 fi
 # ORFS takes no job server from a make that calls this script
 unset MAKEFLAGS MFLAGS MAKELEVEL
+
+# Idle OpenMP threads sleep rather than spin, because the flow shares the cores with the sign-off's other benches
+export OMP_WAIT_POLICY=PASSIVE
 orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores")
 
 # Run every stage to the routed and streamed design

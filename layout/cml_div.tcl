@@ -81,7 +81,8 @@ device m5 4.0 28.5 sky130_fd_pr__nfet_01v8 $pair
 device m6 7.0 28.5 sky130_fd_pr__nfet_01v8 $pair
 device m7 9.0 28.5 sky130_fd_pr__nfet_01v8 $pair
 
-# Loads R2 (qb) near the axis and R1 (q) outside
+# Loads R2 (qb) near the axis and R1 (q) outside, 785 ohm at ss. The divider sweep that counts edges picks
+# 944 ohm (L = 6.636 um), which is not drawn yet.
 set load {w 2.85 l 5.321}
 device r2 3.0 38.0 sky130_fd_pr__res_high_po_2p85 $load
 device r1 8.0 38.0 sky130_fd_pr__res_high_po_2p85 $load

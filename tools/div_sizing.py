@@ -139,28 +139,50 @@ def run_corner(corner):
         print(f"div_sizing: running {corner} grid ({len(WIDTHS)} widths x {len(LOADS)} loads)", flush=True)
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=RUN_DIR, capture_output=True, text=True)
         log.write_text(result.stdout + result.stderr)
-    dc, ac = {}, {}
+
+    # Parse the echoes, failing a point whose analysis ngspice aborted, because its echoes then repeat the
+    # figures of the point before it
+    dc, ac, broken, aborted = {}, {}, set(), False
     for line in log.read_text().splitlines():
         fields = line.split()
+        if "simulation(s) aborted" in line or line.startswith("Fatal"):
+            aborted = True
         if len(fields) > 3 and fields[0] in ("DC", "AC"):
             key = (float(fields[1]), int(fields[2]))
-            (dc if fields[0] == "DC" else ac)[key] = [float(x) for x in fields[3:]]
-    rows = []
-    for key in sorted(ac):
-        if key not in dc:
-            continue
-        rload, vtail, vout = dc[key]
-        c_load, g_node, gm_track, gm_hold, gds_track, gds_hold, id_hold = ac[key]
-        gm = 0.5 * (gm_track + gm_hold)
-        excess = 1 / rload + gds_track + gds_hold - gm
-        radicand = gm ** 2 - excess ** 2
-        bound = math.sqrt(radicand) / (2 * math.pi * c_load) if radicand > 0 else 0.0
-        rows.append({
-            "corner": corner, "w_um": key[0], "r_target_ohm": key[1], "r_ohm": round(rload, 1),
-            "gm_ms": round(gm * 1e3, 4), "rds_kohm": round(2 / (gds_track + gds_hold) / 1e3, 3),
-            "cl_ff": round(c_load * 1e15, 3), "id_ua": round(id_hold * 1e6, 1),
-            "vout_v": round(vout, 4), "vtail_v": round(vtail, 4), "bound_ghz": round(bound / 1e9, 4),
-        })
+            try:
+                values = [float(x) for x in fields[3:]]
+            except ValueError:
+                values = []
+            if aborted or len(values) != (3 if fields[0] == "DC" else 7):
+                broken.add(key)
+            (dc if fields[0] == "DC" else ac)[key] = values
+            if fields[0] == "AC":
+                aborted = False
+
+    rows, failed = [], []
+    for width in WIDTHS:
+        for ohms in LOADS:
+            key = (float(width), ohms)
+            if key in broken or key not in dc or key not in ac:
+                failed.append(key)
+                rows.append({"corner": corner, "w_um": key[0], "r_target_ohm": ohms, "grid_note": "ngspice failed"})
+                continue
+            rload, vtail, vout = dc[key]
+            c_load, g_node, gm_track, gm_hold, gds_track, gds_hold, id_hold = ac[key]
+            gm = 0.5 * (gm_track + gm_hold)
+            excess = 1 / rload + gds_track + gds_hold - gm
+            radicand = gm ** 2 - excess ** 2
+            bound = math.sqrt(radicand) / (2 * math.pi * c_load) if radicand > 0 else 0.0
+            rows.append({
+                "corner": corner, "w_um": key[0], "r_target_ohm": key[1], "r_ohm": round(rload, 1),
+                "gm_ms": round(gm * 1e3, 4), "rds_kohm": round(2 / (gds_track + gds_hold) / 1e3, 3),
+                "cl_ff": round(c_load * 1e15, 3), "id_ua": round(id_hold * 1e6, 1),
+                "vout_v": round(vout, 4), "vtail_v": round(vtail, 4), "bound_ghz": round(bound / 1e9, 4),
+                "grid_note": "",
+            })
+    if failed:
+        widths = " ".join(f"{w:g}" for w in sorted({w for w, _ in failed}))
+        print(f"div_sizing: {corner} {len(failed)} points failed in ngspice (W = {widths} um), see {log}", flush=True)
     print(f"div_sizing: {corner} done, {len(rows)} points", flush=True)
     return rows
 
@@ -174,7 +196,7 @@ def band_ok(note):
 
 def pick(rows):
     """Highest ss bound among the transient-confirmed points, and the model's own optimum."""
-    ss = [r for r in rows if r["corner"] == "ss"]
+    ss = [r for r in rows if r["corner"] == "ss" and "bound_ghz" in r]
     if not ss:
         raise SystemExit("div_sizing: the ss grid gave no points")
     confirmed = [r for r in ss if r.get("tran_note") and band_ok(r["tran_note"])]
@@ -182,21 +204,21 @@ def pick(rows):
     return (max(confirmed, key=lambda r: r["bound_ghz"]) if confirmed else None), model_best
 
 
-def write_csv(path, rows, fieldnames):
+def write_csv(path, rows, fieldnames, stamp):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
-        handle.write("# written by tools/div_sizing.py\n")
+        handle.write(f"# {stamp}\n")
         writer = csv.DictWriter(handle, fieldnames=fieldnames, extrasaction="ignore")
         writer.writeheader()
         writer.writerows(rows)
 
 
-def plot(path, rows, confirmed):
+def plot(path, rows, confirmed, stamp):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
-    ss = [r for r in rows if r["corner"] == "ss"]
+    ss = [r for r in rows if r["corner"] == "ss" and "bound_ghz" in r]
     for ohms in sorted({r["r_target_ohm"] for r in ss}):
         if ohms % 100:
             continue
@@ -216,9 +238,10 @@ def plot(path, rows, confirmed):
     ax.set_title("markers: half the highest dividing input frequency at ss\n"
                  "(black divides at every frequency to the target, red does not)", fontsize=8)
     ax.legend(fontsize=7, ncol=2)
-    fig.tight_layout()
+    fig.text(0.99, 0.01, stamp, ha="right", va="bottom", fontsize=5, color="grey")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
     path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path)
+    fig.savefig(path, metadata={"Software": stamp})
 
 
 def main():
@@ -267,9 +290,10 @@ def main():
           f"transient {best['tran_note'] or 'not run'}", flush=True)
 
     fields = ["corner", "w_um", "r_target_ohm", "r_ohm", "gm_ms", "rds_kohm", "cl_ff", "id_ua",
-              "vout_v", "vtail_v", "bound_ghz", "tran_fmax_ghz", "tran_note", "chosen"]
-    write_csv(ROOT / "doc" / "div_sizing.csv", rows, fields)
-    plot(ROOT / "doc" / "img" / "div_sizing.png", rows, confirmed)
+              "vout_v", "vtail_v", "bound_ghz", "grid_note", "tran_fmax_ghz", "tran_note", "chosen"]
+    stamp = "generated by " + " ".join(["tools/div_sizing.py", *sys.argv[1:]])
+    write_csv(ROOT / "doc" / "div_sizing.csv", rows, fields, stamp)
+    plot(ROOT / "doc" / "img" / "div_sizing.png", rows, confirmed, stamp)
     print("div_sizing: wrote doc/div_sizing.csv and doc/img/div_sizing.png", flush=True)
 
 

@@ -5,11 +5,11 @@ mkdir -p build/logs
 started=$(date +%s)
 
 # Jobs that each configuration's run may start at once. signoff counts every bench as one job and starts the flow
-# bench after the block, model and logic benches, so giera takes 7 jobs to reach it early, and cml_div's few benches
+# bench after the block, model and logic benches, so giera takes 8 jobs to reach it early, and cml_div's few benches
 # take 1. The flow bench routes on 6 threads, most of them once only the lane benches are left.
 cores_of() {
     case $1 in
-        giera) echo 7 ;;
+        giera) echo 8 ;;
         cml_div) echo 1 ;;
         *) echo "signoff: no core count for configuration $1" >&2; return 1 ;;
     esac

@@ -13,13 +13,18 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "tools"))
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
 import div_sizing  # noqa: E402
+from benches.blocks import divider  # noqa: E402
+from benches.lane import waves  # noqa: E402
 
 RUN_DIR = Path(os.environ.get("GIERA_RUN", ROOT / "build" / "divider_sweep"))
 FREQS_GHZ = [1.0, 1.5, 2.0, 2.6, 3.0, 3.4, 3.8, 4.6, 5.5, 6.5, 8.0, 10.0, 12.0, 14.0]
 CYCLES = 40
 SETTLE = 16
 MIN_SWING = 0.2
+TOLERANCE = 0.25
 REUSE = False
 
 # Points around the small-signal optimum (width in um, load in ohm)
@@ -35,7 +40,9 @@ def sweep_deck(corner, width, ohms):
         runs.append(f"""alterparam fck={f:g}
 reset
 tran {1 / f / 50:.4g} {CYCLES / f:.4g} 0 {1 / f / 50:.4g}
-wrdata {tag}_{fghz:g}.dat v(ip,in) v(qp,qn)
+let i_out = v(ip) - v(in)
+let q_out = v(qp) - v(qn)
+wrdata {tag}_{fghz:g}.dat i_out q_out
 """)
     deck = f"""* divider transient sweep, {tag}
 .lib {div_sizing.MODELS} {corner}
@@ -60,6 +67,7 @@ rckn ckns ckn 50
 .control
 set num_threads=1
 set wr_singlescale
+set wr_vecnames
 {''.join(runs)}
 quit
 .endc
@@ -68,26 +76,52 @@ quit
     return tag, deck
 
 
-def divides(path, fghz):
-    """Sample each output once per input period; a divider alternates its sign every sample."""
-    data = np.loadtxt(path)
-    time, outputs = data[:, 0], data[:, 1:]
-    period = 1 / (fghz * 1e9)
+def grid_error(found, start, stop, period):
+    """Worst distance, in input periods, of an edge from a grid of two input periods through the first one.
+
+    A window end that lies more than two input periods from the nearest edge counts by its excess, so a
+    stalled output fails as well as an extra or missing toggle.
+    """
+    if found.size == 0:
+        return float((stop - start) / period - 2)
+    offsets = found - found[0] - 2 * period * np.arange(found.size)
+    ends = max(found[0] - start, stop - found[-1]) - 2 * period
+    return float(max(np.abs(offsets).max(), ends) / period)
+
+
+def swing(time, column, period):
+    """Smallest magnitude sampled once an input period, at the best phase where the sign alternates."""
     ticks = np.arange(SETTLE, CYCLES - 1)
-    expected = len(ticks) // 2
-    counts, margins = [], []
-    for column in outputs.T:
-        best_periods, best_margin = 0, 0.0
-        for phase in np.linspace(0, 0.95, 20):
-            samples = np.interp((ticks + phase) * period, time, column)
-            flips = np.count_nonzero(np.sign(samples[1:]) != np.sign(samples[:-1]))
-            margin = float(np.abs(samples).min())
-            if flips == len(samples) - 1 and margin > best_margin:
-                best_periods, best_margin = flips // 2, margin
-        counts.append(best_periods)
-        margins.append(best_margin)
-    ok = all(c == expected for c in counts) and min(margins) >= MIN_SWING / 2
-    return ok, counts, margins, expected
+    best = 0.0
+    for phase in np.linspace(0, 0.95, 20):
+        samples = np.interp((ticks + phase) * period, time, column)
+        if np.all(np.sign(samples[1:]) != np.sign(samples[:-1])):
+            best = max(best, float(np.abs(samples).min()))
+    return best
+
+
+def judge(time, outputs, period):
+    """A record divides when every edge of each output, counted with hysteresis, comes once every two input
+    periods within TOLERANCE of an input period, and each output keeps half of MIN_SWING at its sampling phase."""
+    start, stop = SETTLE * period, (CYCLES - 1) * period
+    counts, errors, swings = [], [], []
+    for column in outputs:
+        count, error = 0, 0.0
+        for found in divider.edges(time, column):
+            found = found[(found >= start) & (found <= stop)]
+            count += found.size
+            error = max(error, grid_error(found, start, stop, period))
+        counts.append(count)
+        errors.append(error)
+        swings.append(swing(time, column, period))
+    ok = max(errors) <= TOLERANCE and min(swings) >= MIN_SWING / 2
+    return bool(ok), counts, errors, swings
+
+
+def divides(path, fghz):
+    period = 1 / (fghz * 1e9)
+    data = waves.read(path, ["i_out", "q_out"], end_time=(CYCLES - 1) * period, min_rows=CYCLES)
+    return judge(data["time"], [data["i_out"], data["q_out"]], period)
 
 
 def run_point(args):
@@ -95,19 +129,34 @@ def run_point(args):
     RUN_DIR.mkdir(parents=True, exist_ok=True)
     tag, deck = sweep_deck(corner, width, ohms)
     (RUN_DIR / f"{tag}.sp").write_text(deck)
+    crashed = False
     if not REUSE:
+        # Remove records of an earlier run, so that a deck that stops early leaves none to be judged
+        for fghz in FREQS_GHZ:
+            (RUN_DIR / f"{tag}_{fghz:g}.dat").unlink(missing_ok=True)
         print(f"run_sweep: {tag} started", flush=True)
         result = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=RUN_DIR, capture_output=True, text=True)
         (RUN_DIR / f"{tag}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            print(f"run_sweep: {tag} ngspice exited with {result.returncode}, see {tag}.log", flush=True)
+            crashed = True
     passed, failed = [], []
     for fghz in FREQS_GHZ:
         path = RUN_DIR / f"{tag}_{fghz:g}.dat"
+        if crashed:
+            failed.append(f"{fghz:g} (ngspice failed)")
+            continue
         if not path.exists():
             failed.append(f"{fghz:g} (no data)")
             continue
-        ok, counts, margins, expected = divides(path, fghz)
-        print(f"run_sweep: {tag} {fghz:g} GHz periods {counts} of {expected} "
-              f"margin {min(margins):.3f} V {'divides' if ok else 'fails'}", flush=True)
+        try:
+            ok, counts, errors, swings = divides(path, fghz)
+        except ValueError as error:
+            print(f"run_sweep: {tag} {fghz:g} GHz error: {error}", flush=True)
+            failed.append(f"{fghz:g} (unreadable record)")
+            continue
+        print(f"run_sweep: {tag} {fghz:g} GHz edges {counts}, worst {max(errors):.3f} periods off the grid, "
+              f"swing {min(swings):.3f} V, {'divides' if ok else 'fails'}", flush=True)
         (passed if ok else failed).append(f"{fghz:g}")
     fmax = max((float(f) for f in passed), default=0.0)
     notes = [f"divides at {' '.join(passed)} GHz" if passed else "no division in the sweep"]
@@ -119,7 +168,7 @@ def run_point(args):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="ss")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--out", default=str(ROOT / "build" / "divider_sweep.csv"))
     parser.add_argument("--reuse", action="store_true", help="analyse existing waveforms without simulating")
     parser.add_argument("--freqs", help="comma-separated input frequencies in GHz")

@@ -173,6 +173,7 @@ def front_end_deck(corner, common_mode):
              *lanedeck.clock_source(0.0), "",
              "* Front end",
              "xterm_data padp padn vcm_rx 0 term", "xterm_clock ckpadp ckpadn vcm_ck 0 term",
+             "xesd_data padp padn avdd 0 pad_esd", "xesd_clock ckpadp ckpadn avdd 0 pad_esd",
              "xbias iref ib vcm_rx vcm_ck avdd 0 bias",
              "xctle padp padn dp dn cal ib vcm_rx avdd 0 ctle", "",
              ".option klu",

@@ -41,12 +41,13 @@ def clock_source(crossing):
 FRONT_END_OMITTED = ("therm2gray", "retime", "tspc_div", "demux14")
 FRONT_END_PORTS_OMITTED = ("rx_clk", "dvdd")
 
-# Charge drawn over one rising edge over the supply (fF), by benches/lane/digital_load.py at each corner: ck_e's
-# tspc_div and four shift registers, ck_o's two retime flops and dummy loads, and therm2gray's lo, mid and hi inputs
+# Charge drawn over a rising edge over the supply (fF), the mean of four 1 GHz edges for a clock, by
+# benches/lane/digital_load.py at each corner: ck_e's tspc_div and four shift registers, ck_o's two retime flops
+# and dummy loads, and therm2gray's lo, mid and hi inputs
 DIGITAL_LOADS = {
-    "tt": {"ck_e": 94.4, "ck_o": 83.2, "lo": 1.9, "mid": 1.9, "hi": 3.0},
-    "ss": {"ck_e": 93.8, "ck_o": 82.2, "lo": 1.9, "mid": 1.9, "hi": 3.0},
-    "ff": {"ck_e": 95.8, "ck_o": 84.7, "lo": 1.9, "mid": 1.9, "hi": 3.0},
+    "tt": {"ck_e": 94.9, "ck_o": 83.6, "lo": 1.9, "mid": 1.9, "hi": 3.0},
+    "ss": {"ck_e": 94.4, "ck_o": 82.6, "lo": 1.9, "mid": 1.9, "hi": 3.0},
+    "ff": {"ck_e": 96.3, "ck_o": 85.1, "lo": 1.9, "mid": 1.9, "hi": 3.0},
 }
 
 

@@ -61,6 +61,7 @@ def loaded_front_end(title, header, netlist, root, codes, driver_n):
              f"cac_p rx_p padp {lanedeck.BOARD_CAP}", f"cac_n rx_n padn {lanedeck.BOARD_CAP}", "",
              "* Front end",
              "xterm_data padp padn vcm_rx 0 term",
+             "xesd_data padp padn avdd 0 pad_esd",
              "xbias iref ib vcm_rx vcm_ck avdd 0 bias",
              "xctle padp padn dp dn cal ib vcm_rx avdd 0 ctle", "",
              "* Slicers in reset and their DACs"]

@@ -1,0 +1,232 @@
+"""Divider sweep judge tests"""
+
+import subprocess
+
+import numpy as np
+import pytest
+
+from benches.divider_sweep import run_sweep
+
+div_sizing = run_sweep.div_sizing
+
+PERIOD = 0.5e-9
+EDGE = 0.05
+
+
+def square(time, toggles, swing=0.3, period=PERIOD):
+    """A differential square wave starting low, flipping at each toggle (in input periods) with a straight edge."""
+    points_t, points_v, level = [time[0]], [-swing], -1
+    for moment in np.sort(np.asarray(toggles, dtype=float)) * period:
+        points_t += [moment - EDGE * period / 2, moment + EDGE * period / 2]
+        points_v += [level * swing, -level * swing]
+        level = -level
+    points_t.append(time[-1])
+    points_v.append(level * swing)
+    return np.interp(time, points_t, points_v)
+
+
+def timebase(period=PERIOD):
+    return np.linspace(0, run_sweep.CYCLES * period, run_sweep.CYCLES * 50 + 1)
+
+
+def toggles(phase, stop=None):
+    return np.arange(phase, stop or run_sweep.CYCLES - 0.5, 1.0)
+
+
+def quadrature(time, period=PERIOD):
+    return square(time, toggles(0.1), period=period), square(time, toggles(0.6), period=period)
+
+
+def write_record(path, time, in_phase, quadrature_phase, names=("time", "i_out", "q_out")):
+    lines = [" " + "".join(f"{name:<18}" for name in names)]
+    for row in zip(time, in_phase, quadrature_phase):
+        lines.append(" " + "".join(f"{value: .10e} " for value in row))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_clean_divide_by_two():
+    print("checking a clean divide-by-2 pair")
+    time = timebase()
+    ok, counts, errors, swings = run_sweep.judge(time, quadrature(time), PERIOD)
+    assert ok
+    assert counts == [23, 23]
+    assert max(errors) == pytest.approx(0.0, abs=1e-3)
+    assert swings == pytest.approx([0.3, 0.3], abs=1e-3)
+
+
+def test_extra_toggle_pair():
+    print("checking a pair of extra toggles between two input periods")
+    time = timebase()
+    in_phase = square(time, np.concatenate((toggles(0.1), [25.3, 25.45])))
+    _, quadrature_phase = quadrature(time)
+
+    # Sampling once an input period still sees a clean alternation at its best phase
+    assert run_sweep.swing(time, in_phase, PERIOD) == pytest.approx(0.3, abs=1e-3)
+
+    ok, counts, errors, _ = run_sweep.judge(time, [in_phase, quadrature_phase], PERIOD)
+    assert not ok
+    assert counts == [25, 23]
+    assert errors[0] == pytest.approx(2.0, abs=1e-3)
+    assert errors[1] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_edge_off_the_grid():
+    print("checking the distance of one shifted edge from the grid, late and early")
+    time = timebase()
+    _, quadrature_phase = quadrature(time)
+    for shift, divides in ((0.4, False), (-0.4, False), (0.15, True), (-0.15, True)):
+        moments = toggles(0.1)
+        moments[24] += shift
+        ok, _, errors, _ = run_sweep.judge(time, [square(time, moments), quadrature_phase], PERIOD)
+        assert errors[0] == pytest.approx(abs(shift), abs=1e-3)
+        assert ok is divides
+
+    # Divide by three is off the grid from the second edge on
+    ok, _, errors, _ = run_sweep.judge(time, [square(time, np.arange(0.1, 39.5, 1.5)), quadrature_phase], PERIOD)
+    assert not ok
+    assert errors[0] == pytest.approx(7.0, abs=1e-3)
+
+
+def test_stalled_and_small_outputs():
+    print("rejecting stalled, flat and small outputs")
+    time = timebase()
+    in_phase, quadrature_phase = quadrature(time)
+
+    # I stops toggling after 30 input periods
+    stalled = square(time, toggles(0.1, stop=30))
+    ok, counts, errors, swings = run_sweep.judge(time, [stalled, quadrature_phase], PERIOD)
+    assert not ok
+    assert counts[0] == 14
+    assert errors[0] == pytest.approx(39 - 28.1 - 2, abs=1e-3)
+    assert swings[0] == 0.0
+
+    # No edge at all
+    ok, counts, errors, _ = run_sweep.judge(time, [np.full_like(time, 0.3), quadrature_phase], PERIOD)
+    assert not ok
+    assert counts[0] == 0
+    assert errors[0] == pytest.approx(21.0)
+
+    # Inside the hysteresis band, and beyond it with too little swing
+    for swing, edges_seen in ((0.03, 0), (0.08, 23)):
+        small = square(time, toggles(0.1), swing=swing)
+        ok, counts, _, swings = run_sweep.judge(time, [small, quadrature_phase], PERIOD)
+        assert not ok
+        assert counts[0] == edges_seen
+        assert swings[0] == pytest.approx(swing, abs=1e-3)
+
+
+def test_worst_output_in_both_orders():
+    print("checking that either output failing fails the point")
+    time = timebase()
+    in_phase, quadrature_phase = quadrature(time)
+    stalled = square(time, toggles(0.6, stop=30))
+    small = square(time, toggles(0.1), swing=0.08)
+    for pair, bad in (([in_phase, stalled], 1), ([stalled, in_phase], 0)):
+        ok, _, errors, _ = run_sweep.judge(time, pair, PERIOD)
+        assert not ok
+        assert errors[bad] == pytest.approx(39 - 28.6 - 2, abs=1e-3)
+        assert errors[1 - bad] == pytest.approx(0.0, abs=1e-3)
+    for pair, bad in (([quadrature_phase, small], 1), ([small, quadrature_phase], 0)):
+        ok, _, _, swings = run_sweep.judge(time, pair, PERIOD)
+        assert not ok
+        assert swings[bad] == pytest.approx(0.08, abs=1e-3)
+        assert swings[1 - bad] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_records(tmp_path):
+    print("reading clean, missing, garbled, short and incomplete records")
+    time = timebase()
+    in_phase, quadrature_phase = quadrature(time)
+    clean = write_record(tmp_path / "clean.dat", time, in_phase, quadrature_phase)
+    assert run_sweep.divides(clean, 2.0)[0]
+
+    # The same record read at another frequency is off the grid
+    assert not run_sweep.divides(clean, 4.0)[0]
+
+    with pytest.raises(ValueError, match="no such"):
+        run_sweep.divides(tmp_path / "absent.dat", 2.0)
+
+    lines = clean.read_text().splitlines()
+    lines[900] = lines[900].replace("e-", "e-x", 1)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="unreadable"):
+        run_sweep.divides(garbled, 2.0)
+
+    short = write_record(tmp_path / "short.dat", time[:1500], in_phase[:1500], quadrature_phase[:1500])
+    with pytest.raises(ValueError, match="ends at"):
+        run_sweep.divides(short, 2.0)
+
+    no_header = tmp_path / "no_header.dat"
+    no_header.write_text("\n".join(lines[1:]) + "\n")
+    with pytest.raises(ValueError, match="header"):
+        run_sweep.divides(no_header, 2.0)
+
+    other = write_record(tmp_path / "other.dat", time, in_phase, quadrature_phase, ("time", "i_out", "clock"))
+    with pytest.raises(ValueError, match="no vector"):
+        run_sweep.divides(other, 2.0)
+
+
+def test_point_notes(tmp_path, monkeypatch):
+    print("checking a point's note with clean, toggling, missing and garbled records")
+    monkeypatch.setattr(run_sweep, "RUN_DIR", tmp_path)
+    monkeypatch.setattr(run_sweep, "FREQS_GHZ", [2.0, 2.5, 3.0, 4.0])
+    monkeypatch.setattr(run_sweep, "sweep_deck", lambda corner, width, ohms: ("ss_w8_r750", "* stub\n"))
+    for fghz in (2.0, 2.5):
+        period = 1 / (fghz * 1e9)
+        time = timebase(period)
+        in_phase, quadrature_phase = quadrature(time, period)
+        if fghz == 2.5:
+            in_phase = square(time, np.concatenate((toggles(0.1), [25.3, 25.45])), period=period)
+        write_record(tmp_path / f"ss_w8_r750_{fghz:g}.dat", time, in_phase, quadrature_phase)
+    (tmp_path / "ss_w8_r750_4.dat").write_text(" time i_out q_out\n 0.0 0.1 garbled\n")
+
+    monkeypatch.setattr(run_sweep, "REUSE", True)
+    row = run_sweep.run_point(("ss", 8, 750))
+    assert row["fmax_ghz"] == 2.0
+    assert row["note"] == "divides at 2 GHz; fails at 2.5 3 (no data) 4 (unreadable record) GHz"
+    assert not div_sizing.band_ok(row["note"])
+
+    # A failed ngspice run fails every frequency and leaves no earlier record to be judged
+    monkeypatch.setattr(run_sweep, "REUSE", False)
+    monkeypatch.setattr(run_sweep.subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 1, "", "error"))
+    row = run_sweep.run_point(("ss", 8, 750))
+    assert row["fmax_ghz"] == 0.0
+    assert row["note"] == ("no division in the sweep; fails at 2 (ngspice failed) 2.5 (ngspice failed) "
+                           "3 (ngspice failed) 4 (ngspice failed) GHz")
+    assert not (tmp_path / "ss_w8_r750_2.dat").exists()
+    assert not div_sizing.band_ok(row["note"])
+
+    # Failures above the ss target alone keep a point confirmed
+    assert div_sizing.band_ok("divides at 1 2 3 GHz; fails at 4 (unreadable record) 5 (ngspice failed) GHz")
+
+
+def test_grid_with_an_aborted_point(tmp_path, monkeypatch, capsys):
+    print("checking the sizing grid's parse with an aborted and a missing point")
+    monkeypatch.setattr(div_sizing, "RUN_DIR", tmp_path)
+    monkeypatch.setattr(div_sizing, "REUSE", True)
+    monkeypatch.setattr(div_sizing, "WIDTHS", [4, 6])
+    monkeypatch.setattr(div_sizing, "LOADS", [600, 750])
+    monkeypatch.setattr(div_sizing, "sizing_deck", lambda corner: "* stub\n")
+    (tmp_path / "sizing_ff.log").write_text("\n".join([
+        "DC 4 600 600.0 0.25 1.3",
+        "AC 4 600 3e-14 0.001 1.5e-3 1.5e-3 5e-5 5e-5 2.6e-4",
+        "DC 4 750 750.0 0.25 1.2",
+        "AC 4 750 4e-14 0.001 2e-3 2e-3 5e-5 5e-5 2.6e-4",
+        "Fatal: Pclm = -0.189316 is not positive.",
+        "op simulation(s) aborted",
+        "DC 6 600  -1.35937E-17 0.5",
+        "ac simulation(s) aborted",
+        "AC 6 600 4e-14 0.001 2e-3 2e-3 5e-5 5e-5 2.6e-4",
+    ]) + "\n")
+    rows = {(row["w_um"], row["r_target_ohm"]): row for row in div_sizing.run_corner("ff")}
+    assert len(rows) == 4
+    assert rows[(4.0, 600)]["bound_ghz"] == pytest.approx(7.831, abs=1e-3)
+    assert rows[(4.0, 750)]["bound_ghz"] == pytest.approx(7.632, abs=1e-3)
+    for key in ((6.0, 600), (6.0, 750)):
+        assert rows[key]["grid_note"] == "ngspice failed"
+        assert "bound_ghz" not in rows[key]
+    assert "2 points failed in ngspice (W = 6 um)" in capsys.readouterr().out
+

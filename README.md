@@ -84,12 +84,24 @@ pad CMs stay within 20 mV of their final values after 3458, 3994 and 2982 us at 
 and the clock pads settle last. You must therefore hold rst_n low for at least 5 ms after avdd and IREF are valid.
 The lock time counts from the release of rst_n.
 
-When the link partner turns its driver on after giera is up, a step of its CM passes the board capacitors whole.
-A step from 0 V to 1.6 V lifts the pads to 2.81, 2.65 and 2.94 V at tt, ss and ff, and they recover within 20 mV
-after 1338, 1498 and 1166 us. Release rst_n or a warm restart no earlier than 5 ms after the partner's driver is
-on. The pads' peak lies above the rating of the 1.8 V devices behind them, which stays open in `signoff/pending`.
-All of these figures are from the powerup bench on the schematics, in the CI run of 6368e4d that the results
-below come from.
+When the link partner turns its driver on after giera is up, a step of its CM passes the board capacitors whole
+and lifts the pads until the bias dividers recharge them. Every data and clock pad carries the kit's diodes to
+avdd and vss (pad_esd). A diode to avdd conducts only near avdd plus a diode drop, so the 1.95 V to which the
+1.8 V devices are rated (SkyWater PDK documentation, Device Details, 1.8V NMOS FET) is kept by a limit on the
+step. With avdd up, the partner's data CM may step from 0 V by at most 0.29 V, and the bench clock's CM by at
+most 0.60 V. The powerup bench finds the largest steps at every corner with the driver at its top level and the
+clock at its crest, and the stated limits are ff's less 10 mV of margin.
+
+| Powerup bench, schematic | tt | ss | ff |
+|---|---|---|---|
+| largest data CM step within 1.95 V (V) | 0.353 | 0.408 | 0.300 |
+| largest clock CM step within 1.95 V (V) | 0.653 | 0.691 | 0.616 |
+| worst pad or CTLE gate at the stated steps (V), pad_rating ≤ 1.95 | 1.897 | 1.859 | 1.939 |
+| worst pad or CTLE gate after a 1.6 V step (V) | 2.73 | 2.42 | 2.94 |
+| recovery within 20 mV after the 1.6 V step (us), cm_step_recover ≤ 5000 | 1321 | 1436 | 1160 |
+
+A 1.6 V step is outside the rating. Release rst_n or a warm restart no earlier than 5 ms after the partner's
+driver is on. These figures are from the powerup bench in the CI run named under Results.
 
 Training then takes 1051 clk125 cycles (8.4 us) on the model of every corner: SETTLE, OFFSET (mid, lo and hi of
 both halves by a 7-step binary search with cal asserted), THRESH (hi and lo placed midway between the level
@@ -214,18 +226,22 @@ the front-end deck (`make plots` draws them at ss and ff).
 
 ![bathtub at ff](doc/img/bathtub_ff.png)
 
-The divider's latch was sized by `tools/div_sizing.py` and the transient runs of
-`benches/divider_sweep/run_sweep.py`, the two steps that `make div-sizing` runs (the target itself was not run
-whole). The bound of Eq. (1) peaks at W = 5 um and R = 627 ohm
-(7.96 GHz at ss), where the latch's loop gain is about 1, and that point does not divide in transient at ss. The
-latch uses the highest bound among the points that transient runs confirm, W = 8 um and R = 785 ohm at 125 °C
-(6.57 GHz), which divides from 1 to 12 GHz at ss. `doc/div_sizing.csv` holds every grid point with its
-transient result, failures too. Those transient runs were made while each latch still had one load 4 % longer to
-start the loop. Both loads are now equal and every transient deck starts the divider with an `.ic` on the first
-latch's outputs. The chosen point was run again that way at ss (`benches/divider_sweep/run_sweep.py --corner ss
---points 8:750`) and divides at 1, 2, 2.6, 4, 6, 8, 10 and 12 GHz. The rest of the grid was not run again.
-Every run of the sizing and the sweep was made on the schematic with its wire-load estimates, before the layout
-was drawn.
+The divider's latch is sized by `tools/div_sizing.py` and confirmed by the transient runs of
+`benches/divider_sweep/run_sweep.py`, both run by `make div-sizing` (about 11 minutes on 3 jobs, run whole). A
+point divides at a frequency when every edge of both outputs, counted with the divider bench's ±50 mV hysteresis,
+lies within a quarter input period of a grid of two input periods from 16 to 39 input periods, and each output
+keeps 100 mV at its best sampling phase. The sweep runs the cell with its two-finger input pairs, as drawn. The
+bound of Eq. (1) peaks at W = 6 um and R = 468 ohm (9.91 GHz at ss), which was not run in transient. The highest
+bound among the points that divide at every swept frequency at ss is W = 8 um and R = 944 ohm at 125 °C
+(7.00 GHz), which divides from 1 to 14 GHz at ss and from 1 to 5 GHz at tt and ff.
+
+The cell is still drawn at W = 8 um and R = 785 ohm, the point that the sweep chose before it counted edges and
+before the input pairs had two fingers. It divides from 1.5 to 14 GHz at ss, and at 1 GHz its outputs toggle in
+bursts (44 edges where 23 are due), so it fails there. The lane's 2 GHz clock and the 2.6 GHz row are inside its
+range. Redrawing the loads at 944 ohm stays open in `signoff/pending` (divider_point). At ff the W = 6 um points
+cannot be simulated, because their 3 um fingers fall in a model bin that ngspice rejects at −40 °C.
+`doc/div_sizing.csv` holds every grid point with its transient result, failures too. Every run of the sizing and
+the sweep is of the schematic with its wire-load estimates.
 
 ![divider sizing](doc/img/div_sizing.png)
 
