@@ -88,7 +88,7 @@ afe-cases: venv netlists layout
 	done
 
 # Input loads of the digital cells that the lane and model benches' front-end decks stand in for, at every
-# corner (benches/lane/lanedeck.py DIGITAL_LOADS), about 3 minutes
+# corner (benches/lane/lanedeck.py DIGITAL_LOADS), and both clock buffers' loads, about 6 minutes
 digital-load: venv netlists
 	$(PYTHON) benches/lane/digital_load.py
 

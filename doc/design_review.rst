@@ -160,7 +160,8 @@ run, and the table names that run. A finding that waits for a block bench or for
      - The lane bench prints the time of each of its steps, 10 to 12 minutes a corner in CI with every bench side
        by side. CI prints its wall time and CPU time: a whole .ci/run on a clean clone took 1431 s and 87.6
        CPU-minutes on 8 cores, with the three planted faults after the spec runs. With the block benches and the
-       model's budget, a whole run on a clean clone of 3b9372f took 1557 s and 141.9 CPU-minutes.
+       model's budget, a whole run on a clean clone of 3b9372f took 1557 s and 141.9 CPU-minutes, and with the
+       routed logic flow, the pad diodes and the matched ckload, one of 027a4fe took 1407 s and 132.6 CPU-minutes.
    * - R15
      - The ff corner has no voltage budget, because the CTLE's gain falls with the low poly corner.
      - high
@@ -436,6 +437,15 @@ and the lane's timing rows. Each exception is listed with the reason that it sta
        through the model of tt and ss in PRBS7 and PRBS15, and loopback_errors_counted (16 planted errors
        counted exactly). A run of the logic bench on a copy with the prbs15_tap patch failed prbs15_lock,
        loopback_lock_prbs15 and loopback_errors_counted, and nothing else.
+   * - C1
+     - ckload stood for the I buffer's load as it was before the odd half's retiming, 80.6 fF against the 124.6
+       and 113.2 fF that ck_e and ck_o now carry at tt (three slicers and 17 TSPC stages each), so the Q phase
+       sat 9.5 ps early at the buffer outputs at tt.
+     - medium
+     - ckload matched at tt by charge over a rail-to-rail edge (124.5 and 113.1 fF), and the divider bench loads
+       ck_e and ck_o with 125 and 113 fF. The MIM follows the cap corner (Q/I 1.15 at ss, 0.85 at ff).
+     - make digital-load prints both buffers' loads at every corner. The divider rows read the same to 1 µV with
+       either load, and no row holds the buffer-output skew (open in signoff/pending as buffer_iq_skew).
    * - D1
      - The divider sweep sampled each output once an input period, so a point whose outputs toggle three times
        an input period passed wherever the extra pair fell between samples. On the sweep of the drawn cell it

@@ -435,3 +435,18 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
      - The two-finger input pairs. A scratch run of the same deck with one-finger pairs divided at 1 and 2 GHz
        at ss.
      - Not fixed. The sweep now chooses R = 944 ohm, and redrawing the loads stays open (divider_point).
+   * - front-end deck
+     - The digital cells' load deck clocked ck_e and ck_o with a 500 ps period, twice the lane's rate, and the
+       slicers that it now carries need the 500 ps low phase to precharge.
+     - The clock pulses had the unit interval as their period.
+     - 1 GHz clocks, ck_o the complement of ck_e, and the mean of four edges. The digital loads rose by 0.4 to
+       0.6 fF and DIGITAL_LOADS was rewritten.
+   * - ckload
+     - The load deck read ckload at 80.6 fF at every corner.
+     - The combined library's tt, ss and ff sections take the typical resistor and capacitor corner, where the
+       sign-off's ss and ff corners take high and low (92.6 and 69.6 fF).
+     - The deck builds its model header from each corner's resistor and capacitor corners in the locked limits.
+   * - ckload
+     - The load deck with the slicers took 6 min 43 s and 1.8 GB at tt.
+     - ngspice kept every vector.
+     - The deck saves only its probe currents (5 min 24 s).

@@ -40,7 +40,7 @@ pulse response, less the clock path delay that the same run measures.
 ## Results
 
 Every binding row of the specification is met. The figures come from one whole `.ci/run` on a clean clone of
-commit 8e33711, with the kit's models. cml_div is the netlist extracted from its layout (wiring capacitance, no
+commit 027a4fe, with the kit's models. cml_div is the netlist extracted from its layout (wiring capacitance, no
 wire resistance) and every other block is its schematic with the wire-load estimates drawn in it, which the From
 column calls "schematic". The lane runs carry PRBS7 on transistors through the channel, 592 bits a corner, and
 compare the received symbols with those sent. A count of zero errors over a few hundred symbols proves no error
@@ -51,11 +51,11 @@ kit's ss_100C_1v60 and ff_n40C_1v95 views (see Logic flow below).
 |---|---|---|---|---|---|
 | PRBS7 symbol errors | 0 | 0 | 0 | 0 | lane, schematic |
 | PRBS7 symbols compared | ≥ 254 | 272 | 272 | 272 | lane, schematic |
-| smallest eye at the slicer inputs (mV) | ≥ 50 at ss | 166.1 | 168.9 | 129.6 | lane, schematic |
-| energy of the analog blocks with clock buffers (pJ/bit) | ≤ 13 at tt | 5.07 | 4.70 | 5.45 | lane, schematic |
-| model against transistors on the sampling margin (%) | ≤ 20 | 0.3 | 1.1 | 0.3 | lane, model and schematic |
+| smallest eye at the slicer inputs (mV) | ≥ 50 at ss | 165.5 | 168.9 | 129.4 | lane, schematic |
+| energy of the analog blocks with clock buffers (pJ/bit) | ≤ 13 at tt | 5.13 | 4.76 | 5.51 | lane, schematic |
+| model against transistors on the sampling margin (%) | ≤ 20 | 0.9 | 0.5 | 0.1 | lane, model and schematic |
 | divider output over input period, 2.6 GHz | 1.99 to 2.01 at ss | 2.0000 | 2.0000 | 2.0000 | divider, extracted |
-| slicer offset after trim, worst of 20 samples (mV) | ≤ 15 | 6.75 | | | offset, schematic |
+| slicer offset after trim, worst of 20 samples (mV) | ≤ 15 | 7.25 | | | offset, schematic |
 | threshold DAC reach, the smaller end (mV) | ≥ 280 | 445.7 | 517.5 | 376.9 | dac, schematic |
 | largest threshold DAC step (mV) | ≤ 10 | 7.08 | 8.23 | 5.98 | dac, schematic |
 | smallest threshold DAC step (mV) | ≥ 0 | 6.57 | 7.55 | 5.59 | dac, schematic |
@@ -63,18 +63,19 @@ kit's ss_100C_1v60 and ff_n40C_1v95 views (see Logic flow below).
 | CTLE boost at 1 GHz over DC (dB) | ≥ 6 at ss | | 8.73 | | ctle, schematic |
 | channel loss at 1 GHz with pads (dB) | 8.0 to 8.5 | 8.25 | | | channel |
 | reset to PRBS7 lock, worst of five seeds (µs) | ≤ 25 | 8.41 | 8.41 | 8.41 | model |
-| timing margin at 1e-12, smallest eye (UI), stretch | ≥ 0.3 | 0.596 | 0.548 | 0.578 | model |
+| timing margin at 1e-12, smallest eye (UI), stretch | ≥ 0.3 | 0.596 | 0.548 | 0.577 | model |
 | warm restart to lock (µs), stretch | ≤ 2 | 0.648 | 0.648 | 0.648 | model |
 | logic bench failures, of 24 cases | 0 | 0 | | | logic bench, RTL |
-| worst setup slack of the routed logic (ns) | ≥ 0 | 0.221 | | | flow, routed |
-| worst hold slack of the routed logic (ns) | ≥ 0 | 0.164 | | | flow, routed |
+| worst setup slack of the routed logic (ns) | ≥ 0 | 0.178 | | | flow, routed |
+| worst hold slack of the routed logic (ns) | ≥ 0 | 0.154 | | | flow, routed |
+| worst pad or CTLE gate at the stated CM steps (V), project row | ≤ 1.95 | 1.897 | 1.859 | 1.939 | powerup, schematic |
 | violations after detailed routing | 0 | 0 | | | flow, routed |
 
-The slack rows are the worse of the slow and fast views, so they stand in the tt column. That run took 2065 s of
-wall time and 159.6 CPU-minutes on 8 cores, while another flow run shared the machine, and the CI run of 1bdd9ee,
-alone on the machine, took 2108 s and 158.0 CPU-minutes. Both are above CI's aim of 30 minutes and 150
-CPU-minutes, which stays open in `signoff/pending` (ci_time). `signoff/giera.toml` signed off (SIGNOFF PASS) in 1923 s and `signoff/cml_div.toml` in
-112 s. CI prints the wall time of every bench, corner and fault.
+The slack rows are the worse of the slow and fast views, so they stand in the tt column. That run took 1407 s of
+wall time and 132.6 CPU-minutes on 8 cores, within CI's aim of 30 minutes and 150 CPU-minutes, with a helper's
+last ngspice run beside it for its first minutes. `signoff/giera.toml` signed off (SIGNOFF PASS) in 1367 s, of
+which the faults took 198 s, and `signoff/cml_div.toml` in 235 s. The flow bench took 831 s and the lane benches
+998, 980 and 1166 s at tt, ss and ff. CI prints the wall time of every bench, corner and fault.
 
 ## Power-up and reset
 
@@ -133,12 +134,25 @@ bench at each corner. `make channel` rewrites the channel's SPICE ladder and its
 `make layout` draws the divider into `build/layout` (GDS and Magic cells, never committed), and `make layout-plot`
 draws `doc/img/cml_div_layout.png` from that GDS with KLayout's Python module (`$PYTHON_EXE`). `make flow` builds the
 logic through ORFS into `build/flow` (about 15 minutes on 6 cores) and `make flow-plot` draws its layout.
-`make digital-load` measures the input charge of the lane's digital cells at every corner, which the front-end
-deck of the lane and model benches stands in for them (about 3 minutes).
+`make digital-load` measures, at every corner, the clock load of both clock buffers and the input charge of the
+lane's digital cells, which the front-end deck of the lane and model benches takes in their place (about 6 minutes
+on 3 cores). The I buffer carries three slicers and 17 TSPC stages on each phase, and the Q buffer carries ckload.
+
+| Clock load, charge over a rail-to-rail edge (fF) | tt | ss | ff |
+|---|---|---|---|
+| I buffer, ck_e | 124.6 | 123.8 | 126.6 |
+| I buffer, ck_o | 113.2 | 112.1 | 115.3 |
+| ckload, ck | 124.5 | 142.2 | 108.2 |
+| ckload, ckb | 113.1 | 129.3 | 98.1 |
+
+ckload's MIM capacitors are matched at tt. They follow the kit's cap corner (+15 % at ss, −15 % at ff), while the
+gate charge they stand for moves by less than 2 %. The divider bench loads ck_e and ck_o with 125 and 113 fF.
 
 ## Characterisation
 
-The figures below come from the same CI run of 8e33711 unless a paragraph names another. cml_div is the netlist
+The figures below come from the CI run of 8e33711 unless a paragraph names another. The CI run of 027a4fe, after
+the pad diodes and the matched ckload, gave the results table above and moved the model bench's peak-distortion
+eyes and budgets by at most 0.8 mV (pda_eye 146.4, 138.0 and 112.3 mV, budget_eye 118.9, 100.3 and 86.2 mV). cml_div is the netlist
 extracted from its layout, with wiring capacitance and no wire resistance, in every bench of both configurations.
 Every other block is its schematic netlist with the wire-load estimates drawn in it. In the From column,
 "schematic" stands for that mix. At each corner the lane bench trains the RTL in Icarus on the model of that corner's nominal lane
@@ -159,7 +173,7 @@ slicer clock delay in the PRBS runs differed from the front end's by 0.22, 0.16 
 | sampling margin, transistors (mV) | | 77.9 | 79.8 | 64.1 | lane, schematic |
 | sampling margin, model at the same codes, symbols and instants (mV) | | 78.1 | 78.9 | 64.3 | lane, model |
 | model against transistors on the sampling margin (%) | ≤ 20 | 0.3 | 1.1 | 0.3 | lane |
-| energy of the analog blocks with clock buffers (pJ/bit) | ≤ 13 at tt | 5.07 | 4.70 | 5.45 | lane, schematic |
+| energy of the analog blocks with clock buffers (pJ/bit) | ≤ 13 at tt | 5.13 | 4.76 | 5.51 | lane, schematic |
 | avdd and dvdd power (mW) | | 20.3, 0.70 | 18.8, 0.66 | 21.8, 0.74 | lane, schematic |
 | pulse cursor h0 at the slicer input | | 0.719 | 0.906 | 0.616 | front end, schematic |
 | sum of the other cursors' magnitudes, to h20 and with the tail | | 0.043, 0.057 | 0.128, 0.130 | 0.063, 0.066 | front end, schematic |
@@ -258,15 +272,15 @@ from the routed GDS.
 
 | Figure | slow | fast |
 |---|---|---|
-| setup slack (ns) | 0.221 | 0.294 |
-| hold slack (ns) | 0.374 | 0.164 |
-| standard cells, without taps and fillers | 6529 | |
-| core area (um²) | 130144.8 | |
+| setup slack (ns) | 0.178 | 0.294 |
+| hold slack (ns) | 0.351 | 0.154 |
+| standard cells, without taps and fillers | 6518 | |
+| core area (um²) | 104087 | |
 | violations after detailed routing, antenna violations | 0, 0 | |
-| wall time and CPU time of the flow (s) | 1275, 2994 | |
+| wall time and CPU time of the flow (s) | 831, 2099 | |
 
-The figures are from the flow bench of the CI run of 8e33711, which shared the machine with the lane benches, and
-the picture below is drawn from the routed GDS of that run.
+The figures are from the flow bench of the CI run of 027a4fe (50 % utilisation, placement density 0.60, 6
+threads), and the picture below is drawn from the routed GDS of that run.
 The kit's sky130_fd_sc_hd Liberty has no view at 125 °C or 1.71 V. The slow view ss_100C_1v60 stands for the
 design's ss corner at 1.71 V, and the fast view ff_n40C_1v95 for its ff corner at 1.89 V. Supply moves the
 routed design far more than temperature does. Timed at other views of the kit, the clk125 paths' setup slack goes
@@ -279,7 +293,9 @@ at least +0.51 ns on the clk125 paths, above the slow view's +0.31 ns, and at le
 which is positive but up to 0.046 ns below the slow view's +0.221 ns, so the slow view does not bound the rx_clk
 paths at the cold end. The fast view has the design's coldest temperature and a higher supply, so it bounds ff at
 1.89 V and −40 °C, and ff_100C_1v95 has more hold slack (0.189 ns against 0.164 ns). These view-to-view figures
-were timed on the routed design of the committed configuration in scratch sessions, not in the flow bench.
+were timed in scratch sessions on the routed design of 8e33711, placed at 40 % utilisation, where the slow view
+gave +0.221 ns of setup slack. They were not repeated on the current placement, whose slow-view slack is +0.178 ns,
+so the cold-end margin on the rx_clk paths is not known for it.
 
 The host's inputs (reg_addr, reg_wdata, reg_we) and outputs (reg_rdata, word, word_valid, gen_word) each take
 25 % of the clk125 period, 2 ns, counted from a forwarded clock on the clk125 port. reg_rdata is a combinational
