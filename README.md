@@ -283,19 +283,18 @@ The figures are from the flow bench of the CI run of 027a4fe (50 % utilisation, 
 threads), and the picture below is drawn from the routed GDS of that run.
 The kit's sky130_fd_sc_hd Liberty has no view at 125 °C or 1.71 V. The slow view ss_100C_1v60 stands for the
 design's ss corner at 1.71 V, and the fast view ff_n40C_1v95 for its ff corner at 1.89 V. Supply moves the
-routed design far more than temperature does. Timed at other views of the kit, the clk125 paths' setup slack goes
-from −3.36 to +0.31 ns between ss_100C_1v40 and ss_100C_1v60, and from −1.37 to +1.36 ns between ss_n40C_1v60 and
-ss_n40C_1v76, but only from 3.582 to 3.568 ns between tt_025C_1v80 and tt_100C_1v80, and at 1.60 V the hot view is
-the faster one, so the missing 0.11 V outweighs the missing 25 °C at the hot end. At the cold end (ss, 1.71 V,
-−40 °C) the cells slow down when cold, and ss_n40C_1v60 is worse than the slow view (−1.37 ns on clk125). Linear
-interpolation between the −40 °C views at 1.60 and 1.76 V, a lower bound because delay is convex in supply, gives
-at least +0.51 ns on the clk125 paths, above the slow view's +0.31 ns, and at least +0.175 ns on the rx_clk paths,
-which is positive but up to 0.046 ns below the slow view's +0.221 ns, so the slow view does not bound the rx_clk
-paths at the cold end. The fast view has the design's coldest temperature and a higher supply, so it bounds ff at
-1.89 V and −40 °C, and ff_100C_1v95 has more hold slack (0.189 ns against 0.164 ns). These view-to-view figures
-were timed in scratch sessions on the routed design of 8e33711, placed at 40 % utilisation, where the slow view
-gave +0.221 ns of setup slack. They were not repeated on the current placement, whose slow-view slack is +0.178 ns,
-so the cold-end margin on the rx_clk paths is not known for it.
+routed design far more than temperature does. On the routed design of 8e33711 (40 % utilisation), timed at
+other views of the kit, the clk125 paths' setup slack went from −3.36 to +0.31 ns between ss_100C_1v40 and
+ss_100C_1v60, but only from 3.582 to 3.568 ns between tt_025C_1v80 and tt_100C_1v80, and at 1.60 V the hot view
+was the faster one, so the missing 0.11 V outweighs the missing 25 °C at the hot end. The fast view has the
+design's coldest temperature and a higher supply, so it bounds ff at 1.89 V and −40 °C, and ff_100C_1v95 had more
+hold slack there (0.189 ns against 0.164 ns). At the cold end (ss, 1.71 V, −40 °C) the cells slow down when cold.
+On the routed design of 027a4fe, with the slow view's max-RC extraction, ss_n40C_1v60 gives −1.570 ns on clk125
+and −0.015 ns on rx_clk, and ss_n40C_1v76 gives +1.238 and +0.254 ns. Linear interpolation to 1.71 V, a lower
+bound because delay is convex in supply, gives at least +0.360 ns on the clk125 paths, above the slow view's
++0.300 ns, and at least +0.170 ns on the rx_clk paths, which is positive but up to 0.008 ns below the slow view's
++0.178 ns, so the slow view does not quite bound the rx_clk paths at the cold end. These view-to-view figures
+were timed in scratch OpenSTA sessions, not in the flow bench.
 
 The host's inputs (reg_addr, reg_wdata, reg_we) and outputs (reg_rdata, word, word_valid, gen_word) each take
 25 % of the clk125 period, 2 ns, counted from a forwarded clock on the clk125 port. reg_rdata is a combinational
