@@ -398,7 +398,9 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        burns that bench's time. A scratch global placement of the committed configuration on 6 threads, beside
        other runs, took 279 s of wall time and 1104 CPU-seconds with spinning threads and 53 s and 62
        CPU-seconds with OMP_WAIT_POLICY=PASSIVE, and placed the design byte for byte the same.
-     - flow/run.sh sets OMP_WAIT_POLICY=PASSIVE.
+     - flow/run.sh sets OMP_WAIT_POLICY=PASSIVE, and giera's run takes 8 jobs. In the CI run of 027a4fe the flow
+       started 329 s into giera's run and took 831 s and 35 CPU-minutes, and CI took 1407 s and 132.6
+       CPU-minutes.
    * - pad_esd
      - An .ac of the pad diodes gave 0.05 F.
      - The kit's xschem diode symbol scales area by 1e12 per um², which the combined models do not expect:

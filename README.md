@@ -124,7 +124,7 @@ last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything 
 | Command | What it does |
 |---|---|
 | `make lane` | builds the netlists, trains the RTL on the model of the typical corner, runs the whole transistor lane with those codes and PRBS7, and draws its eye into `doc/img/eye_tt.png` (about 12 minutes) |
-| `make check` | creates the Python environment, builds the netlists and the divider layout, lints and synthesises the logic, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` side by side with the unit tests (giera on 7 jobs, whose flow bench routes on 6 threads, and cml_div on 1), printing the wall time of each and of the whole |
+| `make check` | creates the Python environment, builds the netlists and the divider layout, lints and synthesises the logic, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` side by side with the unit tests (giera on 8 jobs, whose flow bench routes on 6 threads, and cml_div on 1), printing the wall time of each and of the whole |
 
 `make plots` runs the model bench at ss and ff and draws its statistical eye and bathtub into `doc/img` (about
 5 minutes a corner). `make rtl-check` runs Verilator's lint and a yosys synthesis of the logic, which must report no latch and no
