@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches.lane import digital_load
 from model import channel
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -177,12 +178,7 @@ def test_receiver_esd_is_the_diodes_capacitance(tmp_path):
     netlist = ROOT / "build" / "netlists" / "pad_esd.spice"
     assert netlist.is_file(), f"{netlist} is missing; run make netlists"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-    models = [kit / "continuous" / f"{name}.spice" for name in ("parameters_fet_tt", "parameters_res_nom",
-                                                               "parameters_cap_nom", "models_global", "models_diodes")]
-    lines = ["pad diode capacitance",
-             ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-             *(f'.include "{path}"' for path in models), f'.include "{netlist}"', ".temp 27",
+    lines = ["pad diode capacitance", *digital_load.header("tt"), f'.include "{netlist}"', ".temp 27",
              "vavdd avdd 0 1.8", "vpadp padp 0 dc 1.4 ac 1", "vpadn padn 0 dc 1.4", "xesd padp padn avdd 0 pad_esd",
              ".control", "set wr_singlescale", "ac lin 1 1g 1g",
              "let capacitance = -imag(i(vpadp)) / (2 * pi * frequency)", "wrdata out.txt capacitance", ".endc", ".end"]
