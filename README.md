@@ -147,6 +147,7 @@ on 3 cores). The I buffer carries three slicers and 17 TSPC stages on each phase
 
 ckload's MIM capacitors are matched at tt. They follow the kit's cap corner (+15 % at ss, −15 % at ff), while the
 gate charge they stand for moves by less than 2 %. The divider bench loads ck_e and ck_o with 125 and 113 fF.
+The table is from one run of `make digital-load` on the schematics committed in 027a4fe, outside CI.
 
 ## Characterisation
 
@@ -254,8 +255,9 @@ before the input pairs had two fingers. It divides from 1.5 to 14 GHz at ss, and
 bursts (44 edges where 23 are due), so it fails there. The lane's 2 GHz clock and the 2.6 GHz row are inside its
 range. Redrawing the loads at 944 ohm stays open in `signoff/pending` (divider_point). At ff the W = 6 um points
 cannot be simulated, because their 3 um fingers fall in a model bin that ngspice rejects at −40 °C.
-`doc/div_sizing.csv` holds every grid point with its transient result, failures too. Every run of the sizing and
-the sweep is of the schematic with its wire-load estimates.
+`doc/div_sizing.csv` holds every grid point with its transient result, failures too. These figures are from one
+whole run of `make div-sizing` on the code committed in 027a4fe, outside CI, on the schematic with its wire-load
+estimates.
 
 ![divider sizing](doc/img/div_sizing.png)
 
