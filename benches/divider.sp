@@ -23,7 +23,7 @@ cck_n ck_r_n ckpadn 100n
 xdiv ckpadp ckpadn ip in qp qn ib avdd 0 cml_div
 xckbuf_i ip in ck_e ck_o ib avdd 0 ckbuf
 xckbuf_q qp qn ck_q ck_qb ib avdd 0 ckbuf
-xckload ck_q ck_qb 0 ckload
+xckload ck_q ck_qb avdd 0 ckload
 
 * I buffer's load
 * Three slicers and 17 TSPC stages on each of ck_e and ck_o, taken as their charge over a rail-to-rail edge at tt

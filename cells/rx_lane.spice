@@ -27,7 +27,7 @@ xctle padp padn dp dn cal ib vcm_rx avdd vss ctle
 xdiv ckpadp ckpadn ip in qp qn ib avdd vss cml_div
 xckbuf_i ip in ck_e ck_o ib avdd vss ckbuf
 xckbuf_q qp qn ck_q ck_qb ib avdd vss ckbuf
-xckload ck_q ck_qb vss ckload
+xckload ck_q ck_qb avdd vss ckload
 
 * Even half, on ck_e
 xdac_e_lo ce_lo6 ce_lo5 ce_lo4 ce_lo3 ce_lo2 ce_lo1 ce_lo0 rp_e_lo rn_e_lo ib avdd vss thr_dac

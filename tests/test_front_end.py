@@ -49,7 +49,7 @@ def test_front_end_rejects_an_unknown_corner_and_a_missing_lane():
 
 def test_front_end_rejects_a_kept_cell_on_dvdd():
     print("a kept instance that still needs dvdd cannot go into rx_front")
-    broken = LANE.replace("xckload ck_q ck_qb vss ckload", "xckload ck_q ck_qb dvdd ckload")
+    broken = LANE.replace("xckload ck_q ck_qb avdd vss ckload", "xckload ck_q ck_qb dvdd vss ckload")
     with pytest.raises(ValueError):
         lanedeck.front_end_subckt(broken, "tt")
 

@@ -87,7 +87,7 @@ xm5 dvdd ck_o m13 dvdd 0 retime
 xm6 dvdd ck_o m14 dvdd 0 retime
 
 * Q buffer's dummy load
-xckload ck_q ck_qb 0 ckload
+xckload ck_q ck_qb avdd 0 ckload
 
 * therm2gray inputs
 vtl tl 0 pulse(0 {vdd} 0.3n 30p 30p 470p 1n)

@@ -87,7 +87,7 @@ NOISE_SIGMA = 2e-3
 
 WAVE_NODES = {
     "dp": "v(xlane.dp)", "dn": "v(xlane.dn)",
-    "ck_e": "v(xlane.ck_e)", "ck_o": "v(xlane.ck_o)",
+    "ck_e": "v(xlane.ck_e)", "ck_o": "v(xlane.ck_o)", "ck_q": "v(xlane.ck_q)", "ck_qb": "v(xlane.ck_qb)",
     "rx_clk": "v(rx_clk)", "iavdd": "i(vavdd)", "idvdd": "i(vdvdd)",
     "s2p": "v(xlane.xckbuf_i.s2p)", "s2n": "v(xlane.xckbuf_i.s2n)",
 }
@@ -352,6 +352,39 @@ def clock_delays(record, vdd, crossing=0.0):
     return clock_delay, duty_error
 
 
+def iq_skew(record, vdd, first, last):
+    """Mean lag of ck_q behind ck_e + T/4 and of ck_qb behind ck_o + T/4, mid-rail rising edges, T the period.
+
+    Only I edges between FIRST and LAST less a period count, each against the Q edge nearest a quarter period
+    after it, so a skew comes out between -T/2 and +T/2.
+    """
+    missing = [name for name in ("ck_e", "ck_o", "ck_q", "ck_qb") if WAVE_NODES[name] not in record]
+    if missing or "time" not in record:
+        raise ValueError(f"the record holds no {', '.join(missing or ['time'])}")
+    time = record["time"]
+    edges = {name: waves.crossings(time, record[WAVE_NODES[name]], vdd / 2, rising=True)
+             for name in ("ck_e", "ck_o", "ck_q", "ck_qb")}
+
+    # Take the period from the settled I edges
+    for name in ("ck_e", "ck_o"):
+        edges[name] = edges[name][(edges[name] > first) & (edges[name] < last)]
+        if edges[name].size < 4:
+            raise ValueError(f"{name} has {edges[name].size} rising edges between {first * 1e9:.1f} and "
+                             f"{last * 1e9:.1f} ns, at least 4 needed")
+    period = float(np.mean([np.mean(np.diff(edges[name])) for name in ("ck_e", "ck_o")]))
+
+    # Pair each I edge with the Q edge nearest a quarter period after it
+    skews = {}
+    for in_phase, quadrature in (("ck_e", "ck_q"), ("ck_o", "ck_qb")):
+        starts = edges[in_phase][edges[in_phase] < last - period]
+        if edges[quadrature].size < 2 or starts.size < 2:
+            raise ValueError(f"{quadrature} has {edges[quadrature].size} rising edges, too few to time against "
+                             f"{in_phase}")
+        lags = edges[quadrature][None, :] - starts[:, None] - period / 4
+        skews[in_phase] = float(np.mean(lags[np.arange(starts.size), np.argmin(np.abs(lags), axis=1)]))
+    return skews["ck_e"], skews["ck_o"], period
+
+
 def clock_crossing(peak_delay, clock_delay, aperture=SLICER_APERTURE):
     """The bench clock's rising crossing that puts every slicer's sampling instant on a pulse peak."""
     return (START + peak_delay - clock_delay - aperture) % UI
@@ -482,7 +515,7 @@ def run_lane(corner, codes, crossing, peak_delay, start_symbol):
     levels = pattern[start_symbol:]
     driven = prbs.LEVEL_VOLTS[levels[:LANE_SYMBOLS]]
     stop = START + LANE_SYMBOLS * UI
-    names = [WAVE_NODES[name] for name in ("dp", "dn", "ck_e", "ck_o", "rx_clk", "iavdd", "idvdd")]
+    names = [WAVE_NODES[name] for name in ("dp", "dn", "ck_e", "ck_o", "ck_q", "ck_qb", "rx_clk", "iavdd", "idvdd")]
     names += [f"v(rx_data{bit})" for bit in range(lanedeck.DATA_BITS)]
     name = f"lane{start_symbol}"
     text = write_deck(corner, f"giera lane PRBS7 {corner.name}, pattern from symbol {start_symbol}", driven, codes,
@@ -789,6 +822,13 @@ def lane_bench(corner):
           f"{characterisation.clock_delay * 1e12:.1f} ps on the front end", flush=True)
     report("lane_clock_delay_ps", lane_delay * 1e12)
     report("clock_delay_shift_ps", shift * 1e12)
+
+    # Q buffer's skew from I + T/4, ckload on Q and the real slicers and TSPC stages on I
+    skews = np.array([iq_skew(record, corner.vdd, WARM_UP, record["time"][-1]) for record, _, _ in runs])
+    skew_e, skew_o, period = skews.mean(axis=0)
+    print(f"lane: ck_q lags ck_e + T/4 by {skew_e * 1e12:.2f} ps and ck_qb lags ck_o + T/4 by "
+          f"{skew_o * 1e12:.2f} ps, T {period * 1e12:.1f} ps", flush=True)
+    report("buffer_iq_skew_ps", max(abs(skew_e), abs(skew_o)) * 1e12)
 
     # Count errors and pattern positions over both runs
     errors = compared = even_errors = odd_errors = even_compared = odd_compared = 0
