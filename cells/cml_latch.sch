@@ -55,12 +55,12 @@ C {devices/lab_pin.sym} 220 270 0 1 {name=l26 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l27 sig_type=std_logic lab=lt}
 C {devices/lab_pin.sym} 220 300 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {hold pair, same width as track pair} 140 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 460 300 0 0 {name=R1 L=5.321 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 460 300 0 0 {name=R1 L=6.64 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 460 270 0 1 {name=l29 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 460 330 0 1 {name=l30 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 440 300 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {750 ohm load, best bound among transient-confirmed points} 400 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 720 300 0 0 {name=R2 L=5.321 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {divider sweep's point, 899 ohm at tt and 944 ohm at ss on the typical sheet with heads, divides 1 to 14 GHz at ss; the sweep's 6.636 um is drawn as 6.64} 400 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 720 300 0 0 {name=R2 L=6.64 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 270 0 1 {name=l32 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l33 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l34 sig_type=std_logic lab=vss}
