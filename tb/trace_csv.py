@@ -1,0 +1,150 @@
+"""Training trace and margin scan files"""
+
+import csv
+import math
+import shlex
+from pathlib import Path
+
+SLICER_NAMES = ("e_lo", "e_mid", "e_hi", "o_lo", "o_mid", "o_hi")
+STATES = ("SETTLE", "OFFSET", "THRESH", "LOCK", "LOCKED", "SCAN", "FAILED", "IDLE")
+CODES = 128
+TRACE_COLUMNS = ("cycle", "state") + tuple(f"code{i}" for i in range(len(SLICER_NAMES)))
+SCAN_COLUMNS = ("slicer", "trained", "scan_low", "scan_high", "model_low", "model_high")
+HEADER_KEYS = ("generator", "params", "corner", "seed", "offsets_mv", "noise_mv")
+
+
+class TraceFileError(ValueError):
+    pass
+
+
+def header_line(generator, params, corner, seed, offsets_v, noise_v):
+    """The first line of both files: what wrote it, from which parameters, seed, offsets and noise."""
+    if len(offsets_v) != len(SLICER_NAMES):
+        raise ValueError(f"need {len(SLICER_NAMES)} offsets, got {len(offsets_v)}")
+    fields = {"generator": generator, "params": str(params), "corner": corner, "seed": str(seed),
+              "offsets_mv": ",".join(f"{v * 1e3:.2f}" for v in offsets_v), "noise_mv": f"{noise_v * 1e3:.3f}"}
+    return "# " + " ".join(f"{key}={shlex.quote(value)}" for key, value in fields.items())
+
+
+def parse_header(line, path):
+    if not line.startswith("# "):
+        raise TraceFileError(f"{path}: first line is not a '# ' header: {line.strip()!r}")
+    try:
+        tokens = shlex.split(line[2:])
+    except ValueError as error:
+        raise TraceFileError(f"{path}: garbled header: {error}") from error
+    fields = {}
+    for token in tokens:
+        key, equals, value = token.partition("=")
+        if not equals or key not in HEADER_KEYS or key in fields:
+            raise TraceFileError(f"{path}: bad header field {token!r}")
+        fields[key] = value
+    missing = [key for key in HEADER_KEYS if key not in fields]
+    if missing:
+        raise TraceFileError(f"{path}: header lacks {', '.join(missing)}")
+
+    # Seed, offsets and noise as numbers
+    try:
+        fields["seed"] = int(fields["seed"])
+        fields["offsets_mv"] = [float(v) for v in fields["offsets_mv"].split(",")]
+        fields["noise_mv"] = float(fields["noise_mv"])
+    except ValueError as error:
+        raise TraceFileError(f"{path}: garbled header value: {error}") from error
+    numbers = fields["offsets_mv"] + [fields["noise_mv"]]
+    if len(fields["offsets_mv"]) != len(SLICER_NAMES) or not all(math.isfinite(v) for v in numbers):
+        raise TraceFileError(f"{path}: header needs {len(SLICER_NAMES)} finite offsets and a finite noise")
+    return fields
+
+
+def write_trace(path, header, rows):
+    """rows of (cycle, state, six codes)."""
+    with open(path, "w", newline="") as stream:
+        stream.write(header + "\n")
+        writer = csv.writer(stream)
+        writer.writerow(TRACE_COLUMNS)
+        for cycle, state, codes in rows:
+            writer.writerow([cycle, state, *codes])
+
+
+def write_scan(path, header, rows):
+    """rows of (trained, scan_low, scan_high, model_low, model_high), one a slicer in slicer order."""
+    if len(rows) != len(SLICER_NAMES):
+        raise ValueError(f"need {len(SLICER_NAMES)} scan rows, got {len(rows)}")
+    with open(path, "w", newline="") as stream:
+        stream.write(header + "\n")
+        writer = csv.writer(stream)
+        writer.writerow(SCAN_COLUMNS)
+        for name, row in zip(SLICER_NAMES, rows):
+            writer.writerow([name, *row])
+
+
+def _read(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise TraceFileError(f"{path}: no such file; run make traces first")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].strip():
+        raise TraceFileError(f"{path}: empty file")
+    header = parse_header(lines[0], path)
+    if len(lines) < 2:
+        raise TraceFileError(f"{path}: no column line")
+    table = list(csv.reader(lines[1:]))
+    if tuple(table[0]) != columns:
+        raise TraceFileError(f"{path}: columns {table[0]} instead of {list(columns)}")
+    rows = table[1:]
+    if not rows:
+        raise TraceFileError(f"{path}: no data rows")
+    for number, row in enumerate(rows, start=3):
+        if len(row) != len(columns):
+            raise TraceFileError(f"{path}:{number}: {len(row)} fields instead of {len(columns)}")
+    return header, rows
+
+
+def _code(text, path, number, name):
+    try:
+        value = int(text)
+    except ValueError:
+        raise TraceFileError(f"{path}:{number}: {name} {text!r} is not an integer") from None
+    if not 0 <= value < CODES:
+        raise TraceFileError(f"{path}:{number}: {name} {value} outside 0..{CODES - 1}")
+    return value
+
+
+def read_trace(path):
+    """Header fields and the rows as dicts (cycle, state, codes), cycles rising by one."""
+    header, table = _read(path, TRACE_COLUMNS)
+    rows = []
+    for number, row in enumerate(table, start=3):
+        try:
+            cycle = int(row[0])
+        except ValueError:
+            raise TraceFileError(f"{path}:{number}: cycle {row[0]!r} is not an integer") from None
+        if rows and cycle != rows[-1]["cycle"] + 1:
+            raise TraceFileError(f"{path}:{number}: cycle {cycle} does not follow {rows[-1]['cycle']}")
+        if row[1] not in STATES:
+            raise TraceFileError(f"{path}:{number}: unknown state {row[1]!r}")
+        codes = [_code(text, path, number, f"code{i}") for i, text in enumerate(row[2:])]
+        rows.append({"cycle": cycle, "state": row[1], "codes": codes})
+    return header, rows
+
+
+def read_scan(path):
+    """Header fields and one row a slicer as a dict of the scan columns, in slicer order."""
+    header, table = _read(path, SCAN_COLUMNS)
+    names = [row[0] for row in table]
+    if names != list(SLICER_NAMES):
+        raise TraceFileError(f"{path}: slicers {names} instead of {list(SLICER_NAMES)}")
+    rows = []
+    for number, row in enumerate(table, start=3):
+        values = {name: _code(text, path, number, name) for name, text in zip(SCAN_COLUMNS[1:], row[1:])}
+        for side in ("scan", "model"):
+            if values[f"{side}_low"] > values[f"{side}_high"]:
+                raise TraceFileError(f"{path}:{number}: {side} range {values[f'{side}_low']}.."
+                                     f"{values[f'{side}_high']} is reversed")
+        rows.append({"slicer": row[0]} | values)
+    return header, rows
+
+
+def lock_cycle(rows):
+    """The first cycle that reads LOCKED, or None."""
+    return next((row["cycle"] for row in rows if row["state"] == "LOCKED"), None)
