@@ -6,7 +6,7 @@ PYTHON ?= .venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells'
 
-.PHONY: all netlists layout layout-plot venv check test signoff lane channel div-sizing rtl-check afe-cases digital-load plots clean flow flow-plot
+.PHONY: all netlists layout layout-plot venv check test signoff lane channel div-sizing rtl-check afe-cases digital-load plots clean flow flow-plot traces datasheet
 
 all: netlists layout
 
@@ -99,6 +99,30 @@ plots: venv netlists layout
 	    signoff sim signoff/giera.toml model --corner $$corner --out build/plots/$$corner || exit 1; \
 	    $(PYTHON) -m model.plots build/plots/$$corner/spec/model/$$corner/budget.npz --out doc/img || exit 1; \
 	done
+
+# Training trace and margin scans of the RTL on the model, with their plots, about 15 s on one core
+AFE ?= tests/cases/afe_tt.json
+TRACE_SEED ?= 101
+IMG ?= build/traces
+traces: venv
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) tb/trace.py $(AFE) --seed $(TRACE_SEED) --out build/traces
+	$(PYTHON) -m tb.trace_plots build/traces/trace.csv build/traces/margin_scan.csv --params $(AFE) --out $(IMG)
+
+# Datasheet tables and plots from one CI run: RUN is the clean checkout that .ci/run ran in, with its build/signoff.
+# The channel's loss plot comes from the channel model, which no run changes.
+RUN_SIGNOFF = $(RUN)/build/signoff/giera/spec
+datasheet: venv
+	@test -n "$(RUN)" || { echo "datasheet: give RUN, the checkout of the CI run"; exit 1; }
+	$(PYTHON) tools/datasheet.py $(RUN)
+	@for corner in tt ss ff; do \
+	    cp $(RUN_SIGNOFF)/lane/$$corner/eye.png doc/img/eye_$$corner.png || exit 1; \
+	    $(PYTHON) -m model.plots $(RUN_SIGNOFF)/model/$$corner/budget.npz --out doc/img || exit 1; \
+	done
+	$(MAKE) traces AFE=$(RUN_SIGNOFF)/model/tt/afe.json IMG=doc/img
+	$(PYTHON) model/channel.py --plot doc/img/channel_loss.png
+	$(PYTHON_EXE) layout/plot.py $(RUN)/build/layout/cml_div.gds --out doc/img/cml_div_layout.png
+	$(PYTHON_EXE) layout/plot.py $(RUN_SIGNOFF)/flow/tt/results/sky130hd/giera_logic/base/6_final.gds --cell giera_logic \
+	    --layers 69/20,70/20,71/20,72/20 --no-text --out doc/img/logic_layout.png
 
 # Channel model and its loss plot
 channel: venv

@@ -126,7 +126,7 @@ run, and the table names that run. A finding that waits for a block bench or for
        3.99 ms (a short ngspice run of those two cells, schematic). SETTLE lasts 0.5 us, so training would run
        mid-ramp and keep codes found at the wrong bias.
      - high
-     - rst_n must stay low for 5 ms after avdd and IREF are valid, which the README states. The lock time counts
+     - rst_n must stay low for 5 ms after avdd and IREF are valid, which the datasheet states. The lock time counts
        from the release of rst_n.
      - The powerup bench ramps avdd and IREF from zero with the driver's CM at 0 V and at 1.6 V at every corner.
        The project row powerup_settle holds cm_settle_us under the 5 ms hold. The clock pads settle last, in
@@ -173,8 +173,8 @@ run, and the table names that run. A finding that waits for a block bench or for
      - A far-end CM step lifts the AC-coupled pads above avdd for about as long as the power-up settle.
      - medium
      - The powerup bench steps the driver's CM from 0 V to 1.6 V with avdd up and gives the peak pad voltage and
-       the recovery time, which the README states.
-     - The project row cm_step_recover holds the recovery under the README's 5 ms wait. The pads recover in 1.5 ms
+       the recovery time. The datasheet states a 5 ms wait after the partner's driver turns on.
+     - The project row cm_step_recover holds the recovery under the datasheet's 5 ms wait. The pads recover in 1.5 ms
        at ss (powerup bench, schematic). Their peak of 2.65 to 2.94 V over the corners is R23.
    * - R17
      - A noise-free binary trim leaves up to one DAC step of offset, so a 5 mV budget for it cannot be met.
