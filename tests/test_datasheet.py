@@ -48,7 +48,7 @@ def reorder_values(build, reverse=True):
 def test_known_rows(tmp_path):
     rows = characteristics(make_run(tmp_path))
     assert rows["prbs_errors"] == ["prbs_errors", "PRBS7 symbol errors", "≤ 0 symbols", "0", "1", "2",
-                                   "lane, transistors", "missed"]
+                                   "lane, transistors, cml_div extracted", "missed"]
     assert rows["eye_slow"][2:6] == ["≥ 50 mV at ss", "", "168.9", ""]
     assert rows["dac_span_low"][3:6] == ["445.7", "517.5", "376.9"]
     assert rows["timing_margin"][3:6] == ["0.5963", "0.5481", "0.5772"]
@@ -123,10 +123,10 @@ def drop_line(build, text):
     pytest.param(lambda build: (build / "giera" / "spec" / "values.csv").open("a").write("dac_span_low,mid,1,"
                                                                                             "mV,schematic\n"),
                  id="unknown corner"),
-    pytest.param(lambda build: (build / "giera" / "spec" / "flow" / "tt" / "run.log").write_text("cells = 5\n"),
+    pytest.param(lambda build: (build / "giera" / "spec" / "flow" / "tt" / "command.log").write_text("cells = 5\n"),
                  id="missing flow figure"),
     pytest.param(lambda build: shutil.rmtree(build / "giera" / "spec" / "powerup" / "ss"), id="missing log"),
-    pytest.param(lambda build: (build / "giera" / "spec" / "lane" / "ff" / "run.log").write_text("eye_min_mv = x\n"),
+    pytest.param(lambda build: (build / "giera" / "spec" / "lane" / "ff" / "command.log").write_text("eye_min_mv = x\n"),
                  id="garbled lane figure"),
     pytest.param(lambda build: (build / "giera" / "spec" / "values.csv").write_text(
         (build / "giera" / "spec" / "values.csv").read_text().replace("445.7,mV,schematic", "445.7,mV,layout")),
@@ -178,7 +178,7 @@ def test_main_writes_both_files(tmp_path):
     readme.write_text(README)
     assert datasheet.main([str(folder), "--datasheet", str(sheet), "--readme", str(readme)]) == 0
     text = readme.read_text()
-    assert "| giera: eye_slow | ≥ 50 mV at ss |  | 168.9 |  | lane, transistors | met |" in text
+    assert "| giera: eye_slow | ≥ 50 mV at ss |  | 168.9 |  | lane, transistors, cml_div extracted | met |" in text
     assert "| cml_div: divider_toggle | 1.99 to 2.01 | 2.000 | 2.000 | 2.000 | divider, extracted | met |" in text
     assert "offset_raw_sigma" not in text and "offset_raw_sigma" in sheet.read_text()
 
@@ -202,3 +202,13 @@ def test_lane_and_model_tables_keep_the_corners_apart(tmp_path):
     model = "\n".join(generated["model"])
     assert "- 0.5910\n     - 0.5920\n     - 0.5930" in model
     assert "- 8.401\n     - 8.402\n     - 8.403" in model
+
+
+def test_source_follows_the_drawn_cells():
+    assert datasheet.source_of("divider", ["cml_div"]) == "divider, extracted"
+    assert datasheet.source_of("divider", []) == "divider, schematic"
+    assert datasheet.source_of("lane", ["cml_div"]) == "lane, transistors, cml_div extracted"
+    assert datasheet.source_of("lane", []) == "lane, transistors"
+    assert datasheet.source_of("offset", ["cml_div"]) == "offset, schematic"
+    with pytest.raises(DatasheetError):
+        datasheet.bench_of({"name": "x", "figure": "nokit.figure"})

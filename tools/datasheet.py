@@ -18,21 +18,23 @@ END = ".. end generated: {}"
 README_BEGIN = "<!-- begin generated: {} -->"
 README_END = "<!-- end generated: {} -->"
 
-# Where each bench's figures come from, and the netlists signoff may report for it
+# Where each bench's figures come from; the lane and the divider bench simulate the drawn divider where there is one
 SOURCES = {
-    "lane": ("lane, transistors", {"layout"}),
-    "model": ("model", {"layout", "schematic", "configured"}),
-    "logic": ("logic bench, RTL on the model", {"configured"}),
-    "flow": ("flow, routed layout", {"configured"}),
-    "divider": ("divider, extracted", {"layout"}),
-    "channel": ("channel, RLGC model", {"configured"}),
-    "ctle": ("ctle, schematic", {"schematic"}),
-    "dac": ("dac, schematic", {"schematic"}),
-    "dac_mismatch": ("dac_mismatch, schematic", {"schematic"}),
-    "offset": ("offset, schematic", {"schematic"}),
-    "demux": ("demux, schematic", {"schematic"}),
-    "powerup": ("powerup, schematic", {"schematic"}),
+    "lane": "lane, transistors",
+    "model": "model",
+    "logic": "logic bench, RTL on the model",
+    "flow": "flow, routed layout",
+    "divider": "divider",
+    "channel": "channel, RLGC model",
+    "ctle": "ctle, schematic",
+    "dac": "dac, schematic",
+    "dac_mismatch": "dac_mismatch, schematic",
+    "offset": "offset, schematic",
+    "demux": "demux, schematic",
+    "powerup": "powerup, schematic",
 }
+DRAWN_BENCHES = {"lane", "divider"}
+NETLISTS = {"schematic", "layout", "configured"}
 
 # Flow figures at each Liberty view
 FLOW_ROWS = (
@@ -127,7 +129,11 @@ def load_config(root, name):
     corner_names = tuple(corner["name"] for corner in corners)
     if corner_names != CORNERS:
         raise DatasheetError(f"{name}: corners {corner_names}, expected {CORNERS}")
-    return {"name": config.get("name", Path(name).stem), "rows": rows}
+    library = config.get("library", {})
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    if library.get("layout"):
+        drawn |= set(library.get("cells", []))
+    return {"name": config.get("name", Path(name).stem), "rows": rows, "drawn": sorted(drawn)}
 
 
 # Run files
@@ -175,7 +181,7 @@ def read_values(folder):
 def bench_figures(folder, bench, corner):
     """Figures that a bench printed at one corner, from its post log or else its run log."""
     base = Path(folder) / "spec" / bench / corner
-    for name in ("post.log", "run.log"):
+    for name in ("post.log", "command.log", "run.log"):
         path = base / name
         if path.is_file():
             break
@@ -294,14 +300,24 @@ def format_limit(row):
     return text
 
 
-def row_line(row, report, values):
+def source_of(bench, drawn):
+    """The From text of a bench's rows in a configuration whose drawn cells are DRAWN."""
+    source = SOURCES[bench]
+    if bench == "divider":
+        return f"{source}, {'extracted' if 'cml_div' in drawn else 'schematic'}"
+    if bench in DRAWN_BENCHES and drawn:
+        return f"{source}, {' and '.join(drawn)} extracted"
+    return source
+
+
+def row_line(row, report, values, drawn=()):
     bench = bench_of(row)
-    source, netlists = SOURCES[bench]
+    source = source_of(bench, drawn)
     entries = values.get(row["name"])
     if not entries:
         raise DatasheetError(f"row {row['name']}: no value in the run")
     seen = {netlist for _, _, netlist in entries}
-    if not seen <= netlists:
+    if not seen <= NETLISTS or (source.endswith("schematic") and "layout" in seen):
         raise DatasheetError(f"row {row['name']}: netlist {', '.join(sorted(seen))} where {source} is claimed")
     found = corner_values(row, entries)
     cells = []
@@ -331,7 +347,7 @@ def characteristics(config, report, values):
     header = ["Row", "What it holds", "Limit", "tt", "ss", "ff", "From", "Status"]
     out = []
     for origin, title in (("specification", "rows of the specification"), ("project", "project rows")):
-        lines = [row_line(row, report, values) for row in config["rows"] if row["origin"] == origin]
+        lines = [row_line(row, report, values, config["drawn"]) for row in config["rows"] if row["origin"] == origin]
         if lines:
             out += [f"**{config['name']}, {title}**", ""]
             out += list_table(header, lines, (10, 34, 10, 8, 8, 8, 12, 8)) + [""]
@@ -374,7 +390,7 @@ def results(configs, reports, folders):
         values = read_values(folders[config["name"]])
         for row in config["rows"]:
             if row["origin"] == "specification":
-                name, about, limit, tt, ss, ff, source, status = row_line(row, report, values)
+                name, about, limit, tt, ss, ff, source, status = row_line(row, report, values, config["drawn"])
                 lines.append([f"{config['name']}: {name}", limit, tt, ss, ff, source, status])
     return markdown_table(["Row", "Limit", "tt", "ss", "ff", "From", "Status"], lines)
 

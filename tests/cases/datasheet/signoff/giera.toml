@@ -15,3 +15,7 @@ about = "DAC reach"
 figure = "dac.span_mv"
 min = 280
 unit = "mV"
+
+[[cell]]
+name = "cml_div"
+layout = "build/layout/cml_div.gds"
