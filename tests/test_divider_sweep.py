@@ -1,6 +1,8 @@
 """Divider sweep judge tests"""
 
+import re
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -8,6 +10,7 @@ import pytest
 from benches.divider_sweep import run_sweep
 
 div_sizing = run_sweep.div_sizing
+CASES = Path(__file__).resolve().parent / "cases" / "divider_sweep"
 
 PERIOD = 0.5e-9
 EDGE = 0.05
@@ -230,3 +233,87 @@ def test_grid_with_an_aborted_point(tmp_path, monkeypatch, capsys):
         assert "bound_ghz" not in rows[key]
     assert "2 points failed in ngspice (W = 6 um)" in capsys.readouterr().out
 
+
+
+def includes(text):
+    """The kit files a header includes, relative to the combined library, in order."""
+    found = re.findall(r'^\.include "?(\S+?)"?$', text, re.M)
+    return [name.split("/libs.tech/combined/", 1)[1] for name in found]
+
+
+def test_header_is_the_signoff_corner():
+    print("the sweep's model header at ss is the one sign-off wrote, and tt and ff have their own sheets")
+    written = (CASES / "signoff_ss_header.sp").read_text()
+    header = div_sizing.model_header("ss")
+    assert includes(header) == includes(written)
+    assert re.findall(r"^\.param .*$", header, re.M) == re.findall(r"^\.param .*$", written, re.M)
+    assert includes(header)[:3] == ["continuous/parameters_fet_ss.spice", "continuous/parameters_res_high.spice",
+                                    "continuous/parameters_cap_high.spice"]
+    assert includes(header)[-2:] == ["rescap/res_high__cap_high.spice", "rescap/res_high__cap_high__lin.spice"]
+
+    expected = {
+        "tt": ("tt", "nom", "nom", "res_typical__cap_typical"),
+        "ff": ("ff", "low", "low", "res_low__cap_low"),
+    }
+    for corner, (fet, res, cap, rescap) in expected.items():
+        names = includes(div_sizing.model_header(corner))
+        assert names[:3] == [f"continuous/parameters_fet_{fet}.spice", f"continuous/parameters_res_{res}.spice",
+                             f"continuous/parameters_cap_{cap}.spice"]
+        assert names[9:] == [f"corners/{fet}.spice", f"corners/{fet}/specialized_cells.spice",
+                             f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    assert div_sizing.CORNERS == {"tt": (1.8, 27.0), "ss": (1.71, 125.0), "ff": (1.89, -40.0)}
+
+
+def test_decks_have_no_lib_call(tmp_path, monkeypatch):
+    print("the sizing and transient decks carry the corner's header and no .lib")
+    monkeypatch.setattr(div_sizing, "load_sheet", lambda corner: (160.0, 140.0))
+    monkeypatch.setattr(div_sizing, "parametric_divider", lambda: "* divider")
+    monkeypatch.setattr(div_sizing, "WIDTHS", [8])
+    monkeypatch.setattr(div_sizing, "LOADS", [1000])
+    for corner in ("ss", "ff"):
+        _, transient = run_sweep.sweep_deck(corner, 8, 1000)
+        for deck in (div_sizing.sizing_deck(corner), transient):
+            assert ".lib" not in deck
+            assert div_sizing.model_header(corner) in deck
+        assert "lr=6.0 " in transient
+        assert "alterparam lr=6.0\n" in div_sizing.sizing_deck(corner)
+
+
+def test_unknown_corner_fails():
+    print("a corner that sign-off does not define has no header and no deck")
+    for corner in ("nokit", "sss", "typical"):
+        with pytest.raises(ValueError, match="no sign-off corner"):
+            div_sizing.model_header(corner)
+        with pytest.raises(ValueError, match="no sign-off corner"):
+            div_sizing.sizing_deck(corner)
+        with pytest.raises(ValueError, match="no sign-off corner"):
+            run_sweep.sweep_deck(corner, 8, 900)
+        with pytest.raises(ValueError, match="no sign-off corner"):
+            div_sizing.load_length(900, corner)
+
+
+def test_sheet_parse():
+    print("reading the load's resistance against length, and a missing, garbled or foreign sheet")
+    offset, per_um = div_sizing.parse_sheet("op\nSHEET 437.098 1808.22\n", "ss")
+    assert offset == pytest.approx(162.87, abs=0.01)
+    assert per_um == pytest.approx(137.112, abs=0.001)
+    for text in ("op\n", "SHEET 437.098\n", "SHEET 437.098 garbled\n"):
+        with pytest.raises(ValueError, match="no load resistance"):
+            div_sizing.parse_sheet(text, "ss")
+    with pytest.raises(ValueError, match="is no res_high_po_2p85 sheet"):
+        div_sizing.parse_sheet("SHEET 1808.22 437.098\n", "ss")
+
+
+def test_load_length_on_each_sheet(tmp_path, monkeypatch):
+    print("the drawn 6.64 um load on each corner's sheet, by ngspice")
+    monkeypatch.setattr(div_sizing, "RUN_DIR", tmp_path)
+    div_sizing.measure_sheet.cache_clear()
+    try:
+        ohms = {corner: div_sizing.load_ohms(6.64, corner) for corner in ("tt", "ss", "ff")}
+        assert ohms["tt"] == pytest.approx(899.5, abs=0.5)
+        assert ohms["ss"] == pytest.approx(1073.3, abs=0.5)
+        assert ohms["ff"] == pytest.approx(753.1, abs=0.5)
+        assert div_sizing.load_length(1073.3, "ss") == pytest.approx(6.64, abs=0.001)
+        assert div_sizing.load_length(1073.3, "tt") == pytest.approx(8.166, abs=0.002)
+    finally:
+        div_sizing.measure_sheet.cache_clear()

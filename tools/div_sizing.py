@@ -3,36 +3,113 @@
 
 import argparse
 import csv
+import functools
 import math
 import os
 import re
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+from benches.lane import digital_load  # noqa: E402
+
 NETLISTS = ROOT / "build" / "netlists"
-MODELS = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 RUN_DIR = Path(os.environ.get("GIERA_RUN", ROOT / "build" / "div_sizing"))
 
-CORNERS = {"tt": (1.8, 27), "ss": (1.71, 125), "ff": (1.89, -40)}
+CORNERS = {name: (vdd, temp) for name, (_, vdd, temp, _, _) in digital_load.CORNERS.items()}
 WIDTHS = [1, 1.5, 2, 3, 4, 5, 6, 8, 10, 12, 16]
 LOADS = list(range(250, 1201, 50))
 TARGET_SS = 3.2e9
 REUSE = False
 PROBE_FREQ = 1e9
 
-# Resistance of res_high_po_2p85 per the kit model: one head plus the body
-HEAD_OHM = 345.8312 / (2.85 + 0.1558)
-BODY_OHM_PER_UM = 325.0 / 2.85
-BODY_EXTRA_UM = 0.247
+# Two lengths that fix the load's straight line of resistance against length
+SHEET_LENGTHS = (2.0, 12.0)
 
 FET = "@m.x1.x1.x{0}.msky130_fd_pr__nfet_01v8[{1}]"
 
 
-def load_length(ohms):
-    return round((ohms - HEAD_OHM) / BODY_OHM_PER_UM - BODY_EXTRA_UM, 3)
+def model_header(corner):
+    """The sign-off header of a corner: its fet, resistor and capacitor sections from the continuous files."""
+    if corner not in CORNERS:
+        raise ValueError(f"div_sizing: {corner!r} is no sign-off corner ({', '.join(CORNERS)})")
+    return "\n".join(digital_load.header(corner))
+
+
+def sheet_deck(corner):
+    header = model_header(corner)
+    _, temp = CORNERS[corner]
+    short, long = SHEET_LENGTHS
+    return f"""* res_high_po_2p85 against length, {corner}
+{header}
+.temp {temp}
+vshort a 0 1
+vlong b 0 1
+xshort a 0 0 sky130_fd_pr__res_high_po_2p85 L={short} mult=1 m=1
+xlong b 0 0 sky130_fd_pr__res_high_po_2p85 L={long} mult=1 m=1
+.control
+set num_threads=1
+op
+let rshort = -1/i(vshort)
+let rlong = -1/i(vlong)
+echo "SHEET $&rshort $&rlong"
+quit
+.endc
+.end
+"""
+
+
+def parse_sheet(text, corner):
+    """Resistance at zero drawn length and per um from the two loads."""
+    found = [line.split()[1:] for line in text.splitlines() if line.startswith("SHEET ")]
+    try:
+        ohms_short, ohms_long = (float(value) for value in found[-1])
+    except (IndexError, ValueError):
+        raise ValueError(f"div_sizing: no load resistance at {corner} in the sheet run") from None
+    short, long = SHEET_LENGTHS
+    per_um = (ohms_long - ohms_short) / (long - short)
+    if not 10 < per_um < 1000:
+        raise ValueError(f"div_sizing: {per_um:g} ohm/um at {corner} is no res_high_po_2p85 sheet")
+    return ohms_short - per_um * short, per_um
+
+
+SHEET_LOCK = threading.Lock()
+
+
+def load_sheet(corner):
+    """The load's resistance at zero length and per um at a corner's sheet and temperature, by ngspice."""
+    with SHEET_LOCK:
+        return measure_sheet(corner)
+
+
+@functools.cache
+def measure_sheet(corner):
+    RUN_DIR.mkdir(parents=True, exist_ok=True)
+    deck = RUN_DIR / f"sheet_{corner}.sp"
+    deck.write_text(sheet_deck(corner))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=RUN_DIR, capture_output=True, text=True)
+    (RUN_DIR / f"sheet_{corner}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ValueError(f"div_sizing: the sheet run at {corner} failed, see {deck.with_suffix('.log')}")
+    offset, per_um = parse_sheet(result.stdout, corner)
+    print(f"div_sizing: res_high_po_2p85 at {corner} is {offset:.1f} ohm + {per_um:.3f} ohm/um", flush=True)
+    return offset, per_um
+
+
+def load_length(ohms, corner):
+    """Drawn length of the load that has the given resistance at the corner's sheet and temperature."""
+    offset, per_um = load_sheet(corner)
+    return round((ohms - offset) / per_um, 3)
+
+
+def load_ohms(length, corner):
+    offset, per_um = load_sheet(corner)
+    return offset + per_um * length
 
 
 # Bias and loaded divider shared by the sizing and transient decks
@@ -69,11 +146,12 @@ def parametric_divider():
 
 
 def sizing_deck(corner):
+    header = model_header(corner)
     vdd, temp = CORNERS[corner]
     loops = []
     for width in WIDTHS:
         for ohms in LOADS:
-            length = load_length(ohms)
+            length = load_length(ohms, corner)
             loops.append(f"""alterparam wp={width}
 alterparam lr={length}
 reset
@@ -94,7 +172,7 @@ let idh = {FET.format('m7', 'id')}
 echo "AC {width} {ohms} $&cl $&gy $&gmt $&gmh $&gdt $&gdh $&idh"
 """)
     return f"""* divider unity-gain bound, {corner}
-.lib {MODELS} {corner}
+{header}
 .include {NETLISTS / 'ckbuf.spice'}
 {parametric_divider()}
 .param vdd={vdd} wp=4 lr=3
@@ -174,7 +252,8 @@ def run_corner(corner):
             radicand = gm ** 2 - excess ** 2
             bound = math.sqrt(radicand) / (2 * math.pi * c_load) if radicand > 0 else 0.0
             rows.append({
-                "corner": corner, "w_um": key[0], "r_target_ohm": key[1], "r_ohm": round(rload, 1),
+                "corner": corner, "w_um": key[0], "r_target_ohm": key[1], "l_um": load_length(ohms, corner),
+                "r_ohm": round(rload, 1),
                 "gm_ms": round(gm * 1e3, 4), "rds_kohm": round(2 / (gds_track + gds_hold) / 1e3, 3),
                 "cl_ff": round(c_load * 1e15, 3), "id_ua": round(id_hold * 1e6, 1),
                 "vout_v": round(vout, 4), "vtail_v": round(vtail, 4), "bound_ghz": round(bound / 1e9, 4),
@@ -286,10 +365,11 @@ def main():
             r["chosen"] = "chosen" + (" and model optimum" if r is model_best else "")
     print(f"div_sizing: ss model optimum W={model_best['w_um']} um R={model_best['r_ohm']} ohm "
           f"bound {model_best['bound_ghz']} GHz", flush=True)
-    print(f"div_sizing: chosen W={best['w_um']} um R={best['r_ohm']} ohm bound {best['bound_ghz']} GHz "
+    print(f"div_sizing: chosen W={best['w_um']} um R={best['r_ohm']} ohm L={best['l_um']} um "
+          f"bound {best['bound_ghz']} GHz "
           f"transient {best['tran_note'] or 'not run'}", flush=True)
 
-    fields = ["corner", "w_um", "r_target_ohm", "r_ohm", "gm_ms", "rds_kohm", "cl_ff", "id_ua",
+    fields = ["corner", "w_um", "r_target_ohm", "l_um", "r_ohm", "gm_ms", "rds_kohm", "cl_ff", "id_ua",
               "vout_v", "vtail_v", "bound_ghz", "grid_note", "tran_fmax_ghz", "tran_note", "chosen"]
     stamp = "generated by " + " ".join(["tools/div_sizing.py", *sys.argv[1:]])
     write_csv(ROOT / "doc" / "div_sizing.csv", rows, fields, stamp)

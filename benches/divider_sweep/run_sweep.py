@@ -32,6 +32,7 @@ POINTS = [(4, 600), (5, 600), (5, 750), (5, 900), (6, 750), (6, 900), (8, 600), 
 
 
 def sweep_deck(corner, width, ohms):
+    header = div_sizing.model_header(corner)
     vdd, temp = div_sizing.CORNERS[corner]
     tag = f"{corner}_w{width:g}_r{ohms}"
     runs = []
@@ -45,10 +46,10 @@ let q_out = v(qp) - v(qn)
 wrdata {tag}_{fghz:g}.dat i_out q_out
 """)
     deck = f"""* divider transient sweep, {tag}
-.lib {div_sizing.MODELS} {corner}
+{header}
 .include {div_sizing.NETLISTS / 'ckbuf.spice'}
 {div_sizing.parametric_divider()}
-.param vdd={vdd} wp={width} lr={div_sizing.load_length(ohms)} fck=2e9
+.param vdd={vdd} wp={width} lr={div_sizing.load_length(ohms, corner)} fck=2e9
 .temp {temp}
 
 {div_sizing.BIAS}
