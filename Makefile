@@ -54,19 +54,25 @@ build/layout/cml_div.gds: layout/cml_div.tcl
 	@! grep -q '^Error' build/logs/layout.log || { grep '^Error' build/logs/layout.log; rm -f $@; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
-# Picture of the divider layout for the README
+# Plots of the local build go to IMG; make datasheet draws the committed ones in doc/img from one CI run
+IMG ?= build/img
+
+# Picture of the divider layout
 layout-plot: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/cml_div.gds --out doc/img/cml_div_layout.png
+	@mkdir -p $(IMG)
+	$(PYTHON_EXE) layout/plot.py build/layout/cml_div.gds --out $(IMG)/cml_div_layout.png
 
 # Logic through ORFS on sky130hd into build/flow, with the routed design's timing at slow and fast
 FLOW_GDS := build/flow/results/sky130hd/giera_logic/base/6_final.gds
 flow:
 	NUM_CORES=6 bash flow/run.sh build/flow
 
-# Picture of the routed logic for the README, met2 to met5 only, because li1 and met1 hide everything under them
+# Picture of the routed logic, met2 to met5 only, because li1 and met1 hide everything under them
+LOGIC_LAYERS := 69/20,70/20,71/20,72/20
 flow-plot:
 	@test -f $(FLOW_GDS) || $(MAKE) flow
-	$(PYTHON_EXE) layout/plot.py $(FLOW_GDS) --cell giera_logic --layers 69/20,70/20,71/20,72/20 --no-text --out doc/img/logic_layout.png
+	@mkdir -p $(IMG)
+	$(PYTHON_EXE) layout/plot.py $(FLOW_GDS) --cell giera_logic --layers $(LOGIC_LAYERS) --no-text --out $(IMG)/logic_layout.png
 
 clean:
 	rm -rf build
@@ -74,8 +80,8 @@ clean:
 # Lane at typical, with its eye
 lane: venv netlists layout
 	signoff sim signoff/giera.toml lane --corner tt
-	@mkdir -p doc/img
-	cp build/signoff/giera.sim.lane/spec/lane/tt/eye.png doc/img/eye_tt.png
+	@mkdir -p $(IMG)
+	cp build/signoff/giera.sim.lane/spec/lane/tt/eye.png $(IMG)/eye_tt.png
 
 # Logic bench parameters from the model bench at each corner, about 4 minutes a corner
 AFE_CORNERS ?= tt ss ff
@@ -93,17 +99,16 @@ digital-load: venv netlists
 	$(PYTHON) benches/lane/digital_load.py
 
 # Bathtub and statistical eye from the model bench, about 5 minutes a corner
-PLOT_CORNERS ?= ss ff
+PLOT_CORNERS ?= tt ss ff
 plots: venv netlists layout
 	@for corner in $(PLOT_CORNERS); do \
 	    signoff sim signoff/giera.toml model --corner $$corner --out build/plots/$$corner || exit 1; \
-	    $(PYTHON) -m model.plots build/plots/$$corner/spec/model/$$corner/budget.npz --out doc/img || exit 1; \
+	    $(PYTHON) -m model.plots build/plots/$$corner/spec/model/$$corner/budget.npz --out $(IMG) || exit 1; \
 	done
 
 # Training trace and margin scans of the RTL on the model, with their plots, about 15 s on one core
 AFE ?= tests/cases/afe_tt.json
 TRACE_SEED ?= 101
-IMG ?= build/traces
 traces: venv
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) tb/trace.py $(AFE) --seed $(TRACE_SEED) --out build/traces
 	$(PYTHON) -m tb.trace_plots build/traces/trace.csv build/traces/margin_scan.csv --params $(AFE) --out $(IMG)
@@ -122,7 +127,7 @@ datasheet: venv
 	$(PYTHON) model/channel.py --plot doc/img/channel_loss.png
 	$(PYTHON_EXE) layout/plot.py $(RUN)/build/layout/cml_div.gds --out doc/img/cml_div_layout.png
 	$(PYTHON_EXE) layout/plot.py $(RUN_SIGNOFF)/flow/tt/results/sky130hd/giera_logic/base/6_final.gds --cell giera_logic \
-	    --layers 69/20,70/20,71/20,72/20 --no-text --out doc/img/logic_layout.png
+	    --layers $(LOGIC_LAYERS) --no-text --out doc/img/logic_layout.png
 
 # Channel model and its loss plot
 channel: venv
