@@ -136,9 +136,9 @@ channel: venv
 # Size the divider latch from Eq. (1) and confirm it by transient runs, about 25 minutes
 div-sizing: venv build/netlists/cml_div.spice build/netlists/ckbuf.spice
 	$(PYTHON) benches/divider_sweep/run_sweep.py --corner ss --out build/divider_sweep/ss.csv
-	$(PYTHON) benches/divider_sweep/run_sweep.py --corner tt --freqs 1,1.5,2,2.6,3,4,5 --points 8:600,8:750,8:900,10:750,6:900 --out build/divider_sweep/tt.csv
-	$(PYTHON) benches/divider_sweep/run_sweep.py --corner ff --freqs 1,1.5,2,2.6,3,4,5 --points 8:600,8:750,8:900,10:750,6:900 --out build/divider_sweep/ff.csv
-	$(PYTHON) tools/div_sizing.py --confirm build/divider_sweep/ss.csv build/divider_sweep/tt.csv build/divider_sweep/ff.csv
+	$(PYTHON) benches/divider_sweep/run_sweep.py --corner tt --sheet ss --freqs 1,1.5,2,2.6,3,4,5 --points 8:600,8:750,8:900,10:750,6:900 --out build/divider_sweep/tt.csv
+	$(PYTHON) benches/divider_sweep/run_sweep.py --corner ff --sheet ss --freqs 1,1.5,2,2.6,3,4,5 --points 8:600,8:750,8:900,10:750,6:900 --out build/divider_sweep/ff.csv
+	$(PYTHON) tools/div_sizing.py --jobs 3 --confirm build/divider_sweep/ss.csv build/divider_sweep/tt.csv build/divider_sweep/ff.csv
 
 build/netlists/cml_div.spice: cells/cml_latch.sch cells/cml_latch.sym
 

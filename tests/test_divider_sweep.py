@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -175,7 +176,7 @@ def test_point_notes(tmp_path, monkeypatch):
     print("checking a point's note with clean, toggling, missing and garbled records")
     monkeypatch.setattr(run_sweep, "RUN_DIR", tmp_path)
     monkeypatch.setattr(run_sweep, "FREQS_GHZ", [2.0, 2.5, 3.0, 4.0])
-    monkeypatch.setattr(run_sweep, "sweep_deck", lambda corner, width, ohms: ("ss_w8_r750", "* stub\n"))
+    monkeypatch.setattr(run_sweep, "sweep_deck", lambda corner, width, ohms, sheet: ("ss_w8_r750", 4.282, "* stub\n"))
     for fghz in (2.0, 2.5):
         period = 1 / (fghz * 1e9)
         time = timebase(period)
@@ -186,8 +187,9 @@ def test_point_notes(tmp_path, monkeypatch):
     (tmp_path / "ss_w8_r750_4.dat").write_text(" time i_out q_out\n 0.0 0.1 garbled\n")
 
     monkeypatch.setattr(run_sweep, "REUSE", True)
-    row = run_sweep.run_point(("ss", 8, 750))
+    row = run_sweep.run_point(("ss", 8, 750, "ss"))
     assert row["fmax_ghz"] == 2.0
+    assert (row["sheet"], row["l_um"]) == ("ss", 4.282)
     assert row["note"] == "divides at 2 GHz; fails at 2.5 3 (no data) 4 (unreadable record) GHz"
     assert not div_sizing.band_ok(row["note"])
 
@@ -195,7 +197,7 @@ def test_point_notes(tmp_path, monkeypatch):
     monkeypatch.setattr(run_sweep, "REUSE", False)
     monkeypatch.setattr(run_sweep.subprocess, "run",
                         lambda *args, **kwargs: subprocess.CompletedProcess(args, 1, "", "error"))
-    row = run_sweep.run_point(("ss", 8, 750))
+    row = run_sweep.run_point(("ss", 8, 750, "ss"))
     assert row["fmax_ghz"] == 0.0
     assert row["note"] == ("no division in the sweep; fails at 2 (ngspice failed) 2.5 (ngspice failed) "
                            "3 (ngspice failed) 4 (ngspice failed) GHz")
@@ -271,7 +273,8 @@ def test_decks_have_no_lib_call(tmp_path, monkeypatch):
     monkeypatch.setattr(div_sizing, "WIDTHS", [8])
     monkeypatch.setattr(div_sizing, "LOADS", [1000])
     for corner in ("ss", "ff"):
-        _, transient = run_sweep.sweep_deck(corner, 8, 1000)
+        _, length, transient = run_sweep.sweep_deck(corner, 8, 1000)
+        assert length == 6.0
         for deck in (div_sizing.sizing_deck(corner), transient):
             assert ".lib" not in deck
             assert div_sizing.model_header(corner) in deck
@@ -317,3 +320,108 @@ def test_load_length_on_each_sheet(tmp_path, monkeypatch):
         assert div_sizing.load_length(1073.3, "tt") == pytest.approx(8.166, abs=0.002)
     finally:
         div_sizing.measure_sheet.cache_clear()
+
+
+def test_point_named_at_ss_run_at_tt(tmp_path, monkeypatch):
+    print("a point named on the ss sheet and run at tt keeps the ss length, by ngspice")
+    monkeypatch.setattr(div_sizing, "RUN_DIR", tmp_path)
+    monkeypatch.setattr(run_sweep, "RUN_DIR", tmp_path)
+    monkeypatch.setattr(div_sizing, "parametric_divider", lambda: "* divider")
+    div_sizing.measure_sheet.cache_clear()
+    try:
+        tag, length, deck = run_sweep.sweep_deck("tt", 8, 900, "ss")
+        assert (tag, length) == ("tt_w8_r900_ss", pytest.approx(5.376, abs=0.001))
+        assert div_sizing.model_header("tt") in deck
+        assert ".param vdd=1.8 wp=8 lr=5.376 " in deck
+        assert ".temp 27.0\n" in deck
+
+        # The same name on the run corner's own sheet is a longer load
+        tag, length, deck = run_sweep.sweep_deck("tt", 8, 900)
+        assert (tag, length) == ("tt_w8_r900", pytest.approx(6.644, abs=0.001))
+        assert ".param vdd=1.8 wp=8 lr=6.644 " in deck
+
+        # The row records the sheet and the drawn length
+        monkeypatch.setattr(run_sweep, "REUSE", True)
+        monkeypatch.setattr(run_sweep, "FREQS_GHZ", [2.0])
+        row = run_sweep.run_point(("tt", 8, 900, "ss"))
+        assert (row["corner"], row["sheet"], row["l_um"]) == ("tt", "ss", pytest.approx(5.376, abs=0.001))
+        assert row["note"] == "no division in the sweep; fails at 2 (no data) GHz"
+    finally:
+        div_sizing.measure_sheet.cache_clear()
+
+
+def test_unknown_sheet_fails(tmp_path, monkeypatch):
+    print("a sheet that sign-off does not define fails before any run")
+    monkeypatch.setattr(div_sizing, "RUN_DIR", tmp_path)
+    monkeypatch.setattr(run_sweep, "RUN_DIR", tmp_path)
+    with pytest.raises(ValueError, match="no sign-off corner"):
+        run_sweep.sweep_deck("tt", 8, 900, "nokit")
+
+    def no_run(*args, **kwargs):
+        raise AssertionError("ngspice started")
+
+    monkeypatch.setattr(run_sweep.subprocess, "run", no_run)
+    monkeypatch.setattr(div_sizing.subprocess, "run", no_run)
+    for corner, sheet in (("tt", "nokit"), ("nokit", "ss")):
+        monkeypatch.setattr(sys, "argv", ["run_sweep.py", "--corner", corner, "--sheet", sheet, "--points", "8:900",
+                                          "--out", str(tmp_path / "out.csv")])
+        with pytest.raises(SystemExit, match="'nokit' is no sign-off corner"):
+            run_sweep.main()
+    assert not (tmp_path / "out.csv").exists()
+
+
+def grid():
+    """ss rows at 750 and 900 ohm on the ss sheet, and the tt row of 900 ohm on its own sheet."""
+    return [
+        {"corner": "ss", "w_um": 8.0, "r_target_ohm": 750, "l_um": 4.282, "bound_ghz": 7.5},
+        {"corner": "ss", "w_um": 8.0, "r_target_ohm": 900, "l_um": 5.376, "bound_ghz": 7.07},
+        {"corner": "tt", "w_um": 8.0, "r_target_ohm": 900, "l_um": 6.644, "bound_ghz": 9.1},
+    ]
+
+
+def test_confirmation_matches_by_length():
+    print("tt runs named on the ss sheet land on the ss rows of the same length")
+    transients = div_sizing.read_transients([CASES / "ss_own_sheet.csv", CASES / "tt_on_ss_sheet.csv",
+                                             CASES / "tt_own_sheet.csv"])
+    rows = grid()
+    div_sizing.merge_transients(rows, transients)
+    ss750, ss900, tt900 = rows
+    assert (ss900["tran_tt_fmax_ghz"], ss900["tran_tt_note"]) == (5.0, "divides at 1 1.5 2 2.6 3 4 5 GHz")
+    assert (ss750["tran_tt_fmax_ghz"], ss750["tran_tt_note"]) == (4.0, "divides at 1 1.5 2 2.6 3 4 GHz; fails at 5 GHz")
+    assert ss900["tran_ss_note"].startswith("divides at 1 1.5 ")
+    assert ss750["tran_ss_note"].endswith("fails at 1 GHz")
+    assert ss900["tran_ff_note"] == ss750["tran_ff_note"] == ""
+
+    # The run on the tt sheet is another device and stays on the tt row
+    assert tt900["tran_tt_fmax_ghz"] == 3.0
+    assert tt900["tran_ss_note"] == ""
+
+    # The pick reads the ss runs only, and takes the higher bound among the confirmed points
+    best, model_best = div_sizing.pick(rows)
+    assert (best["r_target_ohm"], model_best["r_target_ohm"]) == (900, 750)
+    div_sizing.check_confirmed(best, transients)
+
+
+def test_chosen_point_needs_every_corner():
+    print("a corner run without the chosen device's length fails")
+    transients = div_sizing.read_transients([CASES / "ss_own_sheet.csv", CASES / "tt_own_sheet.csv"])
+    rows = grid()
+    div_sizing.merge_transients(rows, transients)
+    with pytest.raises(SystemExit, match="no tt transient run at the chosen W=8 um L=5.376 um"):
+        div_sizing.check_confirmed(rows[1], transients)
+
+
+def test_bad_confirmation_csv_fails():
+    print("rejecting a CSV with no length, a garbled length, a length off the grid and a repeated run")
+    with pytest.raises(SystemExit, match="has no l_um column"):
+        div_sizing.read_transients([CASES / "tt_no_length.csv"])
+    with pytest.raises(SystemExit, match="garbled transient row"):
+        div_sizing.read_transients([CASES / "tt_garbled_length.csv"])
+    with pytest.raises(SystemExit, match="two transient runs at tt W=8 um L=4.282 um"):
+        div_sizing.read_transients([CASES / "tt_on_ss_sheet.csv", CASES / "tt_on_ss_sheet.csv"])
+    with pytest.raises(FileNotFoundError):
+        div_sizing.read_transients([CASES / "absent.csv"])
+    transients = div_sizing.read_transients([CASES / "tt_off_grid.csv"])
+    with pytest.raises(SystemExit, match="no grid point has the width and length of the transient run.s. tt W=8 um "
+                                         "L=5.449 um"):
+        div_sizing.merge_transients(grid(), transients)

@@ -243,7 +243,8 @@ def run_corner(corner):
             key = (float(width), ohms)
             if key in broken or key not in dc or key not in ac:
                 failed.append(key)
-                rows.append({"corner": corner, "w_um": key[0], "r_target_ohm": ohms, "grid_note": "ngspice failed"})
+                rows.append({"corner": corner, "w_um": key[0], "r_target_ohm": ohms,
+                             "l_um": load_length(ohms, corner), "grid_note": "ngspice failed"})
                 continue
             rload, vtail, vout = dc[key]
             c_load, g_node, gm_track, gm_hold, gds_track, gds_hold, id_hold = ac[key]
@@ -278,9 +279,60 @@ def pick(rows):
     ss = [r for r in rows if r["corner"] == "ss" and "bound_ghz" in r]
     if not ss:
         raise SystemExit("div_sizing: the ss grid gave no points")
-    confirmed = [r for r in ss if r.get("tran_note") and band_ok(r["tran_note"])]
+    confirmed = [r for r in ss if r.get("tran_ss_note") and band_ok(r["tran_ss_note"])]
     model_best = max(ss, key=lambda r: r["bound_ghz"])
     return (max(confirmed, key=lambda r: r["bound_ghz"]) if confirmed else None), model_best
+
+
+def read_transients(paths):
+    """Rows of run_sweep.py CSVs keyed by corner, width and drawn load length."""
+    found = {}
+    for name in paths:
+        with open(name) as handle:
+            reader = csv.DictReader(line for line in handle if not line.startswith("#"))
+            if "l_um" not in (reader.fieldnames or []):
+                raise SystemExit(f"div_sizing: {name} has no l_um column, rerun benches/divider_sweep/run_sweep.py")
+            for row in reader:
+                try:
+                    point = dict(row, w_um=float(row["w_um"]), r_target_ohm=int(row["r_target_ohm"]),
+                                 l_um=round(float(row["l_um"]), 3), fmax_ghz=float(row["fmax_ghz"]))
+                except (KeyError, TypeError, ValueError):
+                    raise SystemExit(f"div_sizing: garbled transient row in {name}: {row}") from None
+                if not point.get("corner") or point.get("note") is None:
+                    raise SystemExit(f"div_sizing: garbled transient row in {name}: {row}")
+                key = (point["corner"], point["w_um"], point["l_um"])
+                if key in found:
+                    raise SystemExit(f"div_sizing: two transient runs at {key[0]} W={key[1]:g} um L={key[2]} um")
+                found[key] = point
+    return found
+
+
+def merge_transients(rows, transients):
+    """Give each grid row the transient result of every corner at its own width and drawn length.
+
+    The tt and ff confirmations are named on the ss sheet, so they land on the ss row of the same device.
+    """
+    matched = set()
+    for r in rows:
+        for corner in CORNERS:
+            key = (corner, r["w_um"], r.get("l_um"))
+            found = transients.get(key)
+            r[f"tran_{corner}_fmax_ghz"] = found["fmax_ghz"] if found else ""
+            r[f"tran_{corner}_note"] = found["note"] if found else ""
+            if found:
+                matched.add(key)
+    lost = sorted(set(transients) - matched)
+    if lost:
+        names = ", ".join(f"{c} W={w:g} um L={length} um" for c, w, length in lost)
+        raise SystemExit(f"div_sizing: no grid point has the width and length of the transient run(s) {names}")
+
+
+def check_confirmed(best, transients):
+    """Fail when a corner was confirmed by transient runs but not at the chosen device."""
+    for corner in sorted({key[0] for key in transients}):
+        if not best.get(f"tran_{corner}_note"):
+            raise SystemExit(f"div_sizing: no {corner} transient run at the chosen W={best['w_um']:g} um "
+                             f"L={best['l_um']} um, add it to that corner's points")
 
 
 def write_csv(path, rows, fieldnames, stamp):
@@ -336,22 +388,16 @@ def main():
         if not (NETLISTS / f"{name}.spice").exists():
             sys.exit(f"div_sizing: build/netlists/{name}.spice missing, run make netlists first")
 
+    # Read the transient runs before the grids, so that a bad CSV fails at once
+    transients = read_transients(args.confirm)
+
     # Run the three corner grids
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         rows = [r for part in pool.map(run_corner, CORNERS) for r in part]
 
     # Merge the transient confirmation
-    confirmed = []
-    for name in args.confirm:
-        with open(name) as handle:
-            confirmed += [dict(r, w_um=float(r["w_um"]), r_target_ohm=int(r["r_target_ohm"]),
-                               fmax_ghz=float(r["fmax_ghz"]))
-                          for r in csv.DictReader(line for line in handle if not line.startswith("#"))]
-    by_point = {(c["corner"], c["w_um"], c["r_target_ohm"]): c for c in confirmed}
-    for r in rows:
-        c = by_point.get((r["corner"], r["w_um"], r["r_target_ohm"]))
-        r["tran_fmax_ghz"] = c["fmax_ghz"] if c else ""
-        r["tran_note"] = c["note"] if c else ""
+    merge_transients(rows, transients)
+    confirmed = list(transients.values())
 
     # Pick the design point
     best, model_best = pick(rows)
@@ -366,11 +412,17 @@ def main():
     print(f"div_sizing: ss model optimum W={model_best['w_um']} um R={model_best['r_ohm']} ohm "
           f"bound {model_best['bound_ghz']} GHz", flush=True)
     print(f"div_sizing: chosen W={best['w_um']} um R={best['r_ohm']} ohm L={best['l_um']} um "
-          f"bound {best['bound_ghz']} GHz "
-          f"transient {best['tran_note'] or 'not run'}", flush=True)
+          f"bound {best['bound_ghz']} GHz", flush=True)
+    for corner in CORNERS:
+        print(f"div_sizing: chosen device transient at {corner}: {best[f'tran_{corner}_note'] or 'not run'}",
+              flush=True)
+    check_confirmed(best, transients)
 
     fields = ["corner", "w_um", "r_target_ohm", "l_um", "r_ohm", "gm_ms", "rds_kohm", "cl_ff", "id_ua",
-              "vout_v", "vtail_v", "bound_ghz", "grid_note", "tran_fmax_ghz", "tran_note", "chosen"]
+              "vout_v", "vtail_v", "bound_ghz", "grid_note"]
+    for corner in CORNERS:
+        fields += [f"tran_{corner}_fmax_ghz", f"tran_{corner}_note"]
+    fields.append("chosen")
     stamp = "generated by " + " ".join(["tools/div_sizing.py", *sys.argv[1:]])
     write_csv(ROOT / "doc" / "div_sizing.csv", rows, fields, stamp)
     plot(ROOT / "doc" / "img" / "div_sizing.png", rows, confirmed, stamp)

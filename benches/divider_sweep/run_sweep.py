@@ -31,10 +31,14 @@ REUSE = False
 POINTS = [(4, 600), (5, 600), (5, 750), (5, 900), (6, 750), (6, 900), (8, 600), (8, 750), (8, 900), (10, 750), (4, 900), (12, 900)]
 
 
-def sweep_deck(corner, width, ohms):
+def sweep_deck(corner, width, ohms, sheet=None):
+    """Transient deck at the corner's models, supply and temperature. The load is drawn at the length that gives
+    ohms on the resistor sheet of corner sheet, which is the run corner's own unless given."""
     header = div_sizing.model_header(corner)
     vdd, temp = div_sizing.CORNERS[corner]
-    tag = f"{corner}_w{width:g}_r{ohms}"
+    sheet = sheet or corner
+    length = div_sizing.load_length(ohms, sheet)
+    tag = f"{corner}_w{width:g}_r{ohms}" + ("" if sheet == corner else f"_{sheet}")
     runs = []
     for fghz in FREQS_GHZ:
         f = fghz * 1e9
@@ -49,7 +53,7 @@ wrdata {tag}_{fghz:g}.dat i_out q_out
 {header}
 .include {div_sizing.NETLISTS / 'ckbuf.spice'}
 {div_sizing.parametric_divider()}
-.param vdd={vdd} wp={width} lr={div_sizing.load_length(ohms, corner)} fck=2e9
+.param vdd={vdd} wp={width} lr={length} fck=2e9
 .temp {temp}
 
 {div_sizing.BIAS}
@@ -74,7 +78,7 @@ quit
 .endc
 .end
 """
-    return tag, deck
+    return tag, length, deck
 
 
 def grid_error(found, start, stop, period):
@@ -126,9 +130,9 @@ def divides(path, fghz):
 
 
 def run_point(args):
-    corner, width, ohms = args
+    corner, width, ohms, sheet = args
     RUN_DIR.mkdir(parents=True, exist_ok=True)
-    tag, deck = sweep_deck(corner, width, ohms)
+    tag, length, deck = sweep_deck(corner, width, ohms, sheet)
     (RUN_DIR / f"{tag}.sp").write_text(deck)
     crashed = False
     if not REUSE:
@@ -163,7 +167,8 @@ def run_point(args):
     notes = [f"divides at {' '.join(passed)} GHz" if passed else "no division in the sweep"]
     if failed:
         notes.append(f"fails at {' '.join(failed)} GHz")
-    return {"corner": corner, "w_um": width, "r_target_ohm": ohms, "fmax_ghz": fmax, "note": "; ".join(notes)}
+    return {"corner": corner, "w_um": width, "r_target_ohm": ohms, "sheet": sheet or corner, "l_um": length,
+            "fmax_ghz": fmax, "note": "; ".join(notes)}
 
 
 def main():
@@ -174,7 +179,17 @@ def main():
     parser.add_argument("--reuse", action="store_true", help="analyse existing waveforms without simulating")
     parser.add_argument("--freqs", help="comma-separated input frequencies in GHz")
     parser.add_argument("--points", help="comma-separated W:R pairs, for example 6:900,8:750")
+    parser.add_argument("--sheet", help="corner whose resistor sheet turns R into the load length "
+                                        "(default: the run corner)")
     args = parser.parse_args()
+    sheet = args.sheet or args.corner
+
+    # Check both corners before any run
+    for name in (args.corner, sheet):
+        try:
+            div_sizing.model_header(name)
+        except ValueError as error:
+            sys.exit(str(error))
     global REUSE, FREQS_GHZ
     REUSE = args.reuse
     if args.freqs:
@@ -184,7 +199,7 @@ def main():
         points = [(float(w), int(r)) for w, r in (p.split(":") for p in args.points.split(","))]
 
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        rows = list(pool.map(run_point, [(args.corner, w, r) for w, r in points]))
+        rows = list(pool.map(run_point, [(args.corner, w, r, sheet) for w, r in points]))
 
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -194,7 +209,8 @@ def main():
         writer.writeheader()
         writer.writerows(rows)
     for row in rows:
-        print(f"run_sweep: W={row['w_um']} R={row['r_target_ohm']} fmax {row['fmax_ghz']} GHz {row['note']}")
+        print(f"run_sweep: W={row['w_um']} R={row['r_target_ohm']} at {row['sheet']} L={row['l_um']} "
+              f"fmax {row['fmax_ghz']} GHz {row['note']}")
     print(f"run_sweep: wrote {out}")
 
 
