@@ -6,13 +6,13 @@ vdvdd dvdd 0 {vdd}
 iref avdd iref 100u
 xbias iref ib vcm_rx vcm_ck avdd 0 bias
 
-* Stand in for the divider's I output, each side behind a copy of the latch's poly load (944 ohm at ss). The
-* levels (vdd to vdd - 1.0 V) and the 20-80 % edges (83 ps rising, 58 ps falling at the ckbuf input) are those of
+* Stand in for the divider's I output, each side behind a copy of the latch's poly load (901 ohm at ss). The
+* levels (vdd to vdd - 0.9 V) and the 20-80 % edges (87 ps rising, 55 ps falling at the ckbuf input) are those of
 * the extracted cml_div run from the 2 GHz bench clock at tt.
-vdiv_p div_p 0 pulse({vdd - 1.0} {vdd} 0 135p 95p 385p 1n)
-vdiv_n div_n 0 pulse({vdd - 1.0} {vdd} 500p 135p 95p 385p 1n)
-xrload_p div_p ip 0 sky130_fd_pr__res_high_po_2p85 L=6.64 mult=1 m=1
-xrload_n div_n in 0 sky130_fd_pr__res_high_po_2p85 L=6.64 mult=1 m=1
+vdiv_p div_p 0 pulse({vdd - 0.9} {vdd} 0 142p 91p 383.5p 1n)
+vdiv_n div_n 0 pulse({vdd - 0.9} {vdd} 500p 142p 91p 383.5p 1n)
+xrload_p div_p ip 0 sky130_fd_pr__res_high_po_2p85 L=5.38 mult=1 m=1
+xrload_n div_n in 0 sky130_fd_pr__res_high_po_2p85 L=5.38 mult=1 m=1
 
 * Slicer clocks, each loaded by three slicer clock pins (9.8 to 9.9 fF each by charge) and 60 um of met1
 xckbuf ip in ck_e ck_o ib avdd 0 ckbuf

@@ -55,13 +55,13 @@ C {devices/lab_pin.sym} 220 270 0 1 {name=l26 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l27 sig_type=std_logic lab=lt}
 C {devices/lab_pin.sym} 220 300 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {hold pair, same width as track pair} 140 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 460 300 0 0 {name=R1 L=6.64 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 460 300 0 0 {name=R1 L=5.38 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 460 270 0 1 {name=l29 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 460 330 0 1 {name=l30 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 440 300 0 0 {name=l31 sig_type=std_logic lab=vss}
-T {divider sweep's point, 899 ohm at tt and 944 ohm at ss on the typical sheet with heads, divides 1 to 14 GHz at ss; the sweep's 6.636 um is drawn as 6.64} 400 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 720 300 0 0 {name=R2 L=6.64 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {sizing sweep's point at ss, 900 ohm at L = 5.376 um on the sign-off sheets, drawn as 5.38 um on Magic's 10 nm grid: 756 ohm at tt, 901 ohm at ss, 634 ohm at ff with heads} 400 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_2p85.sym} 720 300 0 0 {name=R2 L=5.38 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 270 0 1 {name=l32 sig_type=std_logic lab=avdd}
 C {devices/lab_pin.sym} 720 330 0 1 {name=l33 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 700 300 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {equal to R1, the latch is symmetric} 660 350 0 0 0.2 0.2 {}
+T {equal to R1 so the latch is symmetric, the sizing sweep's point at ss (5.376 um drawn as 5.38 um): 756 ohm at tt, 901 ohm at ss, 634 ohm at ff} 660 350 0 0 0.2 0.2 {}

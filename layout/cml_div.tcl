@@ -81,11 +81,11 @@ device m5 4.0 28.5 sky130_fd_pr__nfet_01v8 $pair
 device m6 7.0 28.5 sky130_fd_pr__nfet_01v8 $pair
 device m7 9.0 28.5 sky130_fd_pr__nfet_01v8 $pair
 
-# Loads R2 (qb) near the axis and R1 (q) outside, 944 ohm at ss on the typical sheet
-# Magic draws the body in 10 nm steps, so the divider sweep's 6.636 um is given as the 6.64 that it draws.
-set load {w 2.85 l 6.64}
-device r2 3.0 38.66 sky130_fd_pr__res_high_po_2p85 $load
-device r1 8.0 38.66 sky130_fd_pr__res_high_po_2p85 $load
+# Loads R2 (qb) near the axis and R1 (q) outside, the sizing sweep's 900 ohm point at ss
+# Magic draws the body in 10 nm steps, so the sweep's 5.376 um is given as the 5.38 that it draws.
+set load {w 2.85 l 5.38}
+device r2 3.0 38.03 sky130_fd_pr__res_high_po_2p85 $load
+device r1 8.0 38.03 sky130_fd_pr__res_high_po_2p85 $load
 
 # Draw the rails and substrate taps, with vss up the outer edge to the tap between the clock and pair rows
 # Both rails are 1.6 um wide because each carries the 2.4 mA of the two tails.
@@ -93,7 +93,7 @@ tap 0.4 11.2
 tap 25.25 11.2
 rect metal1 0 -0.8 11.2 0.8
 rect metal1 10.8 0.4 11.2 25.25
-rect metal1 0 44.82 10.0 46.42
+rect metal1 0 43.56 10.0 45.16
 
 # Wire the tail sources to vss, its drains to the tail bus and its gates to ib at the axis
 foreach x {0.76 2.34 3.92 5.5 7.08 8.66 10.24} { rect metal1 [expr {$x - 0.115}] 0.8 [expr {$x + 0.115}] 1.845 }
@@ -127,8 +127,8 @@ rect metal2 2.34 29.0 2.66 34.3
 via1 2.5 34.3
 rect metal2 8.34 29.5 8.66 34.3
 via1 8.5 34.3
-rect metal1 1.595 44.0 4.405 44.82
-rect metal1 6.595 44.0 9.405 44.82
+rect metal1 1.595 42.74 4.405 43.56
+rect metal1 6.595 42.74 9.405 43.56
 
 # Bring d, db, qb and q up to metal3 for the loop's cross wires
 via1 1.05 27.0
@@ -192,7 +192,7 @@ foreach {name layer x1 y1 x2 y2} {
     qp metal2 -3.5 38.24 -3.0 38.56
     qn metal2 0.0 35.84 0.5 36.16
     ib metal1 -0.25 12.005 0.25 12.235
-    avdd metal1 -0.5 44.82 0.5 45.62
+    avdd metal1 -0.5 43.56 0.5 44.36
     vss metal1 -0.5 0.0 0.5 0.8
 } {
     rect $layer $x1 $y1 $x2 $y2

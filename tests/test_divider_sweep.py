@@ -308,16 +308,16 @@ def test_sheet_parse():
 
 
 def test_load_length_on_each_sheet(tmp_path, monkeypatch):
-    print("the drawn 6.64 um load on each corner's sheet, by ngspice")
+    print("the drawn 5.38 um load on each corner's sheet, by ngspice")
     monkeypatch.setattr(div_sizing, "RUN_DIR", tmp_path)
     div_sizing.measure_sheet.cache_clear()
     try:
-        ohms = {corner: div_sizing.load_ohms(6.64, corner) for corner in ("tt", "ss", "ff")}
-        assert ohms["tt"] == pytest.approx(899.5, abs=0.5)
-        assert ohms["ss"] == pytest.approx(1073.3, abs=0.5)
-        assert ohms["ff"] == pytest.approx(753.1, abs=0.5)
-        assert div_sizing.load_length(1073.3, "ss") == pytest.approx(6.64, abs=0.001)
-        assert div_sizing.load_length(1073.3, "tt") == pytest.approx(8.166, abs=0.002)
+        ohms = {corner: div_sizing.load_ohms(5.38, corner) for corner in ("tt", "ss", "ff")}
+        assert ohms["tt"] == pytest.approx(756.0, abs=0.5)
+        assert ohms["ss"] == pytest.approx(900.5, abs=0.5)
+        assert ohms["ff"] == pytest.approx(633.8, abs=0.5)
+        assert div_sizing.load_length(900.6, "ss") == pytest.approx(5.38, abs=0.001)
+        assert div_sizing.load_length(900.6, "tt") == pytest.approx(6.649, abs=0.002)
     finally:
         div_sizing.measure_sheet.cache_clear()
 

@@ -12,8 +12,8 @@ NOISE_START_HZ = 1e6
 NOISE_STOP_HZ = 10e9
 NOISE_POINTS_PER_DECADE = 20
 
-# cml_latch output stage: res_high_po_2p85 load of L = 6.64 and half of its 12-unit tail on each side
-DIVIDER_LOAD = "sky130_fd_pr__res_high_po_2p85 L=6.64 mult=1 m=1"
+# cml_latch output stage: res_high_po_2p85 load of L = 5.38 and half of its 12-unit tail on each side
+DIVIDER_LOAD = "sky130_fd_pr__res_high_po_2p85 L=5.38 mult=1 m=1"
 DIVIDER_HALF_TAIL = "sky130_fd_pr__nfet_01v8 L=0.5 W=10 nf=1 m=6"
 
 # The last ckbuf nodes whose operating point sits on the clock's crossing, the outputs of the second self-biased
