@@ -302,11 +302,13 @@ The block benches found the cases below. Each was shown by a run, which the tabl
      - The divider does not divide at ss with a 2.6 GHz clock of 0.2 V per side or a 0.5 GHz clock of 0.4 V per
        side (divider bench, scratch runs).
      - medium
-     - The bench clock is 0.4 V per side at 2 GHz, and the datasheet must state the clock's least amplitude and
-       frequency.
-     - divider_toggle at 2.6 GHz at every corner, on the extracted divider. The scratch runs at ss were repeated
-       on the extracted divider with the same result: 0.3 V per side divides at 2.6 GHz, and neither 0.2 V per
-       side at 2.6 GHz nor 0.4 V per side at 0.5 GHz does. The datasheet is open.
+     - The bench clock is 0.4 V per side at 2 GHz. The datasheet states the clock's least amplitude, 0.3 V per
+       side, and the divider's range, 0.6 to 4 GHz at 0.4 V per side, beside the 2 GHz at which the lane is
+       characterised.
+     - divider_toggle at 2.6 GHz at every corner, on the extracted divider. Scratch copies of the divider bench on
+       the cell drawn at L = 5.38 um (extracted, longer records) divided at 0.25 V per side at 2 and 2.6 GHz at ss
+       but not at 0.2 V, and at 0.4 V per side from 0.6 to 4 GHz at ss and ff, but not at 0.5 or 0.55 GHz at any
+       corner.
    * - R25
      - The pulse's tail past h20 sits at the level of the slicers' kickback ripple, so a geometric fit of h11 to
        h20 read 0.11 at tt in one run and nothing in another 12 ps of clock delay apart, and the peak-distortion
@@ -442,10 +444,13 @@ and the lane's timing rows. Each exception is listed with the reason that it sta
        and 113.2 fF that ck_e and ck_o now carry at tt (three slicers and 17 TSPC stages each), so the Q phase
        sat 9.5 ps early at the buffer outputs at tt.
      - medium
-     - ckload matched at tt by charge over a rail-to-rail edge (124.5 and 113.1 fF), and the divider bench loads
-       ck_e and ck_o with 125 and 113 fF. The MIM follows the cap corner (Q/I 1.15 at ss, 0.85 at ff).
-     - make digital-load prints both buffers' loads at every corner. The divider rows read the same to 1 µV with
-       either load, and no row holds the buffer-output skew (open in signoff/pending as buffer_iq_skew).
+     - ckload matched at tt by charge over a rail-to-rail edge (124.5 and 113.1 fF) with MIM capacitors, which
+       followed the cap corner (Q/I 1.15 at ss, 0.85 at ff) and put Q 8.7 ps late at ss. ckload is now nfet and
+       pfet gates at the TSPC stages' size, three quarters nfet by charge, within 0.5 % of the I load at every
+       corner (125.1 and 112.8 fF at tt).
+     - make digital-load prints both buffers' loads at every corner. The project row buffer_iq_skew holds the Q
+       buffer's rising outputs within 5 ps of the I buffer's plus a quarter period on the whole lane at every
+       corner. Scratch lane runs of 9461bd4 put them 0.15, 0.47 and 0.72 ps off at tt, ss and ff.
    * - D1
      - The divider sweep sampled each output once an input period, so a point whose outputs toggle three times
        an input period passed wherever the extra pair fell between samples. On the sweep of the drawn cell it
@@ -459,6 +464,17 @@ and the lane's timing rows. Each exception is listed with the reason that it sta
      - The drawn point, W = 8 um and R = 785 ohm, fails at 1 GHz at ss, where its outputs toggle in bursts, and
        the sweep now chooses R = 944 ohm.
      - medium
-     - Open. The lane's 2 GHz clock and the 2.6 GHz row are inside the drawn point's range (1.5 to 14 GHz at ss),
-       and the loads are not redrawn yet.
-     - Open in signoff/pending (divider_point).
+     - The loads were redrawn at 944 ohm (L = 6.64 um), and then again at the point of D3.
+     - tests/test_divider_load.py requires the drawn length to be the sweep's chosen length on Magic's 10 nm grid,
+       in the schematic, the layout and every stand-in of the load.
+   * - D3
+     - The sweep took the kit's process sections, which hold the typical resistor and capacitor sheets, and a
+       fixed typical sheet to turn ohms into length. The sign-off corners take the high sheets at ss and the low
+       ones at ff, so the load drawn as the sweep's 944 ohm at ss was 1073 ohm at sign-off's ss.
+     - medium
+     - Both scripts build their model header from the sign-off corners and measure each corner's sheet in
+       ngspice. The tt and ff runs take the ss grid's lengths. The sweep chooses W = 8 um and R = 900 ohm at ss
+       (L = 5.376 um, 7.07 GHz), which divides from 1 to 14 GHz at ss and from 1 to 5 GHz at tt and ff, and the
+       cell is drawn there.
+     - tests/test_divider_sweep.py checks the header against the one that signoff writes at ss, and one whole
+       run of make div-sizing on 03ada87 (doc/div_sizing.csv).

@@ -452,3 +452,40 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
      - The load deck with the slicers took 6 min 43 s and 1.8 GB at tt.
      - ngspice kept every vector.
      - The deck saves only its probe currents (5 min 24 s).
+   * - ckload
+     - A scratch run of the divider bench with the lane's loads put the Q buffer's outputs 8.7 ps late at ss and
+       3.0 ps early at ff against I + T/4.
+     - ckload's MIM capacitors, matched at tt, followed the kit's cap corner (+15 % at ss, −15 % at ff), while the
+       gate charge of the slicers and TSPC stages that they stand for moves by less than 2 %.
+     - ckload is built from nfet and pfet gates at the TSPC stages' W = 1 um and L = 0.15 um, three quarters nfet
+       by charge, which stays within 0.5 % of the I load at every corner. The lane puts Q 0.15, 0.47 and 0.72 ps
+       off at tt, ss and ff, and the project row buffer_iq_skew holds it to 5 ps.
+   * - div_sizing
+     - The load drawn as the sweep's 944 ohm at ss (L = 6.64 um) is 1073 ohm at the sign-off's ss.
+     - The sweep took the kit's process sections, which hold the typical resistor and capacitor sheets, and a
+       fixed typical sheet to turn ohms into length.
+     - The sweep builds its header from the sign-off corners and measures each corner's sheet in ngspice. It now
+       chooses R = 900 ohm at ss (L = 5.376 um), and the loads are drawn there.
+   * - div_sizing
+     - After the header fix, the tt and ff confirmation runs of a point named 900 ohm simulated 6.644 um and
+       8.192 um, not the 5.376 um device chosen at ss.
+     - Each corner's run turned the point's ohms into length on its own sheet.
+     - run_sweep.py takes the sheet that names the points (--sheet ss for tt and ff), and --confirm matches the
+       rows to the ss grid by width and drawn length.
+   * - divider bench
+     - Scratch copies of the divider bench at 2 GHz and below stopped on "holds 41 periods, 50 needed".
+     - The bench records 42 ns, which holds 50 output periods only above about 2.4 GHz.
+     - The scratch copies record max(46 ns, 4 ns + 108 / f). The committed bench runs at 2.6 GHz and keeps 42 ns.
+   * - divider bench
+     - The schematic divider at ss aborted at 22 fs with "Timestep too small" at ck_r_p.
+     - Four things together: `.option klu`, signoff's hsa compatibility mode, pad_esd's diodes with rs_int = 0
+       and the 100 nF board capacitors. Removing any one of them removed the abort, so KLU's first pivot order
+       fails on the first step from the operating point.
+     - Not fixed. No sign-off bench runs the schematic divider, and the extracted divider runs at every corner.
+   * - cml_div
+     - With a 0.4 V per side sine clock at 0.5 or 0.55 GHz, the extracted divider gives three rising edges every
+       two clock periods at tt, ss and ff (ratio 0.66).
+     - The waveform shows the latch loop toggling on its own during the sine's slow zero crossings. That reading
+       of the waveform was not tested further.
+     - None in the cell. The datasheet gives 0.6 GHz as the lower end of the divider's range, well below the
+       2 GHz at which the lane runs.
