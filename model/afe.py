@@ -35,6 +35,16 @@ def _number_list(values, name, length=None):
     return [pulse.finite_number(v, f"{name}[{i}]") for i, v in enumerate(values)]
 
 
+def extended_interp(x, xp, fp):
+    """np.interp with the end segments extended as lines."""
+    x, xp, fp = (np.asarray(values, dtype=float) for values in (x, xp, fp))
+    y = np.interp(x, xp, fp)
+    below, above = x < xp[0], x > xp[-1]
+    y[below] = fp[0] + (x[below] - xp[0]) * (fp[1] - fp[0]) / (xp[1] - xp[0])
+    y[above] = fp[-1] + (x[above] - xp[-1]) * (fp[-1] - fp[-2]) / (xp[-1] - xp[-2])
+    return y
+
+
 @dataclass
 class AfeParams:
     corner: str
@@ -167,15 +177,7 @@ class Afe:
 
     @staticmethod
     def _dac_table(codes, volts):
-        codes, volts = np.asarray(codes, dtype=float), np.asarray(volts, dtype=float)
-        every = np.arange(CODES, dtype=float)
-        table = np.interp(every, codes, volts)
-
-        # Extend the end segments as lines
-        below, above = every < codes[0], every > codes[-1]
-        table[below] = volts[0] + (every[below] - codes[0]) * (volts[1] - volts[0]) / (codes[1] - codes[0])
-        table[above] = volts[-1] + (every[above] - codes[-1]) * (volts[-1] - volts[-2]) / (codes[-1] - codes[-2])
-        return table
+        return extended_interp(np.arange(CODES, dtype=float), codes, volts)
 
     def _linear(self, levels, periodic):
         """sum_k h_k * LEVEL_VOLTS[a[n-k]] at each symbol, the neighbours beyond the ends idle or periodic."""

@@ -10,22 +10,12 @@ ROOT = Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from model.afe import AfeParams  # noqa: E402
+from model.afe import AfeParams, extended_interp  # noqa: E402
 from tb import trace_csv  # noqa: E402
 
 WORD_NS = 8
 FIGURE_INCHES = (7, 4)
 DPI = 100
-
-
-def extended_interp(x, xp, fp):
-    """np.interp with the end segments extended as lines, so that the axis conversion inverts."""
-    x = np.asarray(x, dtype=float)
-    y = np.interp(x, xp, fp)
-    below, above = x < xp[0], x > xp[-1]
-    y[below] = fp[0] + (x[below] - xp[0]) * (fp[1] - fp[0]) / (xp[1] - xp[0])
-    y[above] = fp[-1] + (x[above] - xp[-1]) * (fp[-1] - fp[-2]) / (xp[-1] - xp[-2])
-    return y
 
 
 def dac_axis(params):
