@@ -163,8 +163,7 @@ named under Characteristics. The divider's own 2.6 GHz figures at every corner a
 Power-up and reset
 ------------------
 
-The board capacitors charge through the bias dividers, whose source resistance at vcm_rx is about 2 kΩ, so the
-pads reach their common modes slowly. Hold rst_n low for at least 5 ms after avdd and IREF are valid. The lock time
+The board capacitors charge through the bias dividers, so the pads reach their common modes slowly. Hold rst_n low for at least 5 ms after avdd and IREF are valid. The lock time
 counts from the release of rst_n.
 
 When the link partner turns its driver on after giera is up, the step of its common mode passes the board
@@ -229,9 +228,10 @@ Training
 Training starts by itself at the third rising edge of clk125 after you release rst_n, and runs SETTLE, OFFSET,
 THRESH and LOCK. OFFSET trims every slicer with cal asserted by a binary search on its own decisions. THRESH places
 the outer slicers of each half midway between the level medians that it finds on live data. LOCK seeds the PRBS
-checker from the received bits and locks after 64 error-free symbols. On the model of every corner this takes 1051
-clk125 cycles (8.41 µs), or 1055 when the two halves must swap their symbol pairs. A warm restart keeps the codes
-and the pair order and locks in 81 cycles (0.65 µs). Each state has a time-out, and the longest training before
+checker from the received bits and locks after 64 error-free symbols. On the model of every corner, in the model
+bench of the run named under Characteristics, this takes 1051 clk125 cycles (8.41 µs). It takes 1055 when the two
+halves must swap their symbol pairs. A warm restart keeps the codes and the pair order and locks in 81 cycles
+(0.65 µs). Each state has a time-out, and the longest training before
 STATUS reports one is 3140 cycles (25.12 µs). A slicer whose offset is beyond the DAC's reach is reported in STATUS.
 The logic register guide (doc/registers.rst) gives the register map, the states, the time-outs, the margin scan,
 the pattern generator and the code override.
