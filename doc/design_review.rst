@@ -450,7 +450,8 @@ and the lane's timing rows. Each exception is listed with the reason that it sta
        corner (125.1 and 112.8 fF at tt).
      - make digital-load prints both buffers' loads at every corner. The project row buffer_iq_skew holds the Q
        buffer's rising outputs within 5 ps of the I buffer's plus a quarter period on the whole lane at every
-       corner. Scratch lane runs of 9461bd4 put them 0.15, 0.47 and 0.72 ps off at tt, ss and ff.
+       corner. The lane benches of the CI run of 25a5b8f (schematic, cml_div extracted) put them 0.20, 0.25 and
+       0.72 ps off at tt, ss and ff.
    * - D1
      - The divider sweep sampled each output once an input period, so a point whose outputs toggle three times
        an input period passed wherever the extra pair fell between samples. On the sweep of the drawn cell it
@@ -477,4 +478,4 @@ and the lane's timing rows. Each exception is listed with the reason that it sta
        (L = 5.376 um, 7.07 GHz), which divides from 1 to 14 GHz at ss and from 1 to 5 GHz at tt and ff, and the
        cell is drawn there.
      - tests/test_divider_sweep.py checks the header against the one that signoff writes at ss, and one whole
-       run of make div-sizing on 03ada87 (doc/div_sizing.csv).
+       run of make div-sizing on 03ada87, on the schematic (doc/div_sizing.csv).

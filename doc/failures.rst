@@ -458,8 +458,9 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
      - ckload's MIM capacitors, matched at tt, followed the kit's cap corner (+15 % at ss, −15 % at ff), while the
        gate charge of the slicers and TSPC stages that they stand for moves by less than 2 %.
      - ckload is built from nfet and pfet gates at the TSPC stages' W = 1 um and L = 0.15 um, three quarters nfet
-       by charge, which stays within 0.5 % of the I load at every corner. Scratch lane runs of 9461bd4 put Q 0.15,
-       0.47 and 0.72 ps off at tt, ss and ff, and the project row buffer_iq_skew holds it to 5 ps.
+       by charge, which stays within 0.5 % of the I load at every corner. The lane benches of the CI run of
+       25a5b8f (cml_div extracted) put Q 0.20, 0.25 and 0.72 ps off at tt, ss and ff, and the project row
+       buffer_iq_skew holds it to 5 ps.
    * - div_sizing
      - The load drawn as the sweep's 944 ohm at ss (L = 6.64 um) is 1073 ohm at the sign-off's ss.
      - The sweep took the kit's process sections, which hold the typical resistor and capacitor sheets, and a
