@@ -18,10 +18,13 @@ vc0 code0 0 dc 0
 xdac code6 code5 code4 code3 code2 code1 code0 refp refn ib avdd 0 thr_dac
 xsl vcm_rx vcm_rx refp refn 0 q qb avdd 0 slicer
 
-.option klu
+* Send each operating point straight to gmin stepping. Plain Newton fails at most codes, and gmin stepping starts
+* from zero anyway.
+.option klu noopiter
 
 * The sample's mismatch is drawn once when the deck is read, so every code below sees the same devices
 .control
+set num_threads=1
 shell rm -f dac_codes.txt
 save v(refp) v(refn) v(vcm_rx) v(avdd)
 op

@@ -26,7 +26,7 @@ vc1 c1 0 0
 vc0 c0 0 0
 
 * Slicer clock, 1 GHz rail to rail with 30 ps edges as ck_e in the lane
-vck_e ck_e 0 pulse(0 {vdd} 200p 30p 30p 470p 1n)
+vck_e ck_e 0 pulse(0 {vdd} 100p 30p 30p 470p 1n)
 
 * Even mid DAC, slicer and decoder, whose lo input fires and hi input idles as in the mid round of the trim
 xdac_e_mid c6 c5 c4 c3 c2 c1 c0 rp_e_mid rn_e_mid ib avdd 0 thr_dac
@@ -39,7 +39,9 @@ xgray_e dvdd t_e_mid 0 msb_e lsb_e dvdd 0 therm2gray
 cload_p dp 0 15f
 cload_n dn 0 15f
 
-.option klu noinit
+* Send each operating point straight to gmin stepping. Plain Newton fails at every one here, and gmin stepping
+* starts from zero anyway.
+.option klu noinit noopiter
 
 .control
 set num_threads=1
@@ -72,8 +74,9 @@ destroy all
 * trimmed code. The trim takes one decision a step where the logic counts 64, because repeated decisions at one
 * code are identical in a noise-free transient (design review R20).
 * Each decision is a short transient from its own operating point. The first decision after the operating point
-* can differ from the later ones within about 1 mV of the trip point, so the slicer fires three times and the
-* last decision counts.
+* can differ from the next within about 2 mV of the trip point, so the slicer fires twice and the second counts.
+* A third decision differed from the second only at the last step of a bisection, within 0.25 mV of the trip
+* point, so it moved a figure by one 0.5 mV step at most and is not taken.
 while phase lt 3
 
   * Pick the step's code and test voltage
@@ -104,17 +107,15 @@ while phase lt 3
   alter vtestp dc = $&half
   alter vtestn dc = $&minus_half
 
-  * Decide three times
-  tran 10p 2.7n
-  meas tran q1 find v(t_e_mid) at=0.65n > /dev/null
-  meas tran qb1 find v(tb_e_mid) at=0.65n > /dev/null
-  meas tran q2 find v(t_e_mid) at=1.65n > /dev/null
-  meas tran qb2 find v(tb_e_mid) at=1.65n > /dev/null
-  meas tran q3 find v(t_e_mid) at=2.65n > /dev/null
-  meas tran qb3 find v(tb_e_mid) at=2.65n > /dev/null
-  let const.fires = q3 gt qb3
-  let const.disagree = const.disagree + ((q2 gt qb2) ne (q3 gt qb3))
+  * Decide twice
+  tran 10p 1.6n
+  meas tran q1 find v(t_e_mid) at=0.55n > /dev/null
+  meas tran qb1 find v(tb_e_mid) at=0.55n > /dev/null
+  meas tran q2 find v(t_e_mid) at=1.55n > /dev/null
+  meas tran qb2 find v(tb_e_mid) at=1.55n > /dev/null
+  let const.fires = q2 gt qb2
   let const.first = q1 gt qb1
+  let const.disagree = const.disagree + (const.first ne const.fires)
   destroy all
   echo "offset step: phase $&phase step $&step code $&code test_v $&test first $&first fires $&fires"
 
@@ -141,11 +142,12 @@ while phase lt 3
       let raw = (low + high) / 2
       let steps = 7
     end
+    * Bisect the residual within 16 mV, just past the 15 mV that a trimmed slicer may keep
     if phase eq 1
       let code = trim_low
-      let low = -0.032
-      let high = 0.032
-      let steps = 7
+      let low = -0.016
+      let high = 0.016
+      let steps = 6
     end
     if phase eq 2
       let residual = (low + high) / 2
@@ -164,7 +166,7 @@ echo "raw_mv = $&raw_mv"
 echo "trim_code = $&trim_code"
 echo "residual_mv = $&residual_mv"
 echo "residual_signed_mv = $&residual_signed_mv"
-echo "late_disagreements = $&disagree"
+echo "first_disagreements = $&disagree"
 rusage everything
 .endc
 

@@ -1,11 +1,16 @@
 """Threshold DAC reader tests"""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches.blocks import dac
+
+DECK = Path(__file__).resolve().parent.parent / "benches" / "dac.sp"
+SCALE = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 # Staircase with 6 mV steps up to code 63, 6 mV from 63 to 64 and 8 mV above: mid-scale sits 3 mV above
 # code 63, so the reach towards code 0 is 63 * 6 + 3 = 381 mV and towards code 127 is 3 + 63 * 8 = 507 mV.
@@ -170,8 +175,8 @@ def test_missing_trip_code_fails(tmp_path):
 
 
 def exponential_step(tau=1e-9, band=3e-3):
-    """Step from -0.44 to +0.44 V at 1 ns and back at 15 ns, each with time constant TAU."""
-    time = np.linspace(0, dac.STEP_END, 29001)
+    """Step from -0.44 to +0.44 V at 1 ns and back at 13 ns, each with time constant TAU."""
+    time = np.linspace(0, dac.STEP_END, 25001)
     rise = np.clip(time - dac.STEP_EDGES[0], 0, None)
     fall = np.clip(time - dac.STEP_EDGES[1], 0, None)
     output = -0.44 + 0.88 * (1 - np.exp(-rise / tau)) - 0.88 * (1 - np.exp(-fall / tau)) * (fall > 0)
@@ -190,7 +195,7 @@ def test_known_settling_time():
 
 
 def test_unsettled_output_fails():
-    print("a step with a 3 ns time constant is not within 0.5 mV after 14 ns, so it fails")
+    print("a step with a 3 ns time constant is not within 0.5 mV after 12 ns, so it fails")
     time, output = exponential_step(tau=3e-9)
     with pytest.raises(dac.ReadError, match="still outside"):
         dac.settle_time(time, output, dac.STEP_EDGES[0], dac.STEP_EDGES[1], 0.44, 0.5e-3)
@@ -242,7 +247,7 @@ def test_slower_direction_is_reported(tmp_path, capsys, rise_tau, fall_tau):
     folder = run_folder(tmp_path)
     output = dac.read_codes(folder / "dac_codes.txt")["output"]
     low, high = output[0], output[127]
-    time = np.linspace(0, dac.STEP_END, 29001)
+    time = np.linspace(0, dac.STEP_END, 25001)
     rise = np.clip(time - dac.STEP_EDGES[0], 0, None)
     fall = np.clip(time - dac.STEP_EDGES[1], 0, None)
     level = np.where(time < dac.STEP_EDGES[1], low + (high - low) * (1 - np.exp(-rise / rise_tau)),
@@ -262,7 +267,7 @@ def test_reversed_dac_settles_and_reads_negative_steps():
     codes = np.arange(128)
     output = 0.44 - codes * 7e-3
     tau = 1e-9
-    time = np.linspace(0, dac.STEP_END, 29001)
+    time = np.linspace(0, dac.STEP_END, 25001)
     rise = np.clip(time - dac.STEP_EDGES[0], 0, None)
     fall = np.clip(time - dac.STEP_EDGES[1], 0, None)
     low, high = output[0], output[127]
@@ -272,3 +277,25 @@ def test_reversed_dac_settles_and_reads_negative_steps():
     assert rising == pytest.approx(tau * math.log(abs(high - low) / 3.5e-3), abs=0.01e-9)
     assert falling == pytest.approx(rising, abs=0.01e-9)
     assert dac.steps(output).max() < 0
+
+
+def seconds(word):
+    return float(word[:-1]) * SCALE[word[-1]]
+
+
+def test_deck_steps_the_code_where_the_reader_looks():
+    print("the deck's code pulses and settling run end where the reader's windows do, each longer than 11 ns")
+    if not DECK.is_file():
+        pytest.fail(f"{DECK} is missing")
+    text = DECK.read_text()
+    pulses = re.findall(r"^alter @vc(\d)\[pulse\] = \[ 0 \$high (\S+) (\S+) (\S+) (\S+) (\S+) \]$", text, flags=re.MULTILINE)
+    assert sorted(bit for bit, *_ in pulses) == [str(bit) for bit in range(7)]
+    assert len({tuple(times) for _, *times in pulses}) == 1
+    delay, rise, fall, width, period = map(seconds, pulses[0][1:])
+    assert delay == pytest.approx(dac.STEP_EDGES[0], abs=1e-15)
+    assert delay + rise + width == pytest.approx(dac.STEP_EDGES[1], abs=1e-15)
+    assert period >= dac.STEP_END - delay
+    runs = re.findall(r"^tran (\S+) (\S+)$", text, flags=re.MULTILINE)
+    assert seconds(runs[-1][1]) == pytest.approx(dac.STEP_END, abs=1e-15)
+    assert dac.STEP_EDGES[1] - dac.STEP_EDGES[0] > dac.SETTLE_ALLOWED
+    assert dac.STEP_END - dac.STEP_EDGES[1] > dac.SETTLE_ALLOWED

@@ -102,20 +102,34 @@ def test_mirror_matches_the_logic(tmp_path):
 
 # Trip-point bisection
 
-def test_bisection_known_trip():
-    print("bisection of a trip point at +3.3 mV")
-    low, high = offset.RAW_WINDOW
+def comparator_decisions(window, steps, trip):
+    """Decisions of an ideal comparator that trips at trip, for a bisection over window."""
+    low, high = window
     decisions = []
-    for _ in range(offset.RAW_STEPS):
+    for _ in range(steps):
         test = (low + high) / 2
-        fired = test > 3.3e-3
+        fired = test > trip
         decisions.append(fired)
         low, high = (low, test) if fired else (test, high)
+    return decisions
+
+
+def test_bisection_known_trip():
+    print("bisection of a trip point at +3.3 mV")
+    decisions = comparator_decisions(offset.RAW_WINDOW, offset.RAW_STEPS, 3.3e-3)
     tests, (low, high) = offset.bisect_trip(offset.RAW_WINDOW, decisions)
     assert tests[:3] == pytest.approx([0.0, 0.064, 0.032])
     assert high - low == pytest.approx(0.5e-3)
     assert low < 3.3e-3 < high
     assert (low + high) / 2 == pytest.approx(3.25e-3)
+
+
+def test_residual_bisection_known_trip():
+    print("residual bisection of a trip point at -2.6 mV over 16 mV each side")
+    decisions = comparator_decisions(offset.RESIDUAL_WINDOW, offset.RESIDUAL_STEPS, -2.6e-3)
+    tests, (low, high) = offset.bisect_trip(offset.RESIDUAL_WINDOW, decisions)
+    assert tests == pytest.approx([0.0, -0.008, -0.004, -0.002, -0.003, -0.0025])
+    assert (low, high) == pytest.approx((-3.0e-3, -2.5e-3))
 
 
 # Run logs
@@ -161,6 +175,8 @@ def edited(pattern, replacement, count=1):
     (r"^(trim_code = )(\S+)", r"\g<1>64"),
     (r"^(raw_mv = )(\S+)", r"\g<1>1.5"),
     (r"^(residual_signed_mv = )(\S+)", r"\g<1>9"),
+    (r"^(first_disagreements = )(\S+)", lambda m: m.group(1) + str(int(float(m.group(2))) + 1)),
+    (r"^(offset step: phase 0 step 4 .* first )([01])", lambda m: m.group(1) + str(1 - int(m.group(2)))),
 ])
 def test_inconsistent_log_raises(pattern, replacement):
     print(f"inconsistent log: {pattern}")
@@ -170,6 +186,7 @@ def test_inconsistent_log_raises(pattern, replacement):
 
 @pytest.mark.parametrize("pattern, replacement", [
     (r"^residual_mv = .*\n", ""),
+    (r"^first_disagreements = .*\n", ""),
     (r"^(raw_mv = )(\S+)", r"\g<1>nan"),
     (r"^(trim_code = )(\S+)", r"\g<1>six"),
     (r"^(offset step: phase 0 step 1 .* fires )([01])", r"\g<1>x"),
@@ -194,6 +211,17 @@ def test_window_edge_raises():
     tests, _ = offset.bisect_trip(offset.RAW_WINDOW, [1] * offset.RAW_STEPS)
     pinned = [(0, step, 64, test, 1, 1) for step, test in enumerate(tests)]
     steps = pinned + [row for row in steps if row[0] != offset.RAW_PHASE]
+    with pytest.raises(offset.ReadError, match="window"):
+        offset.check_run(steps, figures)
+
+
+def test_residual_window_edge_raises():
+    print("a residual beyond the 16 mV window")
+    steps, figures = offset.parse_log(case_text())
+    code = int(figures["trim_code"])
+    tests, _ = offset.bisect_trip(offset.RESIDUAL_WINDOW, [1] * offset.RESIDUAL_STEPS)
+    pinned = [(2, step, code, test, 1, 1) for step, test in enumerate(tests)]
+    steps = [row for row in steps if row[0] != offset.RESIDUAL_PHASE] + pinned
     with pytest.raises(offset.ReadError, match="window"):
         offset.check_run(steps, figures)
 

@@ -13,9 +13,9 @@ MID_CODES = (63, 64)
 TRIP_CODES = (0, 32, 64, 96, 127)
 TRIP_RESOLUTION = 0.5e-3
 
-# Code step of the settling run: 0 to 127 at the first edge, back to 0 at the second, each window 14 ns
-STEP_EDGES = (1e-9, 15e-9)
-STEP_END = 29e-9
+# Code step of the settling run: 0 to 127 at the first edge, back to 0 at the second, each window 12 ns
+STEP_EDGES = (1e-9, 13e-9)
+STEP_END = 25e-9
 
 # Settling that the model's code latency leaves after the lane's pipeline
 SETTLE_ALLOWED = 11e-9

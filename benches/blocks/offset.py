@@ -16,12 +16,12 @@ TRIM_STEPS = 7
 RAW_PHASE, TRIM_PHASE, RESIDUAL_PHASE = 0, 1, 2
 RAW_WINDOW = (-0.128, 0.128)
 RAW_STEPS = 9
-RESIDUAL_WINDOW = (-0.032, 0.032)
-RESIDUAL_STEPS = 7
+RESIDUAL_WINDOW = (-0.016, 0.016)
+RESIDUAL_STEPS = 6
 
 STEP_LINE = re.compile(r"offset step: phase (\d+) step (\d+) code (\d+) test_v (\S+) first ([01]) fires ([01])\s*$")
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)\s*$")
-FIGURES = ("ctle_offset_mv", "raw_mv", "trim_code", "residual_mv", "residual_signed_mv", "late_disagreements")
+FIGURES = ("ctle_offset_mv", "raw_mv", "trim_code", "residual_mv", "residual_signed_mv", "first_disagreements")
 CPU_LINES = ("Total analysis time (seconds)", "Netlist loading time", "Subckt and Param expansion time",
              "Netlist parsing time")
 TOLERANCE_V = 1e-9
@@ -156,7 +156,8 @@ def check_run(steps, figures):
 
     The trim must try the codes of trim_search given the deck's own decisions, and both bisections must follow
     their windows. Code 64 at 0 V is decided in the first bisection and again as the first trim step, and the
-    trimmed code at 0 V in the trim and again at the start of the residual, so each pair must agree.
+    trimmed code at 0 V in the trim and again at the start of the residual, so each pair must agree. The deck's
+    count of first decisions that differ from the one that counts must match its steps.
     """
     raw_rows = _phase(steps, RAW_PHASE)
     trim_rows = _phase(steps, TRIM_PHASE)
@@ -202,6 +203,10 @@ def check_run(steps, figures):
     for name, value in (("raw_mv", raw), ("residual_signed_mv", residual), ("residual_mv", abs(residual))):
         if abs(figures[name] - value * 1e3) > 1e-6:
             raise ReadError(f"{name}: the deck reports {figures[name]:g}, its steps give {value * 1e3:g}")
+    disagreements = sum(row[4] != row[5] for row in steps)
+    if figures["first_disagreements"] != disagreements:
+        raise ReadError(f"first_disagreements: the deck reports {figures['first_disagreements']:g}, "
+                        f"its steps give {disagreements}")
 
     # Step of the DAC as the slicer sees it, between the reset and the trimmed code
     added = {}
