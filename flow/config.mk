@@ -32,10 +32,12 @@ override export LIB_FILES = $(SLOW_LIB_FILES)
 # clocks get mixed latencies, so the flow sees misses on the register port that neither corner alone has.
 export TNS_END_PERCENT = 5
 
-# Floorplan and placement. At 40 % and 0.50 one net's detailed route broke the met3 antenna rule, and its repair
-# ran pin access again for 9 CPU-minutes
-export CORE_UTILIZATION = 50
-export PLACE_DENSITY = 0.60
+# Floorplan and placement. A site of padding beside every cell halves the violations that detailed routing starts
+# from and the time of pin access, and at two sites global routing ends congested
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY = 0.70
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # Buffer the ports with a plain buffer; left to itself the resizer picks a delay cell, which costs 0.45 ns at the
 # slow corner and which the footprint match then keeps
@@ -44,7 +46,12 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 # Route long wires above met1 and met2
 export FASTROUTE_TCL = $(GIERA_FLOW)/fastroute.tcl
 
-# Reuse global routing's pin access in detailed routing, which otherwise repeats it at 9 CPU-minutes, and repair
+# Place antenna diodes before pin access, with a margin on the ratio. Detailed routing can still take a net off
+# its guide onto a lower layer and break the met3 rule, which the hook after it repairs
+export PRE_GLOBAL_ROUTE_TCL = $(GIERA_FLOW)/diodes.tcl
+export GIERA_ANTENNA_MARGIN = 20
+
+# Reuse global routing's pin access in detailed routing, which otherwise repeats it, and repair
 # antennas in a hook that routes again with a pin access of its own
 export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1

@@ -21,6 +21,15 @@ unset MAKEFLAGS MFLAGS MAKELEVEL
 
 # Idle OpenMP threads sleep rather than spin, because the flow shares the cores with the sign-off's other benches
 export OMP_WAIT_POLICY=PASSIVE
+
+# Run the tools on jemalloc. Pin access spends about a third less CPU time on it than on glibc's allocator, and
+# the routed design is the same.
+jemalloc=/usr/lib/x86_64-linux-gnu/libjemalloc.so.2
+if [ ! -f "$jemalloc" ]; then
+  echo "flow: no $jemalloc (Debian package libjemalloc2)" >&2
+  exit 1
+fi
+export LD_PRELOAD=$jemalloc
 orfs=(make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores")
 
 # Run every stage to the routed and streamed design

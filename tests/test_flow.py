@@ -67,6 +67,25 @@ def test_forwarded_clock_left_out_only_when_listed(tmp_path):
     assert reports.read_timing(path)["problems"][0] == (2, "unconstrained endpoints")
 
 
+def test_clean_design_passes():
+    reports.judge(reports.worst([reports.read_timing(SLOW), reports.read_timing(FAST)]))
+
+
+def test_antenna_left_fails(tmp_path):
+    slow = reports.read_timing(CASES / "flow_timing_antenna.txt")
+    assert slow["antenna_violations"] == 2
+    fast = reports.read_timing(edited(tmp_path, FAST, "fast.txt", "antenna_violations = 0", "antenna_violations = 2"))
+    figures = reports.worst([slow, fast])
+    with pytest.raises(ValueError, match="2 nets break the antenna rules"):
+        reports.judge(figures)
+
+
+def test_unclocked_register_fails():
+    figures = reports.worst([reports.read_timing(CASES / "flow_timing_unclocked.txt"), reports.read_timing(FAST)])
+    with pytest.raises(ValueError, match="check_setup reports 3"):
+        reports.judge(figures)
+
+
 def test_route_violations_from_the_last_iteration():
     assert reports.read_route(CASES / "flow_route.log", CASES / "flow_route_drc.rpt") == 2
 

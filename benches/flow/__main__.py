@@ -87,9 +87,10 @@ def main(argv=None):
     if times:
         print(f"wall_time_s = {times[0]:.1f}")
         print(f"cpu_time_s = {times[1]:.1f}")
-    if figures["check_setup_warnings"]:
-        print(f"flow: error: check_setup reports {figures['check_setup_warnings']} unclocked or unconstrained items, "
-              f"see {folder / 'reports' / STAGE}", file=sys.stderr, flush=True)
+    try:
+        reports.judge(figures)
+    except ValueError as error:
+        print(f"flow: error: {error}, see {folder / 'reports' / STAGE}", file=sys.stderr, flush=True)
         return 1
     return 0
 

@@ -163,6 +163,17 @@ def worst(reports):
     return figures
 
 
+def judge(figures):
+    """Raise ValueError when the routed design leaves an antenna violation or a check_setup problem."""
+    problems = []
+    if figures["antenna_violations"]:
+        problems.append(f"{figures['antenna_violations']} nets break the antenna rules after routing")
+    if figures["check_setup_warnings"]:
+        problems.append(f"check_setup reports {figures['check_setup_warnings']} unclocked or unconstrained items")
+    if problems:
+        raise ValueError(", and ".join(problems))
+
+
 def read_route(log_path, drc_path):
     """Violation count that detailed routing ends with, which its DRC report must list entry by entry.
 
