@@ -199,9 +199,9 @@ run, and the table names that run. A finding that waits for a block bench or for
      - An offset bench with 64 decisions a trim step would cost a third of the CPU budget.
      - medium
      - One slicer decision a trim step, stated in the bench.
-     - The offset bench runs the logic's binary search at one decision a step. Each step clocks the slicer three
-       times and counts the last, because the first decision after the operating point differed from later ones by
-       up to 0.75 mV near the trip point. 20 samples cost about 7 CPU-minutes.
+     - The offset bench runs the logic's binary search at one decision a step. Each step clocks the slicer twice
+       and counts the second, because the first decision after the operating point can differ from the next within
+       about 2 mV of the trip point. 20 samples cost about 4 CPU-minutes (250 s with signoff sim on 3 jobs).
    * - R21
      - Two runs of 127 compared symbols, one symbol apart, leave one half one PRBS7 position short.
      - medium
@@ -479,3 +479,62 @@ and the lane's timing rows. Each exception is listed with the reason that it sta
        cell is drawn there.
      - tests/test_divider_sweep.py checks the header against the one that signoff writes at ss, and one whole
        run of make div-sizing on 03ada87, on the schematic (doc/div_sizing.csv).
+
+Reading before the phase interpolator
+-------------------------------------
+
+After the release of 4bf0fbd, the plan's new part (the phase interpolator, the phase training and timing scan,
+and the drawn slicer) was read against its own figures. The PRBS decimations, the interpolator's sums and the
+centre's quantisation were worked in numpy from those figures. The CPU figures come from the
+CI of 6ba03aa run again on a clean clone (1614 s and 146.2 CPU-minutes) and from the flow's stage logs. Only R33
+is built so far, and the others name the test that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R31
+     - A one-bit PRBS check on the interleaved msb stream passes only when the half order is right, which only
+       LOCK finds. On an odd-first lane about half the msb bits break the recurrence at every code, so phase
+       training would time out on a working lane.
+     - high
+     - One one-bit checker per half, each on its own half's msb (every fourth bit of the pattern, the same
+       sequence shifted), 8 symbols a word each. A step passes only when both are error-free.
+     - Not built yet. A logic bench case is to train an odd-first lane through PHASE.
+   * - R32
+     - The divider's outputs are nearly square (about 0.9 V of swing, 37 ps output pole), so a linear sum of I
+       and Q jumps from one edge to the other near mid-quadrant, about 128 ps in one step with a 30 ps summing
+       pole and still 40 ps with 150 ps.
+     - high
+     - The interpolator's pairs work in their linear range at 0.9 V of input, the summing node's edges are about
+       as long as the 250 ps between I and Q, and the least output swing over the codes gets a row.
+     - Not built yet. The pi bench's step, INL and least-swing rows at every corner.
+   * - R33
+     - CI had 4 CPU-minutes left under 150, and the phase table in three benches at three corners, its
+       temperature cases and a fault would cost several times that.
+     - high
+     - Room is made first. The flow routes once with pin access once, giera's divider bench runs at ss alone and
+       divider_iq_skew moves to cml_div's divider bench, and the offset, dac, dac_mismatch and demux benches run
+       only as long as their figures need.
+     - CI's printed wall and CPU time and the time of each bench in its log.
+   * - R34
+     - rx_clk and clk125 are divided from ck_e, so a jump of 12 to 14 codes moves them about 200 ps at once and
+       shortens one period by more than the setup slack, and a binary code with skewed bits can decode a code
+       far from either end for a moment.
+     - high
+     - The logic drives the slices' Gray-coded selects one code step a clk125 cycle, one wire a step, the flow
+       adds one step (7.8 ps) of clock uncertainty, and the settling budget is 11 ns.
+     - Not built yet. A cocotb check that the selects never move more than one step a cycle, the flow's rows,
+       and the pi bench's settling row.
+   * - R35
+     - 64 codes cannot hold the trained centre within 0.05 UI. With 15.6 ps steps and 15 ps of INL, placements of
+       a 150 to 350 ps opening give 28 to 38 ps of error.
+     - high
+     - 128 codes of 7.8 ps, slice sizes fitted to the summed waveform, INL at most 5 ps, and the ck_e to ck_o
+       duty error held to 5 ps, so the centre's error is at most 7.8 + 10 + 3 + 2.5 ps.
+     - Not built yet. The pi bench's step, INL and duty rows, and the phase-centre row on the transistor lane.

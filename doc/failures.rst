@@ -490,3 +490,76 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        of the waveform was not tested further.
      - None in the cell. The datasheet gives 0.6 GHz as the lower end of the divider's range, well below the
        2 GHz at which the lane runs.
+   * - dac_mismatch bench
+     - A DC sweep of one code voltage, with B-sources taking each bit from it at half-code points, gave the same
+       code table as 128 operating points but saved nothing. 84 of 128 points fell back to gmin stepping, 17,011
+       iterations against 16,384 (sample 1 at tt, scratch copy of the bench).
+     - Newton from the previous code's solution fails at most code changes, and the sweep then solves the point
+       afresh. A larger itl2, two visits a code and a short transient before the sweep changed nothing.
+     - Not kept. Each code keeps its own operating point and goes straight to gmin stepping (noopiter), 9,746
+       iterations, and all 20 code tables match those of the bench before the change bit for bit.
+   * - offset and dac benches
+     - A deck from a signoff run, run again by ngspice in a scratch folder, gave another code table for
+       dac_mismatch sample 1 (code 0 at −0.429414 V against −0.421824 V), and scratch copies of the dac bench
+       seemed to show that noopiter moved a trip point and the settling.
+     - signoff starts ngspice with a start-up file of its own (SPICE_USERINIT_DIR), which sets ngbehavior=hsa,
+       numdgt=10 and num_threads=1.
+     - Scratch runs take a copy of that file. The decks then reproduce the signoff runs bit for bit, and noopiter
+       changes no figure.
+   * - offset bench
+     - With a 20 ps maximum time step, 17 of 20 samples changed. raw_mv moved by up to 4 mV (sample 13, 14.25 to
+       18.25 mV) and the trim code changed in samples 9, 11 and 17 (signoff sim at tt, 20 samples).
+     - Near the trip point the decision that counts depends on the first one after the operating point, which
+       moves with the integration error. Sample 7's trip point is −7.445 mV with 10 ps steps, −7.440 mV with 5 ps
+       and −7.476 mV with 20 ps, 55 uV from the bracket edge that would give it 7.75 mV.
+     - Not kept. The step stays 10 ps.
+   * - offset bench
+     - With .option bypass=1, 14 of 20 samples changed raw_mv or residual_mv, and sample 9's trim code went from 61
+       to 60 (residual 0.25 to 7.25 mV).
+     - Device bypass perturbs the solution as a coarser step does.
+     - Not kept.
+   * - dac bench
+     - Trip transients with a 20 ps maximum step moved the trip points at codes 0, 32, 96 and 127 by 1.2 mV at tt
+       and 2.0 mV at ff, and span_mv from 445.72 to 446.90 mV at tt and from 376.92 to 374.58 mV at ff.
+     - The single decision after the clock edge depends on the integration step at the millivolt level.
+     - Not kept. The trip transients stay at 10 ps.
+   * - offset bench
+     - With two decisions a step instead of three, raw_mv or residual_mv moved by one 0.5 mV bisection step in
+       samples 12, 13, 14, 15, 16 and 19. No trim code changed, the worst residual stayed 7.25 mV and the raw sigma
+       went from 22.282 to 22.266 mV (signoff sim at tt, 20 samples, before and after).
+     - The third decision differed from the second only at the last step of a bisection, within 0.25 mV of the
+       trip point.
+     - Kept, with the reason in the deck. The deck counts first_disagreements, the steps whose first decision
+       differs from the one that counts, in place of late_disagreements.
+   * - demux bench
+     - With steps of up to 20 ps and the record ending at 17 ns, clk_q_min rose by up to 0.33 ps and clk_q_max
+       moved by up to 1.02 ps (signoff sim at tt, ss and ff, before and after).
+     - A coarser step places each crossing slightly differently. The rx_clk statistics now cover two periods
+       instead of four.
+     - Kept.
+   * - logic flow
+     - The flow of 6ba03aa took 2413 CPU-seconds in a scratch run on 6 threads. Pin access took 486 of them, and
+       detailed routing 1312, starting from 2524 violations and needing four passes of about 5.5 CPU-minutes.
+     - Cells abut, so pins of neighbouring cells crowd the same met1 and met2 tracks. The thread count does not
+       matter (a first pass took 271 CPU-seconds on one thread and 264 on six), and spreading the padded cells
+       further does not help (at 35 % utilisation and a density of 0.50 the route still started from 1253
+       violations).
+     - Every cell is padded by a site on each side (45 %, density 0.70), global routing leaves 90 % of met1 and
+       50 % of met2 to the pins, and the tools run on jemalloc. Pin access takes 150 CPU-seconds, the route starts
+       from 1238 violations and ends in five passes with none, and the flow takes 1598 CPU-seconds (scratch run
+       of the committed configuration, 6 threads).
+   * - logic flow
+     - Antenna diodes placed before pin access with ratio margins of 20, 50 and 80 % (11, 71 and 561 diodes)
+       still left one or two nets breaking the antenna rules after detailed routing, so the repair route and its
+       own pin access ran in every one of those runs, about 5 CPU-minutes each (scratch routes from one clock
+       tree).
+     - Detailed routing takes a net off its guide onto met3, which global routing did not count. Net _01313_ at
+       an a22o input reached a met3 side-area ratio of 517 against the limit of 400 with the 80 % margin.
+     - The 20 % margin is kept, and the hook after detailed routing stays as the repair. The committed
+       configuration leaves no antenna after its first route, but a change of the logic can bring the second
+       route back.
+   * - logic flow
+     - At two sites of padding global routing ended congested (GRT-0116), and with signals routed no higher than
+       met4 the detailed route started from 1436 violations against 1366.
+     - Two sites take more of the rows than the 45 % floorplan leaves, and met5 carries some long wires.
+     - Neither kept.

@@ -90,17 +90,23 @@ logic, flow and channel rows, which have no transistor corner, stand in the tt c
 
 ## Getting started
 
-You need the machine's tools on PATH (ngspice, xschem, magic, iverilog, verilator, yosys, make, python3), the SKY130 PDK
-under `$PDK_ROOT`, and the sign-off command `signoff`, which this project uses and does not ship. Only a run whose
-last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`. The Python packages (numpy, scipy, matplotlib, pytest and cocotb) are installed from
-`requirements.txt` into `.venv` by make.
+You need the machine's tools on PATH (ngspice, xschem, magic, iverilog, verilator, yosys, make, python3), the SKY130
+PDK under `$PDK_ROOT`, ORFS under `$FLOW_HOME`, and the sign-off command `signoff`, which this project uses and does
+not ship. The flow runs its tools on jemalloc (Debian package libjemalloc2), which `.ci/run` installs when it is
+missing. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending`. The Python packages (numpy, scipy, matplotlib, pytest and cocotb) are
+installed from `requirements.txt` into `.venv` by make.
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the netlists, trains the RTL on the model of the typical corner, runs the whole transistor lane with those codes and PRBS7, and draws its eye into `doc/img/eye_tt.png` (about 12 minutes) |
+| `make lane` | builds the netlists, trains the RTL on the model of the typical corner, runs the whole transistor lane with those codes and PRBS7, and draws its eye into `build/img/eye_tt.png` (about 14 minutes, below) |
 | `make datasheet RUN=DIR` | writes the datasheet's tables and the results above from the sign-off reports in `DIR/build/signoff`, the clean checkout in which `.ci/run` ran, and draws the eyes, statistical eyes, bathtubs, training trace, margin scan and both layouts into `doc/img` from the same run |
 | `make check` | creates the Python environment, builds the netlists and the divider layout, lints and synthesises the logic, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` side by side with the unit tests (giera on 8 jobs, whose flow bench routes on 6 threads, and cml_div on 1), printing the wall time of each and of the whole |
+
+On a clean clone of 6ba03aa with an empty HOME, `make lane` took 839 s of wall time and 14.0 CPU-minutes, with the
+Python environment, the netlists and the divider layout built first, while a flow run used 5 of the machine's 8
+cores. Of the lane bench's own steps, the PRBS7 run took 617 s, the characterisation 113 s, the first pulse 27 s
+and the operating point 20 s. The lane bench has not changed since that commit.
 
 `make plots` runs the model bench at every corner and draws its statistical eye and bathtub into `build/img`
 (about 5 minutes a corner). `make traces` trains the RTL in Icarus on a model parameter file (`AFE`, by default
@@ -165,8 +171,17 @@ are, and the netlist is mapped against the slow view. clk125 is a generated cloc
 buffer that `clock_buffer` instantiates under the SYNTHESIS define and the flow keeps with set_dont_touch. The
 flow bench (`signoff/giera.toml`, bench flow) runs the same script in its own folder on 6 cores, times the routed
 design in a session of its own at each view with that view's extraction rules, and fails on any unclocked
-register or unconstrained endpoint that check_setup reports. The routed design's slack at each view, its cell
-count and its area are in the datasheet.
+register or unconstrained endpoint that check_setup reports, and on any antenna left after routing. The routed
+design's slack at each view, its cell count and its area are in the datasheet.
+
+Every cell is padded by a site on each side, and global routing leaves most of met1 and met2 to the pins, so
+detailed routing ends in one route of five passes. Antenna diodes go in before pin access, with a 20 % margin on
+the ratio, so that the pin access of global routing serves detailed routing as well. A hook after detailed routing
+repairs any antenna left and routes again with a pin access of its own, about 5 CPU-minutes more, because detailed
+routing can move a net onto met3 where global routing did not put it. In a scratch run of the committed
+configuration the flow took 650 s of wall time and 1598 CPU-seconds on 6 threads, with no antenna left after its
+first route. The tools run on jemalloc, on which pin access takes about a third less CPU time than on glibc's
+allocator.
 
 The kit's sky130_fd_sc_hd Liberty has no view at 125 °C or 1.71 V. The slow view ss_100C_1v60 stands for the
 design's ss corner at 1.71 V, and the fast view ff_n40C_1v95 for its ff corner at 1.89 V. Supply moves the
@@ -203,8 +218,10 @@ reached by metal3 risers. Every port is labelled on metal in the top cell.
 
 `signoff/cml_div.toml` (kind analog) checks the layout with the kit's KLayout deck and Magic's full rules, matches
 it to the schematic with netgen, extracts its wiring capacitance and runs the divider bench on that netlist at
-every corner. `signoff/giera.toml` names the same layout, so its lane, model and divider benches simulate the
-extracted divider too. The schematic's wire-load estimates, 26 fF in all, were removed when the layout was drawn.
+every corner, where it holds divider_toggle and the project row divider_iq_skew. `signoff/giera.toml` names the
+same layout, so its lane, model and divider benches simulate the extracted divider too, and its divider bench runs
+at ss alone for the specification's divider_toggle. The schematic's wire-load estimates, 26 fF in all, were
+removed when the layout was drawn.
 Antenna rules are not run, and the extraction holds no wire resistance. The planted fault `divider_contact` leaves
 out the via between qb and the lower end of one load, and lvs must catch it.
 
