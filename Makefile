@@ -1,6 +1,6 @@
 # giera build
 
-CELLS := pad_esd term bias ctle cml_div ckbuf ckload slicer thr_dac therm2gray tspc_div demux14 retime
+CELLS := pad_esd term bias ctle cml_div ckbuf ckload slicer thr_dac therm2gray tspc_div demux14 retime phase_interp
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 PYTHON ?= .venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -42,6 +42,10 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 	$(XSCHEM) -o $(CURDIR)/build/netlists -N $*.spice $(CURDIR)/$<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no .subckt $*"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "$@: missing symbol"; rm -f $@; exit 1; }
+
+# Cells netlisted with their subcells
+build/netlists/cml_div.spice: cells/cml_latch.sch cells/cml_latch.sym
+build/netlists/phase_interp.spice: cells/pi_slice.sch cells/pi_slice.sym
 
 # Divider layout from its Magic script; Magic reports a script error in its log and still exits 0
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -43,11 +43,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 100 0 0 {name=Cp1 model=cap_mim_m3_1 W=7 
 C {devices/lab_pin.sym} 1500 70 0 1 {name=l19 sig_type=std_logic lab=pap}
 C {devices/lab_pin.sym} 1500 130 0 1 {name=l20 sig_type=std_logic lab=sbp}
 T {100 fF coupling, large against inverter gate} 1440 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 300 0 0 {name=Rp3 L=10 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 200 300 0 0 {name=Rp3 L=3.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 270 0 1 {name=l21 sig_type=std_logic lab=s1p}
 C {devices/lab_pin.sym} 200 330 0 1 {name=l22 sig_type=std_logic lab=sbp}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {about 60 kohm feedback, holds input at trip point} 140 350 0 0 0.2 0.2 {}
+T {about 20 kohm feedback, holds input at trip point} 140 350 0 0 0.2 0.2 {}
+T {Cut from 60 kohm, whose start-up charge on the coupling capacitor took 25 ns to settle at ss} 140 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 300 0 0 {name=Mp4 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 300 0 0 {name=l24 sig_type=std_logic lab=sbp}
 C {devices/lab_pin.sym} 480 330 0 1 {name=l25 sig_type=std_logic lab=s1p}
@@ -116,11 +117,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 460 700 0 0 {name=Cn1 model=cap_mim_m3_1 W=7 L
 C {devices/lab_pin.sym} 460 670 0 1 {name=l64 sig_type=std_logic lab=pan}
 C {devices/lab_pin.sym} 460 730 0 1 {name=l65 sig_type=std_logic lab=sbn}
 T {100 fF coupling, large against inverter gate} 400 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 700 0 0 {name=Rn3 L=10 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 720 700 0 0 {name=Rn3 L=3.3 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 670 0 1 {name=l66 sig_type=std_logic lab=s1n}
 C {devices/lab_pin.sym} 720 730 0 1 {name=l67 sig_type=std_logic lab=sbn}
 C {devices/lab_pin.sym} 700 700 0 0 {name=l68 sig_type=std_logic lab=vss}
-T {about 60 kohm feedback, holds input at trip point} 660 750 0 0 0.2 0.2 {}
+T {about 20 kohm feedback, holds input at trip point} 660 750 0 0 0.2 0.2 {}
+T {Cut from 60 kohm, whose start-up charge on the coupling capacitor took 25 ns to settle at ss} 660 770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 700 0 0 {name=Mn4 W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 700 0 0 {name=l69 sig_type=std_logic lab=sbn}
 C {devices/lab_pin.sym} 1000 730 0 1 {name=l70 sig_type=std_logic lab=s1n}
@@ -217,3 +219,16 @@ C {devices/capa.sym} 720 1300 0 0 {name=C2 m=1 value=2f footprint=1206 device="c
 C {devices/lab_pin.sym} 720 1270 0 1 {name=l127 sig_type=std_logic lab=pap}
 C {devices/lab_pin.sym} 720 1330 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {wire-load estimate} 660 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1300 0 0 {name=Md1 W=1 L=0.15 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 960 1300 0 0 {name=l129 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 1000 1270 0 1 {name=l130 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1000 1330 0 1 {name=l131 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1000 1300 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {balance load on ckb, the 8 nfet gates by which ck_e's load exceeds ck_o's} 920 1350 0 0 0.2 0.2 {}
+T {Without it ck_o rose 3 to 4 ps early on its 113 fF against 125 fF} 920 1370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 1300 0 0 {name=Md2 W=1 L=0.15 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1300 0 0 {name=l133 sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 1260 1270 0 1 {name=l134 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 1260 1330 0 1 {name=l135 sig_type=std_logic lab=avdd}
+C {devices/lab_pin.sym} 1260 1300 0 1 {name=l136 sig_type=std_logic lab=avdd}
+T {balance load on ckb, the 2 pfet gates of that excess} 1180 1350 0 0 0.2 0.2 {}
