@@ -485,9 +485,9 @@ Reading before the phase interpolator
 
 After the release of 4bf0fbd, the plan's new part (the phase interpolator, the phase training and timing scan,
 and the drawn slicer) was read against its own figures. The PRBS decimations, the interpolator's sums and the
-centre's quantisation were worked in numpy from those figures. The CPU figures come from the
-CI of 6ba03aa run again on a clean clone (1614 s and 146.2 CPU-minutes) and from the flow's stage logs. Only R33
-is built so far, and the others name the test that will cover them.
+centre's quantisation were worked in numpy from those figures. The CPU figures come from the CI of 6ba03aa run
+again on a clean clone (1614 s and 146.2 CPU-minutes) and from the flow's stage logs. R33 is built, the
+interpolator's part of R32 and R35 has its bench outside CI, and the others name the test that will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -513,7 +513,9 @@ is built so far, and the others name the test that will cover them.
      - high
      - The interpolator's pairs work in their linear range at 0.9 V of input, the summing node's edges are about
        as long as the 250 ps between I and Q, and the least output swing over the codes gets a row.
-     - Not built yet. The pi bench's step, INL and least-swing rows at every corner.
+     - The pi bench's step, INL and least-swing figures at every corner (signoff sim on the sources of 0b70d43):
+       largest steps of 9.5 to 11.0 ps and a least swing of 336 mV, but an INL of 6.7 and 6.9 ps at ss and ff.
+       The bench is not yet in CI.
    * - R33
      - CI had 4 CPU-minutes left under 150, and the phase table in three benches at three corners, its
        temperature cases and a fault would cost several times that.
@@ -537,4 +539,6 @@ is built so far, and the others name the test that will cover them.
      - high
      - 128 codes of 7.8 ps, slice sizes fitted to the summed waveform, INL at most 5 ps, and the ck_e to ck_o
        duty error held to 5 ps, so the centre's error is at most 7.8 + 10 + 3 + 2.5 ps.
-     - Not built yet. The pi bench's step, INL and duty rows, and the phase-centre row on the transistor lane.
+     - The pi bench's step, INL and duty figures (signoff sim on the sources of 0b70d43; ck_o against ck_e
+       within 4.81 ps at every corner after ckbuf's correction, the INL missed at ss and ff), and later the
+       phase-centre row on the transistor lane.

@@ -563,3 +563,73 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        met4 the detailed route started from 1436 violations against 1366.
      - Two sites take more of the rows than the 45 % floorplan leaves, and met5 carries some long wires.
      - Neither kept.
+   * - ckbuf
+     - The lane bench of 6ba03aa measured ck_o's rising edge 6.5, 15.3 and 3.4 ps early against ck_e's plus half
+       a period at tt, ss and ff, more than the interpolator's 5 ps duty budget.
+     - Most of it was start-up settling, not a steady duty error. The divider's .ic starts the preamplifier
+       fully switched, so the two 100 fF coupling capacitors start 0.2 V apart and settle through the 60 kohm
+       feedback resistors (about 4.5 ns at ss, with ck_o still 10 ps early at 14 ns), and the lane bench averages
+       every edge from 4 ns. The steady part, 2.7 to 3.9 ps, came from the unequal loads (125 fF on ck_e against
+       113 fF on ck_o). With ideal sines every stage up to the output inverters is balanced within 0.04 ps.
+     - The feedback resistors are cut to about 19 kohm, and dummy gates on ckb (8 nfet and 2 pfet of 1/0.15 um,
+       the difference between ckload's two sides) balance the loads. Lane bench at tt and ss: 0.13 and 0.86 ps
+       (signoff sim, scratch runs on the tree after 27720d8), and within 0.45 ps at every corner for the divider
+       and for ideal sines of 250 mV to 1.8 V peak-to-peak.
+   * - ckbuf
+     - A lighter output driver for the lighter ck_o load made the error worse, −3.68 to −4.06 ps at ss with a 250
+       mV input sine, and scaling the stage before it too gave −8.13 ps (scratch decks of ckbuf alone).
+     - Each lighter stage speeds up the one before it, so the mismatch moves one stage back.
+     - Not kept. The loads are balanced with dummy gates instead.
+   * - ckbuf
+     - Feedback resistors of about 30 kohm still left −2.4 ps averaged over 4 to 34.5 ns at ss (scratch clock-path
+       deck).
+     - The coupling capacitors still settled too slowly after the operating point.
+     - Not kept. About 19 kohm settles in about 7 ns at ss.
+   * - phase_interp
+     - At the first operating point the slice tails sat at 0.26 V, close to triode (scratch deck of the clock path
+       at ss).
+     - The least-width pairs need about 0.95 V of gate-source voltage at the divider's CM.
+     - 25 kohm pull-ups to avdd on the attenuated inputs hold the gates about 0.1 V above the divider's CM.
+   * - phase_interp
+     - The output swing at code 0 was 0.48 V with a CM of 1.40 V at tt, which projected to 1.55 V at ff, above
+       ckbuf's 1.5 V.
+     - The tails gave 480 uA instead of 600, and an attenuation of 0.25 left the pairs at about 60 % steering.
+     - A 2.0 kohm load (from 1.63 kohm) and an attenuation of 0.35 (scratch code-0 decks at tt, ss and ff).
+   * - phase_interp
+     - With 30 to 60 kohm in the attenuators the inputs' CM took 2 to 4 ns to settle after the start and after a
+       code step.
+     - The divider's CM reached the gates through the attenuators' large resistors.
+     - 7.5 kohm across the series capacitor and 25 kohm pull-ups, about 0.5 ns.
+   * - pi bench
+     - ck_e drifted by about 6 ps in the first 11 ns, so the first code windows read a phase that was still
+       moving.
+     - ckbuf's self-biased stages settle after the operating point. Initial conditions on pp and pn or on ckbuf's
+       preamplifier did not help, and a current kick in place of .ic stopped ngspice on "timestep too small".
+     - Code 0's window starts at 16 ns.
+   * - pi bench
+     - With a 20 ps maximum step the phases moved by up to 1.3 ps against 10 ps, and with a 2 ps step the bench
+       ran past signoff's 30 minutes at tt.
+     - The crossing of each ck_e edge is interpolated between time points.
+     - 10 ps, within 0.07 ps of every figure of a run at 5 ps at tt. The code-0 deck, whose figure is a delay,
+       takes 5 ps.
+   * - phase_interp
+     - The INL missed its 5 ps bar at ss and ff in three fits of the slice tails: fitted once at tt, 2.97 ps at
+       tt; fitted twice at tt, 2.45, 6.77 and 8.15 ps at tt, ss and ff; fitted to the mean quadrant shape of the
+       three corners, 3.99, 6.20 and 6.41 ps (scratch runs with ckbuf as built in 27720d8).
+     - The summed waveform's shape moves with the RC of the summing poles, and ckbuf's delay moves with its input
+       swing (12 ps over the codes at tt, 22.5 ps at ss), so the mid-quadrant dip turns into a phase error that
+       differs by corner.
+     - None yet. The third fit is kept, and the INL stays open.
+   * - phase_interp
+     - The table interpolated from every 8th code missed its 1 ps bar by 2.3 to 3.3 ps at every corner, the error
+       lying after the quadrant boundaries (codes 33 to 38 and 66 to 69).
+     - At a quadrant boundary the output swing rises by about 7 %, ckbuf's delay falls by about 5 ps at once and
+       recovers over about 6 ns, and the 2 ns code windows catch the recovery.
+     - None yet.
+   * - pi bench
+     - The pi bench took 9 to 11 CPU-minutes a corner, and with its settling and code-0 decks and the fault about
+       60 CPU-minutes in all, against about 18 left in CI's 140. A 1 ns code window halved the time but leaves
+       under two periods a window, device bypass saved 12 % and a 10 ps output step 5 % (scratch runs at tt).
+     - Each Newton iteration costs about 6 ms, most of it the 608 transistors of the 32 slices, and the 10 ps
+       step that the figures need sets the number of time points.
+     - None yet. The pi benches are not in CI.

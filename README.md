@@ -143,6 +143,52 @@ lane at every corner.
 The table is from one run of benches/lane/digital_load.py (the script behind `make digital-load`) on the schematics
 committed in 9461bd4, outside CI. The divider bench loads ck_e and ck_o with 125 and 113 fF.
 
+### Clock buffer duty
+
+The odd half samples on ck_o's rising edge and the even half on ck_e's, so ck_o must rise half a period after
+ck_e. In the CI run of 6ba03aa the lane bench measured 6.5, 15.3 and 3.4 ps of error at tt, ss and ff. Most of it
+was start-up settling: the divider's initial condition starts ckbuf's preamplifier fully switched, so its two
+coupling capacitors start 0.2 V apart and settled through 60 kohm for several nanoseconds of the lane bench's
+record. The rest, about 3 ps, came from ck_e's heavier load. ckbuf's feedback resistors are now about 19 kohm, and
+dummy gates on ckb (the difference between ckload's two sides) balance its load against ck_e's. Scratch runs of
+the clock path on the tree after 27720d8 put the error within 0.45 ps at every corner, for the divider and for
+1 GHz sines of 250 mV to 1.8 V peak-to-peak, at a cost of about 32 uA of avdd a buffer.
+
+### Phase interpolator
+
+phase_interp is built as a block but is not yet in the lane: the divider's Q pair still drives the Q buffer and
+ckload. It is a CML current-steering interpolator of 32 slices (pi_slice) on one pair of 2.0 kohm poly loads. Each
+slice's tail, mirrored from ib with its own width, is steered by a switch tree on its two Gray select bits to one
+of four pairs (+I, +Q, −I, −Q), the negative ones being the positive pairs with their drains crossed. One code
+step flips one select wire. Both inputs go through equal compensated R-C attenuators that pass 0.35 of the
+divider's swing and hold the gates about 0.1 V above its CM, so the pairs stay out of full switching and the
+divider sees about 19 fF on each output. Two poles of about 175 ps, the load's and a second R-C before ckbuf, both
+of one resistor and one capacitor type, make the summed edges about as long as the 250 ps between I and Q. The
+tail widths (1.4 to 4.2 um, larger at the quadrant's ends) are fitted to the mean quadrant shape of the three
+corners. The interpolator draws about 0.54 mA of avdd at tt (scratch run).
+
+The pi bench runs the clock path alone (bench clock at 2 GHz, term, the extracted divider, phase_interp and ckbuf,
+with ck_e and ck_o loaded by 125 and 113 fF) and steps through all 128 codes in one transient at 2 ns a code. The
+pi_settle deck steps through a quadrant boundary and the wrap, and the pi_temp deck holds code 0. The figures below
+come from signoff sim of the three decks at each corner on the sources of 0b70d43.
+
+| Interpolator, clock path alone | tt | ss | ff | aim |
+|---|---|---|---|---|
+| largest step (ps) | 11.00 | 10.51 | 9.47 | ≤ 12 |
+| smallest step (ps) | 7.26 | 5.17 | 5.71 | > 0 |
+| INL over one period (ps) | 2.86 | 6.72 | 6.92 | ≤ 5 |
+| least output swing (mV peak-to-peak) | 418 | 336 | 489 | ≥ 100 |
+| ck_o against ck_e, worst code (ps) | 3.41 | 4.81 | 1.65 | ≤ 5 |
+| error of the table interpolated from every 8th code (ps) | 2.65 | 2.90 | 3.55 | ≤ 1 |
+| settling after the worst code steps (ns) | 2.97 | 4.11 | 1.82 | ≤ 11 |
+| measured period (ps) | 1000.9 | 1001.3 | 1000.2 | |
+
+At tt the code-0 delay from a pad clock edge to the next ck_e edge is 146.1, 107.2 and 93.5 ps at −40, 27 and
+125 °C. The INL misses its aim at ss and ff after three fits of the tail widths, and the interpolated table misses
+its aim at every corner, because ckbuf's delay moves with its input swing, by 12 to 22 ps over the codes, and
+recovers over a few nanoseconds after a quadrant boundary. The three decks take about 40 CPU-minutes over the
+corners, so they are not yet in CI. doc/failures.rst has each attempt.
+
 ### Divider sizing
 
 The divider's latch is sized by `tools/div_sizing.py` and confirmed by the transient runs of
