@@ -633,3 +633,13 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
      - Each Newton iteration costs about 6 ms, most of it the 608 transistors of the 32 slices, and the 10 ps
        step that the figures need sets the number of time points.
      - None yet. The pi benches are not in CI.
+   * - lane bench
+     - With ckbuf's duty corrected, model_agreement rose from 0.96, 0.59 and 0.11 % to 12.38, 1.00 and 7.54 % at
+       tt, ss and ff (CI runs of 27720d8 and 6fa3926), within its 20 % bar. At tt the transistor lane's smallest
+       margin fell from 77.4 to 68.9 mV while the model's stayed at about 78 mV (signoff sim at tt).
+     - The bench sets the sampling instant at the argmax of the pulse response at the slicer inputs, and that
+       pulse is flat within 1 mV from 765 to 865 ps at tt, with the slicers' kickback on top. A 14 ps shorter
+       clock path moved the argmax from 775 to 855 ps (peak_delay_ps 855.1 at tt in the CI run of 6fa3926), so
+       the lane samples about 80 ps later than before.
+     - None in this change. The bench's choice of sampling instant is replaced when the logic trains the phase
+       through the interpolator.

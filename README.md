@@ -152,7 +152,9 @@ coupling capacitors start 0.2 V apart and settled through 60 kohm for several na
 record. The rest, about 3 ps, came from ck_e's heavier load. ckbuf's feedback resistors are now about 19 kohm, and
 dummy gates on ckb (the difference between ckload's two sides) balance its load against ck_e's. Scratch runs of
 the clock path on the tree after 27720d8 put the error within 0.45 ps at every corner, for the divider and for
-1 GHz sines of 250 mV to 1.8 V peak-to-peak, at a cost of about 32 uA of avdd a buffer.
+1 GHz sines of 250 mV to 1.8 V peak-to-peak, at a cost of about 32 uA of avdd a buffer. In the CI run of 6fa3926
+the lane bench measured 0.13, 0.86 and 0.05 ps at tt, ss and ff. The datasheet's tables still come from the CI
+run of 25a5b8f, before this change.
 
 ### Phase interpolator
 
