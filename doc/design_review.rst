@@ -513,9 +513,9 @@ interpolator's part of R32 and R35 has its bench outside CI, and the others name
      - high
      - The interpolator's pairs work in their linear range at 0.9 V of input, the summing node's edges are about
        as long as the 250 ps between I and Q, and the least output swing over the codes gets a row.
-     - The pi bench's step, INL and least-swing figures at every corner (signoff sim on the sources of 0b70d43):
-       largest steps of 9.5 to 11.0 ps and a least swing of 336 mV, but an INL of 6.7 and 6.9 ps at ss and ff.
-       The bench is not yet in CI.
+     - The pi bench's step, INL and least-swing figures at every corner (signoff sim on the sources of 0b70d43,
+       extracted divider, other cells' schematics): largest steps of 9.5 to 11.0 ps and a least swing of 336 mV,
+       but an INL of 6.7 and 6.9 ps at ss and ff. The bench is not yet in CI.
    * - R33
      - CI had 4 CPU-minutes left under 150, and the phase table in three benches at three corners, its
        temperature cases and a fault would cost several times that.
@@ -539,6 +539,6 @@ interpolator's part of R32 and R35 has its bench outside CI, and the others name
      - high
      - 128 codes of 7.8 ps, slice sizes fitted to the summed waveform, INL at most 5 ps, and the ck_e to ck_o
        duty error held to 5 ps, so the centre's error is at most 7.8 + 10 + 3 + 2.5 ps.
-     - The pi bench's step, INL and duty figures (signoff sim on the sources of 0b70d43; ck_o against ck_e
-       within 4.81 ps at every corner after ckbuf's correction, the INL missed at ss and ff), and later the
-       phase-centre row on the transistor lane.
+     - The pi bench's step, INL and duty figures (signoff sim on the sources of 0b70d43, extracted divider; ck_o
+       against ck_e within 4.81 ps at every corner after ckbuf's correction, the INL missed at ss and ff), and
+       later the phase-centre row on the transistor lane.

@@ -2,9 +2,10 @@ Design failures
 ===============
 
 Each failure met while designing giera, with its cause and the fix taken. The newest entries are last.
-Every figure here comes from an ngspice run of the schematic netlists with the kit's models: a block's own
+Every figure here comes from an ngspice run of the schematic netlists with the kit's models, with the drawn
+divider extracted wherever the run includes it (the lane, divider, clock-path and pi decks): a block's own
 testbench at the corner it names, the lane bench's runs for the lane, the divider sweep, or the channel's own
-bench. An entry that compares the model with the transistors says so. The cml_div layout entries come from
+bench. The logic flow entries come from ORFS runs of the routed layout. An entry that compares the model with the transistors says so. The cml_div layout entries come from
 Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the checks of ``signoff/cml_div.toml``.
 
 .. list-table::

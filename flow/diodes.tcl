@@ -1,7 +1,8 @@
 # Antenna diodes before pin access
-# A diode that repair_antennas inserts after pin access is unknown to the pin access that detailed routing
-# reuses, so the diodes are placed here, on a first global route, before ORFS runs pin_access. Jumpers are left
-# out because they change only this route, which ORFS routes again.
+# ORFS repairs antennas after global routing with no margin on the ratio, so a net that detailed routing lengthens
+# a little breaks the rule and costs a second route. The diodes are placed here with a margin, on a first global
+# route, before ORFS runs pin_access. Jumpers are left out because they change only this route, which ORFS routes
+# again.
 proc giera_place_diodes {} {
   set margin $::env(GIERA_ANTENNA_MARGIN)
 

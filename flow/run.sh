@@ -22,8 +22,7 @@ unset MAKEFLAGS MFLAGS MAKELEVEL
 # Idle OpenMP threads sleep rather than spin, because the flow shares the cores with the sign-off's other benches
 export OMP_WAIT_POLICY=PASSIVE
 
-# Run the tools on jemalloc. Pin access spends about a third less CPU time on it than on glibc's allocator, and
-# the routed design is the same.
+# Run the tools on jemalloc, which cut a scratch flow from 2413 to 2135 CPU-seconds with the same routed design
 jemalloc=/usr/lib/x86_64-linux-gnu/libjemalloc.so.2
 if [ ! -f "$jemalloc" ]; then
   echo "flow: no $jemalloc (Debian package libjemalloc2)" >&2

@@ -151,7 +151,7 @@ was start-up settling: the divider's initial condition starts ckbuf's preamplifi
 coupling capacitors start 0.2 V apart and settled through 60 kohm for several nanoseconds of the lane bench's
 record. The rest, about 3 ps, came from ck_e's heavier load. ckbuf's feedback resistors are now about 19 kohm, and
 dummy gates on ckb (the difference between ckload's two sides) balance its load against ck_e's. Scratch runs of
-the clock path on the tree after 27720d8 put the error within 0.45 ps at every corner, for the divider and for
+the clock path on the tree after 27720d8 (extracted divider, ckbuf's schematic) put the error within 0.45 ps at every corner, for the divider and for
 1 GHz sines of 250 mV to 1.8 V peak-to-peak, at a cost of about 32 uA of avdd a buffer. In the CI run of 6fa3926
 the lane bench measured 0.13, 0.86 and 0.05 ps at tt, ss and ff. The datasheet's tables still come from the CI
 run of 25a5b8f, before this change.
@@ -172,7 +172,8 @@ corners. The interpolator draws about 0.54 mA of avdd at tt (scratch run).
 The pi bench runs the clock path alone (bench clock at 2 GHz, term, the extracted divider, phase_interp and ckbuf,
 with ck_e and ck_o loaded by 125 and 113 fF) and steps through all 128 codes in one transient at 2 ns a code. The
 pi_settle deck steps through a quadrant boundary and the wrap, and the pi_temp deck holds code 0. The figures below
-come from signoff sim of the three decks at each corner on the sources of 0b70d43.
+come from signoff sim of the three decks at each corner on the sources of 0b70d43, with the extracted divider and
+the other cells' schematics.
 
 | Interpolator, clock path alone | tt | ss | ff | aim |
 |---|---|---|---|---|
@@ -224,12 +225,12 @@ design's slack at each view, its cell count and its area are in the datasheet.
 
 Every cell is padded by a site on each side, and global routing leaves most of met1 and met2 to the pins, so
 detailed routing ends in one route of five passes. Antenna diodes go in before pin access, with a 20 % margin on
-the ratio, so that the pin access of global routing serves detailed routing as well. A hook after detailed routing
+the ratio that ORFS's own repair after global routing does not take. A hook after detailed routing
 repairs any antenna left and routes again with a pin access of its own, about 5 CPU-minutes more, because detailed
 routing can move a net onto met3 where global routing did not put it. In a scratch run of the committed
 configuration the flow took 650 s of wall time and 1598 CPU-seconds on 6 threads, with no antenna left after its
-first route. The tools run on jemalloc, on which pin access takes about a third less CPU time than on glibc's
-allocator.
+first route. The tools run on jemalloc: a scratch flow of 6ba03aa's configuration took 2135 CPU-seconds on it
+against 2413 on glibc's allocator, with the same routed figures.
 
 The kit's sky130_fd_sc_hd Liberty has no view at 125 °C or 1.71 V. The slow view ss_100C_1v60 stands for the
 design's ss corner at 1.71 V, and the fast view ff_n40C_1v95 for its ff corner at 1.89 V. Supply moves the
