@@ -127,6 +127,7 @@ datasheet: venv
 	    cp $(RUN_SIGNOFF)/lane/$$corner/eye.png doc/img/eye_$$corner.png || exit 1; \
 	    $(PYTHON) -m model.plots $(RUN_SIGNOFF)/model/$$corner/budget.npz --out doc/img || exit 1; \
 	done
+	$(PYTHON) -m benches.blocks.pi_plot $(RUN_SIGNOFF)/pi --out doc/img/pi_table.png
 	$(MAKE) traces AFE=$(RUN_SIGNOFF)/model/tt/afe.json IMG=doc/img
 	$(PYTHON) model/channel.py --plot doc/img/channel_loss.png
 	$(PYTHON_EXE) layout/plot.py $(RUN)/build/layout/cml_div.gds --out doc/img/cml_div_layout.png

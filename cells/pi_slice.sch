@@ -4,15 +4,13 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} 0 -200 0 0 {name=p1 lab=ip}
-C {devices/ipin.sym} 120 -200 0 0 {name=p2 lab=in}
-C {devices/ipin.sym} 240 -200 0 0 {name=p3 lab=qp}
-C {devices/ipin.sym} 360 -200 0 0 {name=p4 lab=qn}
 C {devices/ipin.sym} 480 -200 0 0 {name=p5 lab=hi}
 C {devices/ipin.sym} 600 -200 0 0 {name=p6 lab=lo}
 C {devices/ipin.sym} 720 -200 0 0 {name=p7 lab=ib}
-C {devices/opin.sym} 840 -200 0 0 {name=p8 lab=op}
-C {devices/opin.sym} 960 -200 0 0 {name=p9 lab=on}
+C {devices/opin.sym} 240 -200 0 0 {name=p1 lab=ipos}
+C {devices/opin.sym} 360 -200 0 0 {name=p2 lab=qpos}
+C {devices/opin.sym} 840 -200 0 0 {name=p3 lab=ineg}
+C {devices/opin.sym} 960 -200 0 0 {name=p4 lab=qneg}
 C {devices/iopin.sym} 1080 -200 0 0 {name=p10 lab=avdd}
 C {devices/iopin.sym} 1200 -200 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M1 W=wt L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -20,7 +18,7 @@ C {devices/lab_pin.sym} 180 100 0 0 {name=l1 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l2 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {slice tail, wt/10 units of ib (10 uA an um at L = 0.5 um), its width an instance parameter fitted for even phase steps} 140 150 0 0 0.2 0.2 {}
+T {slice tail, about 8 uA an um of width at L = 0.5 um at tt, its width an instance parameter fitted for even phase steps} 140 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 100 0 0 {name=l5 sig_type=std_logic lab=hb}
 C {devices/lab_pin.sym} 480 70 0 1 {name=l6 sig_type=std_logic lab=b0}
@@ -38,73 +36,25 @@ C {devices/lab_pin.sym} 960 100 0 0 {name=l13 sig_type=std_logic lab=lb}
 C {devices/lab_pin.sym} 1000 70 0 1 {name=l14 sig_type=std_logic lab=ipos}
 C {devices/lab_pin.sym} 1000 130 0 1 {name=l15 sig_type=std_logic lab=b0}
 C {devices/lab_pin.sym} 1000 100 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {low-bit switch to +I (00), same as M2} 920 150 0 0 0.2 0.2 {}
+T {low-bit switch to the shared +I pair (00), same as M2} 920 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 100 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l17 sig_type=std_logic lab=lo}
 C {devices/lab_pin.sym} 1260 70 0 1 {name=l18 sig_type=std_logic lab=qpos}
 C {devices/lab_pin.sym} 1260 130 0 1 {name=l19 sig_type=std_logic lab=b0}
 C {devices/lab_pin.sym} 1260 100 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {low-bit switch to +Q (01), same as M2} 1180 150 0 0 0.2 0.2 {}
+T {low-bit switch to the shared +Q pair (01), same as M2} 1180 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1480 100 0 0 {name=l21 sig_type=std_logic lab=lo}
 C {devices/lab_pin.sym} 1520 70 0 1 {name=l22 sig_type=std_logic lab=ineg}
 C {devices/lab_pin.sym} 1520 130 0 1 {name=l23 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 1520 100 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {low-bit switch to -I (11), same as M2} 1440 150 0 0 0.2 0.2 {}
+T {low-bit switch to the shared -I pair (11), same as M2} 1440 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l25 sig_type=std_logic lab=lb}
 C {devices/lab_pin.sym} 220 270 0 1 {name=l26 sig_type=std_logic lab=qneg}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l27 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 220 300 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {low-bit switch to -Q (10), same as M2} 140 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 300 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 300 0 0 {name=l29 sig_type=std_logic lab=ip}
-C {devices/lab_pin.sym} 480 270 0 1 {name=l30 sig_type=std_logic lab=on}
-C {devices/lab_pin.sym} 480 330 0 1 {name=l31 sig_type=std_logic lab=ipos}
-C {devices/lab_pin.sym} 480 300 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {+I pair, least width: 64 such gates sit on each attenuated input} 400 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 300 0 0 {name=M9 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 700 300 0 0 {name=l33 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 740 270 0 1 {name=l34 sig_type=std_logic lab=op}
-C {devices/lab_pin.sym} 740 330 0 1 {name=l35 sig_type=std_logic lab=ipos}
-C {devices/lab_pin.sym} 740 300 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {+I pair, same as M8} 660 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 300 0 0 {name=M10 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 960 300 0 0 {name=l37 sig_type=std_logic lab=ip}
-C {devices/lab_pin.sym} 1000 270 0 1 {name=l38 sig_type=std_logic lab=op}
-C {devices/lab_pin.sym} 1000 330 0 1 {name=l39 sig_type=std_logic lab=ineg}
-C {devices/lab_pin.sym} 1000 300 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {-I pair, the +I pair with its drains crossed} 920 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 300 0 0 {name=M11 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 300 0 0 {name=l41 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 1260 270 0 1 {name=l42 sig_type=std_logic lab=on}
-C {devices/lab_pin.sym} 1260 330 0 1 {name=l43 sig_type=std_logic lab=ineg}
-C {devices/lab_pin.sym} 1260 300 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {-I pair, same as M8} 1180 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M12 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1480 300 0 0 {name=l45 sig_type=std_logic lab=qp}
-C {devices/lab_pin.sym} 1520 270 0 1 {name=l46 sig_type=std_logic lab=on}
-C {devices/lab_pin.sym} 1520 330 0 1 {name=l47 sig_type=std_logic lab=qpos}
-C {devices/lab_pin.sym} 1520 300 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {+Q pair, same as M8, so I and Q see equal gates} 1440 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=M13 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 180 500 0 0 {name=l49 sig_type=std_logic lab=qn}
-C {devices/lab_pin.sym} 220 470 0 1 {name=l50 sig_type=std_logic lab=op}
-C {devices/lab_pin.sym} 220 530 0 1 {name=l51 sig_type=std_logic lab=qpos}
-C {devices/lab_pin.sym} 220 500 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {+Q pair, same as M8} 140 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 460 500 0 0 {name=M14 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 500 0 0 {name=l53 sig_type=std_logic lab=qp}
-C {devices/lab_pin.sym} 480 470 0 1 {name=l54 sig_type=std_logic lab=op}
-C {devices/lab_pin.sym} 480 530 0 1 {name=l55 sig_type=std_logic lab=qneg}
-C {devices/lab_pin.sym} 480 500 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {-Q pair, the +Q pair with its drains crossed} 400 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 500 0 0 {name=M15 W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 700 500 0 0 {name=l57 sig_type=std_logic lab=qn}
-C {devices/lab_pin.sym} 740 470 0 1 {name=l58 sig_type=std_logic lab=on}
-C {devices/lab_pin.sym} 740 530 0 1 {name=l59 sig_type=std_logic lab=qneg}
-C {devices/lab_pin.sym} 740 500 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {-Q pair, same as M8} 660 550 0 0 0.2 0.2 {}
+T {low-bit switch to the shared -Q pair (10), same as M2} 140 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 500 0 0 {name=M16 W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 960 500 0 0 {name=l61 sig_type=std_logic lab=hi}
 C {devices/lab_pin.sym} 1000 530 0 1 {name=l62 sig_type=std_logic lab=hb}

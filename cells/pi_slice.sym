@@ -8,39 +8,33 @@ V {}
 S {}
 E {}
 P 4 5 -100 -80 100 -80 100 80 -100 80 -100 -80 {}
-B 5 -122.5 -62.5 -117.5 -57.5 {name=ip dir=in}
+B 5 -122.5 -62.5 -117.5 -57.5 {name=hi dir=in}
 L 4 -120 -60 -100 -60 {}
-T {ip} -95 -66 0 0 0.2 0.2 {}
-B 5 -122.5 -42.5 -117.5 -37.5 {name=in dir=in}
+T {hi} -95 -66 0 0 0.2 0.2 {}
+B 5 -122.5 -42.5 -117.5 -37.5 {name=lo dir=in}
 L 4 -120 -40 -100 -40 {}
-T {in} -95 -46 0 0 0.2 0.2 {}
-B 5 -122.5 -22.5 -117.5 -17.5 {name=qp dir=in}
+T {lo} -95 -46 0 0 0.2 0.2 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=ib dir=in}
 L 4 -120 -20 -100 -20 {}
-T {qp} -95 -26 0 0 0.2 0.2 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=qn dir=in}
-L 4 -120 0 -100 0 {}
-T {qn} -95 -6 0 0 0.2 0.2 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=hi dir=in}
-L 4 -120 20 -100 20 {}
-T {hi} -95 14 0 0 0.2 0.2 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=lo dir=in}
-L 4 -120 40 -100 40 {}
-T {lo} -95 34 0 0 0.2 0.2 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=ib dir=in}
-L 4 -120 60 -100 60 {}
-T {ib} -95 54 0 0 0.2 0.2 {}
-B 5 117.5 -62.5 122.5 -57.5 {name=op dir=out}
+T {ib} -95 -26 0 0 0.2 0.2 {}
+B 5 117.5 -62.5 122.5 -57.5 {name=ipos dir=out}
 L 4 100 -60 120 -60 {}
-T {op} 95 -66 0 1 0.2 0.2 {}
-B 5 117.5 -42.5 122.5 -37.5 {name=on dir=out}
+T {ipos} 95 -66 0 1 0.2 0.2 {}
+B 5 117.5 -42.5 122.5 -37.5 {name=qpos dir=out}
 L 4 100 -40 120 -40 {}
-T {on} 95 -46 0 1 0.2 0.2 {}
-B 5 117.5 -22.5 122.5 -17.5 {name=avdd dir=inout}
+T {qpos} 95 -46 0 1 0.2 0.2 {}
+B 5 117.5 -22.5 122.5 -17.5 {name=ineg dir=out}
 L 4 100 -20 120 -20 {}
-T {avdd} 95 -26 0 1 0.2 0.2 {}
-B 5 117.5 -2.5 122.5 2.5 {name=vss dir=inout}
+T {ineg} 95 -26 0 1 0.2 0.2 {}
+B 5 117.5 -2.5 122.5 2.5 {name=qneg dir=out}
 L 4 100 0 120 0 {}
-T {vss} 95 -6 0 1 0.2 0.2 {}
+T {qneg} 95 -6 0 1 0.2 0.2 {}
+B 5 117.5 17.5 122.5 22.5 {name=avdd dir=inout}
+L 4 100 20 120 20 {}
+T {avdd} 95 14 0 1 0.2 0.2 {}
+B 5 117.5 37.5 122.5 42.5 {name=vss dir=inout}
+L 4 100 40 120 40 {}
+T {vss} 95 34 0 1 0.2 0.2 {}
 T {@symname} -40 -120 0 0 0.2 0.2 {}
 T {@name} -40 -100 0 0 0.2 0.2 {}
 T {wt=@wt} -40 90 0 0 0.2 0.2 {}

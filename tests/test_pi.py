@@ -49,8 +49,12 @@ def square(time, rising, high=VDD, edge=EDGE):
 
 
 def code_at(moments, tfirst=pi.TFIRST, tcode=pi.TCODE):
-    """The code that reaches ck_e at each moment."""
-    return np.clip(np.floor((np.asarray(moments) - LATENCY - tfirst) / tcode).astype(int), 0, pi.CODES)
+    """The code that reaches ck_e at each moment, as the bench steps down from code 0 once a window.
+
+    Code 128 is code 0 a period on, so the first window's code 0 takes the table's phase at 128.
+    """
+    window = np.floor((np.asarray(moments) - LATENCY - tfirst) / tcode).astype(int)
+    return pi.CODES - np.clip(window, 0, pi.CODES)
 
 
 def edge_times(phase_at, stop):
@@ -258,21 +262,21 @@ def test_missing_record_fails(tmp_path, capsys):
 
 
 def test_missing_code_window_fails(tmp_path, wrapping, capsys):
-    print("a record that ends inside code 128's window")
+    print("a record that ends inside the last window, code 0's")
     data = table_record(wrapping, stop=pi.TFIRST + pi.CODES * pi.TCODE + 1e-9)
-    with pytest.raises(pi.ReadError, match="code 128's window .* is missing"):
+    with pytest.raises(pi.ReadError, match="code 0's window .* is missing"):
         pi.table_figures(data)
     write_record(tmp_path / "pi.dat", data)
     assert pi.main(["--dir", str(tmp_path)]) == 1
     captured = capsys.readouterr()
-    assert "code 128's window" in captured.err
+    assert "code 0's window" in captured.err
     assert " = " not in captured.out
 
 
 def test_window_without_an_edge_fails(wrapping):
     print("ck_e held low through code 40's window")
     data = table_record(wrapping)
-    start = pi.TFIRST + 40 * pi.TCODE
+    start = pi.TFIRST + (pi.CODES - 40) * pi.TCODE
     hold = (data["time"] >= start) & (data["time"] < start + pi.TCODE + 0.6e-9)
     data["cke"][hold] = 0.0
     with pytest.raises(pi.ReadError, match="code 40's window .* has no ck_e rising edge"):
@@ -514,10 +518,12 @@ def select_levels(text):
             continue
         words = [evaluate(word, params) for word in re.findall(r"\{[^}]*\}|\S+", pulse.group(1))]
         first, second, delay, rise, _, width, period = words
-        assert period > 300e-9
 
-        def level(moment, first=first, second=second, delay=delay, rise=rise, width=width):
-            return round(second if delay + rise / 2 < moment < delay + rise + width else first)
+        def level(moment, first=first, second=second, delay=delay, rise=rise, width=width, period=period):
+            if moment <= delay + rise / 2:
+                return round(first)
+            offset = (moment - delay) % period
+            return round(second if rise / 2 < offset < rise + width else first)
         levels[int(wire)] = level
     assert sorted(levels) == list(range(2 * 32))
     return levels
@@ -546,16 +552,18 @@ def test_gray_selects_flip_one_wire_a_step():
 
 
 def test_reader_windows_match_the_pi_deck():
-    print("tcode and tfirst of benches/pi.sp against the reader's, and the code each window holds")
+    print("tcode and tfirst of benches/pi.sp against the reader's, and the code each window holds, stepping down")
     text = deck_text("pi")
     params = deck_params(text)
     assert params["tcode"] == pytest.approx(pi.TCODE, abs=1e-15)
+    assert pi.TCODE == pytest.approx(2 * PERIOD - PERIOD / pi.CODES, abs=1e-18)
     assert params["tfirst"] == pytest.approx(pi.TFIRST, abs=1e-15)
     levels = select_levels(text)
-    for code in range(pi.CODES + 1):
-        start = pi.TFIRST + code * pi.TCODE
-        assert code_held(levels, start + 0.1e-9) == code % pi.CODES
-        assert code_held(levels, start + pi.TCODE - 1e-12) == code % pi.CODES
+    assert code_held(levels, pi.TFIRST - 1e-9) == 1
+    for window in range(pi.CODES + 1):
+        start = pi.TFIRST + window * pi.TCODE
+        assert code_held(levels, start + 0.1e-9) == (pi.CODES - window) % pi.CODES
+        assert code_held(levels, start + pi.TCODE - 1e-12) == (pi.CODES - window) % pi.CODES
     runs = re.findall(r"^tran \S+ (\S+) (\S+)", text, flags=re.MULTILINE)
     assert seconds(runs[-1][0]) >= pi.TFIRST + (pi.CODES + 1) * pi.TCODE
     assert seconds(runs[-1][1]) <= pi.TFIRST + pi.TCODE / 2

@@ -15,8 +15,10 @@ COLUMNS = ["clock", "cke", "cko", "pid"]
 CODES = 128
 INTERP_STRIDE = 8
 
-# Code windows of the pi bench
-TCODE = 2e-9
+# Code windows of the pi bench, which steps the code down once a window: 0, 127, 126, ..., 1, 0.
+# A window of two output periods less a step keeps ck_e's last edge in each window the same time after its
+# select edge.
+TCODE = 1.9921875e-9
 TFIRST = 16e-9
 
 # Steps of the settling deck: (select edge, end of the new code's hold, code before, code after)
@@ -117,11 +119,13 @@ def in_window(edges, start, end):
 # Code table
 
 def code_windows(time, tfirst=TFIRST, tcode=TCODE, codes=CODES + 1):
-    """(start, end) of each code's window, each with at least its second half in the record.
+    """(start, end) of the window that holds each code 0 to 128, each with at least its second half in the record.
 
-    Every figure comes from a window's second half, so a record that starts a little after tfirst loses nothing.
+    The bench holds code 0 in its first and last windows and steps down between them, so code c is read in
+    window 128 - c, and code 128, code 0 a period on, in the first. Every figure comes from a window's second
+    half, so a record that starts a little after tfirst loses nothing.
     """
-    windows = [(tfirst + code * tcode, tfirst + (code + 1) * tcode) for code in range(codes)]
+    windows = [(tfirst + (codes - 1 - code) * tcode, tfirst + (codes - code) * tcode) for code in range(codes)]
     for code, (start, end) in enumerate(windows):
         if start + tcode / 2 < time[0] or end > time[-1] + END_SLACK:
             raise ReadError(f"the record holds {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, so code {code}'s "
