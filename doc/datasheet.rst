@@ -846,10 +846,89 @@ match with netgen, and the lane simulates its extracted netlist.
 
 .. image:: img/cml_div_layout.png
 
+Phase interpolator
+------------------
+
+phase_interp mixes the divider's in-phase and quadrature outputs into one clock whose phase you set with a 7-bit
+code, 128 codes to the 1 GHz period (7.8 ps, 0.0156 UI a code). It is characterised as a block and is not yet in
+the clock path, which still takes the divider's in-phase output directly.
+
+Its 32 slices share four CML pairs (+I, +Q, −I and −Q) on one pair of poly loads. Code 32·q + k places 32 − k
+slices on quadrant q's leading phase and k on its lagging one (quadrant 0: +I and +Q, 1: +Q and −I, 2: −I and −Q,
+3: −Q and +I). Each slice takes two of the 64 select inputs, sel[2j+1:2j] for slice j, as a Gray code in the
+order +I, +Q, −I, −Q (00, 01, 11, 10), so that codes p and p + 1, and 127 and 0, differ in exactly one wire. Step
+the code one code at a time. The pairs steer fully, and two summing poles of about 270 ps make the summed edges
+long enough to interpolate. ckbuf turns the sum into ck_e and ck_o.
+
+The table below gives the clock path alone: the 2 GHz bench clock through the pads, term, the extracted divider,
+phase_interp and ckbuf, with the lane's clock load on ck_e and ck_o. The code is stepped down once a window of
+1.992 ns through all 128 codes in one transient. The figures come from signoff sim of the pi, pi_settle and
+pi_temp benches at each corner on the sources of commit 6982c74, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - limit
+   * - largest step between adjacent codes, the wrap included (ps)
+     - 8.99
+     - 8.91
+     - 9.26
+     - ≤ 12
+   * - smallest step (ps)
+     - 6.56
+     - 6.07
+     - 6.19
+     - > 0.1
+   * - INL over one period, from the best line with the period as full scale (ps)
+     - 2.45
+     - 4.68
+     - 4.86
+     - ≤ 5
+   * - least output swing over the codes (mV peak-to-peak)
+     - 263
+     - 263
+     - 270
+     - ≥ 100
+   * - ck_o's rising edge against ck_e's plus half a period, worst code (ps)
+     - 2.40
+     - 4.37
+     - 1.81
+     - ≤ 5
+   * - error of the table interpolated linearly from every 8th code (ps)
+     - 1.30
+     - 1.37
+     - 1.45
+     - ≤ 1, missed
+   * - settling after a quadrant boundary or the wrap, to 0.5 ps (ns)
+     - 1.96
+     - 3.05
+     - 1.85
+     - ≤ 11
+   * - measured period over the table (ps)
+     - 999.71
+     - 999.35
+     - 999.93
+     -
+
+At tt the clock path delay at code 0, from a pad clock rising crossing to the next ck_e rising crossing, is 95.0,
+93.8 and 100.8 ps at −40, 27 and 125 °C. The interpolator draws about 0.5 mA of avdd at tt: 60 um of tails at
+about 8 uA an um (an operating point of the clock path, scratch run) and four bleeds of about 4 uA.
+
+.. image:: img/pi_table.png
+
+The plot shows ck_e's phase at each code less the straight line through code 0 and code 128, and the step to the
+next code, at each corner, from the same runs.
+
 Limitations
 -----------
 
-- giera has no CDR and no phase interpolator. The quadrature phases drive only the dummy load.
+- giera has no CDR. The phase interpolator is characterised as a block and is not yet in the clock path, and
+  the quadrature phases drive only the dummy load.
 - The lane's error counts are from a few hundred symbols a corner. Every error rate given here is an estimate of
   the model, with the noise and jitter stated above.
 - The extraction of cml_div holds no wire resistance, and antenna rules are not run on it. Every other block of

@@ -487,7 +487,8 @@ After the release of 4bf0fbd, the plan's new part (the phase interpolator, the p
 and the drawn slicer) was read against its own figures. The PRBS decimations, the interpolator's sums and the
 centre's quantisation were worked in numpy from those figures. The CPU figures come from the CI of 6ba03aa run
 again on a clean clone (1614 s and 146.2 CPU-minutes) and from the flow's stage logs. R33 is built, the
-interpolator's part of R32 and R35 has its bench outside CI, and the others name the test that will cover them.
+interpolator's parts of R32, R34 and R35 have their benches in CI, and the others name the test that will cover
+them.
 
 .. list-table::
    :header-rows: 1
@@ -511,11 +512,13 @@ interpolator's part of R32 and R35 has its bench outside CI, and the others name
        and Q jumps from one edge to the other near mid-quadrant, about 128 ps in one step with a 30 ps summing
        pole and still 40 ps with 150 ps.
      - high
-     - The interpolator's pairs work in their linear range at 0.9 V of input, the summing node's edges are about
-       as long as the 250 ps between I and Q, and the least output swing over the codes gets a row.
-     - The pi bench's step, INL and least-swing figures at every corner (signoff sim on the sources of 0b70d43,
-       extracted divider, other cells' schematics): largest steps of 9.5 to 11.0 ps and a least swing of 336 mV,
-       but an INL of 6.7 and 6.9 ps at ss and ff. The bench is not yet in CI.
+     - The summing node's edges are made about as long as the 250 ps between I and Q by two poles of about
+       270 ps, and the least output swing over the codes gets a row. The pairs are shared by the slices, so they
+       steer fully instead of working in their linear range: a linear shared pair weighs its slices by its
+       transconductance, which grows as the square root of their current and moves with the corner.
+     - The pi bench's pi_step, pi_monotonic, pi_inl and pi_swing rows at every corner, in CI (signoff sim on the
+       sources of 6982c74, extracted divider, other cells' schematics: largest steps of 8.9 to 9.3 ps, INL of
+       2.45, 4.68 and 4.86 ps, least swing 263 mV).
    * - R33
      - CI had 4 CPU-minutes left under 150, and the phase table in three benches at three corners, its
        temperature cases and a fault would cost several times that.
@@ -531,14 +534,15 @@ interpolator's part of R32 and R35 has its bench outside CI, and the others name
      - high
      - The logic drives the slices' Gray-coded selects one code step a clk125 cycle, one wire a step, the flow
        adds one step (7.8 ps) of clock uncertainty, and the settling budget is 11 ns.
-     - Not built yet. A cocotb check that the selects never move more than one step a cycle, the flow's rows,
-       and the pi bench's settling row.
+     - The pi bench drives the selects one wire a step and the pi_settle row holds the settling in CI (1.96,
+       3.05 and 1.85 ns at tt, ss and ff, signoff sim on the sources of 6982c74). The cocotb check of the
+       stepper and the flow's rows come with the logic in the next issue.
    * - R35
      - 64 codes cannot hold the trained centre within 0.05 UI. With 15.6 ps steps and 15 ps of INL, placements of
        a 150 to 350 ps opening give 28 to 38 ps of error.
      - high
      - 128 codes of 7.8 ps, slice sizes fitted to the summed waveform, INL at most 5 ps, and the ck_e to ck_o
        duty error held to 5 ps, so the centre's error is at most 7.8 + 10 + 3 + 2.5 ps.
-     - The pi bench's step, INL and duty figures (signoff sim on the sources of 0b70d43, extracted divider; ck_o
-       against ck_e within 4.81 ps at every corner after ckbuf's correction, the INL missed at ss and ff), and
-       later the phase-centre row on the transistor lane.
+     - The pi bench's pi_step, pi_inl and pi_duty rows in CI (signoff sim on the sources of 6982c74, extracted
+       divider: INL at most 4.86 ps and ck_o against ck_e within 4.37 ps at every corner), and later the
+       phase-centre row on the transistor lane.

@@ -572,7 +572,7 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        feedback resistors (about 4.5 ns at ss, with ck_o still 10 ps early at 14 ns), and the lane bench averages
        every edge from 4 ns. The steady part, 2.7 to 3.9 ps, came from the unequal loads (125 fF on ck_e against
        113 fF on ck_o). With ideal sines every stage up to the output inverters is balanced within 0.04 ps.
-     - The feedback resistors are cut to about 19 kohm, and dummy gates on ckb (8 nfet and 2 pfet of 1/0.15 um,
+     - The feedback resistors are cut to about 24 kohm at tt (L = 3.3 um; 27.7 kohm at ss), and dummy gates on ckb (8 nfet and 2 pfet of 1/0.15 um,
        the difference between ckload's two sides) balance the loads. Lane bench at tt and ss: 0.13 and 0.86 ps
        (signoff sim, scratch runs on the tree after 27720d8), and within 0.45 ps at every corner for the divider
        and for ideal sines of 250 mV to 1.8 V peak-to-peak.
@@ -585,7 +585,7 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
      - Feedback resistors of about 30 kohm still left −2.4 ps averaged over 4 to 34.5 ns at ss (scratch clock-path
        deck).
      - The coupling capacitors still settled too slowly after the operating point.
-     - Not kept. About 19 kohm settles in about 7 ns at ss.
+     - Not kept. The shorter resistor, about 24 kohm at tt and 27.7 kohm at ss, settles in about 7 ns at ss.
    * - phase_interp
      - At the first operating point the slice tails sat at 0.26 V, close to triode (scratch deck of the clock path
        at ss).
@@ -644,3 +644,94 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        the lane samples about 80 ps later than before.
      - None in this change. The bench's choice of sampling instant is replaced when the logic trains the phase
        through the interpolator.
+   * - phase_interp
+     - With 32 slices of four pairs each, 608 transistors, the pi bench took 9 to 11 CPU-minutes a corner.
+     - Every slice carried its own +I, +Q, -I and -Q pairs, and all 256 pair devices switch on every time point
+       whether or not their slice steers current to them.
+     - Four pairs shared by the 32 slices, each slice a tail and a switch tree, 360 transistors in all. A 24 ns
+       stretch of the bench fell from 46 to 29 CPU-seconds (scratch runs at tt).
+   * - phase_interp
+     - With shared pairs of 4 um kept in their linear range, the fitted tails left the phase 11 ps early at ss
+       and 11 ps late at ff at mid-quadrant (scratch quadrant decks).
+     - A shared pair carries the current of every slice steered to it, so its weight in the sum is its
+       transconductance, which grows as the square root of that current and with a slope that moves with the
+       corner, not the current itself.
+     - Pairs of 12 um that steer fully at the attenuated swing, so each pair's output is the sum of its slices'
+       tails at every corner; the summing poles do the interpolating.
+   * - phase_interp
+     - With shared pairs, the step from code 32 to 33 was 2.4 ps and the next 17.0 ps, and the step from 96 to
+       97 went 0.02 ps backwards (pi bench, scratch run at tt).
+     - An idle shared pair carries no current, so its source and the switch nodes on it drift up, and the first
+       slice steered to it spent longer than a code window pulling them down.
+     - A bleed of about 4 uA into each of the four pairs keeps every source biased. The bleeds of +I and -I, and
+       of +Q and -Q, cancel at the output.
+   * - phase_interp
+     - The fitted tails still left 7.5 to 9 ps of phase error at mid-quadrant at ss and ff with MIM summing
+       capacitors (scratch quadrant decks).
+     - The summing poles moved with the resistor and the MIM sheet together, +27 % at ss and -25 % at ff, and
+       the summed waveform's shape moves with them.
+     - MOS gate capacitors (40 fF of nfet moves by about 1 % over the corners against 15 % for MIM), and longer
+       poles of about 240 ps, which make the summed waveforms closer to sines. With ideal resistors in place of
+       the loads the error fell from 6.7 to 2.9 ps, so most of what remains is the poly load.
+   * - phase_interp
+     - Tails of L = 1.5 um and three times the width, to cut their output conductance, doubled the error at ss
+       and ff (scratch quadrant decks).
+     - The tails no longer matched the 0.5 um bias diode, so the total current moved over the corners and the
+       output swing with it (255 to 387 mV at ss against 457 to 672 mV at ff).
+     - Not kept. The tails stay at L = 0.5 um.
+   * - pi bench
+     - Device bypass moved ck_e's phase by up to 0.72 ps against a run without it (scratch quadrant decks at tt).
+     - Bypass skips a device's evaluation while its terminal voltages move less than the tolerances.
+     - Not used. It saved little CPU time with the shared pairs anyway.
+   * - phase_interp
+     - With the shared pairs and ckbuf as it was, tails fitted to ck_e met the INL bar (2.69, 3.22 and 4.24 ps at
+       tt, ss and ff) but left ck_o 5.9 and 7.6 ps from half a period at tt and ss and a 13.1 ps step at ss (pi
+       bench, scratch runs).
+     - The old ckbuf's delay moved with its input's slope by an amount that partly cancelled the interpolator's
+       own spread over the corners, and its duty error grew at the lower swing of the longer summing poles.
+     - Not kept. ckbuf got its second stage (below) and the tails were fitted again.
+   * - ckbuf
+     - A second CML stage of 400 uA ahead of the old inverters left the delay's spread over the interpolator's
+       waveforms at 8.2, 15.3 and 2.8 ps at tt, ss and ff with a 4 um pair, and 5.0, 8.8 and 1.6 ps with 8 um
+       (scratch decks of five ckbufs on summed, filtered squares).
+     - The delay follows the input's slope at the crossing, and the CML stays linear there, so the inverters still
+       saw the slope change.
+     - The stage was kept, with wider first inverters and the feedback triangle as the correction (below).
+   * - ckbuf
+     - Larger second and third inverters, and a coupling capacitor or feedback resistor four times larger, made
+       the ss spread worse (3.5 to 5.5 ps against 2.9 to 3.2).
+     - The heavier load slowed the first inverter, the stage most sensitive to slope, and a larger RC removed the
+       feedback triangle that had been cancelling part of the inverters' lag.
+     - Not kept. The feedback resistor was cut to about 16 kohm instead.
+   * - ckbuf
+     - The feedback alone could not balance the corners (24 kohm: 0.84, 1.43 and 1.77 ps; 18 kohm: 1.31, 1.51 and
+       2.43 ps), and a DC cross resistor of 145 kohm from the other side met the spread but left ck_o 11.9 ps early
+       over 4 to 8 ns after the start at ss (clock-path deck), against 2.8 ps before.
+     - The triangle's lead is about the same at every corner while the inverters' lag is about 2.5 times larger
+       at ss than at ff, and a DC path from the other side is positive feedback for the coupling capacitors'
+       start-up charge.
+     - An AC-coupled cross path (37 kohm and 30 fF), a 20 um second pair and a 7 um preamplifier pair, whose
+       input capacitance is 1.84 to 1.94 times the old 4 um pair's. The start-up error at ss is 3.6 ps over 4 to
+       8 ns.
+   * - pi bench
+     - With shared pairs the step from code 71 to 72 was 6.0 ps against 7.9 ps in the other quadrants (pi bench,
+       scratch runs at 10 and 5 ps steps at tt).
+     - With windows of two whole periods, ck_e's last edge in a window slid by a step a code and wrapped once a
+       table, at code 72 there, so from that code on every code was read 1 ns after its select edge instead of 2 ns,
+       before the summing poles had settled.
+     - The bench steps the code down in windows of two periods less a step, so the last edge comes the same time
+       after every select edge.
+   * - pi bench
+     - The table did not close: code 128 landed 0.7 to 1.5 ps short of code 0 plus the measured period (998.5 to
+       999.3 ps, scratch runs).
+     - Code 0 in the first window had been held since the start, while every other code was entered by a step.
+     - The bench holds code 1 until the first window (999.35 to 999.93 ps).
+   * - phase_interp
+     - The table interpolated from every 8th code still missed its 1 ps bar. With the shared pairs and tails fitted
+       at the interpolator's output, the output met it (0.56, 0.88 and 1.02 ps at tt, ss and ff) but ck_e gave 2.5,
+       1.7 and 2.6 ps. Tails refitted to ck_e by a linear program on the worst INL and interpolation error over the
+       three corners gave 1.30, 1.37 and 1.45 ps (scratch runs, and signoff sim on the sources of 6982c74).
+     - ckbuf still adds 4 to 8 ps of code-dependent delay at the interpolator's lower swing, and the fitted tails
+       leave a bend at the quadrants' ends that differs by corner. The linear program's own prediction was 1.23 ps.
+     - None. The row stays in signoff/pending with its best figure, after three attempts (this one, the shared
+       pairs fitted at the output, and the fits of the per-slice interpolator above).

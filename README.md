@@ -149,48 +149,66 @@ The odd half samples on ck_o's rising edge and the even half on ck_e's, so ck_o 
 ck_e. In the CI run of 6ba03aa the lane bench measured 6.5, 15.3 and 3.4 ps of error at tt, ss and ff. Most of it
 was start-up settling: the divider's initial condition starts ckbuf's preamplifier fully switched, so its two
 coupling capacitors start 0.2 V apart and settled through 60 kohm for several nanoseconds of the lane bench's
-record. The rest, about 3 ps, came from ck_e's heavier load. ckbuf's feedback resistors are now about 19 kohm, and
-dummy gates on ckb (the difference between ckload's two sides) balance its load against ck_e's. Scratch runs of
-the clock path on the tree after 27720d8 (extracted divider, ckbuf's schematic) put the error within 0.45 ps at every corner, for the divider and for
-1 GHz sines of 250 mV to 1.8 V peak-to-peak, at a cost of about 32 uA of avdd a buffer. In the CI run of 6fa3926
-the lane bench measured 0.13, 0.86 and 0.05 ps at tt, ss and ff. The datasheet's tables still come from the CI
-run of 25a5b8f, before this change.
+record. The rest, about 3 ps, came from ck_e's heavier load. The feedback resistors were cut (now about 16 kohm,
+below), and dummy gates on ckb (the difference between ckload's two sides) balance its load against ck_e's. In the
+CI run of 6fa3926 the lane bench measured 0.13, 0.86 and 0.05 ps at tt, ss and ff.
+
+### Clock buffer delay against input slope
+
+ckbuf's delay followed the slope of its input at the zero crossing: with the interpolator's summed waveforms it
+moved by 12.0, 21.6 and 5.3 ps at tt, ss and ff between a pure code and mid-quadrant (scratch decks of five
+ckbufs on summed, filtered 1 GHz squares). The CML preamplifier passed the crossing almost unchanged, and the
+spread grew in the AC-coupled inverters, whose input was a slow 0.3 V signal. A second CML stage (400 uA, 20 um
+pair, 2.1 kohm loads) now gives the inverters 0.85 V, the first inverters are four times wider, and the feedback
+resistors are about 16 kohm, whose triangle on the inverter input leads each edge more as the slope falls. A
+37 kohm and 30 fF path from each first inverter's output to the other side's input takes back the part of that
+lead that overcorrected. The same decks now give 0.85, 1.19 and 0.29 ps, and ck_o within 0.4 ps of half a period,
+for 0.54 mA more avdd a buffer at tt. In the lane bench at tt and ss (signoff sim on 81f4abc with this ckbuf) every
+row stayed met: no symbol errors in 272 at either corner, energy 5.63 pJ/bit at tt (5.16 before, both buffers
+counted), model_agreement 8.69 and 1.24 %, duty_error 0.07 and 1.03 ps, and buffer_iq_skew 0.95 and 1.00 ps
+against 0.09 and 0.21 ps before, within its 5 ps.
 
 ### Phase interpolator
 
 phase_interp is built as a block but is not yet in the lane: the divider's Q pair still drives the Q buffer and
 ckload. It is a CML current-steering interpolator of 32 slices (pi_slice) on one pair of 2.0 kohm poly loads. Each
-slice's tail, mirrored from ib with its own width, is steered by a switch tree on its two Gray select bits to one
-of four pairs (+I, +Q, −I, −Q), the negative ones being the positive pairs with their drains crossed. One code
-step flips one select wire. Both inputs go through equal compensated R-C attenuators that pass 0.35 of the
-divider's swing and hold the gates about 0.1 V above its CM, so the pairs stay out of full switching and the
-divider sees about 19 fF on each output. Two poles of about 175 ps, the load's and a second R-C before ckbuf, both
-of one resistor and one capacitor type, make the summed edges about as long as the 250 ps between I and Q. The
-tail widths (1.4 to 4.2 um, larger at the quadrant's ends) are fitted to the mean quadrant shape of the three
-corners. The interpolator draws about 0.54 mA of avdd at tt (scratch run).
+slice is a tail mirrored from ib with its own width and a switch tree on its two Gray select bits, which steers
+the tail to one of four pairs (+I, +Q, −I, −Q) that every slice shares. The negative pairs are the positive ones
+with their drains crossed, and one code step flips one select wire. Both inputs go through equal compensated R-C
+attenuators that pass about 0.35 of the divider's swing and hold the gates about 0.1 V above its CM, so the
+divider sees about 23 fF on each output. The shared pairs (12 um) steer fully at that swing, so each pair's output
+is the sum of its slices' tails at every corner, and two summing poles of about 270 ps, the load's and a second
+R-C before ckbuf, do the interpolating. Their capacitors are MOS gates, which move by about 1 % over the corners,
+so the poles move only with the poly resistors. A bleed of about 4 uA keeps each idle pair's source biased, and
+the bleeds cancel in pairs at the output. The tails (1.52 to 2.23 um) are fitted to the pi bench's tables at tt, ss
+and ff for the least worst INL and interpolation error over the three corners. The interpolator has 360
+transistors and draws about 0.5 mA of avdd at tt (60 um of tails at about 8 uA an um, and the bleeds).
 
-The pi bench runs the clock path alone (bench clock at 2 GHz, term, the extracted divider, phase_interp and ckbuf,
-with ck_e and ck_o loaded by 125 and 113 fF) and steps through all 128 codes in one transient at 2 ns a code. The
-pi_settle deck steps through a quadrant boundary and the wrap, and the pi_temp deck holds code 0. The figures below
-come from signoff sim of the three decks at each corner on the sources of 0b70d43, with the extracted divider and
-the other cells' schematics.
+The pi bench runs the clock path alone (bench clock at 2 GHz, term, the extracted divider, phase_interp and
+ckbuf, with ck_e and ck_o loaded by 125 and 113 fF). It steps the code down once a window, from code 1 before the
+first window through 0, 127, ..., 1 to 0, one select wire a step. A window is two periods less a step (1.992 ns),
+so ck_e's last edge in every window comes the same time after its select edge and every code is read equally
+settled. The pi_settle deck steps through a quadrant boundary and the wrap, and the pi_temp deck holds code 0.
+The figures below come from signoff sim of the three decks at each corner on the sources of 6982c74, with the
+extracted divider and the other cells' schematics.
 
 | Interpolator, clock path alone | tt | ss | ff | aim |
 |---|---|---|---|---|
-| largest step (ps) | 11.00 | 10.51 | 9.47 | ≤ 12 |
-| smallest step (ps) | 7.26 | 5.17 | 5.71 | > 0 |
-| INL over one period (ps) | 2.86 | 6.72 | 6.92 | ≤ 5 |
-| least output swing (mV peak-to-peak) | 418 | 336 | 489 | ≥ 100 |
-| ck_o against ck_e, worst code (ps) | 3.41 | 4.81 | 1.65 | ≤ 5 |
-| error of the table interpolated from every 8th code (ps) | 2.65 | 2.90 | 3.55 | ≤ 1 |
-| settling after the worst code steps (ns) | 2.97 | 4.11 | 1.82 | ≤ 11 |
-| measured period (ps) | 1000.9 | 1001.3 | 1000.2 | |
+| largest step (ps) | 8.99 | 8.91 | 9.26 | ≤ 12 |
+| smallest step (ps) | 6.56 | 6.07 | 6.19 | > 0 |
+| INL over one period (ps) | 2.45 | 4.68 | 4.86 | ≤ 5 |
+| least output swing (mV peak-to-peak) | 263 | 263 | 270 | ≥ 100 |
+| ck_o against ck_e, worst code (ps) | 2.40 | 4.37 | 1.81 | ≤ 5 |
+| error of the table interpolated from every 8th code (ps) | 1.30 | 1.37 | 1.45 | ≤ 1 |
+| settling after the worst code steps (ns) | 1.96 | 3.05 | 1.85 | ≤ 11 |
+| measured period (ps) | 999.71 | 999.35 | 999.93 | |
 
-At tt the code-0 delay from a pad clock edge to the next ck_e edge is 146.1, 107.2 and 93.5 ps at −40, 27 and
-125 °C. The INL misses its aim at ss and ff after three fits of the tail widths, and the interpolated table misses
-its aim at every corner, because ckbuf's delay moves with its input swing, by 12 to 22 ps over the codes, and
-recovers over a few nanoseconds after a quadrant boundary. The three decks take about 40 CPU-minutes over the
-corners, so they are not yet in CI. doc/failures.rst has each attempt.
+At tt the code-0 delay from a pad clock edge to the next ck_e edge is 95.0, 93.8 and 100.8 ps at −40, 27 and 125 °C. The interpolated table
+misses its 1 ps aim at every corner after three attempts (doc/failures.rst): its error lies at the quadrants'
+ends, where the fitted tails leave a bend that differs by corner. The three decks took about 23 CPU-minutes over the corners
+in these runs (the pi bench 4.7 to 5.8 minutes a corner), and CI runs them with the pi_swap fault.
+
+![phase interpolator table](doc/img/pi_table.png)
 
 ### Divider sizing
 
