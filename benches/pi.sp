@@ -112,8 +112,9 @@ vsel63 sel63 0 pulse(0 {vdd} {tfirst + 1*tcode} 50p 50p {64*tcode - 50p} 1u)
 .control
 set wr_singlescale
 set wr_vecnames
-* The 10 ps maximum step keeps every figure within 0.1 ps of the same run at 5 ps
-tran 1p 273.5n 16n 10p
+* A 12.5 ps maximum step keeps every phase within 0.16 ps of the same run at 10 ps, whose phases lie within 0.11 ps
+* of a run at 5 ps, at three quarters of the time
+tran 1p 273.5n 16n 12.5p
 let clock = v(ckpadp) - v(ckpadn)
 let cke = v(ck_e)
 let cko = v(ck_o)

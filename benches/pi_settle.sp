@@ -1,10 +1,11 @@
-* Phase interpolator settling bench, codes 31, 32, 33, 127 and 0 with steps at 21, 36, 51 and 66 ns
+* Phase interpolator settling bench, codes 31, 32, 33, 127 and 0 with steps at 21, 34, 47 and 60 ns
 
-* Code 31 holds from the start to 21 ns, code 32 to 36 ns, code 33 to 51 ns, code 127 to 66 ns and code 0 to
-* 81 ns, so every code after the first is held 15 ns. The steps judged are the quadrant boundary, 31 to 32 at
-* 21 ns and 32 to 33 at 36 ns, and the wrap, 127 to 0 at 66 ns. The jump from 33 to 127 only sets up the wrap.
+* Code 31 holds from the start to 21 ns, code 32 to 34 ns, code 33 to 47 ns, code 127 to 60 ns and code 0 to
+* 73 ns, so every code after the first is held 13 ns, which leaves 11 ns to settle and the reader's 2 ns of
+* settled edges. The steps judged are the quadrant boundary, 31 to 32 at 21 ns and 32 to 33 at 34 ns, and the
+* wrap, 127 to 0 at 60 ns. The jump from 33 to 127 only sets up the wrap.
 .param tboundary = 21n
-.param thold = 15n
+.param thold = 13n
 
 * Supplies and reference
 vavdd avdd 0 {vdd}
@@ -112,7 +113,7 @@ vsel61 sel61 0 0
 set wr_singlescale
 set wr_vecnames
 * The pi bench's 10 ps maximum step
-tran 1p 81.5n 15n 10p
+tran 1p 73.5n 15n 10p
 let clock = v(ckpadp) - v(ckpadn)
 let cke = v(ck_e)
 let cko = v(ck_o)

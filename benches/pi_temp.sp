@@ -102,9 +102,9 @@ vsel63 sel63 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-* A 5 ps maximum step, because the delay itself is the figure, and the pi bench's code-0 delay moved 0.4 ps
-* from 10 to 5 ps
-tran 1p 26n 6n 5p
+* A 10 ps maximum step: at tt the delay moved 0.38 ps from 5 to 10 ps, against its 7 ps change over temperature,
+* at half the time
+tran 1p 26n 6n 10p
 let clock = v(ckpadp) - v(ckpadn)
 let cke = v(ck_e)
 let cko = v(ck_o)

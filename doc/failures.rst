@@ -735,3 +735,11 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        leave a bend at the quadrants' ends that differs by corner. The linear program's own prediction was 1.23 ps.
      - None. The row stays in signoff/pending with its best figure, after three attempts (this one, the shared
        pairs fitted at the output, and the fits of the per-slice interpolator above).
+   * - pi bench
+     - The CI run of d6c5192, the first with the pi, pi_settle and pi_temp benches and the pi_swap fault, took
+       152.3 CPU-minutes against the 150 allowed (1608 s of wall time). The pi benches took 22.9 CPU-minutes, the
+       fault 5.1, pi_settle 7.0 and pi_temp 3.5, and the lane bench 58.0 against 50.5 before ckbuf's second stage.
+     - Each pi run costs 4.7 to 5.8 CPU-minutes alone and more under CI's load, and the time step set by the
+       figures' accuracy fixes the number of time points.
+     - The pi bench runs at a 12.5 ps maximum step (phases within 0.16 ps of 10 ps), pi_temp at 10 ps (0.38 ps on
+       the delay), and pi_settle holds each code 13 ns instead of 15.

@@ -22,7 +22,7 @@ TCODE = 1.9921875e-9
 TFIRST = 16e-9
 
 # Steps of the settling deck: (select edge, end of the new code's hold, code before, code after)
-SETTLE_STEPS = ((21e-9, 36e-9, 31, 32), (36e-9, 51e-9, 32, 33), (66e-9, 81e-9, 127, 0))
+SETTLE_STEPS = ((21e-9, 34e-9, 31, 32), (34e-9, 47e-9, 32, 33), (60e-9, 73e-9, 127, 0))
 
 # A settled code must hold its phase at least this long before its hold ends, so that the final value is
 # not a phase still on its way

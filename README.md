@@ -206,7 +206,11 @@ extracted divider and the other cells' schematics.
 At tt the code-0 delay from a pad clock edge to the next ck_e edge is 95.0, 93.8 and 100.8 ps at −40, 27 and 125 °C. The interpolated table
 misses its 1 ps aim at every corner after three attempts (doc/failures.rst): its error lies at the quadrants'
 ends, where the fitted tails leave a bend that differs by corner. The three decks took about 23 CPU-minutes over the corners
-in these runs (the pi bench 4.7 to 5.8 minutes a corner), and CI runs them with the pi_swap fault.
+in these runs (the pi bench 4.7 to 5.8 minutes a corner), and CI runs them with the pi_swap fault. The first CI run
+with them, of d6c5192, took 152.3 CPU-minutes, over the 150 allowed, so the pi bench now runs at a 12.5 ps
+maximum step and pi_temp at 10 ps, and pi_settle holds each code 13 ns. In scratch runs at the sources of 6982c74
+the 12.5 ps bench moved no figure above by more than 0.04 ps (the code-0 delay by 0.37 ps), pi_temp's delay
+moved 0.38 ps at 10 ps, and pi_settle's figure at ss did not move.
 
 ![phase interpolator table](doc/img/pi_table.png)
 
