@@ -112,7 +112,7 @@ vsel61 sel61 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-* The pi bench's 10 ps maximum step
+* A 10 ps maximum step, fine against the 0.5 ps settling band
 tran 1p 73.5n 15n 10p
 let clock = v(ckpadp) - v(ckpadn)
 let cke = v(ck_e)

@@ -857,8 +857,8 @@ Its 32 slices share four CML pairs (+I, +Q, −I and −Q) on one pair of poly l
 slices on quadrant q's leading phase and k on its lagging one (quadrant 0: +I and +Q, 1: +Q and −I, 2: −I and −Q,
 3: −Q and +I). Each slice takes two of the 64 select inputs, sel[2j+1:2j] for slice j, as a Gray code in the
 order +I, +Q, −I, −Q (00, 01, 11, 10), so that codes p and p + 1, and 127 and 0, differ in exactly one wire. Step
-the code one code at a time. The pairs steer fully, and two summing poles of about 270 ps make the summed edges
-long enough to interpolate. ckbuf turns the sum into ck_e and ck_o.
+the code one code at a time. The pairs steer fully, and two summing poles of about 270 ps (estimated) make the
+summed edges long enough to interpolate. ckbuf turns the sum into ck_e and ck_o.
 
 The table below gives the clock path alone: the 2 GHz bench clock through the pads, term, the extracted divider,
 phase_interp and ckbuf, with the lane's clock load on ck_e and ck_o. The code is stepped down once a window of

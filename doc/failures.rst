@@ -572,9 +572,10 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        feedback resistors (about 4.5 ns at ss, with ck_o still 10 ps early at 14 ns), and the lane bench averages
        every edge from 4 ns. The steady part, 2.7 to 3.9 ps, came from the unequal loads (125 fF on ck_e against
        113 fF on ck_o). With ideal sines every stage up to the output inverters is balanced within 0.04 ps.
-     - The feedback resistors are cut to about 24 kohm at tt (L = 3.3 um; 27.7 kohm at ss), and dummy gates on ckb (8 nfet and 2 pfet of 1/0.15 um,
-       the difference between ckload's two sides) balance the loads. Lane bench at tt and ss: 0.13 and 0.86 ps
-       (signoff sim, scratch runs on the tree after 27720d8), and within 0.45 ps at every corner for the divider
+     - The feedback resistors are cut to about 24 kohm at tt (L = 3.3 um; 27.7 kohm at ss), and dummy gates on
+       ckb (8 nfet and 2 pfet of 1/0.15 um, the difference between ckload's two sides) balance the loads. Lane
+       bench at tt and ss: 0.13 and 0.86 ps (signoff sim, scratch runs on the tree after 27720d8), and within
+       0.45 ps at every corner for the divider
        and for ideal sines of 250 mV to 1.8 V peak-to-peak.
    * - ckbuf
      - A lighter output driver for the lighter ck_o load made the error worse, −3.68 to −4.06 ps at ss with a 250
@@ -648,11 +649,12 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
      - With 32 slices of four pairs each, 608 transistors, the pi bench took 9 to 11 CPU-minutes a corner.
      - Every slice carried its own +I, +Q, -I and -Q pairs, and all 256 pair devices switch on every time point
        whether or not their slice steers current to them.
-     - Four pairs shared by the 32 slices, each slice a tail and a switch tree, 360 transistors in all. A 24 ns
-       stretch of the bench fell from 46 to 29 CPU-seconds (scratch runs at tt).
+     - Four pairs shared by the 32 slices, each slice a tail and a switch tree, 360 transistors in all. The whole
+       bench at tt took 317 CPU-seconds (scratch run).
    * - phase_interp
-     - With shared pairs of 4 um kept in their linear range, the fitted tails left the phase 11 ps early at ss
-       and 11 ps late at ff at mid-quadrant (scratch quadrant decks).
+     - With shared pairs of 4 um kept in their linear range, the best fit of the tails to the tables of the three
+       corners would still have left the phase 11 ps early at ss and 11 ps late at ff at mid-quadrant (scratch
+       quadrant decks).
      - A shared pair carries the current of every slice steered to it, so its weight in the sum is its
        transconductance, which grows as the square root of that current and with a slope that moves with the
        corner, not the current itself.
@@ -666,13 +668,13 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
      - A bleed of about 4 uA into each of the four pairs keeps every source biased. The bleeds of +I and -I, and
        of +Q and -Q, cancel at the output.
    * - phase_interp
-     - The fitted tails still left 7.5 to 9 ps of phase error at mid-quadrant at ss and ff with MIM summing
-       capacitors (scratch quadrant decks).
+     - With MIM summing capacitors the best fit of the tails would still have left 9.2 to 9.8 ps of phase error
+       at mid-quadrant at ss and ff (scratch quadrant decks).
      - The summing poles moved with the resistor and the MIM sheet together, +27 % at ss and -25 % at ff, and
        the summed waveform's shape moves with them.
-     - MOS gate capacitors (40 fF of nfet moves by about 1 % over the corners against 15 % for MIM), and longer
-       poles of about 240 ps, which make the summed waveforms closer to sines. With ideal resistors in place of
-       the loads the error fell from 6.7 to 2.9 ps, so most of what remains is the poly load.
+     - MOS gate capacitors (40 fF of nfet moves by about 1 % over the corners against 15 % for MIM), 7.5 ps, and
+       longer poles of about 270 ps, which make the summed waveforms closer to sines, 6.7 ps. With ideal resistors
+       in place of the loads the error fell from 6.7 to 2.9 ps, so most of what remains is the poly load.
    * - phase_interp
      - Tails of L = 1.5 um and three times the width, to cut their output conductance, doubled the error at ss
        and ff (scratch quadrant decks).
@@ -728,17 +730,20 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
      - The bench holds code 1 until the first window (999.35 to 999.93 ps).
    * - phase_interp
      - The table interpolated from every 8th code still missed its 1 ps bar. With the shared pairs and tails fitted
-       at the interpolator's output, the output met it (0.56, 0.88 and 1.02 ps at tt, ss and ff) but ck_e gave 2.5,
-       1.7 and 2.6 ps. Tails refitted to ck_e by a linear program on the worst INL and interpolation error over the
-       three corners gave 1.30, 1.37 and 1.45 ps (scratch runs, and signoff sim on the sources of 6982c74).
-     - ckbuf still adds 4 to 8 ps of code-dependent delay at the interpolator's lower swing, and the fitted tails
-       leave a bend at the quadrants' ends that differs by corner. The linear program's own prediction was 1.23 ps.
+       at the interpolator's output, the output came close (0.56, 0.88 and 1.02 ps at tt, ss and ff) but ck_e gave
+       2.5, 1.7 and 2.6 ps with an early version of the new ckbuf. Tails refitted to ck_e of the final ckbuf by a
+       linear program on the worst INL and interpolation error over the three corners gave 1.30, 1.37 and 1.45 ps
+       (scratch runs, and signoff sim on the sources of 6982c74).
+     - The early ckbuf added 3 to 8 ps of code-dependent delay at the interpolator's lower swing (its delay was not
+       taken apart in the final version), and the fitted tails leave a bend at the quadrants' ends that differs by
+       corner. The linear program's own prediction was 1.23 ps.
      - None. The row stays in signoff/pending with its best figure, after three attempts (this one, the shared
        pairs fitted at the output, and the fits of the per-slice interpolator above).
    * - pi bench
      - The CI run of d6c5192, the first with the pi, pi_settle and pi_temp benches and the pi_swap fault, took
-       152.3 CPU-minutes against the 150 allowed (1608 s of wall time). The pi benches took 22.9 CPU-minutes, the
-       fault 5.1, pi_settle 7.0 and pi_temp 3.5, and the lane bench 58.0 against 50.5 before ckbuf's second stage.
+       152.3 CPU-minutes against the 150 allowed (1608 s of wall time). Its bench times summed to 22.9 minutes
+       for the pi benches, 5.1 for the fault, 7.0 for pi_settle and 3.5 for pi_temp, and 58.0 for the lane bench
+       against 50.5 before ckbuf's second stage.
      - Each pi run costs 4.7 to 5.8 CPU-minutes alone and more under CI's load, and the time step set by the
        figures' accuracy fixes the number of time points.
      - The pi bench runs at a 12.5 ps maximum step (phases within 0.16 ps of 10 ps), pi_temp at 10 ps (0.38 ps on

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-CODES = 128
+from benches.blocks.pi import CODES
+
 CORNERS = ("tt", "ss", "ff")
 TABLE_LINE = re.compile(r"^pi: +(\d+) +(-?[\d.]+) +(-?[\d.]+)? +(-?[\d.]+) +(-?[\d.]+)$")
 

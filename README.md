@@ -163,10 +163,10 @@ pair, 2.1 kohm loads) now gives the inverters 0.85 V, the first inverters are fo
 resistors are about 16 kohm, whose triangle on the inverter input leads each edge more as the slope falls. A
 37 kohm and 30 fF path from each first inverter's output to the other side's input takes back the part of that
 lead that overcorrected. The same decks now give 0.85, 1.19 and 0.29 ps, and ck_o within 0.4 ps of half a period,
-for 0.54 mA more avdd a buffer at tt. In the lane bench at tt and ss (signoff sim on 81f4abc with this ckbuf) every
-row stayed met: no symbol errors in 272 at either corner, energy 5.63 pJ/bit at tt (5.16 before, both buffers
-counted), model_agreement 8.69 and 1.24 %, duty_error 0.07 and 1.03 ps, and buffer_iq_skew 0.95 and 1.00 ps
-against 0.09 and 0.21 ps before, within its 5 ps.
+for 0.54 mA more avdd a buffer at tt. In the lane bench of the CI run of 5bd07b5 (transistors, extracted divider)
+every row stayed met: no symbol errors in 272 at tt, ss and ff, energy 5.63 pJ/bit at tt (5.16 before, both
+buffers counted), model_agreement 8.69, 1.24 and 10.54 %, duty_error 0.07, 1.03 and 0.14 ps, and buffer_iq_skew
+0.95, 1.00 and 1.77 ps against 0.09, 0.21 and 0.67 ps before, within its 5 ps.
 
 ### Phase interpolator
 
@@ -177,8 +177,8 @@ the tail to one of four pairs (+I, +Q, −I, −Q) that every slice shares. The 
 with their drains crossed, and one code step flips one select wire. Both inputs go through equal compensated R-C
 attenuators that pass about 0.35 of the divider's swing and hold the gates about 0.1 V above its CM, so the
 divider sees about 23 fF on each output. The shared pairs (12 um) steer fully at that swing, so each pair's output
-is the sum of its slices' tails at every corner, and two summing poles of about 270 ps, the load's and a second
-R-C before ckbuf, do the interpolating. Their capacitors are MOS gates, which move by about 1 % over the corners,
+is the sum of its slices' tails at every corner, and two summing poles of about 270 ps (estimated), the load's and
+a second R-C before ckbuf, do the interpolating. Their capacitors are MOS gates, which move by about 1 % over the corners,
 so the poles move only with the poly resistors. A bleed of about 4 uA keeps each idle pair's source biased, and
 the bleeds cancel in pairs at the output. The tails (1.52 to 2.23 um) are fitted to the pi bench's tables at tt, ss
 and ff for the least worst INL and interpolation error over the three corners. The interpolator has 360
@@ -210,7 +210,8 @@ in these runs (the pi bench 4.7 to 5.8 minutes a corner), and CI runs them with 
 with them, of d6c5192, took 152.3 CPU-minutes, over the 150 allowed, so the pi bench now runs at a 12.5 ps
 maximum step and pi_temp at 10 ps, and pi_settle holds each code 13 ns. In scratch runs at the sources of 6982c74
 the 12.5 ps bench moved no figure above by more than 0.04 ps (the code-0 delay by 0.37 ps), pi_temp's delay
-moved 0.38 ps at 10 ps, and pi_settle's figure at ss did not move.
+moved 0.38 ps at 10 ps at tt (0.35 to 0.46 ps over the three temperatures in the CI run of 5bd07b5), and
+pi_settle's figure at ss did not move.
 
 ![phase interpolator table](doc/img/pi_table.png)
 
