@@ -1,6 +1,6 @@
 # giera build
 
-CELLS := pad_esd term bias ctle cml_div ckbuf ckload slicer thr_dac therm2gray tspc_div demux14 retime phase_interp
+CELLS := pad_esd term bias ctle cml_div ckbuf slicer thr_dac therm2gray tspc_div demux14 retime phase_interp
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 PYTHON ?= .venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -98,7 +98,7 @@ afe-cases: venv netlists layout
 	done
 
 # Input loads of the digital cells that the lane and model benches' front-end decks stand in for, at every
-# corner (benches/lane/lanedeck.py DIGITAL_LOADS), and both clock buffers' loads, about 6 minutes
+# corner (benches/lane/lanedeck.py DIGITAL_LOADS), and ckbuf's load on ck_e and ck_o, about 9 minutes
 digital-load: venv netlists
 	$(PYTHON) benches/lane/digital_load.py
 

@@ -19,28 +19,96 @@ rck_n ck_src_n ck_r_n 50
 cck_p ck_r_p ckpadp 100n
 cck_n ck_r_n ckpadn 100n
 
-* Divider with both clock buffers and the dummy load, as in rx_lane
+* Clock path as in rx_lane: divider, interpolator and one clock buffer
 xdiv ckpadp ckpadn ip in qp qn ib avdd 0 cml_div
-xckbuf_i ip in ck_e ck_o ib avdd 0 ckbuf
-xckbuf_q qp qn ck_q ck_qb ib avdd 0 ckbuf
-xckload ck_q ck_qb avdd 0 ckload
+xpi ip in qp qn sel63 sel62 sel61 sel60 sel59 sel58 sel57 sel56 sel55 sel54 sel53 sel52 sel51 sel50 sel49 sel48 sel47 sel46 sel45 sel44 sel43 sel42 sel41 sel40 sel39 sel38 sel37 sel36 sel35 sel34 sel33 sel32 sel31 sel30 sel29 sel28 sel27 sel26 sel25 sel24 sel23 sel22 sel21 sel20 sel19 sel18 sel17 sel16 sel15 sel14 sel13 sel12 sel11 sel10 sel9 sel8 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 ib pp pn avdd 0 phase_interp
+xckbuf pp pn ck_e ck_o ib avdd 0 ckbuf
 
-* I buffer's load
-* Three slicers and 17 TSPC stages on each of ck_e and ck_o, taken as their charge over a rail-to-rail edge at tt
-* (make digital-load). The figures move by less than 2 % over the corners.
+* Slicer, retime and TSPC load as the charge that make digital-load measures
 cload_e ck_e 0 125f
 cload_o ck_o 0 113f
+
+* Hold code 0, every slice on +I. The code only moves tail current between the interpolator's pairs, and a pair
+* that carries it loads its divider output a little more, so code 0, with every conducting pair on I, delays I
+* against Q the most, on top of the divider's own Q lead. The worst Q edge was 0.65, 0.35 and 0.04 ps from its
+* quarter period at codes 0, 16 and 32 at tt, and 0.76, 0.43 and 0.08 ps at ss (extracted divider).
+vsel0 sel0 0 0
+vsel1 sel1 0 0
+vsel2 sel2 0 0
+vsel3 sel3 0 0
+vsel4 sel4 0 0
+vsel5 sel5 0 0
+vsel6 sel6 0 0
+vsel7 sel7 0 0
+vsel8 sel8 0 0
+vsel9 sel9 0 0
+vsel10 sel10 0 0
+vsel11 sel11 0 0
+vsel12 sel12 0 0
+vsel13 sel13 0 0
+vsel14 sel14 0 0
+vsel15 sel15 0 0
+vsel16 sel16 0 0
+vsel17 sel17 0 0
+vsel18 sel18 0 0
+vsel19 sel19 0 0
+vsel20 sel20 0 0
+vsel21 sel21 0 0
+vsel22 sel22 0 0
+vsel23 sel23 0 0
+vsel24 sel24 0 0
+vsel25 sel25 0 0
+vsel26 sel26 0 0
+vsel27 sel27 0 0
+vsel28 sel28 0 0
+vsel29 sel29 0 0
+vsel30 sel30 0 0
+vsel31 sel31 0 0
+vsel32 sel32 0 0
+vsel33 sel33 0 0
+vsel34 sel34 0 0
+vsel35 sel35 0 0
+vsel36 sel36 0 0
+vsel37 sel37 0 0
+vsel38 sel38 0 0
+vsel39 sel39 0 0
+vsel40 sel40 0 0
+vsel41 sel41 0 0
+vsel42 sel42 0 0
+vsel43 sel43 0 0
+vsel44 sel44 0 0
+vsel45 sel45 0 0
+vsel46 sel46 0 0
+vsel47 sel47 0 0
+vsel48 sel48 0 0
+vsel49 sel49 0 0
+vsel50 sel50 0 0
+vsel51 sel51 0 0
+vsel52 sel52 0 0
+vsel53 sel53 0 0
+vsel54 sel54 0 0
+vsel55 sel55 0 0
+vsel56 sel56 0 0
+vsel57 sel57 0 0
+vsel58 sel58 0 0
+vsel59 sel59 0 0
+vsel60 sel60 0 0
+vsel61 sel61 0 0
+vsel62 sel62 0 0
+vsel63 sel63 0 0
 
 * Start the loop from the first latch, because both latches are symmetric
 .ic v(ip)={0.8*vdd} v(in)={0.55*vdd}
 
 .option klu
 
-* Record 42 ns after a 4 ns settle, about 54 output periods
+* Record 42 ns after a 4 ns settle, about 54 output periods. A 5 ps maximum step keeps the worst skew within
+* 0.02 ps, and its mean within 0.001 ps, of a run at 2 ps, in a third of the time.
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 46n 4n 2p
+tran 2p 46n 4n 5p
 let clock = v(ckpadp) - v(ckpadn)
 let i_out = v(ip) - v(in)
 let q_out = v(qp) - v(qn)

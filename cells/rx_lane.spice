@@ -11,6 +11,8 @@
 + co_hi6 co_hi5 co_hi4 co_hi3 co_hi2 co_hi1 co_hi0
 + rx_data15 rx_data14 rx_data13 rx_data12 rx_data11 rx_data10 rx_data9 rx_data8
 + rx_data7 rx_data6 rx_data5 rx_data4 rx_data3 rx_data2 rx_data1 rx_data0
++ pi_sel63 pi_sel62 pi_sel61 pi_sel60 pi_sel59 pi_sel58 pi_sel57 pi_sel56 pi_sel55 pi_sel54 pi_sel53 pi_sel52 pi_sel51 pi_sel50 pi_sel49 pi_sel48 pi_sel47 pi_sel46 pi_sel45 pi_sel44 pi_sel43 pi_sel42 pi_sel41 pi_sel40 pi_sel39 pi_sel38 pi_sel37 pi_sel36 pi_sel35 pi_sel34 pi_sel33 pi_sel32
++ pi_sel31 pi_sel30 pi_sel29 pi_sel28 pi_sel27 pi_sel26 pi_sel25 pi_sel24 pi_sel23 pi_sel22 pi_sel21 pi_sel20 pi_sel19 pi_sel18 pi_sel17 pi_sel16 pi_sel15 pi_sel14 pi_sel13 pi_sel12 pi_sel11 pi_sel10 pi_sel9 pi_sel8 pi_sel7 pi_sel6 pi_sel5 pi_sel4 pi_sel3 pi_sel2 pi_sel1 pi_sel0
 + rx_clk avdd dvdd vss
 
 * Pad diodes, terminations and bias
@@ -23,11 +25,13 @@ xbias iref ib vcm_rx vcm_ck avdd vss bias
 * Data path
 xctle padp padn dp dn cal ib vcm_rx avdd vss ctle
 
-* Clock path
+* Clock path: the interpolator mixes the divider's I and Q, and its Q input is the Q output's matched load
 xdiv ckpadp ckpadn ip in qp qn ib avdd vss cml_div
-xckbuf_i ip in ck_e ck_o ib avdd vss ckbuf
-xckbuf_q qp qn ck_q ck_qb ib avdd vss ckbuf
-xckload ck_q ck_qb avdd vss ckload
+xpi ip in qp qn
++ pi_sel63 pi_sel62 pi_sel61 pi_sel60 pi_sel59 pi_sel58 pi_sel57 pi_sel56 pi_sel55 pi_sel54 pi_sel53 pi_sel52 pi_sel51 pi_sel50 pi_sel49 pi_sel48 pi_sel47 pi_sel46 pi_sel45 pi_sel44 pi_sel43 pi_sel42 pi_sel41 pi_sel40 pi_sel39 pi_sel38 pi_sel37 pi_sel36 pi_sel35 pi_sel34 pi_sel33 pi_sel32
++ pi_sel31 pi_sel30 pi_sel29 pi_sel28 pi_sel27 pi_sel26 pi_sel25 pi_sel24 pi_sel23 pi_sel22 pi_sel21 pi_sel20 pi_sel19 pi_sel18 pi_sel17 pi_sel16 pi_sel15 pi_sel14 pi_sel13 pi_sel12 pi_sel11 pi_sel10 pi_sel9 pi_sel8 pi_sel7 pi_sel6 pi_sel5 pi_sel4 pi_sel3 pi_sel2 pi_sel1 pi_sel0
++ ib pp pn avdd vss phase_interp
+xckbuf pp pn ck_e ck_o ib avdd vss ckbuf
 
 * Even half, on ck_e
 xdac_e_lo ce_lo6 ce_lo5 ce_lo4 ce_lo3 ce_lo2 ce_lo1 ce_lo0 rp_e_lo rn_e_lo ib avdd vss thr_dac

@@ -21,6 +21,12 @@ if {$tree_built} {
   set host_clock clk125
 }
 
+# Every code step of the phase interpolator shortens or lengthens one period of ck_e, and so of rx_clk and clk125,
+# by one interpolator step (7.8 ps, 128 codes over 1 ns), so setup checks take one step as uncertainty. Hold checks
+# compare launch and capture at one clock edge, which a step moves alike, so they take none. The one hold check that
+# spans an rx_clk period, rx_word to raw_word below, has that period to spare.
+set_clock_uncertainty -setup 0.0078 [all_clocks]
+
 # Drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 [all_inputs]
 set_load 0.01 [all_outputs]
@@ -56,6 +62,13 @@ set_output_delay -clock $host_clock -max [expr {$output_share * $clk125_period}]
 set analog_outputs [get_ports {dac_code[*] cal}]
 set_max_delay $clk125_period -to $analog_outputs
 set_false_path -hold -to $analog_outputs
+
+# pi_sel goes to the phase interpolator, where no register captures it either. A select edge moves the
+# interpolator's phase over about 2 ns, and the stepper changes one wire a clk125 cycle at most, so pi_sel keeps the
+# same bound of one clk125 period and no hold check.
+set interpolator_selects [get_ports {pi_sel[*]}]
+set_max_delay $clk125_period -to $interpolator_selects
+set_false_path -hold -to $interpolator_selects
 
 # rst_n is asserted asynchronously and released through the reset synchronisers on rx_clk and clk125, whose
 # outputs are timed as recovery and removal, so no path from the port itself is timed

@@ -1,9 +1,11 @@
 """Lane model at the rx_data port"""
 
 import json
+import math
 from collections import deque
-from dataclasses import asdict, dataclass
+from dataclasses import MISSING, asdict, dataclass, fields
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -16,6 +18,16 @@ ORDERS = ("even_first", "odd_first")
 PATTERNS = {"prbs7": (prbs.prbs7, prbs.PRBS7_PERIOD), "prbs15": (prbs.prbs15, prbs.PRBS15_PERIOD)}
 RESET_CODE = 64
 NOISE_BLOCK = 1024
+
+# Interpolator codes over one period of ck_e, and the codes that the phase table holds
+PHASES = 128
+PERIOD = 2 * pulse.UI
+PHASE_TABLE_CODES = list(range(0, PHASES, 8))
+PULSE_KEYS = ("start_s", "step_s", "volts", "dc_gain")
+PHASE_KEYS = ("codes", "instants_s")
+
+# Rounding allowance on whole-UI counts within the pulse record
+WINDOW_SLACK = 1e-6
 
 # Byte of eight position bits spread to the even bits of a word
 SPREAD = [sum((byte >> p & 1) << 2 * p for p in range(8)) for byte in range(256)]
@@ -35,6 +47,176 @@ def _number_list(values, name, length=None):
     return [pulse.finite_number(v, f"{name}[{i}]") for i, v in enumerate(values)]
 
 
+def check_pulse(record):
+    """Return the pulse record {start_s, step_s, volts, dc_gain} with floats, or raise ValueError.
+
+    volts is the pulse at the slicer input per volt of the driver's symbol, sampled every step_s from start_s after
+    the symbol's launch, and dc_gain the mid-band gain that the cursors and their tail sum to.
+    """
+    if not isinstance(record, dict) or set(record) != set(PULSE_KEYS):
+        keys = sorted(map(str, record)) if isinstance(record, dict) else type(record).__name__
+        raise ValueError(f"pulse must hold exactly {', '.join(PULSE_KEYS)}, got {keys}")
+    checked = {"start_s": pulse.finite_number(record["start_s"], "pulse start_s"),
+               "step_s": pulse.finite_number(record["step_s"], "pulse step_s"),
+               "volts": _number_list(record["volts"], "pulse volts"),
+               "dc_gain": pulse.finite_number(record["dc_gain"], "pulse dc_gain")}
+    if not 0 < checked["step_s"] < pulse.UI:
+        raise ValueError(f"pulse step_s {checked['step_s']} must lie between 0 and one UI")
+    if checked["dc_gain"] <= 0:
+        raise ValueError(f"pulse dc_gain {checked['dc_gain']} is not positive")
+    try:
+        pulse.pulse_cursors(_record_times(checked), checked["volts"], before=0, after=0)
+    except ValueError as error:
+        raise ValueError(f"pulse volts: {error}") from error
+    return checked
+
+
+def check_phase(table):
+    """Return the phase table {codes, instants_s} with codes 0, 8, ..., 120 and float instants, or raise ValueError.
+
+    Each instant is the time after the symbol's launch at which the even half samples at that code. They must rise
+    with the code and span less than one period of ck_e, because code 128 is code 0 one period later.
+    """
+    if not isinstance(table, dict) or set(table) != set(PHASE_KEYS):
+        keys = sorted(map(str, table)) if isinstance(table, dict) else type(table).__name__
+        raise ValueError(f"phase must hold exactly {', '.join(PHASE_KEYS)}, got {keys}")
+    codes = table["codes"]
+    if not isinstance(codes, (list, tuple)) or [_integer(c, "phase codes") for c in codes] != PHASE_TABLE_CODES:
+        raise ValueError(f"phase codes must be exactly {PHASE_TABLE_CODES}, got {codes!r}")
+    instants = _number_list(table["instants_s"], "phase instants_s", len(PHASE_TABLE_CODES))
+    if not all(b > a for a, b in zip(instants, instants[1:])):
+        raise ValueError(f"phase instants_s must rise with the code: {instants}")
+    if instants[-1] - instants[0] >= PERIOD:
+        raise ValueError(f"phase instants_s span {instants[-1] - instants[0]:.4e} s, not less than the period "
+                         f"{PERIOD:.4e} s")
+    return {"codes": list(PHASE_TABLE_CODES), "instants_s": instants}
+
+
+def _record_times(record):
+    return record["start_s"] + record["step_s"] * np.arange(len(record["volts"]))
+
+
+def _phase_code(code):
+    if type(code) is not int:
+        if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)):
+            raise ValueError(f"phase must be an integer code, got {code!r}")
+        code = int(code)
+    if not 0 <= code < PHASES:
+        raise ValueError(f"phase {code} outside 0..{PHASES - 1}")
+    return code
+
+
+def _other_order(order):
+    return ORDERS[1 - ORDERS.index(order)]
+
+
+def pulse_peak(params):
+    """Time of the pulse's largest sample after the symbol's launch, as pulse.pulse_cursors finds it."""
+    if params.pulse is None:
+        raise ValueError(f"the {params.corner} model has no pulse")
+    peak, _ = pulse.pulse_cursors(_record_times(params.pulse), params.pulse["volts"], before=0, after=0)
+    return peak
+
+
+def sampling_instant(params, code):
+    """t(code): the even half's sampling instant after the symbol's launch, linear between the table's codes.
+
+    Code 128 is code 0 one period later, so codes 121 to 127 lie between the last entry and the first one plus a
+    period.
+    """
+    code = _phase_code(code)
+    if params.phase is None:
+        raise ValueError(f"the {params.corner} model has no phase table")
+    instants = params.phase["instants_s"]
+    return float(np.interp(code, PHASE_TABLE_CODES + [PHASES], instants + [instants[0] + PERIOD]))
+
+
+def nearest_code(instants, peak):
+    """The code whose instant, of either half, lands nearest the pulse peak, and its distance from it (s).
+
+    The halves sample one UI apart, so an instant counts modulo a UI. Distances within a femtosecond are a tie,
+    which goes to the lower code.
+    """
+    distances = (np.asarray(instants, dtype=float) - peak + pulse.UI / 2) % pulse.UI - pulse.UI / 2
+    code = int(np.argmin(np.round(np.abs(distances), 15)))
+    return code, float(distances[code])
+
+
+def peak_code(params):
+    """The interpolator code whose sampling instant lands nearest the model's pulse peak."""
+    instants = [sampling_instant(params, code) for code in range(PHASES)]
+    return nearest_code(instants, pulse_peak(params))[0]
+
+
+def sampled_symbol(params, instant):
+    """m = round((t - peak) / UI): the symbol whose cursors the even half takes at instant t.
+
+    A tie goes to the later symbol, so t - m UI lies in [peak - UI/2, peak + UI/2).
+    """
+    return _symbol(pulse_peak(params), pulse.finite_number(instant, "instant"))
+
+
+def cursors_at_instant(params, instant):
+    """Cursors h_k = p(t - m UI + k UI), k from min(params.cursors) to the last whole UI in the record.
+
+    p is the pulse record, linear between its samples, and the tail that extends the cursors to its dc_gain is
+    pulse.extend_tail's. Because t - m UI lies within half a UI of the peak, every t is valid when the peak lies at
+    least 1/2 - min(params.cursors) UIs after the record's start and 8.5 UIs before its end. The lane bench's
+    record, from -2 UI to 22.5 UI after the launch, gives that for any peak from 0.5 to 14 UI, at every m. A t
+    whose cursors leave the record raises ValueError.
+    """
+    if params.pulse is None:
+        raise ValueError(f"the {params.corner} model has no pulse")
+    instant = pulse.finite_number(instant, "instant")
+    main, index = _cursor_window(params.pulse, min(params.cursors), pulse_peak(params), instant)
+    volts = np.interp(main + np.array(index) * pulse.UI, _record_times(params.pulse), params.pulse["volts"])
+    measured = {k: float(v) for k, v in zip(index, volts)}
+    return pulse.extend_tail(measured, params.pulse["dc_gain"], at_peak=False)
+
+
+def cursors_at(params, code):
+    """The cursors at an interpolator code: cursors_at_instant at t(code)."""
+    return cursors_at_instant(params, sampling_instant(params, code))
+
+
+def order_at(params, code):
+    """Pair order at an interpolator code: params.order when m is even, the other order when m is odd.
+
+    params.order holds when the even half samples the peak's own symbol parity. An odd m puts the other symbol of
+    each pair on the even half.
+    """
+    symbol = sampled_symbol(params, sampling_instant(params, code))
+    return params.order if symbol % 2 == 0 else _other_order(params.order)
+
+
+def _symbol(peak, instant):
+    return math.floor((instant - peak) / pulse.UI + 0.5)
+
+
+def _cursor_window(record, first, peak, instant):
+    """h0's instant t - m UI and the cursor indices from FIRST that the record holds at instant t, or ValueError."""
+    begin = record["start_s"]
+    end = begin + record["step_s"] * (len(record["volts"]) - 1)
+    main = instant - _symbol(peak, instant) * pulse.UI
+    last = math.floor((end - main) / pulse.UI + WINDOW_SLACK)
+    if main + first * pulse.UI < begin - WINDOW_SLACK * pulse.UI or last < pulse.CURSOR_KEYS[-1]:
+        raise ValueError(f"cursors h{first}..h{pulse.CURSOR_KEYS[-1]} at {instant:.4e} s (h0 at {main:.4e} s) leave "
+                         f"the pulse record from {begin:.4e} to {end:.4e} s")
+    return main, range(first, last + 1)
+
+
+def _windows(params):
+    """The cursor window of every interpolator code, or ValueError naming the first code outside the record."""
+    peak = pulse_peak(params)
+    windows = []
+    for code in range(PHASES):
+        try:
+            windows.append(_cursor_window(params.pulse, min(params.cursors), peak, sampling_instant(params, code)))
+        except ValueError as error:
+            raise ValueError(f"phase code {code}: {error}") from error
+    return windows
+
+
 def extended_interp(x, xp, fp):
     """np.interp with the end segments extended as lines."""
     x, xp, fp = (np.asarray(values, dtype=float) for values in (x, xp, fp))
@@ -47,6 +229,13 @@ def extended_interp(x, xp, fp):
 
 @dataclass
 class AfeParams:
+    """The lane model's parameters at one corner.
+
+    Without pulse and phase the model samples at the pulse peak, through cursors and order. pulse holds the record
+    that check_pulse takes and phase the table that check_phase takes. With both, every interpolator code samples
+    the record at its own instant.
+    """
+
     corner: str
     cursors: dict[int, float]
     level_map: dict
@@ -56,6 +245,8 @@ class AfeParams:
     noise_v: float
     latency_cycles: int
     order: str
+    pulse: dict | None = None
+    phase: dict | None = None
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -85,6 +276,15 @@ class AfeParams:
         if self.order not in ORDERS:
             raise ValueError(f"order must be one of {ORDERS}, got {self.order!r}")
 
+        # Pulse record and phase table, whose every code must find its cursors in the record
+        if self.pulse is not None:
+            self.pulse = check_pulse(self.pulse)
+        if self.phase is not None:
+            if self.pulse is None:
+                raise ValueError("phase needs a pulse to sample")
+            self.phase = check_phase(self.phase)
+            _windows(self)
+
     @classmethod
     def from_json(cls, path):
         try:
@@ -97,9 +297,10 @@ class AfeParams:
         generator = data.pop("generator", None)
         if generator is not None and not isinstance(generator, str):
             raise ValueError(f"{path}: generator must be a string")
-        names = set(cls.__dataclass_fields__)
-        if set(data) != names:
-            missing, unknown = sorted(names - set(data)), sorted(set(data) - names)
+        names = {field.name for field in fields(cls)}
+        required = {field.name for field in fields(cls) if field.default is MISSING}
+        if not required <= set(data) <= names:
+            missing, unknown = sorted(required - set(data)), sorted(set(data) - names)
             raise ValueError(f"{path}: missing fields {missing}, unknown fields {unknown}")
 
         # JSON keys are strings, so the cursor indices are parsed back
@@ -116,7 +317,26 @@ class AfeParams:
         data = {"generator": generator} if generator else {}
         data.update(asdict(self))
         data["cursors"] = {str(k): v for k, v in sorted(self.cursors.items())}
+
+        # Leave out an absent pulse and phase, so that a case written before them reads back unchanged
+        for name in ("pulse", "phase"):
+            if data[name] is None:
+                del data[name]
         Path(path).write_text(json.dumps(data, indent=2) + "\n")
+
+
+class _Sampling(NamedTuple):
+    """What one interpolator code sets: its instant, cursors and pair order, and the pattern's slicer inputs."""
+
+    phase: int | None
+    instant: float | None
+    cursors: dict
+    order: str
+    cursor_k: np.ndarray
+    cursor_h: np.ndarray
+    stream_of_position: np.ndarray
+    inputs: np.ndarray
+    errors: np.ndarray
 
 
 class Afe:
@@ -126,9 +346,13 @@ class Afe:
     lane starts in its steady state. Each index in errors, and each symbol covered by corrupt(), is sent as the
     mirror level (3 - a, the msb flipped) in its own decision only; its ISI on the neighbours is left out so that
     every injected error costs exactly one wrong symbol.
+
+    The interpolator code (phase) sets the cursors and the pair order, from params.cursors and params.order when
+    it is None. phase is the code in force before the first step. Stream symbol n stays in word n // 8 at every
+    code, so a code that moves the sampled symbol by a whole pair shifts no word.
     """
 
-    def __init__(self, params, pattern="prbs7", seed=1, errors=(), start_symbol=0):
+    def __init__(self, params, pattern="prbs7", seed=1, errors=(), start_symbol=0, phase=None):
         if not isinstance(params, AfeParams):
             raise ValueError(f"params must be AfeParams, got {type(params).__name__}")
         if pattern not in PATTERNS:
@@ -146,32 +370,28 @@ class Afe:
         self._corrupt = []
         self._rng = np.random.default_rng(_integer(seed, "seed"))
 
-        # One pattern period of levels and noise-free slicer inputs
+        # One pattern period of levels, and its mirror levels' step in volts
         generator, self.period = PATTERNS[pattern]
         self._levels = prbs.symbol_levels(generator(2 * self.period))
-        self._cursor_k = np.array(sorted(params.cursors))
-        self._cursor_h = np.array([params.cursors[k] for k in sorted(params.cursors)])
-        self._summed = self._linear(self._levels, periodic=True)
-        self._v = pulse.apply_level_map(params.level_map, self._summed)
-        mirror = prbs.LEVEL_VOLTS[3 - self._levels] - prbs.LEVEL_VOLTS[self._levels]
-        self._v_error = pulse.apply_level_map(params.level_map, self._summed + params.cursors[0] * mirror)
+        self._mirror = prbs.LEVEL_VOLTS[3 - self._levels] - prbs.LEVEL_VOLTS[self._levels]
 
         # Threshold of every slicer at every code
         self._dac = self._dac_table(params.dac_codes, params.dac_volts)
         self._thresholds = self._dac[None, :] + np.array(params.offsets_v)[:, None]
 
-        # Word layout, with each pattern position's word of inputs ready as one row
-        position = np.arange(SYMBOLS_PER_WORD)
-        self._stream_of_position = position if params.order == "even_first" else position ^ 1
-        rows = (np.arange(self.period)[:, None] + self._stream_of_position[None, :]) % self.period
-        self._word_inputs = self._v[rows][:, :, None]
-        self._word_errors = self._v_error[rows][:, :, None]
+        # Word layout
+        self._position = np.arange(SYMBOLS_PER_WORD)
         self._idle = np.zeros((SYMBOLS_PER_WORD, 1))
-        self._slicer_of_position = 3 * (position & 1)[:, None] + np.arange(3)[None, :]
+        self._slicer_of_position = 3 * (self._position & 1)[:, None] + np.arange(3)[None, :]
         self._noise_draws = np.zeros((0, SYMBOLS_PER_WORD, 3))
         self._noise_used = 0
 
-        self._pipeline = deque([((RESET_CODE,) * SLICERS, 0)] * params.latency_cycles)
+        # Sampling of every code met, built on first use
+        phase = self._checked_phase(phase)
+        self._samplings = {}
+        self._use(phase)
+
+        self._pipeline = deque([((RESET_CODE,) * SLICERS, 0, phase)] * params.latency_cycles)
         self._word_codes = None
         self.cycle = 0
 
@@ -179,15 +399,70 @@ class Afe:
     def _dac_table(codes, volts):
         return extended_interp(np.arange(CODES, dtype=float), codes, volts)
 
-    def _linear(self, levels, periodic):
+    def _checked_phase(self, phase):
+        if phase is None:
+            return None
+        if self.params.phase is None:
+            raise ValueError(f"phase {phase!r} given to the {self.params.corner} model, which has no phase table")
+        return _phase_code(phase)
+
+    def _use(self, phase):
+        """Put a code's sampling in force, building it the first time."""
+        sampling = self._samplings.get(phase)
+        if sampling is None:
+            sampling = self._samplings[phase] = self._sampling(phase)
+        self._in_force = sampling
+
+    def _sampling(self, phase):
+        """Cursors, order and the slicer inputs of one pattern period at a code, or at the peak for None."""
+        params = self.params
+        if phase is None:
+            instant, cursors, order = None, params.cursors, params.order
+        else:
+            instant = sampling_instant(params, phase)
+            cursors, order = cursors_at(params, phase), order_at(params, phase)
+        cursor_k = np.array(sorted(cursors))
+        cursor_h = np.array([cursors[k] for k in sorted(cursors)])
+        summed = self._linear(self._levels, True, cursor_k, cursor_h)
+        inputs = pulse.apply_level_map(params.level_map, summed)
+        errors = pulse.apply_level_map(params.level_map, summed + cursors[0] * self._mirror)
+
+        # Carry the inputs a word past the period's end, so that no word's rows wrap
+        stream_of_position = self._position if order == "even_first" else self._position ^ 1
+        inputs, errors = (np.concatenate((v, v[:SYMBOLS_PER_WORD])) for v in (inputs, errors))
+        return _Sampling(phase, instant, dict(cursors), order, cursor_k, cursor_h, stream_of_position, inputs, errors)
+
+    @property
+    def phase_in_force(self):
+        """Interpolator code of the decisions in force, None for the pulse peak."""
+        return self._in_force.phase
+
+    @property
+    def instant_in_force(self):
+        """Sampling instant of the code in force after the symbol's launch (s), None at the pulse peak."""
+        return self._in_force.instant
+
+    @property
+    def cursors_in_force(self):
+        return dict(self._in_force.cursors)
+
+    @property
+    def order_in_force(self):
+        return self._in_force.order
+
+    @staticmethod
+    def _linear(levels, periodic, cursor_k, cursor_h):
         """sum_k h_k * LEVEL_VOLTS[a[n-k]] at each symbol, the neighbours beyond the ends idle or periodic."""
         volts = prbs.LEVEL_VOLTS[levels]
         total = np.zeros(volts.size)
-        for k, h in zip(self._cursor_k, self._cursor_h):
+        doubled = np.concatenate((volts, volts)) if periodic else None
+        for k, h in zip(cursor_k, cursor_h):
             if not periodic and abs(k) >= volts.size:
                 continue
             if periodic:
-                total += h * np.roll(volts, k)
+                # Slice of the doubled period, the same values as np.roll(volts, k) at a third of the cost
+                shift = volts.size - int(k) % volts.size
+                total += h * doubled[shift:shift + volts.size]
             else:
                 shifted = np.zeros(volts.size)
                 if k >= 0:
@@ -198,13 +473,14 @@ class Afe:
         return total
 
     def slicer_input(self, levels, periodic=False):
-        """Noise-free slicer input (volts) at each symbol of a level stream.
+        """Noise-free slicer input (volts) at each symbol of a level stream, at the code in force.
 
         The driver idles at 0 V before and after the stream, as in the lane bench, unless periodic is set, which
         treats the stream as one period of a repeating pattern.
         """
         levels = prbs.check_levels(levels)
-        return pulse.apply_level_map(self.params.level_map, self._linear(levels, periodic))
+        summed = self._linear(levels, periodic, self._in_force.cursor_k, self._in_force.cursor_h)
+        return pulse.apply_level_map(self.params.level_map, summed)
 
     def levels(self, first, count):
         """Pattern levels of stream symbols first .. first + count - 1, without injected errors."""
@@ -226,15 +502,18 @@ class Afe:
         first = self.cycle * SYMBOLS_PER_WORD
         self._corrupt.append((first, first + count))
 
-    def step(self, codes, cal):
-        """One rx_clk cycle: the six codes and cal driven now, and the 16-bit rx_data word."""
-        cal = self._delayed(codes, cal)
+    def step(self, codes, cal, phase=None):
+        """One rx_clk cycle: the six codes, cal and the interpolator code driven now, and the 16-bit rx_data word.
+
+        phase is the code (0..127) that the logic drives, or None for the sampling at the pulse peak.
+        """
+        cal = self._delayed(codes, cal, phase)
         first = self.cycle * SYMBOLS_PER_WORD
         self.cycle += 1
         return self._decide(self._inputs(first, cal))
 
-    def _delayed(self, codes, cal):
-        """Codes and cal reach the slicers after the latency: push these, return the cal in force."""
+    def _delayed(self, codes, cal, phase):
+        """Codes, cal and phase reach the slicers after the latency: push these, return the cal in force."""
         codes = tuple(codes)
         if len(codes) != SLICERS:
             raise ValueError(f"need {SLICERS} codes, got {len(codes)}")
@@ -244,23 +523,27 @@ class Afe:
             raise ValueError(f"codes {codes} outside 0..{CODES - 1}")
         if isinstance(cal, float) or cal not in (0, 1):
             raise ValueError(f"cal must be 0 or 1, got {cal!r}")
-        self._pipeline.append((codes, int(cal)))
-        codes, cal = self._pipeline.popleft()
+        phase = self._checked_phase(phase)
+        self._pipeline.append((codes, int(cal), phase))
+        codes, cal, phase = self._pipeline.popleft()
         if codes != self._word_codes:
             self._word_codes = codes
             self._word_thresholds = self._thresholds[np.arange(SLICERS), codes][self._slicer_of_position]
+        if phase != self._in_force.phase:
+            self._use(phase)
         return cal
 
     def _inputs(self, first, cal):
         """Slicer inputs of the word from stream symbol FIRST, in position order."""
         if cal:
             return self._idle
-        row = (self.start_symbol + first) % self.period
-        inputs = self._word_inputs[row]
+        sampling = self._in_force
+        rows = (self.start_symbol + first) % self.period + sampling.stream_of_position
+        inputs = sampling.inputs[rows]
         wrong = self._wrong(first)
         if wrong is not None:
-            inputs = np.where(wrong[:, None], self._word_errors[row], inputs)
-        return inputs
+            inputs = np.where(wrong, sampling.errors[rows], inputs)
+        return inputs[:, None]
 
     def _decide(self, inputs):
         """Add the noise, decide, and pack each slicer's eight decisions into the rx_data word."""
@@ -276,7 +559,7 @@ class Afe:
         return SPREAD[lo & ~hi & 0xFF] | SPREAD[mid] << 1
 
     def _wrong(self, first):
-        stream = first + self._stream_of_position
+        stream = first + self._in_force.stream_of_position
         wrong = None
         if self._errors and not self._errors.isdisjoint(range(first, first + SYMBOLS_PER_WORD)):
             wrong = np.array([int(symbol) in self._errors for symbol in stream])
@@ -287,6 +570,10 @@ class Afe:
                 wrong = covered if wrong is None else wrong | covered
         return wrong
 
+    def _pattern_inputs(self):
+        """Noise-free slicer inputs of one pattern period at the code in force."""
+        return self._in_force.inputs[:self.period]
+
     def _decoded(self, slicer, codes):
         """Decoded levels (code, symbol) of a slicer's half over one pattern period, noise-free."""
         slicer = _integer(slicer, "slicer")
@@ -294,13 +581,14 @@ class Afe:
             raise ValueError(f"slicer {slicer} or {len(codes)} codes out of range")
         codes = [_integer(c, "code") for c in codes]
         half = 3 * (slicer // 3)
+        inputs = self._pattern_inputs()
         fired = []
         for position in range(3):
             if half + position == slicer:
                 threshold = self._thresholds[slicer][:, None]
             else:
                 threshold = np.full((1, 1), self.threshold(half + position, codes[half + position]))
-            fired.append(self._v[None, :] > threshold)
+            fired.append(inputs[None, :] > threshold)
         msb = fired[1]
         lsb = fired[0] & ~fired[2]
         gray = (msb.astype(np.int64) << 1) | lsb
@@ -310,8 +598,8 @@ class Afe:
     def error_free_range(self, slicer, codes):
         """Lowest and highest code of a slicer at which its half decodes one pattern period without an error.
 
-        The decisions are noise-free and the half's other slicers sit at codes. Raises ValueError when no code is
-        error-free.
+        The decisions are noise-free at the interpolator code in force and the half's other slicers sit at codes.
+        Raises ValueError when no code is error-free.
         """
         clean = np.all(self._decoded(slicer, codes) == self._levels[None, :], axis=1)
         good = np.flatnonzero(clean)
@@ -320,13 +608,14 @@ class Afe:
         return int(good[0]), int(good[-1])
 
     def ideal_codes(self):
-        """The six codes a perfect training reaches, noise-free over one pattern period.
+        """The six codes a perfect training reaches, noise-free over one pattern period at the code in force.
 
         mid is the largest code whose threshold is still below 0 V (code 0 when none is), as the SAR trim ends.
         hi is the code whose threshold is nearest to the mean of the medians of the +a and +3a slicer inputs,
         lo likewise for -3a and -a.
         """
-        medians = [float(np.median(self._v[self._levels == level])) for level in range(4)]
+        inputs = self._pattern_inputs()
+        medians = [float(np.median(inputs[self._levels == level])) for level in range(4)]
         targets = {0: (medians[0] + medians[1]) / 2, 2: (medians[2] + medians[3]) / 2}
         codes = []
         for slicer in range(SLICERS):
@@ -345,23 +634,39 @@ class StreamAfe(Afe):
 
     Each step takes the 8 symbols sent in that cycle through send() and returns the rx_data word of the 8 sent one
     step earlier, so that the two pre-cursors that AfeParams allows are known. Symbols before the first sent are
-    the lowest level. Cursors, level map, thresholds, code latency, noise and pair order are those of Afe, and so
-    is corrupt(), which sends a symbol as the mirror level in its own decision only.
+    the lowest level. Cursors, level map, thresholds, code and phase latency, noise and pair order are those of
+    Afe, and so is corrupt(), which sends a symbol as the mirror level in its own decision only.
     """
 
-    def __init__(self, params, seed=1):
-        super().__init__(params, seed=seed)
-        postcursors = max(params.cursors)
+    def __init__(self, params, seed=1, phase=None):
+        super().__init__(params, seed=seed, phase=phase)
 
-        # Weigh the window into the step's 8 symbols, which start postcursors into it
-        window = postcursors + 2 * SYMBOLS_PER_WORD
-        self._weights = np.zeros((SYMBOLS_PER_WORD, window))
-        for k, h in params.cursors.items():
-            for i in range(SYMBOLS_PER_WORD):
-                self._weights[i, postcursors + i - k] = h
+        # Reach the furthest cursor of any code, the tail's longest included
+        postcursors = max(params.cursors)
+        if params.phase is not None:
+            last = max(index[-1] for _, index in _windows(params))
+            postcursors = max(postcursors, last + pulse.TAIL_LONGEST)
+
+        # The step's 8 symbols start postcursors into the window
+        self._postcursors = postcursors
+        self._stream_weights = {}
         self._current = postcursors + np.arange(SYMBOLS_PER_WORD)
-        self._window = np.zeros(window, dtype=np.int64)
+        self._window = np.zeros(postcursors + 2 * SYMBOLS_PER_WORD, dtype=np.int64)
         self._sent = False
+
+    def _weights(self):
+        """Weights of the window into the step's 8 symbols at the code in force."""
+        sampling = self._in_force
+        weights = self._stream_weights.get(sampling.phase)
+        if weights is None:
+            if max(sampling.cursors) > self._postcursors:
+                raise ValueError(f"cursor h{max(sampling.cursors)} lies beyond the window's {self._postcursors}")
+            weights = np.zeros((SYMBOLS_PER_WORD, self._window.size))
+            for k, h in sampling.cursors.items():
+                for i in range(SYMBOLS_PER_WORD):
+                    weights[i, self._postcursors + i - k] = h
+            self._stream_weights[sampling.phase] = weights
+        return weights
 
     def send(self, levels):
         """The 8 level indices sent in this step, in time order."""
@@ -382,17 +687,18 @@ class StreamAfe(Afe):
         first = self.cycle * SYMBOLS_PER_WORD + offset
         self._corrupt.append((first, first + count))
 
-    def step(self, codes, cal):
-        """One rx_clk cycle after send(): the six codes and cal driven now, and the 16-bit rx_data word."""
+    def step(self, codes, cal, phase=None):
+        """One rx_clk cycle after send(): the six codes, cal and interpolator code driven now, and the rx_data word."""
         if not self._sent:
             raise RuntimeError("step without the symbols of this cycle")
         self._sent = False
-        return super().step(codes, cal)
+        return super().step(codes, cal, phase)
 
     def _inputs(self, first, cal):
         if cal:
             return self._idle
-        summed = self._weights @ prbs.LEVEL_VOLTS[self._window]
+        sampling = self._in_force
+        summed = self._weights() @ prbs.LEVEL_VOLTS[self._window]
 
         # Mirror the corrupted symbols in their own decisions, in stream order
         self._corrupt = [span for span in self._corrupt if span[1] > first]
@@ -403,8 +709,8 @@ class StreamAfe(Afe):
                 wrong |= (stream >= start) & (stream < stop)
             current = self._window[self._current]
             mirror = prbs.LEVEL_VOLTS[3 - current] - prbs.LEVEL_VOLTS[current]
-            summed = summed + np.where(wrong, self.params.cursors[0] * mirror, 0.0)
-        return pulse.apply_level_map(self.params.level_map, summed)[self._stream_of_position][:, None]
+            summed = summed + np.where(wrong, sampling.cursors[0] * mirror, 0.0)
+        return pulse.apply_level_map(self.params.level_map, summed)[sampling.stream_of_position][:, None]
 
 
 def main(argv=None):

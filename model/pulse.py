@@ -34,12 +34,13 @@ def finite_number(value, name):
     return value
 
 
-def check_cursors(cursors):
+def check_cursors(cursors, at_peak=True):
     """Return the cursors h-2..hN (N at least 8, none missing) as a dict of floats, or raise ValueError.
 
-    The main cursor must be positive and the largest, as it is when the cursors are taken at the pulse peak. The
-    rule sum |h_k| >= |DC - h0| (k not 0, DC the sum of every cursor) is the triangle inequality, so only a
-    non-finite cursor can break it, and such a set is refused.
+    The main cursor must be positive and the largest, as it is when the cursors are taken at the pulse peak. With
+    at_peak false the cursors may be taken up to half a UI off the peak, where a neighbour can exceed h0, so only a
+    positive h0 is required. The rule sum |h_k| >= |DC - h0| (k not 0, DC the sum of every cursor) is the triangle
+    inequality, so only a non-finite cursor can break it, and such a set is refused.
     """
     if not isinstance(cursors, dict):
         raise ValueError(f"cursors must be a dict, got {type(cursors).__name__}")
@@ -56,7 +57,7 @@ def check_cursors(cursors):
     if main <= 0:
         raise ValueError(f"main cursor h0 = {main} is not positive")
     larger = [k for k, v in checked.items() if v > main]
-    if larger:
+    if larger and at_peak:
         raise ValueError(f"cursors {larger} exceed h0 = {main}, so they were not taken at the pulse peak")
     return checked
 
@@ -158,15 +159,15 @@ def tail_shape(last, shortfall, floor=TAIL_FLOOR, longest=TAIL_LONGEST):
     return size * (1 - ratio) / ratio, ratio, sign
 
 
-def extend_tail(cursors, dc, floor=TAIL_FLOOR, longest=TAIL_LONGEST):
+def extend_tail(cursors, dc, floor=TAIL_FLOOR, longest=TAIL_LONGEST, at_peak=True):
     """The cursors with a geometric tail after the last one, so that the whole set adds up to the DC level DC.
 
     Pulse samples add up to the mid-band gain, so the tail must sum to S = DC - sum of the measured cursors. Its
     shape comes from tail_shape. The tail stops at its first cursor below FLOOR or after LONGEST cursors, and the
     rest of S is dropped: DC - sum(result) says how much. A DC level that is not a positive number, or one that
-    needs a tail cursor as large as h0, is refused.
+    needs a tail cursor as large as h0, is refused. at_peak is passed on to check_cursors.
     """
-    cursors = check_cursors(cursors)
+    cursors = check_cursors(cursors, at_peak)
     dc = finite_number(dc, "DC gain")
     if dc <= 0:
         raise ValueError(f"DC gain {dc} is not positive")
@@ -178,7 +179,7 @@ def extend_tail(cursors, dc, floor=TAIL_FLOOR, longest=TAIL_LONGEST):
         raise ValueError(f"DC gain {dc} needs a tail from h{last + 1} = {tail[0]:.4g}, not below h0 = {cursors[0]:.4g}")
     extended = dict(cursors)
     extended.update({last + 1 + n: value for n, value in enumerate(tail)})
-    return check_cursors(extended)
+    return check_cursors(extended, at_peak)
 
 
 def fit_level_map_samples(x, v, dc):

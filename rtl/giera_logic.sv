@@ -12,7 +12,8 @@ module giera_logic (
     output logic        word_valid,
     output logic [41:0] dac_code,
     output logic        cal,
-    output logic [31:0] gen_word
+    output logic [31:0] gen_word,
+    output logic [63:0] pi_sel
 );
 
   logic        rx_rst_n;
@@ -37,6 +38,8 @@ module giera_logic (
   logic [ 7:0] train_limit;
   logic [ 7:0] lock_limit;
   logic        error_clear;
+  logic [ 6:0] phase_target;
+  logic [ 6:0] phase_in_use;
 
   logic [41:0] codes;
   logic        train_cal;
@@ -132,7 +135,9 @@ module giera_logic (
       .scan_low      (scan_low),
       .scan_high     (scan_high),
       .scan_valid    (scan_valid),
-      .codes_in_use  (dac_code)
+      .codes_in_use  (dac_code),
+      .phase_target  (phase_target),
+      .phase_in_use  (phase_in_use)
   );
 
   sequencer trainer (
@@ -186,6 +191,15 @@ module giera_logic (
       .enable(gen_enable),
       .prbs15(gen_prbs15),
       .word  (gen_word)
+  );
+
+  // Step the interpolator towards the PHASE target, one code a cycle
+  phase_stepper phase_step (
+      .clk   (clk125),
+      .rst_n (core_rst_n),
+      .target(phase_target),
+      .code  (phase_in_use),
+      .pi_sel(pi_sel)
   );
 
   // Register every output towards the lane and the host

@@ -31,7 +31,9 @@ module registers (
     input  logic [ 6:0] scan_low,
     input  logic [ 6:0] scan_high,
     input  logic        scan_valid,
-    input  logic [41:0] codes_in_use
+    input  logic [41:0] codes_in_use,
+    output logic [ 6:0] phase_target,
+    input  logic [ 6:0] phase_in_use
 );
 
   localparam logic [4:0] ADDR_CTRL = 5'h00;
@@ -41,6 +43,7 @@ module registers (
   localparam logic [4:0] ADDR_SCAN = 5'h04;
   localparam logic [4:0] ADDR_CODE0 = 5'h05;
   localparam logic [4:0] ADDR_TIMEOUT = 5'h0B;
+  localparam logic [4:0] ADDR_PHASE = 5'h0C;
 
   localparam logic [2:0] STATE_IDLE = 3'd7;
   localparam logic [31:0] TIMEOUT_RESET = {8'd32, 8'd80, 8'd64, 8'd8};
@@ -69,6 +72,7 @@ module registers (
       gen_prbs15     <= 1'b0;
       override_codes <= {6{7'd64}};
       timeout        <= TIMEOUT_RESET;
+      phase_target   <= 7'd0;
     end else begin
       start      <= ctrl_write && reg_wdata[0];
       scan_start <= ctrl_write && reg_wdata[3];
@@ -84,6 +88,7 @@ module registers (
         if (reg_we && reg_addr == ADDR_CODE0 + 5'(i)) override_codes[7*i+:7] <= reg_wdata[6:0];
       end
       if (reg_we && reg_addr == ADDR_TIMEOUT) timeout <= reg_wdata;
+      if (reg_we && reg_addr == ADDR_PHASE) phase_target <= reg_wdata[6:0];
     end
   end
 
@@ -116,6 +121,10 @@ module registers (
         end
       end
       ADDR_TIMEOUT: reg_rdata = timeout;
+      ADDR_PHASE: begin
+        reg_rdata[6:0]  = phase_target;
+        reg_rdata[14:8] = phase_in_use;
+      end
       default: ;
     endcase
   end

@@ -12,13 +12,13 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.types import LogicArray
 from scipy.optimize import brentq
 
-from model import prbs
+from model import afe as afe_model, prbs
 from model.afe import Afe, AfeParams, StreamAfe
 from tb import harness
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES_ENV = "GIERA_LOGIC_CASES"
-OUTPUTS = ("reg_rdata", "clk125", "word", "word_valid", "dac_code", "cal", "gen_word")
+OUTPUTS = ("reg_rdata", "clk125", "word", "word_valid", "dac_code", "cal", "gen_word", "pi_sel")
 
 # Slicer offset and decision noise that the model states
 OFFSET_SIGMA_V = 0.030
@@ -279,10 +279,12 @@ async def outer_level_300mv_ff(dut):
     adjacent level medians."""
     params = lane_params("ff", 106)
 
-    # Solve the gain for the outer level median
+    # Solve the gain for the outer level median at the code that the host writes into PHASE
+    phase = afe_model.peak_code(params) if params.phase is not None else None
+
     def outer_error(gain):
         level_map = dict(params.level_map, gain=gain)
-        return level_medians(Afe(dataclasses.replace(params, level_map=level_map)))[3] - OUTER_LEVEL_V
+        return level_medians(Afe(dataclasses.replace(params, level_map=level_map), phase=phase))[3] - OUTER_LEVEL_V
 
     gain = brentq(outer_error, 0.5 * params.level_map["gain"], 3.0 * params.level_map["gain"], xtol=1e-9)
     params = dataclasses.replace(params, level_map=dict(params.level_map, gain=gain))
@@ -343,7 +345,7 @@ async def margin_scan_at_latency_plus_two(dut):
 # Registers
 
 RESET_VALUES = {harness.CTRL: 0, harness.STATUS: 0, harness.LOCKTIME: 0, harness.ERRCNT: 0, harness.SCAN: 0,
-                harness.TIMEOUT: harness.timeout_word()}
+                harness.TIMEOUT: harness.timeout_word(), harness.PHASE: 0}
 RESET_VALUES.update({harness.CODE0 + i: 64 for i in range(harness.SLICERS)})
 
 
@@ -390,7 +392,7 @@ async def registers(dut):
     await harness.write_register(dut, harness.STATUS, 0xFFFFFFFF)
     status = harness.decode_status(await harness.read_register(dut, harness.STATUS))
     assert status["timeouts"] == [] and status["unreachable"] == [] and not status["scan_done"], status
-    for address in (0x0C, 0x15, 0x1F):
+    for address in (0x0D, 0x15, 0x1F):
         await harness.write_register(dut, address, 0xFFFFFFFF)
         assert await harness.read_register(dut, address) == 0
 
@@ -420,6 +422,215 @@ async def registers(dut):
     status = harness.decode_status(await harness.read_register(dut, harness.STATUS))
     assert status["state"] != "IDLE", status
     assert await harness.read_register(dut, harness.LOCKTIME) > held
+
+
+# Interpolator stepper
+
+PHASE_SEED = 121
+PHASE_RANDOM_WRITES = 48
+PHASE_US = 80
+
+# Scripted targets: a move down through the wrap, 120 -> 5 and 3 -> 125 across it, half turns with and without the
+# wrap, the code in use, and writes during a move. A wait of None waits for the arrival.
+PHASE_SCRIPT = ((120, None), (5, None), (3, None), (125, None), (61, None), (125, None), (125, None), (40, 5),
+                (90, 3), (10, 0), (74, None), (74, 2), (20, 9), (100, None), (36, None))
+
+
+def phase_steps(code, target):
+    """Signed steps from code to target the shorter way round, +64 for a half turn."""
+    up = (target - code) % harness.PHASE_CODES
+    return up if up <= harness.PHASE_CODES // 2 else up - harness.PHASE_CODES
+
+
+class PhaseMonitor:
+    """The code of pi_sel and any PHASE write at every rising edge of clk125, read after the edge."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.codes = []
+        self.writes = {}
+        self.errors = []
+
+    async def run(self):
+        previous = None
+        while True:
+            await RisingEdge(self.dut.clk125)
+            await ReadOnly()
+            edge = len(self.codes)
+            try:
+                code = harness.phase_code(harness.known(self.dut.pi_sel.value, "pi_sel"))
+            except ValueError as error:
+                self.errors.append(f"clk125 edge {edge}: {error}")
+                code = None
+            if code is not None and previous is not None and abs(phase_steps(previous, code)) > 1:
+                self.errors.append(f"clk125 edge {edge}: pi_sel moved from code {previous} to {code}")
+            self.codes.append(code)
+            previous = code
+
+            # Writes are set up on the falling edge before, so the port still holds them
+            if int(self.dut.reg_we.value) and int(self.dut.reg_addr.value) == harness.PHASE:
+                self.writes[edge] = int(self.dut.reg_wdata.value) & (harness.PHASE_CODES - 1)
+
+    def check(self):
+        assert not self.errors, f"{len(self.errors)} pi_sel faults, first {self.errors[0]}"
+
+
+async def check_phase_read(dut, monitor, target):
+    value = await harness.read_register(dut, harness.PHASE)
+    code = monitor.codes[-1]
+    assert value == target | code << 8, f"PHASE reads {value:#x} with target {target} and code {code} in use"
+    return code
+
+
+def check_phase_moves(monitor):
+    """Every code after a write follows the shorter way to the target, one step a cycle, and then holds.
+
+    Returns the counts of writes that arrived and of writes that a later write cut short.
+    """
+    edges = sorted(monitor.writes)
+    assert edges, "no PHASE write seen"
+    before = set(monitor.codes[:edges[0] + 1])
+    assert before == {0}, f"codes {sorted(before)} before the first write"
+    arrived = cut = 0
+    for index, edge in enumerate(edges):
+        end = edges[index + 1] if index + 1 < len(edges) else len(monitor.codes) - 1
+        target = monitor.writes[edge]
+        start = monitor.codes[edge]
+        steps = phase_steps(start, target)
+        sign = 1 if steps > 0 else -1
+        for k in range(1, end - edge + 1):
+            expected = (start + sign * min(k, abs(steps))) % harness.PHASE_CODES
+            assert monitor.codes[edge + k] == expected, (
+                f"write of {target} at edge {edge} from code {start}: code {monitor.codes[edge + k]} {k} cycles "
+                f"later, expected {expected}")
+        if end - edge >= abs(steps):
+            arrived += 1
+        else:
+            cut += 1
+    return arrived, cut
+
+
+async def move_phase(dut, monitor, target, wait, value=None):
+    """Write a target and wait the given cycles, or until the code arrives and a cycle more."""
+    if value is None:
+        await harness.set_phase(dut, target)
+    else:
+        await harness.write_register(dut, harness.PHASE, value)
+    edge = max(monitor.writes)
+    assert monitor.writes[edge] == target, f"PHASE write of {target} seen as {monitor.writes[edge]}"
+    start = monitor.codes[edge]
+    steps = phase_steps(start, target)
+    arrive = wait is None or wait >= abs(steps)
+    for _ in range(abs(steps) + 1 if wait is None else wait):
+        await RisingEdge(dut.clk125)
+    monitor.check()
+    code = await check_phase_read(dut, monitor, target)
+    if arrive:
+        assert code == target, f"code {code} {len(monitor.codes) - 1 - edge} cycles after a write of {target}"
+    return start, steps
+
+
+@cocotb.test(timeout_time=PHASE_US, timeout_unit="us")
+async def phase_stepping(dut):
+    """pi_sel stays on the select map and moves at most one code a clk125 cycle, the shorter way round, through
+    scripted moves across the wrap and by half a turn and seeded random PHASE writes, some cut short; PHASE reads
+    back the target and the code in use."""
+    harness.idle_inputs(dut)
+    dut.rst_n.value = 0
+    dut.rx_data.value = 0
+    Clock(dut.rx_clk, harness.RX_PERIOD_NS, unit="ns").start()
+    for _ in range(8):
+        await RisingEdge(dut.rx_clk)
+    await Timer(1, unit="ns")
+    assert harness.known(dut.pi_sel.value, "pi_sel") == 0, "pi_sel is not 0 in reset"
+
+    # Watch from before the release
+    monitor = PhaseMonitor(dut)
+    cocotb.start_soon(monitor.run())
+    await harness.reset(dut)
+    monitor.check()
+    assert await harness.read_register(dut, harness.PHASE) == 0
+
+    # Scripted moves, then one with the upper bits of the write set
+    writes = []
+    for target, wait in PHASE_SCRIPT:
+        writes.append(await move_phase(dut, monitor, target, wait))
+    writes.append(await move_phase(dut, monitor, 77, None, value=0xFFFFFF80 | 77))
+
+    # Seeded random targets, waits and reads during the move
+    rng = random.Random(PHASE_SEED)
+    for _ in range(PHASE_RANDOM_WRITES):
+        code = monitor.codes[-1]
+        choice = rng.random()
+        if choice < 0.1:
+            target, wait = code, rng.randrange(1, 4)
+        else:
+            target = rng.randrange(harness.PHASE_CODES)
+            steps = abs(phase_steps(code, target))
+            wait = rng.randrange(steps) if choice < 0.45 and steps > 1 else None
+        writes.append(await move_phase(dut, monitor, target, wait))
+    for _ in range(4):
+        await RisingEdge(dut.clk125)
+    monitor.check()
+
+    # Every move against the shorter way, from the monitor's own record
+    assert len(monitor.writes) == len(writes), f"{len(monitor.writes)} PHASE writes seen, {len(writes)} made"
+    arrived, cut = check_phase_moves(monitor)
+    wraps = sum(1 for start, steps in writes if not 0 <= start + steps < harness.PHASE_CODES)
+    half_turns = sum(1 for _, steps in writes if steps == harness.PHASE_CODES // 2)
+    still = sum(1 for _, steps in writes if steps == 0)
+    dut._log.info(f"PHASE: {len(writes)} writes, {arrived} arrived, {cut} cut short, {wraps} across the wrap, "
+                  f"{half_turns} half turns, {still} of the code in use, {len(monitor.codes)} clk125 cycles watched")
+    assert cut >= 5 and wraps >= 5 and half_turns >= 2 and still >= 2, (arrived, cut, wraps, half_turns, still)
+
+
+# Host codes against the model's table: a table code, one between table codes, one past the last table code
+# towards the wrap, and the code nearest the peak again
+HOST_PHASES = (40, 45, 125, None)
+
+
+def table_instant(params, code):
+    """The even half's instant at CODE, read from the table's two neighbouring entries by hand."""
+    codes = params.phase["codes"] + [harness.PHASE_CODES]
+    instants = params.phase["instants_s"] + [params.phase["instants_s"][0] + afe_model.PERIOD]
+    below = max(index for index, entry in enumerate(codes) if entry <= code)
+    if codes[below] == code:
+        return instants[below]
+    share = (code - codes[below]) / (codes[below + 1] - codes[below])
+    return instants[below] + share * (instants[below + 1] - instants[below])
+
+
+@cocotb.test(timeout_time=TRAIN_US, timeout_unit="us")
+async def phase_from_host(dut):
+    """The host's PHASE code reaches the model through pi_sel: after each write the code arrives a step a cycle,
+    and the model then samples at the table's instant of that code, with that code's cursors and pair order."""
+    params = corner_params("tt")
+    assert params.phase is not None, "the tt case carries no phase table"
+    lane = started_lane(dut, params)
+    _, result = await trained(dut, params, 1, lane=lane)
+    check_locked(result)
+    peak = afe_model.peak_code(params)
+    assert result["phase"] == peak, f"trained at code {result['phase']}, the peak's code is {peak}"
+
+    for target in HOST_PHASES:
+        target = peak if target is None else target
+        code = harness.phase_code(harness.known(dut.pi_sel.value, "pi_sel"))
+        await harness.set_phase(dut, target)
+        await wait_cycles(dut, abs(phase_steps(code, target)) + 1)
+        assert harness.phase_code(harness.known(dut.pi_sel.value, "pi_sel")) == target
+
+        # The model takes the code after its latency in rx_clk cycles
+        for _ in range(params.latency_cycles + 1):
+            await RisingEdge(dut.rx_clk)
+        model = lane.afe
+        assert model.phase_in_force == target, f"model at code {model.phase_in_force}, PHASE {target}"
+        expected = table_instant(params, target)
+        assert abs(model.instant_in_force - expected) < 1e-15, (
+            f"code {target}: the model samples at {model.instant_in_force:.6e} s, the table gives {expected:.6e} s")
+        assert model.cursors_in_force == afe_model.cursors_at(params, target)
+        assert model.order_in_force == afe_model.order_at(params, target)
+        dut._log.info(f"PHASE {target}: the model samples {expected * 1e12:.2f} ps after the launch, h0 "
+                      f"{model.cursors_in_force[0]:.4f}, {model.order_in_force}")
 
 
 # Injected symbol errors

@@ -7,7 +7,7 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from model.afe import Afe, AfeParams
+from model.afe import Afe, AfeParams, peak_code
 from tb import harness, trace_csv
 
 CONFIG_ENV = "GIERA_TRACE_CONFIG"
@@ -17,8 +17,11 @@ RESET_RX_CYCLES = 16
 SIMULATION_US = 1000
 
 
-async def reset_and_trace(dut):
-    """Reset, then sample STATUS and dac_code after every clk125 edge until locked or FAILED."""
+async def reset_and_trace(dut, phase=None):
+    """Reset, then sample STATUS and dac_code after every clk125 edge until locked or FAILED.
+
+    With PHASE, the host writes that interpolator code first, and the trace starts in the cycle after the write.
+    """
     dut.rst_n.value = 0
     harness.idle_inputs(dut)
     for _ in range(RESET_RX_CYCLES):
@@ -32,9 +35,17 @@ async def reset_and_trace(dut):
     await FallingEdge(dut.rx_clk)
     dut.rst_n.value = 1
 
+    # The registers take writes from the third edge after release, so the trace starts after the PHASE write
     rows = []
-    for cycle in range(1, bound + 1):
+    cycle = 0
+    if phase is not None:
+        for _ in range(harness.RELEASE_CYCLES):
+            await RisingEdge(dut.clk125)
+        await write_phase(dut, phase)
+        cycle = harness.RELEASE_CYCLES + 2
+    while cycle < bound:
         await RisingEdge(dut.clk125)
+        cycle += 1
         await ReadOnly()
         status = harness.decode_status(harness.known(dut.reg_rdata.value, "STATUS"))
         codes = harness.split_codes(harness.known(dut.dac_code.value, "dac_code"))
@@ -42,6 +53,19 @@ async def reset_and_trace(dut):
         if status["locked"] or status["state"] == "FAILED":
             return rows, status
     return rows, status
+
+
+async def write_phase(dut, code):
+    """Drive a PHASE write for one clk125 cycle from the falling edge, then point the port back at STATUS, two
+    rising edges later."""
+    await FallingEdge(dut.clk125)
+    dut.reg_addr.value = harness.PHASE
+    dut.reg_wdata.value = code
+    dut.reg_we.value = 1
+    await FallingEdge(dut.clk125)
+    dut.reg_we.value = 0
+    dut.reg_addr.value = harness.STATUS
+    await RisingEdge(dut.clk125)
 
 
 @cocotb.test(timeout_time=SIMULATION_US, timeout_unit="us")
@@ -54,7 +78,8 @@ async def trace_and_scan(dut):
     header = config["header"]
 
     # Training
-    rows, status = await reset_and_trace(dut)
+    phase = peak_code(params) if params.phase is not None else None
+    rows, status = await reset_and_trace(dut, phase)
     trace_csv.write_trace(config["trace"], header, rows)
     dut._log.info(f"trace: {len(rows)} cycles traced, ending in {status['state']}")
     assert status["locked"], f"training ended in {status['state']} after {len(rows)} cycles, not locked"

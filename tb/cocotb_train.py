@@ -20,7 +20,7 @@ async def train_once(dut):
     afe = Afe(params, pattern=config["pattern"], seed=config["seed"])
 
     result = await harness.train(dut, afe, rx_delay_ns=config["rx_delay_ns"],
-                                 prbs15=config["pattern"] == "prbs15")
+                                 prbs15=config["pattern"] == "prbs15", phase=config.get("phase"))
 
     # Restart warm from the trained codes, and keep the cold result
     if config.get("warm") and result["locked"]:

@@ -6,7 +6,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from model import prbs
-from model.afe import SYMBOLS_PER_WORD, StreamAfe
+from model.afe import SYMBOLS_PER_WORD, StreamAfe, peak_code
 
 RX_PERIOD_NS = 4
 WORD_NS = 8
@@ -21,6 +21,7 @@ ERRCNT = 0x03
 SCAN = 0x04
 CODE0 = 0x05
 TIMEOUT = 0x0B
+PHASE = 0x0C
 
 # CTRL fields
 CTRL_START = 1 << 0
@@ -78,6 +79,36 @@ def timeout_word(code_wait=8, settle=64, train_limit=80, lock_limit=32):
     return code_wait | settle << 8 | train_limit << 16 | lock_limit << 24
 
 
+PHASE_CODES = 1 << CODE_BITS
+PI_SLICES = 32
+
+
+def phase_select(code):
+    """pi_sel of an interpolator code: slice j's low bit pi_sel[2j] is set for codes j+1 to j+64 and its high bit
+    pi_sel[2j+1] for codes j+33 to j+96, modulo 128."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < PHASE_CODES:
+        raise ValueError(f"interpolator code must be an integer 0..{PHASE_CODES - 1}, got {code!r}")
+    value = 0
+    for j in range(PI_SLICES):
+        if (code - j - 1) % PHASE_CODES < PHASE_CODES // 2:
+            value |= 1 << 2 * j
+        if (code - j - 1 - PI_SLICES) % PHASE_CODES < PHASE_CODES // 2:
+            value |= 1 << 2 * j + 1
+    return value
+
+
+PHASE_OF_SELECT = {phase_select(code): code for code in range(PHASE_CODES)}
+
+
+def phase_code(pi_sel):
+    """Interpolator code of a pi_sel value, raising ValueError for a value that no code gives."""
+    if isinstance(pi_sel, bool) or not isinstance(pi_sel, int) or not 0 <= pi_sel < 1 << 2 * PI_SLICES:
+        raise ValueError(f"pi_sel must be a {2 * PI_SLICES}-bit integer, got {pi_sel!r}")
+    if pi_sel not in PHASE_OF_SELECT:
+        raise ValueError(f"pi_sel {pi_sel:#018x} is no interpolator code")
+    return PHASE_OF_SELECT[pi_sel]
+
+
 GEN_SYMBOLS = 16
 STEP_SYMBOLS = SYMBOLS_PER_WORD
 
@@ -101,9 +132,10 @@ def sent_levels(dut):
 
 
 class Lane:
-    """rx_clk and rx_data from an Afe, which sees the codes and cal the logic drives.
+    """rx_clk and rx_data from an Afe, which sees the codes, cal and interpolator selects that the logic drives.
 
-    A StreamAfe in place of the Afe is sent the symbols of gen_word every cycle.
+    A StreamAfe in place of the Afe is sent the symbols of gen_word every cycle. A model without a phase table
+    samples at its pulse peak whatever the selects, but the selects must still be a code of the slice map.
     """
 
     def __init__(self, dut, afe, delay_ns=0.5):
@@ -129,9 +161,11 @@ class Lane:
             await Timer(self.delay_ns, unit="ns")
             codes = split_codes(known(self.dut.dac_code.value, "dac_code"))
             cal = known(self.dut.cal.value, "cal")
+            phase = phase_code(known(self.dut.pi_sel.value, "pi_sel"))
             if isinstance(self.afe, StreamAfe):
                 self.afe.send(sent_levels(self.dut))
-            self.dut.rx_data.value = self.afe.step(codes, cal)
+            phase = phase if self.afe.params.phase is not None else None
+            self.dut.rx_data.value = self.afe.step(codes, cal, phase=phase)
             self.cycles += 1
 
 
@@ -151,6 +185,13 @@ async def read_register(dut, address):
     dut.reg_addr.value = address
     await Timer(1, unit="ns")
     return known(dut.reg_rdata.value, f"register {address:#04x}")
+
+
+async def set_phase(dut, code):
+    """Write the interpolator's target code to PHASE."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < PHASE_CODES:
+        raise ValueError(f"interpolator code must be an integer 0..{PHASE_CODES - 1}, got {code!r}")
+    await write_register(dut, PHASE, code)
 
 
 def idle_inputs(dut):
@@ -181,6 +222,8 @@ async def read_result(dut):
     result["codes"] = [await read_register(dut, CODE0 + i) for i in range(SLICERS)]
     result["locktime"] = await read_register(dut, LOCKTIME)
     result["errcnt"] = await read_register(dut, ERRCNT)
+    result["phase"] = await read_register(dut, PHASE) >> 8 & 0x7F
+    result["pi_sel"] = known(dut.pi_sel.value, "pi_sel")
     result["lock_cycles"] = result["locktime"] if result["locked"] else None
     return result
 
@@ -206,16 +249,22 @@ def cycle_bound(timeout):
     return settle + 16 * (2 * train_limit + lock_limit) + 64
 
 
-async def train(dut, afe, rx_delay_ns=0.5, prbs15=False, timeout=None, lane=None, ctrl_bits=0):
+async def train(dut, afe, rx_delay_ns=0.5, prbs15=False, timeout=None, lane=None, ctrl_bits=0, phase=None):
     """Reset, train to lock or FAILED, and return the result.
 
+    With a PHASE code given, it is written first, so that the code moves while the lane settles. A model with a
+    phase table and no code given gets the code nearest its pulse peak, as the lane and model benches choose it.
     With a TIMEOUT value given, it is written after reset and training restarts under it. ctrl_bits are set in
     every CTRL write.
     """
+    if phase is None and afe.params.phase is not None:
+        phase = peak_code(afe.params)
     if lane is None:
         lane = Lane(dut, afe, rx_delay_ns)
         lane.start()
     await reset(dut)
+    if phase is not None:
+        await set_phase(dut, phase)
 
     # Mode and limits, then a restart when the limits changed
     ctrl = (CTRL_PRBS15 if prbs15 else 0) | ctrl_bits
@@ -270,3 +319,4 @@ async def margin_scan(dut, slicer):
     if not scan >> 16 & 1:
         raise RuntimeError(f"margin scan of slicer {slicer} done without a valid result ({scan:#x})")
     return scan & 0x7F, scan >> 8 & 0x7F
+

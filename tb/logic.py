@@ -34,6 +34,8 @@ CASES = (
     ("margin_scan_at_latency", "scan_latency"),
     ("margin_scan_at_latency_plus_two", "scan_late"),
     ("registers", "registers"),
+    ("phase_stepping", "phase_step"),
+    ("phase_from_host", "phase_host"),
     ("symbol_errors_counted", "errors_counted"),
     ("error_count_saturates", "errors_saturate"),
     ("reset_in_settle", "reset_settle"),

@@ -21,7 +21,8 @@ TOPLEVEL = "giera_logic"
 TEST_MODULE = "tb.cocotb_train"
 CONFIG_ENV = "GIERA_TRAIN_CONFIG"
 PATTERNS = ("prbs7", "prbs15")
-RESULT_KEYS = ("codes", "lock_cycles", "lock_us", "locked", "state", "timeouts", "unreachable", "order")
+RESULT_KEYS = ("codes", "lock_cycles", "lock_us", "locked", "state", "timeouts", "unreachable", "order", "phase",
+               "pi_sel")
 
 
 def rtl_sources():
@@ -61,6 +62,8 @@ def check_result(raw):
         unreachable = raw["unreachable"]
         order = raw["order"]
         lock_cycles = raw["lock_cycles"]
+        phase = raw["phase"]
+        pi_sel = raw["pi_sel"]
     except KeyError as error:
         raise RuntimeError(f"training result misses {error}") from error
 
@@ -84,6 +87,14 @@ def check_result(raw):
             raise RuntimeError(f"locked training result has bad lock_cycles {lock_cycles!r}")
     elif lock_cycles is not None:
         raise RuntimeError(f"unlocked training result has lock_cycles {lock_cycles!r}")
+    if isinstance(pi_sel, bool) or not isinstance(pi_sel, int):
+        raise RuntimeError(f"training result has bad pi_sel {pi_sel!r}")
+    try:
+        in_use = harness.phase_code(pi_sel)
+    except ValueError as error:
+        raise RuntimeError(f"training result's pi_sel is off the slice map: {error}") from error
+    if isinstance(phase, bool) or not isinstance(phase, int) or phase != in_use:
+        raise RuntimeError(f"training result's PHASE code {phase!r} is not pi_sel's code {in_use}")
     if not locked and state != "FAILED":
         raise RuntimeError(f"training ended neither locked nor FAILED, in {state}")
 
@@ -104,6 +115,8 @@ def check_result(raw):
         "timeouts": timeouts,
         "unreachable": unreachable,
         "order": order,
+        "phase": phase,
+        "pi_sel": pi_sel,
     }
 
 
@@ -162,12 +175,16 @@ def simulate(runner, folder, test_module, extra_env=None, seed=1, name="sim"):
     return results_xml
 
 
-def train(params, folder, seed=1, offsets_v=None, noise_v=None, pattern="prbs7", rx_delay_ns=0.5, warm=False):
+def train(params, folder, seed=1, offsets_v=None, noise_v=None, pattern="prbs7", rx_delay_ns=0.5, warm=False,
+          phase=None):
     """Train the RTL on the model in Icarus and return the result.
 
-    With warm, a locked training is followed by a warm restart, whose lock cycles, lock time and codes are
-    returned as warm_lock_cycles, warm_lock_us and warm_codes.
+    With PHASE, the host writes that interpolator code into PHASE after reset. With warm, a locked training is
+    followed by a warm restart, whose lock cycles, lock time and codes are returned as warm_lock_cycles,
+    warm_lock_us and warm_codes.
     """
+    if phase is not None and (isinstance(phase, bool) or not isinstance(phase, int) or not 0 <= phase < 128):
+        raise ValueError(f"phase must be a code 0..127, got {phase!r}")
     if pattern not in PATTERNS:
         raise ValueError(f"pattern must be one of {PATTERNS}, got {pattern!r}")
     if isinstance(seed, bool) or not isinstance(seed, int):
@@ -184,7 +201,7 @@ def train(params, folder, seed=1, offsets_v=None, noise_v=None, pattern="prbs7",
     result_path.unlink(missing_ok=True)
     params.to_json(params_path)
     config = {"params": str(params_path), "result": str(result_path), "seed": seed, "pattern": pattern,
-              "rx_delay_ns": rx_delay_ns, "warm": bool(warm)}
+              "rx_delay_ns": rx_delay_ns, "warm": bool(warm), "phase": phase}
     config_path.write_text(json.dumps(config, indent=2) + "\n")
 
     runner = build(folder)
@@ -195,6 +212,7 @@ def train(params, folder, seed=1, offsets_v=None, noise_v=None, pattern="prbs7",
     result = read_result(result_path)
     lock = f"locked in {result['lock_cycles']} cycles" if result["locked"] else "not locked"
     print(f"train: {result['state']}, {lock}, lock_us {result['lock_us']:.3f}, codes {result['codes']}, "
+          f"interpolator code {result['phase']}, "
           f"order {result['order']}, timeouts {result['timeouts']}, unreachable {result['unreachable']}, "
           f"{time.monotonic() - started:.1f} s", flush=True)
     return result

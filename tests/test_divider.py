@@ -1,7 +1,9 @@
 """Divider ratio and skew tests"""
 
+import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -183,3 +185,19 @@ def test_missing_and_garbled_records(tmp_path, time, clock, quadrature_pair):
     assert result.returncode != 0
     assert "flat" in result.stderr
     assert "ratio =" not in result.stdout
+
+
+def test_deck_cells_are_fixtures_that_make_builds():
+    print("every subcircuit of the divider deck is cml_div or a fixture of cml_div.toml, and make netlists builds each")
+    with open(ROOT / "signoff" / "cml_div.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    fixtures = set()
+    for path in config["spice"]["include"]:
+        match = re.fullmatch(r"build/netlists/(\w+)\.spice", path)
+        assert match, f"{path} is not a netlist that make builds"
+        fixtures.add(match[1])
+    built = re.search(r"^CELLS := (.*)$", (ROOT / "Makefile").read_text(), re.M)[1].split()
+    assert fixtures <= set(built), f"make netlists does not build {sorted(fixtures - set(built))}"
+    deck = (ROOT / "benches" / "divider.sp").read_text()
+    used = {line.split()[-1] for line in deck.splitlines() if line[:1].lower() == "x"}
+    assert used == fixtures | set(config["library"]["cells"])

@@ -16,17 +16,21 @@ def instances(text):
 
 
 def test_front_end_keeps_the_analog_path_and_drops_the_digital_cells():
-    print("rx_front keeps term, bias, ctle, divider, buffers, DACs and slicers, and no digital cell")
+    print("rx_front keeps term, bias, ctle, divider, interpolator, buffer, DACs and slicers, and no digital cell")
     text = lanedeck.front_end_subckt(LANE, "tt")
     found = instances(text)
-    for name in ("xterm_data", "xterm_clock", "xbias", "xctle", "xdiv", "xckbuf_i", "xckbuf_q", "xckload",
+    for name in ("xterm_data", "xterm_clock", "xbias", "xctle", "xdiv", "xpi", "xckbuf",
                  "xdac_e_lo", "xdac_o_hi", "xsl_e_mid", "xsl_o_lo"):
         assert name in found
+    print("the interpolator's instance, written over three lines in rx_lane, is one line with its 64 selects")
+    assert found["xpi"][1:5] == ["ip", "in", "qp", "qn"] and found["xpi"][5] == "pi_sel63"
+    assert found["xpi"][68:] == ["pi_sel0", "ib", "pp", "pn", "avdd", "vss", "phase_interp"]
     assert not [name for name, tokens in found.items() if tokens[-1] in lanedeck.FRONT_END_OMITTED]
     header = next(line for line in text.splitlines() if line.startswith(".subckt")).split()
     assert header[:2] == [".subckt", "rx_front"]
     assert "dvdd" not in header and "rx_clk" not in header and not any(p.startswith("rx_data") for p in header)
-    assert header[-2:] == ["avdd", "vss"] and len(header) == 2 + 6 + 42 + 2
+    assert header[-2:] == ["avdd", "vss"] and len(header) == 2 + 6 + 42 + 64 + 2
+    assert header[50] == "pi_sel63" and header[113] == "pi_sel0"
 
 
 def test_front_end_loads_follow_the_corner():
@@ -49,7 +53,8 @@ def test_front_end_rejects_an_unknown_corner_and_a_missing_lane():
 
 def test_front_end_rejects_a_kept_cell_on_dvdd():
     print("a kept instance that still needs dvdd cannot go into rx_front")
-    broken = LANE.replace("xckload ck_q ck_qb avdd vss ckload", "xckload ck_q ck_qb dvdd vss ckload")
+    broken = LANE.replace("xckbuf pp pn ck_e ck_o ib avdd vss ckbuf", "xckbuf pp pn ck_e ck_o ib dvdd vss ckbuf")
+    assert broken != LANE
     with pytest.raises(ValueError):
         lanedeck.front_end_subckt(broken, "tt")
 
@@ -58,13 +63,30 @@ def test_whole_lane_deck_unchanged_without_front_end(tmp_path):
     def driver(_cm):
         return ["vdrv_p drv_p 0 0", "vdrv_n drv_n 0 0"]
     codes = {name: 64 for name in lanedeck.CODE_NAMES}
-    whole = lanedeck.deck("t", "h.spice", "n.spice", ROOT, driver, codes, 0.0, [])
+    whole = lanedeck.deck("t", "h.spice", "n.spice", ROOT, driver, codes, 0, 0.0, [])
     assert "rx_lane.spice" in whole and " rx_lane" in whole and "vdvdd dvdd" in whole and "cload0 " in whole
     path = tmp_path / "rx_front.spice"
-    front = lanedeck.deck("t", "h.spice", "n.spice", ROOT, driver, codes, 0.0, [], front_end=path)
+    front = lanedeck.deck("t", "h.spice", "n.spice", ROOT, driver, codes, 0, 0.0, [], front_end=path)
     assert str(path) in front and front.rstrip().endswith(".end")
     assert "rx_lane" not in front and "dvdd" not in front and "rx_data" not in front
     assert " avdd 0 rx_front" in front
+
+
+def test_lane_deck_ties_each_select_to_its_pin():
+    def driver(_cm):
+        return ["vdrv_p drv_p 0 0", "vdrv_n drv_n 0 0"]
+    codes = {name: 64 for name in lanedeck.CODE_NAMES}
+    print("pi_sel bit 0 and bit 62 set: the last and the second select pins go to the code rail")
+    text = lanedeck.deck("t", "h.spice", "n.spice", ROOT, driver, codes, 1 | 1 << 62, 0.0, [])
+    instance = " ".join(line.lstrip("+") for line in text.splitlines()
+                        if line.startswith("xlane") or line.startswith("+")).split()
+    selects = instance[7 + 42 + 16:7 + 42 + 16 + 64]
+    assert selects[0] == "0" and selects[1] == "code_hi" and selects[63] == "code_hi"
+    assert selects.count("code_hi") == 2 and instance[-5:] == ["rx_clk", "avdd", "dvdd", "0", "rx_lane"]
+    print("a select word wider than 64 bits, a negative one and a bool are refused")
+    for bad in (1 << 64, -1, True):
+        with pytest.raises(ValueError):
+            lanedeck.select_nodes(bad)
 
 
 def charge_log(charges):
@@ -79,7 +101,6 @@ def edges(name, *values):
 
 CHARGES = {**edges("ck_e", 1.7e-13, 1.9e-13, 1.8e-13, 1.8e-13), **edges("ck_o", *[9e-14] * 4),
            **edges("slicer_e", *[7.2e-14] * 4), **edges("slicer_o", *[9e-14] * 4),
-           **edges("ckload_ck", *[2.52e-13] * 4), **edges("ckload_ckb", *[1.62e-13] * 4),
            "q_tlo": 3.6e-15, "q_tmid": 1.8e-15, "q_thi": 5.4e-15}
 LOG = charge_log(CHARGES)
 
@@ -107,21 +128,17 @@ def test_digital_load_range_in_either_order(monkeypatch, tmp_path):
 
 
 def test_buffer_loads_add_slicers_to_the_cells():
-    print("the I buffer carries slicers and cells, and each Q load is compared with its own I side")
-    loads = {"ck_e": 100.0, "slicer_e": 40.0, "ck_o": 50.0, "slicer_o": 50.0, "ckload_ck": 140.0,
-             "ckload_ckb": 90.0}
-    in_phase, quadrature, ratio = digital_load.buffer_loads(loads)
-    assert in_phase == pytest.approx({"ck_e": 140.0, "ck_o": 100.0})
-    assert quadrature == pytest.approx({"ck_e": 140.0, "ck_o": 90.0})
-    assert ratio == pytest.approx({"ck_e": 1.0, "ck_o": 0.9})
+    print("the clock buffer carries slicers and cells, each clock its own")
+    loads = {"ck_e": 100.0, "slicer_e": 40.0, "ck_o": 50.0, "slicer_o": 30.0}
+    assert digital_load.buffer_loads(loads) == pytest.approx({"ck_e": 140.0, "ck_o": 80.0})
     with pytest.raises(ValueError):
         digital_load.buffer_loads(dict(loads, ck_e=0.0, slicer_e=0.0))
 
 
 def test_digital_load_missing_or_garbled_charge(monkeypatch, tmp_path):
-    short = {name: value for name, value in CHARGES.items() if name != "q_ckload_ckb_3"}
+    short = {name: value for name, value in CHARGES.items() if name != "q_slicer_o_3"}
     for text in (LOG.replace("q_thi", "x_thi"), LOG.replace("5.40000e-15", "nan"),
-                 LOG.replace("2.52000e-13", "2.52000e-13x"), charge_log(short), ""):
+                 LOG.replace("7.20000e-14", "7.20000e-14x"), charge_log(short), ""):
         monkeypatch.setattr(digital_load.spice, "run", lambda *args, text=text, **kwargs: text)
         with pytest.raises(ValueError):
             digital_load.measure("tt", tmp_path)

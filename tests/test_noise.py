@@ -83,7 +83,7 @@ def test_no_crossing_fails():
 def test_noise_decks_keep_klu_off_and_feed_the_supply_from_vdd():
     codes = [39, 63, 88, 39, 63, 88]
     decks = [noise.ctle_deck("giera CTLE noise nokit", "header.spice", "cells.spice", "/root", codes),
-             noise.clock_deck("giera ckbuf noise nokit", "header.spice", "cells.spice")]
+             noise.clock_deck("giera clock path noise nokit", "header.spice", "cells.spice", ["0"] * 64)]
     print("both decks: a title line, no KLU, avdd from {vdd}, a noise run each")
     for text in decks:
         assert text.splitlines()[0].startswith("giera ")

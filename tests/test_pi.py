@@ -90,8 +90,8 @@ def table_record(phase, duty=None, swing=None, stop=None):
             "pid": pid}
 
 
-def write_record(path, data):
-    names = ["time"] + pi.COLUMNS
+def write_record(path, data, columns=pi.COLUMNS):
+    names = ["time"] + list(columns)
     lines = [" " + "".join(f"{name:<18}" for name in names)]
     for row in zip(*(data[name] for name in names)):
         lines.append(" " + "".join(f"{value: .10e} " for value in row))

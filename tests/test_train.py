@@ -9,9 +9,10 @@ from tb import harness, train
 from tb.cocotb_smoke import nominal_params
 
 LOCKED = {"codes": [38, 63, 89, 38, 63, 89], "lock_cycles": 980, "locked": True, "state": "LOCKED",
-          "timeouts": [], "unreachable": [], "order": "odd_first"}
+          "timeouts": [], "unreachable": [], "order": "odd_first", "phase": 21,
+          "pi_sel": harness.phase_select(21)}
 FAILED = {"codes": [0, 63, 127, 63, 63, 63], "lock_cycles": None, "locked": False, "state": "FAILED",
-          "timeouts": ["OFFSET"], "unreachable": [0, 2], "order": "even_first"}
+          "timeouts": ["OFFSET"], "unreachable": [0, 2], "order": "even_first", "phase": 0, "pi_sel": 0}
 
 
 @pytest.fixture(scope="module")
@@ -30,6 +31,11 @@ def test_lock_us_from_cycles():
     assert train.check_result(dict(LOCKED))["lock_us"] == pytest.approx(7.84)
 
 
+def test_result_keeps_the_interpolator_code_and_selects():
+    result = train.check_result(dict(LOCKED))
+    assert result["phase"] == 21 and result["pi_sel"] == harness.phase_select(21)
+
+
 def test_lock_us_of_failed_is_worst_case():
     assert harness.WORST_TRAIN_CYCLES == 3140
     assert train.check_result(dict(FAILED))["lock_us"] == pytest.approx(25.12)
@@ -46,6 +52,10 @@ def test_lock_us_of_failed_is_worst_case():
     {"timeouts": ["RESET"]},
     {"unreachable": [6]},
     {"order": "even"},
+    {"phase": 22},
+    {"phase": None},
+    {"pi_sel": harness.phase_select(21) ^ 1 << 63},
+    {"pi_sel": True},
 ])
 def test_garbled_locked_result_raises(change):
     with pytest.raises(RuntimeError):
@@ -139,6 +149,16 @@ def test_trains_even_first(folder):
     assert 1030 <= result["lock_cycles"] <= 1070
     assert result["lock_us"] == pytest.approx(result["lock_cycles"] * 0.008)
     assert near_ideal(params, result["codes"]), result["codes"]
+
+
+def test_trains_with_the_host_code_in_phase(folder):
+    print("PHASE written with 100 after reset: the lane trains and the selects end at code 100")
+    params = nominal_params("even_first")
+    result = train.train(params, folder, phase=100)
+    assert result["locked"] and result["phase"] == 100 and result["pi_sel"] == harness.phase_select(100)
+    assert train.train(params, folder)["phase"] == 0
+    with pytest.raises(ValueError):
+        train.train(params, folder, phase=128)
 
 
 def test_trains_odd_first_from_json(folder, tmp_path):

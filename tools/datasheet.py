@@ -74,8 +74,8 @@ LANE_ROWS = (
     ("sampling margin, model at the same codes and instants (mV)", "model_margin_mv"),
     ("avdd power (mW)", "avdd_mw"),
     ("dvdd power (mW)", "dvdd_mw"),
-    ("energy of the analog blocks with clock buffers (pJ/bit)", "energy_pj_bit"),
-    ("Q clock buffer output from I + T/4 (ps)", "buffer_iq_skew_ps"),
+    ("energy of the analog blocks with the interpolator and clock buffer (pJ/bit)", "energy_pj_bit"),
+    ("interpolator code set in PHASE", "phase_code"),
     ("symbol sampling to its rx_data capture edge (ns)", "pipeline_ns"),
 )
 
@@ -84,7 +84,7 @@ MODEL_ROWS = (
     ("pulse cursor h0 at the slicer input", "h0"),
     ("peak-distortion eye (mV)", "pda_eye_mv"),
     ("noise at the slicer input, CTLE, DAC and slicer (mV rms)", "noise_mv"),
-    ("clock jitter, buffer and bench clock (ps rms)", "jitter_ps"),
+    ("clock jitter, interpolator, buffer and bench clock (ps rms)", "jitter_ps"),
     ("statistical eye at 1e-12, smallest (mV)", "stat_eye_mv"),
     ("voltage budget of the smallest eye at 1e-12 (mV)", "budget_eye_mv"),
     ("timing margin of the smallest eye at 1e-12 (UI)", "timing_margin_ui"),

@@ -145,6 +145,21 @@ def last_edges(edges, windows, name):
     return np.array(found)
 
 
+def unwrap(raw, period, codes=None):
+    """Phases modulo PERIOD made continuous from one code to the next, each step within a quarter period.
+
+    CODES names the code of each phase in an error, by default its index.
+    """
+    codes = range(len(raw)) if codes is None else codes
+    steps = wrapped(np.diff(raw), period)
+    large = np.flatnonzero(np.abs(steps) > period / 4)
+    if large.size:
+        index = int(large[0])
+        raise ReadError(f"the phase moves {steps[index] * 1e12:.1f} ps from code {codes[index]} to "
+                        f"{codes[index + 1]}, more than a quarter period either way, so the table does not unwrap")
+    return raw[0] + np.concatenate([[0.0], np.cumsum(steps)])
+
+
 def phase_table(clock_edges, cke_edges, windows):
     """Unwrapped phase of ck_e against the bench clock at codes 0 to 128, and the output period.
 
@@ -158,15 +173,7 @@ def phase_table(clock_edges, cke_edges, windows):
     reference = latest_before(clock_edges, moments[0], "code 0's ck_e edge")
     raw = np.array([delay_from(clock_edges, moment, reference, f"code {code}'s ck_e edge")
                     for code, moment in enumerate(moments)])
-
-    # Unwrap across codes
-    steps = wrapped(np.diff(raw), period)
-    large = np.flatnonzero(np.abs(steps) > period / 4)
-    if large.size:
-        code = int(large[0])
-        raise ReadError(f"the phase moves {steps[code] * 1e12:.1f} ps from code {code} to {code + 1}, more than a "
-                        "quarter period either way, so the table does not unwrap")
-    phase = raw[0] + np.concatenate([[0.0], np.cumsum(steps)])
+    phase = unwrap(raw, period)
 
     # Check that code 128 is code 0 again, one period on
     span = phase[-1] - phase[0]

@@ -16,7 +16,7 @@ from benches.lane import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "giera.limits.toml"
-CELLS = ("bias", "term", "ctle", "thr_dac", "slicer", "ckload", "tspc_div", "demux14", "retime", "therm2gray")
+CELLS = ("bias", "term", "ctle", "thr_dac", "slicer", "tspc_div", "demux14", "retime", "therm2gray")
 PERIOD = 1e-9
 EDGES = 4
 FIRST_EDGE = 4
@@ -27,8 +27,6 @@ CLOCKS = {
     "ck_o": ("vpo", 0.65e-9),
     "slicer_e": ("vse", 0.15e-9),
     "slicer_o": ("vso", 0.65e-9),
-    "ckload_ck": ("vpq", 0.40e-9),
-    "ckload_ckb": ("vpqb", 0.90e-9),
 }
 INPUTS = {"tlo": "vpl", "tmid": "vpm", "thi": "vph"}
 CHARGE = re.compile(r"^(q_\w+)\s*=\s*(\S+)\s+from=", re.M)
@@ -41,18 +39,13 @@ vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {vdd}
 vcode code_hi 0 {vdd}
 
-* 1 GHz clocks with 30 ps edges through 0 V probes, ck_o the complement of ck_e and the Q pair a quarter period
-* later
+* 1 GHz clocks with 30 ps edges through 0 V probes, ck_o the complement of ck_e
 vcke cke 0 pulse(0 {vdd} 0.2n 30p 30p 470p 1n)
 vcko cko 0 pulse(0 {vdd} 0.7n 30p 30p 470p 1n)
-vckq ckq 0 pulse(0 {vdd} 0.45n 30p 30p 470p 1n)
-vckqb ckqb 0 pulse(0 {vdd} 0.95n 30p 30p 470p 1n)
 vpe cke ck_e 0
 vpo cko ck_o 0
 vse cke ck_es 0
 vso cko ck_os 0
-vpq ckq ck_q 0
-vpqb ckqb ck_qb 0
 vdata data 0 pulse(0 {vdd} 0.3n 30p 30p 970p 2n)
 
 * Front end with the pads at the termination's CM
@@ -85,9 +78,6 @@ xm3 dvdd ck_o 0 m8 m9 m10 m11 dvdd 0 demux14
 xm4 dvdd ck_o m12 dvdd 0 retime
 xm5 dvdd ck_o m13 dvdd 0 retime
 xm6 dvdd ck_o m14 dvdd 0 retime
-
-* Q buffer's dummy load
-xckload ck_q ck_qb avdd 0 ckload
 
 * therm2gray inputs
 vtl tl 0 pulse(0 {vdd} 0.3n 30p 30p 470p 1n)
@@ -224,18 +214,16 @@ def measure(corner, folder):
 
 
 def buffer_loads(loads):
-    """The I buffer's load on ck_e and ck_o, the Q buffer's on ck and ckb, and each Q load over its I load."""
-    in_phase = {"ck_e": loads["ck_e"] + loads["slicer_e"], "ck_o": loads["ck_o"] + loads["slicer_o"]}
-    quadrature = {"ck_e": loads["ckload_ck"], "ck_o": loads["ckload_ckb"]}
-    if min(in_phase.values()) <= 0:
-        raise ValueError(f"the I buffer's load must be positive, got {in_phase}")
-    ratio = {name: quadrature[name] / in_phase[name] for name in in_phase}
-    return in_phase, quadrature, ratio
+    """The clock buffer's load on ck_e and ck_o, the digital cells and the slicers together."""
+    total = {"ck_e": loads["ck_e"] + loads["slicer_e"], "ck_o": loads["ck_o"] + loads["slicer_o"]}
+    if min(total.values()) <= 0:
+        raise ValueError(f"the clock buffer's load must be positive, got {total}")
+    return total
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Clock loads of both clock buffers and the input loads of the "
-                                                 "digital cells that the front-end deck leaves out")
+    parser = argparse.ArgumentParser(description="The clock buffer's loads and the input loads of the digital "
+                                                 "cells that the front-end deck leaves out")
     parser.add_argument("--folder", default=str(ROOT / "build" / "digital_load"))
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="one corner, again for more")
     parser.add_argument("--jobs", type=int, default=len(CORNERS))
@@ -254,13 +242,12 @@ def main(argv=None):
             print(f"digital_load: {corner} {name} {found[f'{name}_min']:.1f} to {found[f'{name}_max']:.1f} fF "
                   f"over {EDGES} edges")
 
-    # Print both buffers' loads
-    print("clock buffer loads, slicers and digital cells on I, ckload on Q (fF)")
-    print("corner  I ck_e  I ck_o  Q ck  Q ckb  Q/I ck  Q/I ckb  slicers e  slicers o")
+    # Print the clock buffer's loads
+    print("clock buffer loads, slicers and digital cells (fF)")
+    print("corner    ck_e    ck_o  slicers e  slicers o")
     for corner, found in loads.items():
-        in_phase, quadrature, ratio = buffer_loads(found)
-        print(f"{corner:6} {in_phase['ck_e']:7.1f} {in_phase['ck_o']:7.1f} {quadrature['ck_e']:5.1f} "
-              f"{quadrature['ck_o']:6.1f} {ratio['ck_e']:7.3f} {ratio['ck_o']:8.3f} {found['slicer_e']:10.1f} "
+        total = buffer_loads(found)
+        print(f"{corner:6} {total['ck_e']:7.1f} {total['ck_o']:7.1f} {found['slicer_e']:10.1f} "
               f"{found['slicer_o']:10.1f}")
     return 0
 

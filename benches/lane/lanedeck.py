@@ -8,6 +8,7 @@ CLOCK_AMPLITUDE = 0.4  # open-circuit volts per side, so 400 mV peak differentia
 BOARD_CAP = "100n"
 CODE_NAMES = [f"c{half}_{slicer}" for half in "eo" for slicer in ("lo", "mid", "hi")]
 DATA_BITS = 16
+SELECT_BITS = 64
 LOGIC_INPUT_LOAD = "5f"
 DIVIDER_START = ".ic v(xlane.ip)={0.8 * vdd} v(xlane.in)={0.55 * vdd}"
 
@@ -21,6 +22,13 @@ def code_nodes(codes):
             raise ValueError(f"code {name} = {code} is outside 0..127")
         nodes += ["code_hi" if code >> bit & 1 else "0" for bit in range(6, -1, -1)]
     return nodes
+
+
+def select_nodes(pi_sel):
+    """The 64 interpolator select pins of rx_lane, pi_sel63 first, each tied to the code rail or to ground."""
+    if isinstance(pi_sel, bool) or not isinstance(pi_sel, int) or not 0 <= pi_sel < 1 << SELECT_BITS:
+        raise ValueError(f"pi_sel must be a {SELECT_BITS}-bit integer, got {pi_sel!r}")
+    return ["code_hi" if pi_sel >> bit & 1 else "0" for bit in range(SELECT_BITS - 1, -1, -1)]
 
 
 def clock_source(crossing):
@@ -57,17 +65,21 @@ def front_end_subckt(lane_text, corner):
         raise ValueError(f"no digital cell loads for corner {corner}")
     loads = DIGITAL_LOADS[corner]
 
-    # Split rx_lane into its ports and its instances
-    ports, body, inside = [], [], False
+    # Join continuation lines, then split rx_lane into its ports and its instances
+    logical = []
     for line in lane_text.splitlines():
+        if line.startswith("+") and logical:
+            logical[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            logical.append(line)
+    ports, body, inside = [], [], False
+    for line in logical:
         tokens = line.split()
         if tokens[:2] == [".subckt", "rx_lane"]:
             inside, ports = True, tokens[2:]
         elif tokens[:2] == [".ends", "rx_lane"]:
             inside = False
-        elif inside and tokens and tokens[0] == "+" and not body:
-            ports += tokens[1:]
-        elif inside and tokens and not tokens[0].startswith("*") and tokens[-1] not in FRONT_END_OMITTED:
+        elif inside and tokens[-1] not in FRONT_END_OMITTED:
             body.append(line)
     if not ports or not body:
         raise ValueError("rx_lane.spice holds no rx_lane subcircuit")
@@ -85,20 +97,24 @@ def front_end_subckt(lane_text, corner):
     return "\n".join(lines + [".ends rx_front", ""])
 
 
-def deck(title, header, netlist, root, driver, codes, clock_crossing, analysis, cal=0, driver_cm=0.0,
+def deck(title, header, netlist, root, driver, codes, pi_sel, clock_crossing, analysis, cal=0, driver_cm=0.0,
          front_end=None):
     """A whole-lane deck: bench driver, channel, board capacitors, bench clock, IREF and rx_lane.
 
-    With FRONT_END, the path of a file that front_end_subckt wrote, the lane is rx_front instead.
+    PI_SEL is the interpolator's 64-bit select word, held for the whole run. With FRONT_END, the path of a file
+    that front_end_subckt wrote, the lane is rx_front instead.
     """
+    codes_and_selects = " ".join(code_nodes(codes)) + "\n+ " + " ".join(select_nodes(pi_sel))
     if front_end:
         lane = f'.include "{front_end}"'
-        instance = ("xlane padp padn ckpadp ckpadn iref cal " + " ".join(code_nodes(codes)) + " avdd 0 rx_front")
+        instance = f"xlane padp padn ckpadp ckpadn iref cal {codes_and_selects}\n+ avdd 0 rx_front"
         loads = []
     else:
         lane = f'.include "{root}/cells/rx_lane.spice"'
-        instance = ("xlane padp padn ckpadp ckpadn iref cal " + " ".join(code_nodes(codes)) + " "
-                    + " ".join(f"rx_data{bit}" for bit in range(DATA_BITS - 1, -1, -1)) + " rx_clk avdd dvdd 0 rx_lane")
+        instance = (f"xlane padp padn ckpadp ckpadn iref cal "
+                    + " ".join(code_nodes(codes)) + "\n+ "
+                    + " ".join(f"rx_data{bit}" for bit in range(DATA_BITS - 1, -1, -1)) + "\n+ "
+                    + " ".join(select_nodes(pi_sel)) + "\n+ rx_clk avdd dvdd 0 rx_lane")
         loads = ["* Logic input loads",
                  *(f"cload{bit} rx_data{bit} 0 {LOGIC_INPUT_LOAD}" for bit in range(DATA_BITS)),
                  "cload_clk rx_clk 0 20f", ""]

@@ -81,23 +81,24 @@ def ctle_deck(title, header, netlist, root, codes):
     return "\n".join(lines)
 
 
-def clock_deck(title, header, netlist):
-    """ckbuf at its operating point, fed by a stand-in of the divider's output stage and loaded by the three slicers
-    on each of ck_e and ck_o.
+def clock_deck(title, header, netlist, select_nodes):
+    """The interpolator and ckbuf at their operating point, fed by stand-ins of the divider's two output stages and
+    loaded by the three slicers on each of ck_e and ck_o, with the interpolator's selects tied to SELECT_NODES.
 
     The TSPC divider and the demux14 flops are left off. With a mid-rail clock their operating point took ten
     times as long as the rest at ff, and s2p and s2n sit two inverter stages before the clock outputs.
     """
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', "",
-             "vavdd avdd 0 {vdd}", "iref avdd iref 100u",
+             "vavdd avdd 0 {vdd}", "vcode code_hi 0 {vdd}", "iref avdd iref 100u",
              "xbias iref ib vcm_rx vcm_ck avdd 0 bias", "",
-             "* Divider output stage at its crossing: the latch's poly loads and half its tail current each side",
-             "vref avdd avdd_ref 0 ac 1",
-             f"xload_p ip avdd_ref 0 {DIVIDER_LOAD}", f"xload_n in avdd_ref 0 {DIVIDER_LOAD}",
-             f"xtail_p ip ib 0 0 {DIVIDER_HALF_TAIL}", f"xtail_n in ib 0 0 {DIVIDER_HALF_TAIL}",
-             "cout_p ip 0 3f", "cout_n in 0 3f", "",
-             "* Buffer and its loads",
-             "xckbuf ip in ck ckb ib avdd 0 ckbuf"]
+             "* Divider output stages at their crossing: the latch's poly loads and half its tail current each side",
+             "vref avdd avdd_ref 0 ac 1"]
+    for output in ("ip", "in", "qp", "qn"):
+        lines += [f"xload_{output} {output} avdd_ref 0 {DIVIDER_LOAD}",
+                  f"xtail_{output} {output} ib 0 0 {DIVIDER_HALF_TAIL}", f"cout_{output} {output} 0 3f"]
+    lines += ["", "* Interpolator, buffer and its loads",
+              "xpi ip in qp qn " + " ".join(select_nodes) + " ib pp pn avdd 0 phase_interp",
+              "xckbuf pp pn ck ckb ib avdd 0 ckbuf"]
     for index, clock in enumerate(("ck", "ck", "ck", "ckb", "ckb", "ckb")):
         lines.append(f"xsl{index} vcm_rx vcm_rx vcm_rx vcm_rx {clock} q{index} qb{index} avdd 0 slicer")
     commands = ["op", *(f"echo op_{node}_v = $&v(xckbuf.{node})" for node in CLOCK_NODES)]
