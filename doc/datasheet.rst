@@ -4,14 +4,16 @@ giera datasheet
 giera is a 2 GBd PAM4 receiver slice (4 Gb/s) on SKY130 for the ports of a switch or retimer. It takes one
 AC-coupled differential pair from the pad through a poly termination and a source-degenerated CTLE to six
 StrongARM slicers, three on each half-rate phase, whose thresholds and offset trims are set by 7-bit current DACs.
-A CML divide-by-two turns a 2 GHz differential clock into quadrature 1 GHz phases. The in-phase pair clocks the
-slicers and the quadrature pair drives a matched dummy load. Thermometer-to-Gray decoders and four 1:4
+A CML divide-by-two turns a 2 GHz differential clock into quadrature 1 GHz phases, a phase interpolator mixes
+them into one clock at any of 128 phases, and ckbuf turns it into the slicer clocks. Thermometer-to-Gray decoders
+and four 1:4
 demultiplexers give 16 bits at 250 MHz on rx_data, and the logic, giera_logic, widens them to a 32-bit word at
 125 MHz. The logic trains the six DAC codes by itself after reset, locks a PRBS7 or PRBS15 checker, can send
 PRBS7 or PRBS15 to a link partner, and runs a vertical margin scan from its registers, so that you can bring a
 board up without a scope.
 
-giera has no CDR. Its clock must come from a source that you phase against the data, as the bench does.
+giera has no CDR. Its clock must come from a source at a fixed phase against the data, and you place the sampling
+instant with the interpolator's code in the PHASE register, as the bench does from the lane's pulse peak.
 
 .. code-block:: text
 
@@ -19,14 +21,14 @@ giera has no CDR. Its clock must come from a source that you phase against the d
      PAM4 driver  --||----- pad + ESD | ~~~~ | --- padp/padn -> term -> ctle -+-> 3 slicers (ck_e) -+
      800 mVppd                                       ^ vcm_rx                   +-> 3 slicers (ck_o) -+
                                                                                      ^ 6 x thr_dac    |
-     2 GHz clock  --||--------------------------- ckpadp/ckpadn -> term -> cml_div -I-> ckbuf        v
-                                                                             -Q-> ckbuf -> ckload
+     2 GHz clock  --||-- ckpadp/ckpadn -> term -> cml_div -I,Q-> phase_interp -> ckbuf -> ck_e, ck_o  v
+                                                                 ^ pi_sel[63:0]
      IREF 100 uA -------------------------------- iref -> bias       therm2gray, retime, demux14 x 4
                                                                                      | rx_data[15:0]
                                                                                      v rx_clk 250 MHz
                                          giera_logic: gearbox, sequencer, PRBS checker and generator,
                                          registers, margin scan -> word[31:0], clk125, gen_word[31:0]
-                                         dac_code[41:0] and cal back to the lane
+                                         dac_code[41:0], cal and pi_sel[63:0] back to the lane
 
 giera is delivered as two parts: rx_lane, the analog lane in SPICE (``cells/rx_lane.spice`` with the xschem leaf
 cells, and cml_div drawn in Magic), and giera_logic in SystemVerilog, placed and routed through the kit's
@@ -72,6 +74,11 @@ Pins
      - in
      - dvdd
      - High switches the CTLE inputs to the common mode for offset trim. Driven by giera_logic.
+   * - pi_sel63 … pi_sel0
+     - in
+     - dvdd
+     - The interpolator's 32 slice selects, two wires a slice (Phase interpolator, below), from pi_sel[63:0] of
+       giera_logic. A code step flips one wire. Hold them static or step them one code at a time.
    * - avdd, dvdd, vss
      - supply
      -
@@ -100,6 +107,10 @@ Pins
      - out
      - logic
      - The pattern generator's sixteen symbols a clk125 cycle for the link partner's driver or a loopback.
+   * - pi_sel[63:0]
+     - out
+     - logic
+     - The interpolator's selects from flops on clk125, moving one code a cycle towards PHASE. Code 0 in reset.
 
 Operating conditions
 --------------------
@@ -235,6 +246,14 @@ halves must swap their symbol pairs. A warm restart keeps the codes and the pair
 STATUS reports one is 3140 cycles (25.12 µs). A slicer whose offset is beyond the DAC's reach is reported in STATUS.
 The logic register guide (doc/registers.rst) gives the register map, the states, the time-outs, the margin scan,
 the pattern generator and the code override.
+
+The sampling phase is not trained yet. The interpolator starts at code 0 in reset, and you write the code that
+you want into PHASE right after the release, as the lane and model benches do. The logic moves pi_sel one code a
+clk125 cycle towards it, the shorter way round, so any code is reached within 64 cycles, while SETTLE and the
+offset trim (which runs with the CTLE inputs shorted and does not depend on the phase) are still running. The
+benches write the code whose sampling instant lands nearest the pulse peak, from a table of every 8th code that
+they measure on the clock path. Every code step moves rx_clk and clk125 by one step of the interpolator (about
+7.8 ps), which the logic's timing allows for.
 
 The trace below is one training run of giera_logic in Icarus on the model of the typical corner, with seeded
 slicer offsets and 2 mV rms of noise a decision, followed by a margin scan of each slicer through the registers.
@@ -764,8 +783,10 @@ Generated by tools/datasheet.py from the sign-off reports of the CI run of commi
 Eyes
 ----
 
-The eyes below are the slicer input on transistors, folded on the slicers' sampling instants, from the lane bench
-at each corner of the named run. The dashed lines are the thresholds that the RTL trained on the model.
+The eyes below are the slicer input on transistors, folded on the slicers' sampling instants, from signoff sim of
+the lane bench at each corner on the sources of a538c94 (extracted divider, the other cells' schematics), with the
+interpolator at the code that the bench wrote into PHASE (81, 73 and 107 at tt, ss and ff). The dashed lines are
+the thresholds that the RTL trained on the model.
 
 .. image:: img/eye_tt.png
 
@@ -773,7 +794,8 @@ at each corner of the named run. The dashed lines are the thresholds that the RT
 
 .. image:: img/eye_ff.png
 
-The statistical eye and the bathtub come from the model bench of the same run at each corner.
+The statistical eye and the bathtub come from the model bench of the run named under Characteristics, before the
+interpolator went into the clock path.
 
 .. image:: img/stat_eye_tt.png
 
@@ -850,8 +872,8 @@ Phase interpolator
 ------------------
 
 phase_interp mixes the divider's in-phase and quadrature outputs into one clock whose phase you set with a 7-bit
-code, 128 codes to the 1 GHz period (7.8 ps, 0.0156 UI a code). It is characterised as a block and is not yet in
-the clock path, which still takes the divider's in-phase output directly.
+code, 128 codes to the 1 GHz period (7.8 ps, 0.0156 UI a code). It sits between the divider and ckbuf, and its Q
+input, the same circuit as its I input, is the divider's matched Q load.
 
 Its 32 slices share four CML pairs (+I, +Q, −I and −Q) on one pair of poly loads. Code 32·q + k places 32 − k
 slices on quadrant q's leading phase and k on its lagging one (quadrant 0: +I and +Q, 1: +Q and −I, 2: −I and −Q,
@@ -924,11 +946,64 @@ about 8 uA an um (an operating point of the clock path, scratch run) and four bl
 The plot shows ck_e's phase at each code less the straight line through code 0 and code 128, and the step to the
 next code, at each corner, from the same runs.
 
+In the lane, the lane and model benches measure ck_e's delay at every 8th code on the clock path alone at their
+own corner, and interpolate the rest. With the bench clock at one crossing against the data, the code nearest the
+characterised pulse peak lands the sampling instant within 3.3 ps of it at every corner, and every lane row is met
+with the interpolator clocking the slicers:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 12 12 12
+
+   * - Lane with the interpolator
+     - tt
+     - ss
+     - ff
+   * - code in PHASE
+     - 81
+     - 73
+     - 107
+   * - sampling instant from the characterised peak (ps)
+     - −0.97
+     - 1.10
+     - −3.25
+   * - symbol errors in 272 compared
+     - 0
+     - 0
+     - 0
+   * - smallest eye at the slicer inputs (mV)
+     - 165.3
+     - 169.2
+     - 130.0
+   * - model against transistors, sampling margin (%)
+     - 0.63
+     - 1.58
+     - 4.41
+   * - avdd power (mW)
+     - 20.25
+     - 18.70
+     - 21.96
+   * - energy (pJ/bit)
+     - 5.06
+     - 4.67
+     - 5.49
+   * - jitter of the interpolator and ckbuf, estimate (ps rms)
+     - 2.61
+     - 5.30
+     - 2.16
+
+These come from signoff sim of the lane and model benches at each corner on the sources of a538c94, extracted
+divider, 592 bits a corner on transistors. The jitter is the model's estimate from .noise at the clock path's
+operating point and ck_e's slope.
+
 Limitations
 -----------
 
-- giera has no CDR. The phase interpolator is characterised as a block and is not yet in the clock path, and
-  the quadrature phases drive only the dummy load.
+- giera has no CDR, and the logic does not yet train the sampling phase. You set the interpolator's code in PHASE
+  from your own measurement, as the benches do from the pulse peak, and the phase drifts with temperature against
+  the data path's delay.
+- The table that the lane and model benches interpolate from every 8th code misses its 1 ps aim against the pi
+  bench's full table (1.30 to 1.45 ps, under a fifth of a code step).
 - The lane's error counts are from a few hundred symbols a corner. Every error rate given here is an estimate of
   the model, with the noise and jitter stated above.
 - The extraction of cml_div holds no wire resistance, and antenna rules are not run on it. Every other block of

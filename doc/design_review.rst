@@ -448,10 +448,10 @@ and the lane's timing rows. Each exception is listed with the reason that it sta
        followed the cap corner (Q/I 1.15 at ss, 0.85 at ff) and put Q 8.7 ps late at ss. ckload is now nfet and
        pfet gates at the TSPC stages' size, three quarters nfet by charge, within 0.5 % of the I load at every
        corner (125.1 and 112.8 fF at tt).
-     - make digital-load prints both buffers' loads at every corner. The project row buffer_iq_skew holds the Q
+     - Retired with the Q buffer when the interpolator went into the clock path (R36). Until then make
+       digital-load printed both buffers' loads at every corner, and the project row buffer_iq_skew held the Q
        buffer's rising outputs within 5 ps of the I buffer's plus a quarter period on the whole lane at every
-       corner. The lane benches of the CI run of 25a5b8f (schematic, cml_div extracted) put them 0.20, 0.25 and
-       0.72 ps off at tt, ss and ff.
+       corner (0.20, 0.25 and 0.72 ps at tt, ss and ff in the lane benches of the CI run of 25a5b8f).
    * - D1
      - The divider sweep sampled each output once an input period, so a point whose outputs toggle three times
        an input period passed wherever the extra pair fell between samples. On the sweep of the drawn cell it
@@ -535,8 +535,12 @@ them.
      - The logic drives the slices' Gray-coded selects one code step a clk125 cycle, one wire a step, the flow
        adds one step (7.8 ps) of clock uncertainty, and the settling budget is 11 ns.
      - The pi bench drives the selects one wire a step and the pi_settle row holds the settling in CI (1.96,
-       3.05 and 1.85 ns at tt, ss and ff, signoff sim on the sources of 6982c74). The cocotb check of the
-       stepper and the flow's rows come with the logic in the next issue.
+       3.05 and 1.85 ns at tt, ss and ff, signoff sim on the sources of 6982c74). The logic bench's
+       phase_stepping case watches pi_sel at every clk125 edge through 64 PHASE writes (23 across the wrap, 3
+       half turns, 16 cut short by a later write) and fails on a move of more than one step, a value off the
+       select map or an unknown bit. Eight broken copies of the RTL (a jump, the long way round, swapped select
+       bits, a lagging pi_sel and wrong register fields among them) each failed it in scratch runs. The flow
+       times every clock with 7.8 ps of setup uncertainty, and its three rows hold in CI.
    * - R35
      - 64 codes cannot hold the trained centre within 0.05 UI. With 15.6 ps steps and 15 ps of INL, placements of
        a 150 to 350 ps opening give 28 to 38 ps of error.
@@ -546,3 +550,55 @@ them.
      - The pi bench's pi_step, pi_inl and pi_duty rows in CI (signoff sim on the sources of 6982c74, extracted
        divider: INL at most 4.86 ps and ck_o against ck_e within 4.37 ps at every corner), and later the
        phase-centre row on the transistor lane.
+
+The interpolator in the lane
+----------------------------
+
+When phase_interp went into the clock path, the lane, the divider bench, the model and the logic were read again
+against the plan's interpolator section, and each case below was shown by a run or a test that the table names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - With the interpolator between the divider and ckbuf, the Q buffer and ckload only loaded the divider's Q
+       output. Kept, they would have drawn avdd for nothing (the lane's avdd power fell from 22.5 to 20.3 mW at
+       tt when they went and the interpolator came in, lane bench) and left the divider's outputs with unequal
+       loads, because the interpolator hangs on both.
+     - medium
+     - The Q buffer and ckload are removed from rx_lane and from the cell lists. The interpolator's Q input is
+       the same circuit as its I input, so the divider sees matched loads by construction. buffer_iq_skew, which
+       timed the Q buffer against the I buffer, had nothing left to time and was removed with them, and make
+       digital-load measures ckbuf's loads alone (its ck_e and ck_o figures did not move). The divider bench of
+       both configurations loads the divider with the interpolator at code 0, where every conducting pair sits on
+       I, the worst of the codes run for the skew.
+     - divider_toggle and divider_iq_skew on that load (skew 0.650, 0.760 and 0.498 ps at tt, ss and ff,
+       signoff sim of cml_div.toml, extracted divider; 0.65, 0.35 and 0.04 ps at codes 0, 16 and 32 at tt in
+       scratch runs), and the lane rows at every corner with the interpolator in place.
+   * - R37
+     - A pulse taken with the interpolator at code 0 peaked about 10 ps later than the characterisation at the
+       code chosen from it (765.2 against 755.3 ps at tt), because the slicers kick back at another instant of
+       the pulse. A code chosen from the first pulse then sampled 11.7 ps from the peak that the model keeps.
+     - low
+     - The first pulse only places the characterisation's codes. The lane and model benches write into PHASE the
+       code nearest the peak of the characterised pulse, by the model's own table, and the logic bench's
+       harness writes the same code for every model that carries a table.
+     - The benches' printed phase_code and sampling_offset_ps (within 1.1 ps of the peak at tt and ss in signoff
+       sim of the model bench), and the logic bench's phase_from_host case.
+   * - R38
+     - An asynchronous reset returns pi_sel to code 0 at once from any code, so the interpolator's output can
+       jump by up to half a period, and by a half turn it inverts, which can drop or add a ck_e edge. rx_clk and
+       clk125 follow ck_e.
+     - low
+     - None needed while the logic is held in reset: no register captures through it, and tspc_div and the
+       demultiplexers hold no state that training depends on. A warm restart, which keeps the code, never passes
+       through reset.
+     - Not covered by a bench. The lane benches start from reset at code 0 and step once to their code in the
+       model only; the transistor lane runs at one static code.
+

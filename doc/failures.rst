@@ -748,3 +748,50 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        figures' accuracy fixes the number of time points.
      - The pi bench runs at a 12.5 ps maximum step (phases within 0.16 ps of 10 ps), pi_temp at 10 ps (0.38 ps on
        the delay), and pi_settle holds each code 13 ns instead of 15.
+   * - model
+     - Cursors sampled off the pulse peak were refused: a triangle pulse sampled 200 ps early gave h1 = 0.42
+       against h0 = 0.36 (unit test of the model).
+     - The cursor check took h0 as the largest cursor, which holds at the peak only, and PHASE drives codes up
+       to half a UI from it.
+     - Cursors taken at an interpolator code are checked for h0 > 0 alone.
+   * - model
+     - Keeping each code's whole word table would have needed about 4 MB a code with PRBS15, about 0.5 GB for
+       the 128 codes.
+     - The table holds every word's slicer inputs ready-made, and each code needs its own.
+     - Each code keeps one pattern period of slicer inputs and error inputs, and each step gathers its 8 rows
+       (about 25 ms to build a new code with PRBS15).
+   * - phase table
+     - The lane and model benches' deck of every 8th code missed its aim of 60 CPU-seconds a corner. Windows of
+       two or three periods read codes up to 7.1 ps (tt) and 6.4 ps (ss) off their settled phase (scratch runs of
+       every 8-code step held 10 to 12 periods, extracted divider).
+     - ck_e rings after an 8-code step and needs 5.7 ns at tt and 6.8 ns at ss to stay within 0.5 ps, against 2 to
+       3 ns after one code.
+     - Windows of eight periods (within 0.37 ps of the long runs at ss), 109 to 124 CPU-seconds a corner.
+   * - phase table
+     - At a 25 ps maximum time step every delay came 2.1 to 2.8 ps later than at 12.5 ps (scratch, tt).
+     - The step is too coarse for the interpolator's slow edges.
+     - The deck keeps 12.5 ps.
+   * - divider bench
+     - Loaded by the interpolator instead of the two clock buffers, the bench took 245, 206 and 190 s at tt, ss
+       and ff (signoff sim of cml_div.toml) against 52 s before.
+     - The 32 slices and the larger ckbuf in a 46 ns record at a 2 ps maximum step.
+     - A 5 ps maximum step, 84 to 98 s a corner, with the worst I/Q skew within 0.015 ps of the 2 ps runs.
+   * - lane benches
+     - The code chosen from the first pulse at code 0 sampled 11.7 ps from the peak of the characterisation at
+       that code (signoff sim of the model bench at tt).
+     - The slicers kicked back at another instant of the first pulse, whose peak came 9.9 ps later.
+     - The code is taken from the characterised pulse by the model's own table (design review R37), within
+       3.3 ps of its peak at every corner.
+   * - logic flow
+     - Global routing stopped with 10 overflows (GRT-0116) at the die's top edge, where the pin placer had put
+       reg_rdata, reg_wdata and 32 of the 64 new pi_sel pins (flow bench, scratch run of the logic with the phase
+       stepper).
+     - 64 more output ports and about 310 stepper cells at the same 45 % utilisation.
+     - CORE_UTILIZATION of 42 % (a scratch run met every flow row; pi_sel's pins on the left edge alone left one
+       overflow).
+   * - logic flow
+     - With pi_sel's 64 pins constrained to the die's left edge at 42 % utilisation, setup slack fell to
+       −0.0377 ns at the slow corner, and the flow took the same 1654 CPU-seconds as without the constraint
+       (1652, signoff sim of the flow bench, scratch).
+     - Not taken apart: the failing path was not read.
+     - Not kept. The pins are placed by the flow, at 42 % (setup 0.1985 ns, hold 0.1440 ns, no violation).

@@ -1,8 +1,8 @@
 Logic registers
 ===============
 
-giera_logic trains the six slicer thresholds from reset, checks the received PRBS, runs the margin scan and can
-send a PRBS of its own on ``gen_word``. You control it through a register port of 32-bit words on clk125. A write
+giera_logic trains the six slicer thresholds from reset, checks the received PRBS, runs the margin scan, can
+send a PRBS of its own on ``gen_word`` and sets the phase interpolator's code on ``pi_sel``. You control it through a register port of 32-bit words on clk125. A write
 takes effect on the rising edge of clk125 with ``reg_we`` high, and ``reg_rdata`` is a combinational read of
 ``reg_addr``, so you can sample it before the next rising edge. Reading a register has no side effect. Addresses
 that are not listed read 0.
@@ -73,6 +73,11 @@ fields of ``dac_code``.
      - 0x20504008
      - [7:0] code wait in cycles (8). [15:8] SETTLE length in cycles (64). [23:16] OFFSET and THRESH limit, each,
        in units of 16 cycles (80, so 1280 cycles). [31:24] LOCK limit in units of 16 cycles (32, so 512 cycles).
+   * - 0x0C
+     - PHASE
+     - rw
+     - 0x00000000
+     - [6:0] target, the interpolator code that ``pi_sel`` moves to. [14:8] code in use (read only).
 
 Training
 --------
@@ -169,6 +174,47 @@ The first word then follows one clk125 cycle after the write takes effect, and i
 0x30008000 for PRBS15. A state whose pattern bits are all zero, which the shift register would never leave, also
 restarts it from the seed. The generator has its own shift register and its own pattern bit, so to loop it back
 into the checker you set gen_prbs15 and prbs15 alike.
+
+Clock phase
+-----------
+
+The phase interpolator between the divider and the clock buffer sets the phase of ck_e and ck_o, and so the
+sampling instant of every slicer, from the 64 selects on ``pi_sel``. Its 128 codes span the 1 GHz period of ck_e,
+about 7.8 ps a code. The logic holds the code in use and moves it towards the target in PHASE, one code a clk125
+cycle, by the shorter way round the codes, so that a jump of any size arrives as a run of single steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 10 68
+
+   * - Bits
+     - Field
+     - Reset
+     - Meaning
+   * - [6:0]
+     - target
+     - 0
+     - The code that the logic moves to. A write of PHASE sets it.
+   * - [14:8]
+     - code
+     - 0
+     - The code whose selects ``pi_sel`` drives now. Writes are ignored.
+
+The other bits read 0. A write takes effect on the rising edge of clk125, and the code makes its first step on the
+next edge. From a code at rest it reaches the target d edges after the write, where d is the distance the shorter
+way round (from 127 to 0 is one step, and from 120 to 5 is 13 up). For a distance of exactly 64 the code counts up.
+A write during a move turns the move towards the new target from the code reached, and a write of the code in use
+holds it there.
+
+At code 0 every slice of the interpolator is on +I, and ``pi_sel`` reads 0, which is also its value in reset.
+Slice j (0 to 31) takes the select pair ``pi_sel[2j+1:2j]`` in the Gray order +I, +Q, −I, −Q (00, 01, 11, 10) and
+moves on at codes j + 1, j + 33, j + 65 and j + 97, modulo 128. ``pi_sel`` is registered, so each step flips
+exactly one wire and no skew between the wires can show a code more than one step away.
+
+ck_e also clocks tspc_div, so rx_clk and clk125 are the interpolator's clock divided down. Every step shortens or
+lengthens one period of ck_e, rx_clk and clk125 by one step of the interpolator, and the register port moves with
+clk125. The flow takes one step (7.8 ps) as setup uncertainty on every clock, which holds only because the code
+never moves more than one step a cycle.
 
 Code override
 -------------

@@ -8,15 +8,17 @@ by 7-bit current DACs. Thermometer-to-Gray decoders and four 1:4 demultiplexers 
 decisions are retimed by one flop on ck_o, so that all four demultiplexers shift on ck_e and their output registers
 see the same timing.
 A CML divide-by-two, two CML D-latches in a loop, turns a 2 GHz differential bench clock into quadrature 1 GHz
-phases. The in-phase pair is buffered to the CMOS slicer clocks ck_e and ck_o, and the quadrature pair drives a
-matched dummy load of MOS gates. The divider's input pair and load are sized from the latch's small-signal unity-gain bound
+phases. Both pairs drive phase_interp, a 128-code CML interpolator of 32 slices whose Q input is the same circuit as
+its I input, so the divider's outputs see matched loads, and ckbuf turns its output into the CMOS slicer clocks ck_e
+and ck_o. The logic steps the interpolator's code one step a clk125 cycle towards the code in its PHASE register.
+The divider's input pair and load are sized from the latch's small-signal unity-gain bound
 ("Design and Optimization of CMOS Current Mode Logic Dividers", Section IV, Eq. (1)) by `tools/div_sizing.py`.
 The divider is drawn in Magic, and every bench of the lane simulates the netlist extracted from its layout.
 The SystemVerilog logic, giera_logic, captures rx_data on the falling edge of rx_clk, widens it to a 32-bit word
 at 125 MHz, trains the six DAC codes from reset (offset trim with the CTLE inputs switched to the common mode,
 then threshold adaptation on live data), locks a PRBS7 or PRBS15 checker, generates PRBS7 or PRBS15 on gen_word
-for a link partner or a loopback, and runs a vertical margin scan from its registers. It is placed and routed
-through the kit's stock OpenROAD flow on sky130hd.
+for a link partner or a loopback, drives the interpolator's 64 select wires, and runs a vertical margin scan from its
+registers. It is placed and routed through the kit's stock OpenROAD flow on sky130hd.
 
 ```
  bench PAM4 driver       channel (RLGC ladder)    giera
@@ -24,18 +26,20 @@ through the kit's stock OpenROAD flow on sky130hd.
  60 ps edges --||------- 200 fF | ~~~~~ | 200 fF --| term -> ctle -+-> 3 slicers (ck_e) -> therm2gray --+ |
                                                    |  ^ vcm_rx     +-> 3 slicers (ck_o) -> therm2gray --+ |
                                                    |                     ^ 6 x thr_dac (7-bit codes)    | |
- bench clock 2 GHz --||-------------------------------> term -> cml_div -I-> ckbuf -> ck_e, ck_o      | |
- 50 ohm/side                                       |                    -Q-> ckbuf -> ckload          v |
+ bench clock 2 GHz --||-------------------------------> term -> cml_div -I,Q-> phase_interp -> ckbuf    | |
+ 50 ohm/side                                       |                          ^ pi_sel       ck_e, ck_o v |
  bench IREF 100 uA -----------------------------------> bias -> ib, vcm_rx, vcm_ck    tspc_div -> demux14 x4
                                                    +---------------------------- rx_data[15:0], rx_clk 250 MHz
                                                                                                 |
                                  giera_logic: gearbox, sequencer, PRBS checker and generator, registers, margin scan
-                                 -> word[31:0], gen_word[31:0] and clk125, dac_code[41:0] and cal back to the lane
+                                 -> word[31:0], gen_word[31:0] and clk125, dac_code[41:0], cal and pi_sel[63:0]
+                                    back to the lane
 ```
 
 The bench couples data and clock through 100 nF board capacitors on each side, so giera sets its own input
-common modes. giera has no CDR. The bench sets the phase of its 2 GHz clock against the data from the lane's own
-pulse response, less the clock path delay that the same run measures.
+common modes. giera has no CDR. The bench holds its 2 GHz clock at one phase against the data, the same at every
+corner, measures the clock path's delay at every 8th code, and writes into PHASE the code whose sampling instant
+lands nearest the lane's own pulse peak.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the guide for integrating giera: its pins, operating
 conditions, power-up and reset, training, every row of the specification and every project row at each corner,
@@ -99,14 +103,15 @@ installed from `requirements.txt` into `.venv` by make.
 
 | Command | What it does |
 |---|---|
-| `make lane` | builds the netlists, trains the RTL on the model of the typical corner, runs the whole transistor lane with those codes and PRBS7, and draws its eye into `build/img/eye_tt.png` (about 14 minutes, below) |
+| `make lane` | builds the netlists, trains the RTL on the model of the typical corner, runs the whole transistor lane with those codes and PRBS7, and draws its eye into `build/img/eye_tt.png` (about 17 minutes, below) |
 | `make datasheet RUN=DIR` | writes the datasheet's tables and the results above from the sign-off reports in `DIR/build/signoff`, the clean checkout in which `.ci/run` ran, and draws the eyes, statistical eyes, bathtubs, training trace, margin scan and both layouts into `doc/img` from the same run |
 | `make check` | creates the Python environment, builds the netlists and the divider layout, lints and synthesises the logic, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` side by side with the unit tests (giera on 8 jobs, whose flow bench routes on 6 threads, and cml_div on 1), printing the wall time of each and of the whole |
 
 On a clean clone of 6ba03aa with an empty HOME, `make lane` took 839 s of wall time and 14.0 CPU-minutes, with the
 Python environment, the netlists and the divider layout built first, while a flow run used 5 of the machine's 8
-cores. Of the lane bench's own steps, the PRBS7 run took 617 s, the characterisation 113 s, the first pulse 27 s
-and the operating point 20 s. The lane bench has not changed since that commit.
+cores. The lane bench has since gained the interpolator and its phase table. In signoff sim of the lane bench at tt
+on the sources of a538c94 its steps took 1030 s: the PRBS7 run 674 s, the characterisation 156 s, the phase table
+119 s, the first pulse 42 s and the operating point 24 s.
 
 `make plots` runs the model bench at every corner and draws its statistical eye and bathtub into `build/img`
 (about 5 minutes a corner). `make traces` trains the RTL in Icarus on a model parameter file (`AFE`, by default
@@ -118,30 +123,27 @@ SPICE ladder and its loss plot from `model/channel.py`, and `make div-sizing` re
 its large-signal confirmation. `make layout` draws the divider into `build/layout` (GDS and Magic cells, never
 committed), and `make layout-plot` draws its picture into `build/img` with KLayout's Python module
 (`$PYTHON_EXE`). `make flow` builds the logic through ORFS into `build/flow` (about 15 minutes on 6 cores) and
-`make flow-plot` draws its layout. `make digital-load` measures, at every corner, the clock load of both clock
-buffers and the input charge of the lane's digital cells, which the front-end deck of the lane and model benches
-takes in their place (about 6 minutes on 3 cores).
+`make flow-plot` draws its layout. `make digital-load` measures, at every corner, the clock buffer's load on ck_e
+and ck_o and the input charge of the lane's digital cells, which the front-end deck of the lane and model benches
+takes in their place (about 9 minutes on 2 cores).
 
 ## Design notes
 
 ### Clock loads
 
-The I buffer carries three slicers and 17 TSPC stages on each phase, and the Q buffer carries ckload, a dummy of
-nfet gates with source, drain and body at vss and pfet gates at avdd, all at the TSPC stages' W = 1 um and
-L = 0.15 um, three quarters nfet by charge. Gates stand for gates, so the dummy follows the I load over process,
-supply and temperature, where the MIM capacitors that it replaced followed the cap corner. The project row
-buffer_iq_skew holds the Q buffer's rising outputs within 5 ps of the I buffer's plus a quarter period on the whole
-lane at every corner.
+ckbuf carries three slicers and 17 TSPC stages on each phase. The divider's Q pair drives the interpolator's Q
+input, the same circuit as its I input, so it needs no dummy load. Until the interpolator went in, a second ckbuf
+on Q drove ckload, a dummy of MOS gates matched to the I load, and a project row held its outputs a quarter period
+after the I buffer's. Both were retired with it.
 
 | Clock load, charge over a rail-to-rail edge (fF) | tt | ss | ff |
 |---|---|---|---|
-| I buffer, ck_e | 124.6 | 123.8 | 126.6 |
-| I buffer, ck_o | 113.2 | 112.1 | 115.3 |
-| ckload, ck | 125.1 | 124.2 | 127.2 |
-| ckload, ckb | 112.8 | 112.1 | 114.7 |
+| ckbuf, ck_e | 124.6 | 123.8 | 126.6 |
+| ckbuf, ck_o | 113.2 | 112.1 | 115.3 |
 
 The table is from one run of benches/lane/digital_load.py (the script behind `make digital-load`) on the schematics
-committed in 9461bd4, outside CI. The divider bench loads ck_e and ck_o with 125 and 113 fF.
+with the interpolator in the lane, outside CI, and it equals the figures from before. The divider and pi benches
+load ck_e and ck_o with 125 and 113 fF.
 
 ### Clock buffer duty
 
@@ -150,7 +152,7 @@ ck_e. In the CI run of 6ba03aa the lane bench measured 6.5, 15.3 and 3.4 ps of e
 was start-up settling: the divider's initial condition starts ckbuf's preamplifier fully switched, so its two
 coupling capacitors start 0.2 V apart and settled through 60 kohm for several nanoseconds of the lane bench's
 record. The rest, about 3 ps, came from ck_e's heavier load. The feedback resistors were cut (now about 16 kohm,
-below), and dummy gates on ckb (the difference between ckload's two sides) balance its load against ck_e's. In the
+below), and dummy gates on ckb balance its load against ck_e's, which is about 11 fF heavier. In the
 CI run of 6fa3926 the lane bench measured 0.13, 0.86 and 0.05 ps at tt, ss and ff.
 
 ### Clock buffer delay against input slope
@@ -170,8 +172,8 @@ buffers counted), model_agreement 8.69, 1.24 and 10.54 %, duty_error 0.07, 1.03 
 
 ### Phase interpolator
 
-phase_interp is built as a block but is not yet in the lane: the divider's Q pair still drives the Q buffer and
-ckload. It is a CML current-steering interpolator of 32 slices (pi_slice) on one pair of 2.0 kohm poly loads. Each
+phase_interp sits in the lane's clock path between the divider and ckbuf. It is a CML current-steering
+interpolator of 32 slices (pi_slice) on one pair of 2.0 kohm poly loads. Each
 slice is a tail mirrored from ib with its own width and a switch tree on its two Gray select bits, which steers
 the tail to one of four pairs (+I, +Q, −I, −Q) that every slice shares. The negative pairs are the positive ones
 with their drains crossed, and one code step flips one select wire. Both inputs go through equal compensated R-C
@@ -214,6 +216,40 @@ moved 0.38 ps at 10 ps at tt (0.35 to 0.46 ps over the three temperatures in the
 pi_settle's figure at ss did not move.
 
 ![phase interpolator table](doc/img/pi_table.png)
+
+### The interpolator in the lane
+
+The lane and model benches hold the bench clock at one crossing against the data (its rising zero crossing at
+0 ps, modulo 500 ps) at every corner. Each measures its own table of ck_e's delay at every 8th code on the clock
+path alone (benches/lane/phase_table.py, eight periods a code, because ck_e needs up to 6.8 ns to settle within
+0.5 ps after an 8-code step), takes a first pulse at code 0 to place the DAC codes, and characterises the front
+end at the code nearest that pulse's peak. The model keeps the characterised pulse and the table, so that it
+samples wherever a code puts the clock, and the bench writes into PHASE the code whose sampling instant lands
+nearest the characterised peak. The RTL trains on the model with that code in PHASE, and the transistor lane runs
+on the RTL's pi_sel and DAC codes.
+
+| Lane with the interpolator (lane and model benches) | tt | ss | ff |
+|---|---|---|---|
+| code in PHASE | 81 | 73 | 107 |
+| sampling instant from the characterised peak, by the table (ps) | −0.97 | 1.10 | −3.25 |
+| symbol errors in 272 | 0 | 0 | 0 |
+| smallest eye at the slicer inputs (mV) | 165.3 | 169.2 | 130.0 |
+| sampling margin, transistors and model (mV) | 77.2, 77.7 | 78.8, 77.5 | 59.3, 61.9 |
+| model_agreement (%) | 0.63 | 1.58 | 4.41 |
+| avdd power (mW) | 20.25 | 18.70 | 21.96 |
+| energy (pJ/bit) | 5.06 | 4.67 | 5.49 |
+| jitter of the interpolator and ckbuf, model bench (ps rms) | 2.61 | 5.30 | 2.16 |
+| timing margin at 1e-12, model bench (UI) | 0.584 | 0.504 | 0.565 |
+
+The figures come from signoff sim of the lane and model benches at each corner on the sources of a538c94, with
+the extracted divider and the other cells' schematics, 592 bits a corner on transistors. The lane's avdd power
+moved from 20.52, 18.94 and 22.19 mW (the datasheet at 6ba03aa, from the CI run of 25a5b8f) by −0.27, −0.24 and
+−0.23 mW: ckbuf's
+second stage added about 0.54 mA a buffer, and the Q buffer and ckload left as the interpolator (about 0.5 mA)
+came in. The jitter is the model bench's estimate from .noise of the interpolator and ckbuf at their operating
+point and ck_e's slope in the characterisation. It grew from 2.02, 3.80 and 1.54 ps rms (ckbuf alone, CI of
+84efe19), because ckbuf's inner node crosses more slowly (23.7 against 29.4 mV/ps at tt) and the interpolator adds
+its own noise, and the timing margin stays above its 0.3 UI.
 
 ### Divider sizing
 
@@ -309,7 +345,7 @@ Rows that are not met yet, and every part of the design that is not built yet, a
 | `cells/` | xschem schematics and symbols of the leaf cells, each device with the reason for its size, and `rx_lane.spice`, the hand-written lane above them |
 | `rtl/` | giera_logic in SystemVerilog, one module a file, and `check.sh` (lint and synthesis) |
 | `model/` | the model's equations: the channel, the pulse and level map (`pulse.py`), the peak-distortion and statistical eyes (`pda.py`), the voltage and timing budget (`budget.py`), the lane at the rx_data port (`afe.py`) and the PRBS patterns |
-| `benches/` | ngspice block benches, `blocks/` with their result readers, `parts/` with the bench channel, `lane/` with the lane and model benches and their measurements, `flow/` with the flow bench and its report reader, and the divider sweep |
+| `benches/` | ngspice block benches, `blocks/` with their result readers, `parts/` with the bench channel, `lane/` with the characterisation that the lane and model benches share (`characterise.py`, with the phase table in `phase_table.py`), each bench in its own module (`lane_bench.py`, `model_bench.py`, both run through `lane.py`) and their measurements, `flow/` with the flow bench and its report reader, and the divider sweep |
 | `tb/` | the cocotb harness, the training runner that the lane and model benches call, the logic bench, and the training trace and margin scan runner with its plots |
 | `layout/` | the Magic script that draws cml_div, and the script that draws the pictures of its layout and of the routed logic |
 | `flow/` | the ORFS configuration, constraints and hooks of giera_logic |
