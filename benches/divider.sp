@@ -102,13 +102,13 @@ vsel63 sel63 0 0
 
 .option klu
 
-* Record 42 ns after a 4 ns settle, about 54 output periods. A 5 ps maximum step keeps the worst skew within
-* 0.02 ps, and its mean within 0.001 ps, of a run at 2 ps, in a third of the time.
+* Record 42 ns after a 4 ns settle, about 54 output periods. A 10 ps maximum step keeps the worst skew within
+* 0.02 ps of a run at 5 ps, and 5 ps within 0.02 ps of 2 ps, at tt, ss and ff.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 46n 4n 5p
+tran 2p 46n 4n 10p
 let clock = v(ckpadp) - v(ckpadn)
 let i_out = v(ip) - v(in)
 let q_out = v(qp) - v(qn)

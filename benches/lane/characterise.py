@@ -24,10 +24,10 @@ START = 1e-9
 # Slicer aperture delay after its clock's mid-rail rising crossing, 26.6 ps at tt on the slicer block bench
 SLICER_APERTURE = 27e-12
 
-# ngspice caps its time step at the print step, so this sets the lane's longest step and most of its CPU time.
-# The PRBS runs take twice that. Against 10 ps at tt they moved the smallest eye by 1.0 mV, the sampling margin by
-# 1.6 mV and the slicer clock delay by 2.2 ps, and took 339 s instead of 554 s.
-TIME_STEP = 10e-12
+# ngspice caps its time step at the print step, so this sets the front end's longest step and most of its CPU
+# time. Against 10 ps at tt and ss, 15 ps moved h0 by 0.07 % and the level means by 0.5 mV at most, and the pulse
+# peak by 0.7 ps, for 85 % of the CPU time.
+TIME_STEP = 15e-12
 
 OP_LIMIT = 0.020
 DRIVER_COMMON_MODES = (0.0, 0.8, 1.6)
@@ -265,21 +265,23 @@ def characterise(corner, codes, phase_code):
 
 
 def first_pulse(corner):
-    """Main cursor and peak delay of a pulse taken with every DAC at mid-scale and the interpolator at FIRST_CODE.
+    """Main cursor and peak delay of a pulse at the slicer input with every DAC at mid-scale.
 
-    They place the characterisation's DAC codes and its interpolator code, so that the slicers kick back there as
-    they will in the PRBS runs.
+    They place the characterisation's DAC codes and its interpolator code. The front end here has its slicers in
+    reset and no clock path, because the code that the benches write into PHASE comes from the characterisation's
+    own pulse, whose slicers kick back as they will in the PRBS runs.
     """
     stop = START + FIRST_PULSE_RECORD
-    names = [WAVE_NODES[name] for name in ("dp", "dn")]
-    text = write_deck(corner, f"giera front end first pulse {corner.name}", CHARACTERISE_SIDE[:FIRST_PULSE_TAIL],
-                      midscale_codes(), FIRST_SELECT,
-                      control([f"tran {TIME_STEP:g} {stop:.4e}", "wrdata first_pulse.txt " + " ".join(names)]),
-                      front_end=True)
-    spice.run(text, corner.folder, "first_pulse")
-    record = waves.read(corner.folder / "first_pulse.txt", names, end_time=stop * 0.999)
-    signal = record[WAVE_NODES["dp"]] - record[WAVE_NODES["dn"]]
-    pulse_time, per_volt = pulse_record(record["time"], signal, stop)
+    times, plus, minus = stimulus.side_waveforms(CHARACTERISE_SIDE[:FIRST_PULSE_TAIL], 0.0, start=START, idle=True)
+    driver = [stimulus.pwl_element("vdrv_p", "drv_p", "0", times, plus).strip(),
+              stimulus.pwl_element("vdrv_n", "drv_n", "0", times, minus).strip()]
+    lines = noise.loaded_front_end(f"giera front end first pulse {corner.name}", corner.header, corner.netlist, ROOT,
+                                   list(midscale_codes().values()), None, driver=driver)
+    lines += ["", ".option klu", *control([f"tran {TIME_STEP:g} {stop:.4e}", "wrdata first_pulse.txt v(dp) v(dn)"]),
+              ".end", ""]
+    spice.run("\n".join(lines), corner.folder, "first_pulse")
+    record = waves.read(corner.folder / "first_pulse.txt", ["v(dp)", "v(dn)"], end_time=stop * 0.999)
+    pulse_time, per_volt = pulse_record(record["time"], record["v(dp)"] - record["v(dn)"], stop)
     peak_delay, cursors = pulse.pulse_cursors(pulse_time, per_volt, after=2)
     return cursors[0], peak_delay
 

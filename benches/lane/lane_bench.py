@@ -9,8 +9,9 @@ from benches.lane.characterise import START, UI, WAVE_NODES, report, step
 from model import afe, prbs
 from tb import harness
 
-# The PRBS runs take twice the characterisation's print step
-PRBS_TIME_STEP = 2 * characterise.TIME_STEP
+# The whole lane's print step. Against 10 ps at tt, 20 ps moved the smallest eye by 1.0 mV, the sampling margin by
+# 1.6 mV and the slicer clock delay by 2.2 ps, and took 339 s instead of 554 s.
+PRBS_TIME_STEP = 20e-12
 
 WARM_UP = 12e-9
 SHIFTS = range(0, 64)

@@ -22,17 +22,19 @@ RECORD = "phase_table"
 # before it. A window of whole periods plus the phase of 8 codes keeps ck_e's last edge in every window the
 # same time after its select edge.
 # After an 8-code step ck_e rings, and it stays within 0.5 ps of its final phase only from 5.7 ns on at tt,
-# 6.8 ns at ss and 3.6 ns at ff. A window of 8 periods reads each code 7.06 to 8.06 ns after its select edge,
-# wherever the bench clock's crossing puts ck_e's edges. Code 0's window ends a period after the pi bench's TFIRST,
-# so that its last edge comes after ckbuf's self-biased stages have settled from the start.
-WINDOW_PERIODS = 8
+# 6.8 ns at ss and 3.6 ns at ff. A window of 6 periods reads each code 5.06 to 6.06 ns after its select edge,
+# wherever the bench clock's crossing puts ck_e's edges. With a 15 ps step, its table stayed within 0.22 ps at tt
+# and 1.11 ps at ss, after one common offset, of a deck with 8-period windows and a 12.5 ps step, for about 80 %
+# of its CPU time. Code 0's window ends a period after the pi bench's TFIRST, so that its last edge comes after
+# ckbuf's self-biased stages have settled from the start.
+WINDOW_PERIODS = 6
 TWINDOW = WINDOW_PERIODS * PERIOD + STRIDE * PERIOD / CODES
 TFIRST = pi.TFIRST + PERIOD - TWINDOW
 SELECT_EDGE = 50e-12
 RECORD_LEAD = 1e-9
 
-# The pi bench's time step. At 25 ps every delay came 2.1 to 2.8 ps later, for 58 % of the CPU time.
-TIME_STEP = 12.5e-12
+# At 25 ps every delay came 2.1 to 2.8 ps later, for 58 % of the CPU time of 12.5 ps
+TIME_STEP = 15e-12
 
 # ck_e's last two edges in a window must lie a period apart within this fraction of it
 SPACING_TOLERANCE = 1 / 16
