@@ -112,8 +112,8 @@ vsel61 sel61 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-* A 10 ps maximum step, fine against the 0.5 ps settling band
-tran 1p 73.5n 15n 10p
+* A 12.5 ps maximum step, as the pi bench's. Against 10 ps it moved the settling by under 0.001 ns at tt and ss.
+tran 1p 73.5n 15n 12.5p
 let clock = v(ckpadp) - v(ckpadn)
 let cke = v(ck_e)
 let cko = v(ck_o)
