@@ -795,3 +795,15 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        (1652, signoff sim of the flow bench, scratch).
      - Not taken apart: the failing path was not read.
      - Not kept. The pins are placed by the flow, at 42 % (setup 0.1985 ns, hold 0.1440 ns, no violation).
+   * - CI
+     - The first CI run with the interpolator in the lane, of 6f4da56, was green but took 159.2 CPU-minutes against
+       the 150 allowed (1766 s of wall time).
+     - The phase tables of the lane and model benches and of the dac_sign fault's model bench (seven decks of
+       about 2 CPU-minutes), the interpolator in every front-end and whole-lane deck, the larger flow and the
+       divider bench's new load.
+     - The table holds each code six periods at a 15 ps step (within 1.1 ps of eight periods at 12.5 ps after a
+       common offset), the first pulse runs on the front end with its slicers in reset and no clock path (10
+       against 33 s), the front-end characterisation runs at 15 ps (h0 within 0.07 % and the level means within
+       0.5 mV of 10 ps), the divider bench at 10 ps, pi_settle at 12.5 ps, and the flow on 4 threads (1343
+       against 1652 CPU-seconds, the same routed figures). A pi bench at 15 ps was not kept, because its INL at
+       ff rose to 4.996 ps against the 5 ps bar.

@@ -179,7 +179,7 @@ async def cold_training(dut, corner, seed):
     ideal = afe.ideal_codes()
     dut._log.info(f"{corner}: codes {result['codes']}, ideal {ideal}, LOCKTIME {result['locktime']}")
     check_locked(result)
-    assert result["order"] == params.order, result
+    assert result["order"] == afe.order_in_force, (result, afe.order_in_force)
     check_near(result["codes"], ideal)
     assert 0 < result["locktime"] < LOCK_LIMIT_CYCLES, result["locktime"]
 
@@ -852,11 +852,11 @@ async def looped(dut, params, seed, pattern):
 
 async def loopback_lock(dut, params, seed, pattern, order, tap):
     loop, result = await looped(dut, params, seed, pattern)
-    ideal = Afe(params, pattern=pattern).ideal_codes()
-    dut._log.info(f"{params.corner} {params.order} {pattern} loop: codes {result['codes']}, ideal {ideal}, "
+    ideal = Afe(params, pattern=pattern, phase=loop.phase_in_force).ideal_codes()
+    dut._log.info(f"{params.corner} {loop.order_in_force} {pattern} loop: codes {result['codes']}, ideal {ideal}, "
                   f"LOCKTIME {result['locktime']}")
     check_locked(result)
-    assert result["order"] == params.order, result
+    assert result["order"] == loop.order_in_force, (result, loop.order_in_force)
     check_near(result["codes"], ideal)
 
     # No errors, and the words follow the pattern

@@ -15,8 +15,9 @@ if str(ROOT) not in [str(Path(p).resolve()) for p in sys.path if p]:
 
 from benches.flow import reports  # noqa: E402
 
-# Fixed so that the flow's CPU time and results do not depend on the machine
-CORES = 6
+# Fixed so that the flow's CPU time and results do not depend on the machine. On 4 threads the flow took 1343
+# CPU-seconds against 1652 on 6, with the same routed figures, and its wall time stays under the lane bench's.
+CORES = 4
 MINUTES = 40
 STAGE = Path("sky130hd") / "giera_logic" / "base"
 ORFS_FOLDERS = ("logs", "objects", "reports", "results")

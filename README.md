@@ -105,7 +105,7 @@ installed from `requirements.txt` into `.venv` by make.
 |---|---|
 | `make lane` | builds the netlists, trains the RTL on the model of the typical corner, runs the whole transistor lane with those codes and PRBS7, and draws its eye into `build/img/eye_tt.png` (about 17 minutes, below) |
 | `make datasheet RUN=DIR` | writes the datasheet's tables and the results above from the sign-off reports in `DIR/build/signoff`, the clean checkout in which `.ci/run` ran, and draws the eyes, statistical eyes, bathtubs, training trace, margin scan and both layouts into `doc/img` from the same run |
-| `make check` | creates the Python environment, builds the netlists and the divider layout, lints and synthesises the logic, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` side by side with the unit tests (giera on 8 jobs, whose flow bench routes on 6 threads, and cml_div on 1), printing the wall time of each and of the whole |
+| `make check` | creates the Python environment, builds the netlists and the divider layout, lints and synthesises the logic, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` side by side with the unit tests (giera on 8 jobs, whose flow bench routes on 4 threads, and cml_div on 1), printing the wall time of each and of the whole |
 
 On a clean clone of 6ba03aa with an empty HOME, `make lane` took 839 s of wall time and 14.0 CPU-minutes, with the
 Python environment, the netlists and the divider layout built first, while a flow run used 5 of the machine's 8
@@ -279,7 +279,7 @@ estimates.
 `flow/constraint.sdc` and the hooks beside them, with no copy of ORFS's scripts). slang reads `rtl/*.sv` as they
 are, and the netlist is mapped against the slow view. clk125 is a generated clock on the output of a kit clock
 buffer that `clock_buffer` instantiates under the SYNTHESIS define and the flow keeps with set_dont_touch. The
-flow bench (`signoff/giera.toml`, bench flow) runs the same script in its own folder on 6 cores, times the routed
+flow bench (`signoff/giera.toml`, bench flow) runs the same script in its own folder on 4 cores, times the routed
 design in a session of its own at each view with that view's extraction rules, and fails on any unclocked
 register or unconstrained endpoint that check_setup reports, and on any antenna left after routing. The routed
 design's slack at each view, its cell count and its area are in the datasheet.
@@ -288,9 +288,10 @@ Every cell is padded by a site on each side, and global routing leaves most of m
 detailed routing ends in one route of five passes. Antenna diodes go in before pin access, with a 20 % margin on
 the ratio that ORFS's own repair after global routing does not take. A hook after detailed routing
 repairs any antenna left and routes again with a pin access of its own, about 5 CPU-minutes more, because detailed
-routing can move a net onto met3 where global routing did not put it. In a scratch run of the committed
-configuration the flow took 650 s of wall time and 1598 CPU-seconds on 6 threads, with no antenna left after its
-first route. The tools run on jemalloc: a scratch flow of 6ba03aa's configuration took 2135 CPU-seconds on it
+routing can move a net onto met3 where global routing did not put it. With the phase stepper and its 64 pi_sel
+ports the core is at 42 % utilisation, because at 45 % global routing ended with 10 overflows at the pin-dense top
+edge. In signoff sim of the flow bench at that point the flow took 1652 CPU-seconds on 6 threads and 1343 on 4
+(565 s of wall time), with the same routed figures and no antenna left after its first route. The tools run on jemalloc: a scratch flow of 6ba03aa's configuration took 2135 CPU-seconds on it
 against 2413 on glibc's allocator, with the same routed figures.
 
 The kit's sky130_fd_sc_hd Liberty has no view at 125 °C or 1.71 V. The slow view ss_100C_1v60 stands for the
