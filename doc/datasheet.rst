@@ -784,8 +784,8 @@ Eyes
 ----
 
 The eyes below are the slicer input on transistors, folded on the slicers' sampling instants, from signoff sim of
-the lane bench at each corner on the sources of a538c94 (extracted divider, the other cells' schematics), with the
-interpolator at the code that the bench wrote into PHASE (81, 73 and 107 at tt, ss and ff). The dashed lines are
+the lane bench at each corner on the sources of 172a745 (extracted divider, the other cells' schematics), with the
+interpolator at the code that the bench wrote into PHASE (82, 71 and 41 at tt, ss and ff). The dashed lines are
 the thresholds that the RTL trained on the model.
 
 .. image:: img/eye_tt.png
@@ -948,7 +948,7 @@ next code, at each corner, from the same runs.
 
 In the lane, the lane and model benches measure ck_e's delay at every 8th code on the clock path alone at their
 own corner, and interpolate the rest. With the bench clock at one crossing against the data, the code nearest the
-characterised pulse peak lands the sampling instant within 3.3 ps of it at every corner, and every lane row is met
+characterised pulse peak lands the sampling instant within 2.5 ps of it at every corner, and every lane row is met
 with the interpolator clocking the slicers:
 
 .. list-table::
@@ -960,25 +960,25 @@ with the interpolator clocking the slicers:
      - ss
      - ff
    * - code in PHASE
-     - 81
-     - 73
-     - 107
+     - 82
+     - 71
+     - 41
    * - sampling instant from the characterised peak (ps)
-     - −0.97
-     - 1.10
-     - −3.25
-   * - symbol errors in 272 compared
+     - −2.23
+     - −2.47
+     - 0.28
+   * - symbol errors in 264 compared
      - 0
      - 0
      - 0
    * - smallest eye at the slicer inputs (mV)
-     - 165.3
-     - 169.2
-     - 130.0
+     - 165.9
+     - 168.6
+     - 129.9
    * - model against transistors, sampling margin (%)
-     - 0.63
-     - 1.58
-     - 4.41
+     - 1.50
+     - 2.67
+     - 1.31
    * - avdd power (mW)
      - 20.25
      - 18.70
@@ -988,12 +988,12 @@ with the interpolator clocking the slicers:
      - 4.67
      - 5.49
    * - jitter of the interpolator and ckbuf, estimate (ps rms)
-     - 2.61
-     - 5.30
-     - 2.16
+     - 2.68
+     - 5.41
+     - 2.17
 
-These come from signoff sim of the lane and model benches at each corner on the sources of a538c94, extracted
-divider, 592 bits a corner on transistors. The jitter is the model's estimate from .noise at the clock path's
+These come from signoff sim of the lane and model benches at each corner on the sources of 172a745, extracted
+divider, 576 bits a corner on transistors. The jitter is the model's estimate from .noise at the clock path's
 operating point and ck_e's slope.
 
 Limitations

@@ -568,9 +568,9 @@ against the plan's interpolator section, and each case below was shown by a run 
      - Covered by
    * - R36
      - With the interpolator between the divider and ckbuf, the Q buffer and ckload only loaded the divider's Q
-       output. Kept, they would have drawn avdd for nothing (the lane's avdd power fell from 22.5 to 20.3 mW at
-       tt when they went and the interpolator came in, lane bench) and left the divider's outputs with unequal
-       loads, because the interpolator hangs on both.
+       output. Kept, they would have drawn avdd for nothing (the lane bench's avdd power at tt fell from 22.5 mW
+       in the CI run of 5bd07b5 to 20.3 mW in signoff sim on the sources of 172a745, with the interpolator in)
+       and left the divider's outputs with unequal loads, because the interpolator hangs on both.
      - medium
      - The Q buffer and ckload are removed from rx_lane and from the cell lists. The interpolator's Q input is
        the same circuit as its I input, so the divider sees matched loads by construction. buffer_iq_skew, which
@@ -590,8 +590,9 @@ against the plan's interpolator section, and each case below was shown by a run 
        slicers in reset and no clock path. The lane and model benches write into PHASE the code nearest the peak
        of the characterised pulse, by the model's own table, and the logic bench's harness writes the same code
        for every model that carries a table.
-     - The benches' printed phase_code and sampling_offset_ps (within 1.1 ps of the peak at tt and ss in signoff
-       sim of the model bench), and the logic bench's phase_from_host case.
+     - The benches' printed phase_code and sampling_offset_ps (within 2.5 ps of the peak at every corner in
+       signoff sim of the lane and model benches on the sources of 172a745), and the logic bench's
+       phase_from_host case.
    * - R38
      - An asynchronous reset returns pi_sel to code 0 at once from any code, so the interpolator's output can
        jump by up to half a period, and by a half turn it inverts, which can drop or add a ck_e edge. rx_clk and

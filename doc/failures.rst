@@ -781,7 +781,7 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        that code (signoff sim of the model bench at tt).
      - The slicers kicked back at another instant of the first pulse, whose peak came 9.9 ps later.
      - The code is taken from the characterised pulse by the model's own table (design review R37), within
-       3.3 ps of its peak at every corner.
+       2.5 ps of its peak at every corner (signoff sim on the sources of 172a745).
    * - logic flow
      - Global routing stopped with 10 overflows (GRT-0116) at the die's top edge, where the pin placer had put
        reg_rdata, reg_wdata and 32 of the 64 new pi_sel pins (flow bench, scratch run of the logic with the phase

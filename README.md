@@ -110,8 +110,8 @@ installed from `requirements.txt` into `.venv` by make.
 On a clean clone of 6ba03aa with an empty HOME, `make lane` took 839 s of wall time and 14.0 CPU-minutes, with the
 Python environment, the netlists and the divider layout built first, while a flow run used 5 of the machine's 8
 cores. The lane bench has since gained the interpolator and its phase table. In signoff sim of the lane bench at tt
-on the sources of a538c94 its steps took 1030 s: the PRBS7 run 674 s, the characterisation 156 s, the phase table
-119 s, the first pulse 42 s and the operating point 24 s.
+on the sources of 172a745 its steps took 856 s: the PRBS7 run 636 s, the characterisation 102 s, the phase table
+67 s, the first pulse 20 s and the operating point 19 s.
 
 `make plots` runs the model bench at every corner and draws its statistical eye and bathtub into `build/img`
 (about 5 minutes a corner). `make traces` trains the RTL in Icarus on a model parameter file (`AFE`, by default
@@ -232,25 +232,24 @@ on the RTL's pi_sel and DAC codes.
 
 | Lane with the interpolator (lane and model benches) | tt | ss | ff |
 |---|---|---|---|
-| code in PHASE | 81 | 73 | 107 |
-| sampling instant from the characterised peak, by the table (ps) | −0.97 | 1.10 | −3.25 |
-| symbol errors in 272 | 0 | 0 | 0 |
-| smallest eye at the slicer inputs (mV) | 165.3 | 169.2 | 130.0 |
-| sampling margin, transistors and model (mV) | 77.2, 77.7 | 78.8, 77.5 | 59.3, 61.9 |
-| model_agreement (%) | 0.63 | 1.58 | 4.41 |
+| code in PHASE | 82 | 71 | 41 |
+| sampling instant from the characterised peak, by the table (ps) | −2.23 | −2.47 | 0.28 |
+| symbol errors in 264 | 0 | 0 | 0 |
+| smallest eye at the slicer inputs (mV) | 165.9 | 168.6 | 129.9 |
+| sampling margin, transistors and model (mV) | 77.8, 78.9 | 78.9, 76.8 | 60.1, 60.8 |
+| model_agreement (%) | 1.50 | 2.67 | 1.31 |
 | avdd power (mW) | 20.25 | 18.70 | 21.96 |
 | energy (pJ/bit) | 5.06 | 4.67 | 5.49 |
-| jitter of the interpolator and ckbuf, model bench (ps rms) | 2.61 | 5.30 | 2.16 |
-| timing margin at 1e-12, model bench (UI) | 0.584 | 0.504 | 0.565 |
+| jitter of the interpolator and ckbuf, model bench (ps rms) | 2.68 | 5.41 | 2.17 |
+| timing margin at 1e-12, model bench (UI) | 0.583 | 0.502 | 0.569 |
 
-The figures come from signoff sim of the lane and model benches at each corner on the sources of a538c94, with
-the extracted divider and the other cells' schematics, 592 bits a corner on transistors. The lane's avdd power
+The figures come from signoff sim of the lane and model benches at each corner on the sources of 172a745, with
+the extracted divider and the other cells' schematics, 576 bits a corner on transistors. The lane's avdd power
 moved from 20.52, 18.94 and 22.19 mW (the datasheet at 6ba03aa, from the CI run of 25a5b8f) by −0.27, −0.24 and
-−0.23 mW: ckbuf's
-second stage added about 0.54 mA a buffer, and the Q buffer and ckload left as the interpolator (about 0.5 mA)
-came in. The jitter is the model bench's estimate from .noise of the interpolator and ckbuf at their operating
+−0.23 mW: ckbuf's second stage added about 0.54 mA a buffer, and the Q buffer and ckload left as the
+interpolator (about 0.5 mA) came in. The jitter is the model bench's estimate from .noise of the interpolator and ckbuf at their operating
 point and ck_e's slope in the characterisation. It grew from 2.02, 3.80 and 1.54 ps rms (ckbuf alone, CI of
-84efe19), because ckbuf's inner node crosses more slowly (23.7 against 29.4 mV/ps at tt) and the interpolator adds
+84efe19), because ckbuf's inner node crosses more slowly (23.1 against 29.4 mV/ps at tt) and the interpolator adds
 its own noise, and the timing margin stays above its 0.3 UI.
 
 ### Divider sizing
