@@ -540,7 +540,8 @@ them.
        half turns, 16 cut short by a later write) and fails on a move of more than one step, a value off the
        select map or an unknown bit. Eight broken copies of the RTL (a jump, the long way round, swapped select
        bits, a lagging pi_sel and wrong register fields among them) each failed it in scratch runs. The flow
-       times every clock with 7.8 ps of setup uncertainty, and its three rows hold in CI.
+       times every clock with 7.8 ps of setup uncertainty, and its three rows hold (setup 0.1985 ns, hold
+       0.1440 ns, no violation, routed layout, CI run of c15c506).
    * - R35
      - 64 codes cannot hold the trained centre within 0.05 UI. With 15.6 ps steps and 15 ps of INL, placements of
        a 150 to 350 ps opening give 28 to 38 ps of error.
@@ -578,9 +579,9 @@ against the plan's interpolator section, and each case below was shown by a run 
        digital-load measures ckbuf's loads alone (its ck_e and ck_o figures did not move). The divider bench of
        both configurations loads the divider with the interpolator at code 0, where every conducting pair sits on
        I, the worst of the codes run for the skew.
-     - divider_toggle and divider_iq_skew on that load (skew 0.650, 0.760 and 0.498 ps at tt, ss and ff,
-       signoff sim of cml_div.toml, extracted divider; 0.65, 0.35 and 0.04 ps at codes 0, 16 and 32 at tt in
-       scratch runs), and the lane rows at every corner with the interpolator in place.
+     - divider_toggle and divider_iq_skew on that load (skew 0.661, 0.779 and 0.512 ps at tt, ss and ff in the
+       CI run of c15c506, extracted divider; 0.65, 0.35 and 0.04 ps at codes 0, 16 and 32 at tt in scratch runs),
+       and the lane rows at every corner with the interpolator in place (the same CI run).
    * - R37
      - A pulse taken with the interpolator at code 0 peaked about 10 ps later than the characterisation at the
        code chosen from it (765.2 against 755.3 ps at tt), because the slicers kick back at another instant of

@@ -807,3 +807,10 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        0.5 mV of 10 ps), the divider bench at 10 ps, pi_settle at 12.5 ps, and the flow on 4 threads (1343
        against 1652 CPU-seconds, the same routed figures). A pi bench at 15 ps was not kept, because its INL at
        ff rose to 4.996 ps against the 5 ps bar.
+   * - logic bench
+     - With the corner cases carrying the model bench's phase table, cold_training_ff failed on the pair order
+       (odd_first against the case's even_first) and outer_level_300mv_ff on its solved level map (the outer
+       median 1.4 mV from 300 mV), while every other case passed (logic bench runs on the regenerated cases).
+     - Both cases took the model at its pulse peak, while the harness trains at the code nearest that peak, 0.3
+       to 3.3 ps from it, and at ff that code's sampled symbol is the other one of its pair.
+     - The cases take the order, the ideal codes and the level medians from the model at the code in force.

@@ -97,10 +97,7 @@ def _record_times(record):
 
 
 def _phase_code(code):
-    if type(code) is not int:
-        if isinstance(code, (bool, np.bool_)) or not isinstance(code, (int, np.integer)):
-            raise ValueError(f"phase must be an integer code, got {code!r}")
-        code = int(code)
+    code = _integer(code, "phase")
     if not 0 <= code < PHASES:
         raise ValueError(f"phase {code} outside 0..{PHASES - 1}")
     return code

@@ -38,12 +38,8 @@ def test_sampling_instants_take_the_table_shape_and_the_lane_delay():
     assert np.allclose(characterise.sampling_instants(table, 1.23e-9, 16), instants, rtol=0, atol=1e-16)
     print("a lane delay 5 ps earlier than the table moves every instant 10 ps against the first case")
     assert np.allclose(characterise.sampling_instants(table, 220e-12, 16), instants - 10e-12, rtol=0, atol=1e-16)
-
-
-def test_wrapped_keeps_values_within_half_a_period():
-    assert characterise.wrapped(260e-12, UI) == pytest.approx(-240e-12)
-    assert characterise.wrapped(-260e-12, UI) == pytest.approx(240e-12)
-    assert characterise.wrapped(1.1e-9, 1e-9) == pytest.approx(0.1e-9)
+    print("without a lane delay the table's own delays place the instants")
+    assert np.allclose(characterise.sampling_instants(table), instants - 5e-12, rtol=0, atol=1e-16)
 
 
 def test_circular_mean_wraps():

@@ -597,3 +597,9 @@ def test_reader_hold_matches_the_temp_deck():
     assert seconds(runs[-1][1]) < pi.TEMP_SETTLED
     assert pi.TEMP_END - pi.TEMP_SETTLED >= (pi.TEMP_EDGES + 1) * PERIOD
     assert "wrdata pi_temp.dat clock cke cko pid" in text
+
+
+def test_wrapped_keeps_values_within_half_a_period():
+    assert pi.wrapped(260e-12, 500e-12) == pytest.approx(-240e-12)
+    assert pi.wrapped(-260e-12, 500e-12) == pytest.approx(240e-12)
+    assert pi.wrapped(1.1e-9, 1e-9) == pytest.approx(0.1e-9)

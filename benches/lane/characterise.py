@@ -13,6 +13,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+from benches.blocks import pi  # noqa: E402
 from benches.lane import lanedeck, noise, phase_table, spice, stimulus, waves  # noqa: E402
 from model import afe, pda, prbs, pulse  # noqa: E402
 from tb import harness, train as training  # noqa: E402
@@ -359,20 +360,16 @@ def even_clock_delay(record, vdd, crossing=0.0):
     return lanedeck.circular_mean(list(edges - crossing), phase_table.PERIOD)
 
 
-def wrapped(value, period):
-    """VALUE moved by whole periods into [-period / 2, period / 2)."""
-    return (value + period / 2) % period - period / 2
-
-
-def sampling_instants(table, even_delay, anchor_code):
+def sampling_instants(table, even_delay=None, anchor_code=0):
     """The even half's sampling instant after the symbol launch at START, at every code of the interpolator.
 
-    The table gives the delays' shape, and EVEN_DELAY, ck_e's delay measured on the lane at ANCHOR_CODE, places it,
-    so that the clock path alone and the lane's own clock load differ by one offset only.
+    The table gives the delays. With EVEN_DELAY, ck_e's delay measured on the lane at ANCHOR_CODE, they are moved
+    to it, so that the clock path alone and the lane's own clock load differ by one offset only.
     """
     delays = phase_table.interpolate(table, np.arange(phase_table.CODES))
-    offset = wrapped(even_delay - delays[anchor_code], phase_table.PERIOD)
-    return BENCH_CROSSING + delays + offset + SLICER_APERTURE - START
+    if even_delay is not None:
+        delays = delays + pi.wrapped(even_delay - delays[anchor_code], phase_table.PERIOD)
+    return BENCH_CROSSING + delays + SLICER_APERTURE - START
 
 
 # DAC transfer
@@ -447,15 +444,14 @@ def prepare(corner, whole_lane=True):
     with step("first pulse"):
         main_cursor, first_peak = first_pulse(corner)
     codes = placed_codes(main_cursor, dac_codes, dac_volts)
-    table_delay = phase_table.interpolate(table, FIRST_CODE)
-    first_code, distance = afe.nearest_code(sampling_instants(table, table_delay, FIRST_CODE), first_peak)
+    first_code, distance = afe.nearest_code(sampling_instants(table), first_peak)
     report("first_phase_code", first_code)
 
     with step("mid-band gain"):
         dc_gain, low_gain = midband_gain(corner, codes)
     report("dc_gain", dc_gain)
     report("low_gain", low_gain)
-    print(f"lane: first pulse at code {FIRST_CODE}: h0 {main_cursor:.4f}, peak {first_peak * 1e12:.1f} ps; "
+    print(f"lane: first pulse with the slicers in reset: h0 {main_cursor:.4f}, peak {first_peak * 1e12:.1f} ps; "
           "characterisation codes "
           + " ".join(f"{name} {code}" for name, code in codes.items())
           + f", interpolator code {first_code}, whose sampling instant lands {distance * 1e12:.1f} ps from that "
@@ -502,8 +498,8 @@ def prepare(corner, whole_lane=True):
     # Take the code from the pulse that the model keeps, whose slicers kicked back at the first code
     phase_code = afe.peak_code(params)
     peak = afe.pulse_peak(params)
-    offset = wrapped(afe.sampling_instant(params, phase_code) - peak, UI)
-    first_offset = wrapped(afe.sampling_instant(params, first_code) - peak, UI)
+    offset = pi.wrapped(afe.sampling_instant(params, phase_code) - peak, UI)
+    first_offset = pi.wrapped(afe.sampling_instant(params, first_code) - peak, UI)
     print(f"lane: interpolator code {phase_code} lands its sampling instant {offset * 1e12:.1f} ps from the "
           f"characterised peak, code {first_code} {first_offset * 1e12:.1f} ps", flush=True)
     report("phase_code", phase_code)

@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+from benches.blocks import pi
 from benches.lane import characterise, compare, energy, eye, lanedeck, margin, spice, waves
 from benches.lane.characterise import START, UI, WAVE_NODES, report, step
 from model import afe, prbs
@@ -175,7 +176,7 @@ def lane_bench(corner):
     lane_delay = lanedeck.circular_mean([characterise.clock_delays(record, corner.vdd, crossing)[0]
                                          for record, _, _ in runs], UI)
     expected = afe.sampling_instant(params, phase_code) + START - characterise.SLICER_APERTURE - crossing
-    shift = characterise.wrapped(lane_delay - expected, UI)
+    shift = pi.wrapped(lane_delay - expected, UI)
     print(f"lane: slicer clock delay {lane_delay * 1e12:.1f} ps in the PRBS runs against "
           f"{expected % UI * 1e12:.1f} ps, modulo a UI, where the model samples at code {phase_code}", flush=True)
     report("lane_clock_delay_ps", lane_delay * 1e12)

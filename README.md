@@ -141,8 +141,8 @@ after the I buffer's. Both were retired with it.
 | ckbuf, ck_e | 124.6 | 123.8 | 126.6 |
 | ckbuf, ck_o | 113.2 | 112.1 | 115.3 |
 
-The table is from one run of benches/lane/digital_load.py (the script behind `make digital-load`) on the schematics
-with the interpolator in the lane, outside CI, and it equals the figures from before. The divider and pi benches
+The table is from one run of benches/lane/digital_load.py (the script behind `make digital-load`) outside CI, with
+the script and schematics of bbc8855, and it equals the figures from before. The divider and pi benches
 load ck_e and ck_o with 125 and 113 fF.
 
 ### Clock buffer duty
@@ -289,8 +289,9 @@ the ratio that ORFS's own repair after global routing does not take. A hook afte
 repairs any antenna left and routes again with a pin access of its own, about 5 CPU-minutes more, because detailed
 routing can move a net onto met3 where global routing did not put it. With the phase stepper and its 64 pi_sel
 ports the core is at 42 % utilisation, because at 45 % global routing ended with 10 overflows at the pin-dense top
-edge. In signoff sim of the flow bench at that point the flow took 1652 CPU-seconds on 6 threads and 1343 on 4
-(565 s of wall time), with the same routed figures and no antenna left after its first route. The tools run on jemalloc: a scratch flow of 6ba03aa's configuration took 2135 CPU-seconds on it
+edge. In signoff sim of the flow bench on the RTL and flow configuration of bbc8855 the flow took 1652
+CPU-seconds on 6 threads and 1343 on 4 (565 s of wall time), with the same routed figures and no antenna left
+after its first route. The tools run on jemalloc: a scratch flow of 6ba03aa's configuration took 2135 CPU-seconds on it
 against 2413 on glibc's allocator, with the same routed figures.
 
 The kit's sky130_fd_sc_hd Liberty has no view at 125 °C or 1.71 V. The slow view ss_100C_1v60 stands for the
