@@ -810,7 +810,8 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
    * - logic bench
      - With the corner cases carrying the model bench's phase table, cold_training_ff failed on the pair order
        (odd_first against the case's even_first) and outer_level_300mv_ff on its solved level map (the outer
-       median 1.4 mV from 300 mV), while every other case passed (logic bench runs on the regenerated cases).
+       median 1.4 mV from 300 mV), while every other case passed (logic bench runs on the two sets of cases
+       regenerated on the way).
      - Both cases took the model at its pulse peak, while the harness trains at the code nearest that peak, 0.3
        to 3.3 ps from it, and at ff that code's sampled symbol is the other one of its pair.
      - The cases take the order, the ideal codes and the level medians from the model at the code in force.
