@@ -587,8 +587,8 @@ against the plan's interpolator section, and each case below was shown by a run 
        code chosen from it (765.2 against 755.3 ps at tt), because the slicers kick back at another instant of
        the pulse. A code chosen from the first pulse then sampled 11.7 ps from the peak that the model keeps.
      - low
-     - The first pulse only places the characterisation's codes, and it now runs on the front end with its
-       slicers in reset and no clock path. The lane and model benches write into PHASE the code nearest the peak
+     - The first pulse only places the characterisation's codes, so its record ends 3 ns after the launch. The
+       lane and model benches write into PHASE the code nearest the peak
        of the characterised pulse, by the model's own table, and the logic bench's harness writes the same code
        for every model that carries a table.
      - The benches' printed phase_code and sampling_offset_ps (within 2.5 ps of the peak at every corner in

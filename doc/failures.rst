@@ -802,8 +802,8 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        about 2 CPU-minutes), the interpolator in every front-end and whole-lane deck, the larger flow and the
        divider bench's new load.
      - The table holds each code six periods at a 15 ps step (within 1.1 ps of eight periods at 12.5 ps after a
-       common offset), the first pulse runs on the front end with its slicers in reset and no clock path (10
-       against 33 s), the front-end characterisation runs at 15 ps (h0 within 0.07 % and the level means within
+       common offset), the first pulse's record ends 3 ns after the launch instead of 8, the front-end
+       characterisation runs at 15 ps (h0 within 0.07 % and the level means within
        0.5 mV of 10 ps), the divider bench at 10 ps, pi_settle at 12.5 ps, and the flow on 4 threads (1343
        against 1652 CPU-seconds, the same routed figures). A pi bench at 15 ps was not kept, because its INL at
        ff rose to 4.996 ps against the 5 ps bar.
@@ -815,3 +815,10 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
      - Both cases took the model at its pulse peak, while the harness trains at the code nearest that peak, 0.3
        to 3.3 ps from it, and at ff that code's sampled symbol is the other one of its pair.
      - The cases take the order, the ideal codes and the level medians from the model at the code in force.
+   * - lane benches
+     - The CI run of 6659303 was green at 148.0 CPU-minutes but took 1827 s of wall time, over the 30 minutes
+       allowed. Its dac_sign fault ran 486 s on the faults' critical path, 215 s of it in the first pulse.
+     - The first pulse then ran on the front end with its slicers in reset and no clock path, and with the
+       fault's DAC sign that deck needed gmin stepping and 203 to 215 s, against 10 s without the fault.
+     - The first pulse runs on the clocked front end again, with its record cut to 3 ns (28 s at tt, scratch).
+

@@ -266,23 +266,21 @@ def characterise(corner, codes, phase_code):
 
 
 def first_pulse(corner):
-    """Main cursor and peak delay of a pulse at the slicer input with every DAC at mid-scale.
+    """Main cursor and peak delay of a pulse taken with every DAC at mid-scale and the interpolator at FIRST_CODE.
 
-    They place the characterisation's DAC codes and its interpolator code. The front end here has its slicers in
-    reset and no clock path, because the code that the benches write into PHASE comes from the characterisation's
-    own pulse, whose slicers kick back as they will in the PRBS runs.
+    They place the characterisation's DAC codes and its interpolator code. The code that the benches write into
+    PHASE comes from the characterisation's own pulse, whose slicers kick back as they will in the PRBS runs.
     """
     stop = START + FIRST_PULSE_RECORD
-    times, plus, minus = stimulus.side_waveforms(CHARACTERISE_SIDE[:FIRST_PULSE_TAIL], 0.0, start=START, idle=True)
-    driver = [stimulus.pwl_element("vdrv_p", "drv_p", "0", times, plus).strip(),
-              stimulus.pwl_element("vdrv_n", "drv_n", "0", times, minus).strip()]
-    lines = noise.loaded_front_end(f"giera front end first pulse {corner.name}", corner.header, corner.netlist, ROOT,
-                                   list(midscale_codes().values()), None, driver=driver)
-    lines += ["", ".option klu", *control([f"tran {TIME_STEP:g} {stop:.4e}", "wrdata first_pulse.txt v(dp) v(dn)"]),
-              ".end", ""]
-    spice.run("\n".join(lines), corner.folder, "first_pulse")
-    record = waves.read(corner.folder / "first_pulse.txt", ["v(dp)", "v(dn)"], end_time=stop * 0.999)
-    pulse_time, per_volt = pulse_record(record["time"], record["v(dp)"] - record["v(dn)"], stop)
+    names = [WAVE_NODES[name] for name in ("dp", "dn")]
+    text = write_deck(corner, f"giera front end first pulse {corner.name}", CHARACTERISE_SIDE[:FIRST_PULSE_TAIL],
+                      midscale_codes(), FIRST_SELECT,
+                      control([f"tran {TIME_STEP:g} {stop:.4e}", "wrdata first_pulse.txt " + " ".join(names)]),
+                      front_end=True)
+    spice.run(text, corner.folder, "first_pulse")
+    record = waves.read(corner.folder / "first_pulse.txt", names, end_time=stop * 0.999)
+    signal = record[WAVE_NODES["dp"]] - record[WAVE_NODES["dn"]]
+    pulse_time, per_volt = pulse_record(record["time"], signal, stop)
     peak_delay, cursors = pulse.pulse_cursors(pulse_time, per_volt, after=2)
     return cursors[0], peak_delay
 
@@ -451,7 +449,7 @@ def prepare(corner, whole_lane=True):
         dc_gain, low_gain = midband_gain(corner, codes)
     report("dc_gain", dc_gain)
     report("low_gain", low_gain)
-    print(f"lane: first pulse with the slicers in reset: h0 {main_cursor:.4f}, peak {first_peak * 1e12:.1f} ps; "
+    print(f"lane: first pulse at code {FIRST_CODE}: h0 {main_cursor:.4f}, peak {first_peak * 1e12:.1f} ps; "
           "characterisation codes "
           + " ".join(f"{name} {code}" for name, code in codes.items())
           + f", interpolator code {first_code}, whose sampling instant lands {distance * 1e12:.1f} ps from that "

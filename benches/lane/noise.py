@@ -44,18 +44,18 @@ def code_bits(code):
     return " ".join("code_hi" if code >> bit & 1 else "0" for bit in range(6, -1, -1))
 
 
-def loaded_front_end(title, header, netlist, root, codes, driver_n, driver=None):
+def loaded_front_end(title, header, netlist, root, codes, driver_n):
     """Deck lines of the front end behind the channel, the CTLE loaded by its six slicers and their DACs at CODES.
 
-    The driver's p side carries ac 1 and its n side the source DRIVER_N, unless DRIVER gives both source lines. The
-    slicer clocks are held low, so the CTLE sees the slicers' input pairs in reset.
+    The driver's p side carries ac 1 and its n side the source DRIVER_N. The slicer clocks are held low, so the CTLE
+    sees the slicers' input pairs in reset.
     """
     lines = [title, f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{root}/benches/parts/channel.spice"', "",
              "* Supplies and reference",
              "vavdd avdd 0 {vdd}", "vcode code_hi 0 {vdd}", "iref avdd iref 100u", "vcal cal 0 0", "",
              "* Bench driver idle, 50 ohm per side, through the channel and board capacitors",
-             *(driver or ["vdrv_p drv_p 0 0 ac 1", f"vdrv_n drv_n 0 {driver_n}"]),
+             "vdrv_p drv_p 0 0 ac 1", f"vdrv_n drv_n 0 {driver_n}",
              "rdrv_p drv_p tx_p 50", "rdrv_n drv_n tx_n 50",
              "xchannel tx_p tx_n rx_p rx_n channel",
              f"cac_p rx_p padp {lanedeck.BOARD_CAP}", f"cac_n rx_n padn {lanedeck.BOARD_CAP}", "",

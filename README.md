@@ -223,9 +223,8 @@ The lane and model benches hold the bench clock at one crossing against the data
 0 ps, modulo 500 ps) at every corner. Each measures its own table of ck_e's delay at every 8th code on the clock
 path alone (benches/lane/phase_table.py). ck_e needs up to 6.8 ns to settle within 0.5 ps after an 8-code step, so
 each code is held six periods, and the table stays within 1.1 ps of one held eight periods, after a common offset
-that the characterisation's own clock delay takes out. Each bench then takes a first pulse on the front end with
-its slicers in reset to place the DAC codes, and characterises the front end at the code nearest that pulse's
-peak. The model keeps the characterised pulse and the table, so that it
+that the characterisation's own clock delay takes out. Each bench then takes a 3 ns first pulse on the front end
+at code 0 to place the DAC codes, and characterises the front end at the code nearest that pulse's peak. The model keeps the characterised pulse and the table, so that it
 samples wherever a code puts the clock, and the bench writes into PHASE the code whose sampling instant lands
 nearest the characterised peak. The RTL trains on the model with that code in PHASE, and the transistor lane runs
 on the RTL's pi_sel and DAC codes.
