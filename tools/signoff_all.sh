@@ -6,12 +6,22 @@ started=$(date +%s)
 
 # Jobs that each configuration's run may start at once. signoff counts every bench as one job and starts the flow
 # bench after the block, model and logic benches, so giera takes 8 jobs to reach it early, and cml_div's few benches
-# take 1. The flow bench routes on 6 threads, most of them once only the lane benches are left.
+# take 1. The flow bench routes on 4 threads, most of them once only the lane benches are left.
 cores_of() {
     case $1 in
         giera) echo 8 ;;
         cml_div) echo 1 ;;
         *) echo "signoff: no core count for configuration $1" >&2; return 1 ;;
+    esac
+}
+
+# Priority of each configuration's run. giera's lane benches are the longest path of CI, so cml_div, which has time
+# to spare, yields its core to them.
+nice_of() {
+    case $1 in
+        giera) echo 0 ;;
+        cml_div) echo 10 ;;
+        *) echo "signoff: no priority for configuration $1" >&2; return 1 ;;
     esac
 }
 
@@ -22,10 +32,11 @@ for config in signoff/*.toml; do
     case $config in *.limits.toml) continue ;; esac
     name=$(basename "$config" .toml)
     cores=$(cores_of "$name") || exit 1
-    echo "signoff: starting $config on $cores cores"
+    niceness=$(nice_of "$name") || exit 1
+    echo "signoff: starting $config on $cores cores at niceness $niceness"
     (
         begin=$(date +%s)
-        signoff run -j "$cores" "$config" > "build/logs/signoff-$name.log" 2>&1
+        nice -n "$niceness" signoff run -j "$cores" "$config" > "build/logs/signoff-$name.log" 2>&1
         status=$?
         echo $(( $(date +%s) - begin )) > "build/logs/signoff-$name.wall"
         exit $status

@@ -19,6 +19,10 @@ from benches.flow import reports  # noqa: E402
 # CPU-seconds against 1652 on 6, with the same routed figures, and its wall time stays under the lane bench's.
 CORES = 4
 MINUTES = 40
+
+# The flow runs below the lane benches' priority, because they are the longest path of the sign-off and the flow
+# finishes well inside their time
+NICENESS = 10
 STAGE = Path("sky130hd") / "giera_logic" / "base"
 ORFS_FOLDERS = ("logs", "objects", "reports", "results")
 
@@ -29,7 +33,7 @@ def run_flow(folder, minutes):
         shutil.rmtree(folder / name, ignore_errors=True)
     log = folder / "flow.log"
     env = dict(os.environ, NUM_CORES=str(CORES))
-    command = ["bash", str(ROOT / "flow" / "run.sh"), str(folder)]
+    command = ["nice", "-n", str(NICENESS), "bash", str(ROOT / "flow" / "run.sh"), str(folder)]
     print(f"flow: {' '.join(command)} with NUM_CORES={CORES}, log {log}", flush=True)
 
     started = time.monotonic()
