@@ -822,3 +822,11 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        fault's DAC sign that deck needed gmin stepping and 203 to 215 s, against 10 s without the fault.
      - The first pulse runs on the clocked front end again, with its record cut to 3 ns (28 s at tt, scratch).
 
+   * - pi_slice0 bench
+     - With codes held 4 ns each, the deck's steps at tt differed by up to 0.40 ps from those of a run with 10 ns
+       holds (0 to 1 read 8.450 against 8.848 ps).
+     - Between the last two edges of a 4 ns hold ck_e still moved by 0.3 to 0.5 ps. That is inside pi_settle's
+       0.5 ps band, but not small against the 0.1 ps bar of a step.
+     - Each code is held 6 ns and read about 5.7 ns after its select edge, which puts every step within 0.03 ps
+       of the 10 ns run. The first step comes at 12 ns instead of 16 ns, because code 126's phase at 12 ns was
+       within 0.04 ps of that at 16 ns, so the deck runs 36.5 ns.

@@ -603,3 +603,117 @@ def test_wrapped_keeps_values_within_half_a_period():
     assert pi.wrapped(260e-12, 500e-12) == pytest.approx(-240e-12)
     assert pi.wrapped(-260e-12, 500e-12) == pytest.approx(240e-12)
     assert pi.wrapped(1.1e-9, 1e-9) == pytest.approx(0.1e-9)
+
+
+# Slice 0 deck
+
+SLICE0_DECK = ROOT / "benches" / "pi_slice0.sp"
+SLICE0_END = pi.SLICE0_FIRST + (len(pi.SLICE0_CODES) - 1) * pi.SLICE0_HOLD
+
+
+def slice0_record(phases, stop=SLICE0_END + 0.5e-9):
+    """A pi_slice0.dat record: ck_e at each code's phase of PHASES, the codes changing at the deck's select edges."""
+    time = np.arange(0, stop, STEP)
+
+    def phase_at(moment):
+        index = int(np.floor((moment - LATENCY - pi.SLICE0_FIRST) / pi.SLICE0_HOLD)) + 1
+        return phases[min(max(index, 0), len(phases) - 1)]
+
+    cke_edges = edge_times(phase_at, stop)
+    return {"time": time, "clock": clock_wave(time), "cke": square(time, cke_edges),
+            "cko": square(time, cke_edges + PERIOD / 2), "pid": 0.4 * np.sin(2 * np.pi * time / PERIOD)}
+
+
+def test_slice0_known_steps(tmp_path, capsys):
+    print("steps of 7.0, 8.5, 6.0 and 9.25 ps from 990 ps, so the phase passes the period: each read back")
+    steps = np.array([7.0, 8.5, 6.0, 9.25]) * 1e-12
+    phases = table(steps, phase_0=990e-12)
+    figures = pi.slice0_figures(slice0_record(phases))
+    assert figures["step_min_ps"] == pytest.approx(6.0, abs=1e-3)
+    assert figures["step_max_ps"] == pytest.approx(9.25, abs=1e-3)
+    output = capsys.readouterr().out
+    rows = re.findall(r"^pi_slice0: +(\d+) +(\S+) +(\S+)$", output, flags=re.MULTILINE)
+    assert [int(code) for code, _, _ in rows] == list(pi.SLICE0_CODES[:-1])
+    assert [float(step) for _, _, step in rows] == pytest.approx(steps * 1e12, abs=1e-3)
+    assert "smallest step 6.000 ps (forwards) from code 0 to 1\n" in output
+    assert "largest step 9.250 ps from code 1 to 2\n" in output
+
+    # The same through the command line
+    write_record(tmp_path / "pi_slice0.dat", slice0_record(phases))
+    assert pi.main(["--slice0", "--dir", str(tmp_path)]) == 0
+    figures = figures_of(capsys.readouterr().out)
+    assert set(figures) == {"step_min_ps", "step_max_ps"}
+    assert figures["step_min_ps"] == pytest.approx(6.0, abs=1e-3)
+    assert figures["step_max_ps"] == pytest.approx(9.25, abs=1e-3)
+
+
+def test_slice0_backward_step_is_negative(capsys):
+    print("slice 0 steering to -Q: a step of -6.75 ps from code 0 to 1 is the smallest")
+    phases = table(np.array([NOMINAL, NOMINAL, -6.75e-12, NOMINAL]))
+    figures = pi.slice0_figures(slice0_record(phases))
+    assert figures["step_min_ps"] == pytest.approx(-6.75, abs=1e-3)
+    assert figures["step_max_ps"] == pytest.approx(NOMINAL * 1e12, abs=1e-3)
+    assert "smallest step -6.750 ps (backwards) from code 0 to 1\n" in capsys.readouterr().out
+
+
+def test_slice0_missing_hold_fails(tmp_path, capsys):
+    print("a record that ends inside the last hold, code 2's")
+    data = slice0_record(table(np.full(4, NOMINAL)), stop=SLICE0_END - pi.SLICE0_HOLD / 2)
+    with pytest.raises(pi.ReadError, match="code 2's hold .* is missing"):
+        pi.slice0_figures(data)
+    write_record(tmp_path / "pi_slice0.dat", data)
+    assert pi.main(["--slice0", "--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "record ends" in captured.err
+    assert " = " not in captured.out
+
+
+def test_slice0_hold_without_an_edge_fails():
+    print("ck_e held low through the last period of code 0's hold")
+    data = slice0_record(table(np.full(4, NOMINAL)))
+    end = pi.SLICE0_FIRST + 2 * pi.SLICE0_HOLD
+    data["cke"][(data["time"] >= end - 1.2e-9) & (data["time"] < end)] = 0.0
+    with pytest.raises(pi.ReadError, match="code 0's hold .* has no ck_e rising edge"):
+        pi.slice0_figures(data)
+
+
+@pytest.mark.parametrize("damage, message", [("number", "unreadable number"), ("cut", "columns")])
+def test_slice0_garbled_record_fails(tmp_path, damage, message):
+    print(f"a slice 0 record with {'an unreadable number' if damage == 'number' else 'its last row cut'}")
+    path = write_record(tmp_path / "pi_slice0.dat", slice0_record(table(np.full(4, NOMINAL))))
+    lines = path.read_text().splitlines()
+    if damage == "number":
+        words = lines[3000].split()
+        words[2] = words[2].replace("e", "x", 1)
+        lines[3000] = " ".join(words)
+    else:
+        lines[-1] = lines[-1][: len(lines[-1]) // 2]
+    path.write_text("\n".join(lines) + "\n")
+    result = subprocess.run([sys.executable, "-m", "benches.blocks.pi", "--slice0", "--dir", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_reader_holds_match_the_slice0_deck():
+    print("select edges and holds of benches/pi_slice0.sp against the reader's")
+    if not SLICE0_DECK.is_file():
+        pytest.fail(f"{SLICE0_DECK} is missing")
+    text = SLICE0_DECK.read_text()
+    params = deck_params(text)
+    assert params["tfirst"] == pytest.approx(pi.SLICE0_FIRST, abs=1e-15)
+    assert params["thold"] == pytest.approx(pi.SLICE0_HOLD, abs=1e-15)
+    codes = pi.SLICE0_CODES
+    assert all((new - old) % pi.CODES == 1 for old, new in zip(codes, codes[1:]))
+    levels = select_levels(text)
+    for moment in np.arange(0, pi.SLICE0_FIRST, 0.1e-9):
+        assert code_held(levels, moment) == codes[0]
+    for index, code in enumerate(codes[1:]):
+        start = pi.SLICE0_FIRST + index * pi.SLICE0_HOLD
+        for moment in np.arange(start + 0.1e-9, start + pi.SLICE0_HOLD, 0.1e-9):
+            assert code_held(levels, moment) == code
+    runs = re.findall(r"^tran \S+ (\S+) (\S+)", text, flags=re.MULTILINE)
+    assert seconds(runs[-1][0]) >= SLICE0_END
+    assert seconds(runs[-1][1]) < pi.SLICE0_FIRST - pi.SLICE0_HOLD + 1e-12
+    assert "wrdata pi_slice0.dat clock cke cko pid" in text

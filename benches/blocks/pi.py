@@ -40,6 +40,12 @@ TEMP_SETTLED = 16e-9
 TEMP_EDGES = 8
 TEMP_SPREAD = 1e-12
 
+# Slice 0 deck: code 126 holds to SLICE0_FIRST and every later code for SLICE0_HOLD, so it reads the wrap and
+# slice 0's first move
+SLICE0_CODES = (126, 127, 0, 1, 2)
+SLICE0_FIRST = 12e-9
+SLICE0_HOLD = 6e-9
+
 # ngspice may end a record a rounding error short of its stop time
 END_SLACK = 1e-12
 
@@ -339,6 +345,57 @@ def temp_figures(data, start=TEMP_SETTLED):
     return {"delay_ps": float(np.mean(delays)) * 1e12}
 
 
+# Slice 0 steps
+
+def slice0_holds(time, codes=SLICE0_CODES, first=SLICE0_FIRST, hold=SLICE0_HOLD):
+    """(start, end) of each code's hold, the first code's taken as its last HOLD before FIRST."""
+    holds = [(first + (index - 1) * hold, first + index * hold) for index in range(len(codes))]
+    for code, (start, end) in zip(codes, holds):
+        if start + hold / 2 < time[0] or end > time[-1] + END_SLACK:
+            raise ReadError(f"the record holds {time[0] * 1e9:.3f} to {time[-1] * 1e9:.3f} ns, so code {code}'s "
+                            f"hold {start * 1e9:.3f} to {end * 1e9:.3f} ns is missing")
+    return holds
+
+
+def slice0_phases(clock_edges, cke_edges, holds, codes, period):
+    """Unwrapped phase of ck_e at each code from the last rising edge of its hold, against the bench clock."""
+    moments = []
+    for code, (start, end) in zip(codes, holds):
+        inside = in_window(cke_edges, start, end)
+        if inside.size == 0 or end - inside[-1] > period:
+            raise ReadError(f"code {code}'s hold {start * 1e9:.3f} to {end * 1e9:.3f} ns has no ck_e rising edge "
+                            "in its last period")
+        moments.append(inside[-1])
+    reference = latest_before(clock_edges, moments[0], f"code {codes[0]}'s ck_e edge")
+    raw = np.array([delay_from(clock_edges, moment, reference, f"code {code}'s ck_e edge")
+                    for code, moment in zip(codes, moments)])
+    return unwrap(raw, period, codes)
+
+
+def slice0_figures(data, codes=SLICE0_CODES, first=SLICE0_FIRST, hold=SLICE0_HOLD):
+    time = data["time"]
+    holds = slice0_holds(time, codes, first, hold)
+    clock_edges = clock_rising(time, data["clock"])
+    cke_edges = cmos_rising(time, data["cke"], "ck_e", holds[0][0])
+    period = output_period(clock_edges)
+    phase = slice0_phases(clock_edges, cke_edges, holds, codes, period)
+    steps = np.diff(phase)
+    smallest, largest = int(np.argmin(steps)), int(np.argmax(steps))
+
+    # Print the codes and their steps
+    print(f"pi_slice0: output period {period * 1e12:.3f} ps from the bench clock, {hold * 1e9:.3f} ns holds")
+    print("pi_slice0:  code  phase_ps  step_ps")
+    for index, code in enumerate(codes):
+        step = f"{steps[index] * 1e12:8.3f}" if index < steps.size else ""
+        print(f"pi_slice0: {code:5d} {phase[index] * 1e12:9.3f} {step}".rstrip())
+    direction = "backwards" if steps[smallest] < 0 else ("none" if steps[smallest] == 0 else "forwards")
+    print(f"pi_slice0: smallest step {steps[smallest] * 1e12:.3f} ps ({direction}) from code {codes[smallest]} to "
+          f"{codes[smallest + 1]}")
+    print(f"pi_slice0: largest step {steps[largest] * 1e12:.3f} ps from code {codes[largest]} to "
+          f"{codes[largest + 1]}")
+    return {"step_min_ps": float(steps[smallest]) * 1e12, "step_max_ps": float(steps[largest]) * 1e12}
+
+
 # Report
 
 def report(figures):
@@ -355,11 +412,12 @@ def main(argv=None):
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--settle", action="store_true", help="the settling deck's record")
     mode.add_argument("--temp", action="store_true", help="the code-0 deck's record")
+    mode.add_argument("--slice0", action="store_true", help="the slice 0 deck's record")
     parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"), help="the run's folder")
     args = parser.parse_args(argv)
     if args.dir is None:
         parser.error("no run folder: set SIGNOFF_DIR or give --dir")
-    name = "pi_settle" if args.settle else "pi_temp" if args.temp else "pi"
+    name = "pi_settle" if args.settle else "pi_temp" if args.temp else "pi_slice0" if args.slice0 else "pi"
     path = Path(args.dir) / f"{name}.dat"
     print(f"{name}: reading {path}", flush=True)
     try:
@@ -367,6 +425,8 @@ def main(argv=None):
             figures = settle_figures(read_record(path, SETTLE_STEPS[-1][1]))
         elif args.temp:
             figures = temp_figures(read_record(path, TEMP_END))
+        elif args.slice0:
+            figures = slice0_figures(read_record(path, SLICE0_FIRST + (len(SLICE0_CODES) - 1) * SLICE0_HOLD))
         else:
             figures = table_figures(read_record(path))
         report(figures)

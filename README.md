@@ -191,8 +191,10 @@ ckbuf, with ck_e and ck_o loaded by 125 and 113 fF). It steps the code down once
 first window through 0, 127, ..., 1 to 0, one select wire a step. A window is two periods less a step (1.992 ns),
 so ck_e's last edge in every window comes the same time after its select edge and every code is read equally
 settled. The pi_settle deck steps through a quadrant boundary and the wrap, and the pi_temp deck holds code 0.
-The figures below come from signoff sim of the three decks at each corner on the sources of 6982c74, with the
-extracted divider and the other cells' schematics.
+The pi_slice0 deck steps up from code 126 through the wrap to code 2, 6 ns a code, and carries the pi_swap fault
+at tt in 30 CPU-seconds, where the whole pi bench took 200 at tt on the same machine. The figures below come from
+signoff sim of the pi, pi_settle and pi_temp decks at each corner on the sources of 6982c74, with the extracted
+divider and the other cells' schematics.
 
 | Interpolator, clock path alone | tt | ss | ff | aim |
 |---|---|---|---|---|
@@ -208,7 +210,7 @@ extracted divider and the other cells' schematics.
 At tt the code-0 delay from a pad clock edge to the next ck_e edge is 95.0, 93.8 and 100.8 ps at −40, 27 and 125 °C. The interpolated table
 misses its 1 ps aim at every corner after three attempts (doc/failures.rst): its error lies at the quadrants'
 ends, where the fitted tails leave a bend that differs by corner. The three decks took about 23 CPU-minutes over the corners
-in these runs (the pi bench 4.7 to 5.8 minutes a corner), and CI runs them with the pi_swap fault. The first CI run
+in these runs (the pi bench 4.7 to 5.8 minutes a corner). The first CI run
 with them, of d6c5192, took 152.3 CPU-minutes, over the 150 allowed, so the pi bench now runs at a 12.5 ps
 maximum step and pi_temp at 10 ps, and pi_settle holds each code 13 ns. In scratch runs at the sources of 6982c74
 the 12.5 ps bench moved no figure above by more than 0.04 ps (the code-0 delay by 0.37 ps), pi_temp's delay
