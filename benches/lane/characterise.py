@@ -4,6 +4,7 @@ import math
 import os
 import sys
 import time as time_module
+from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
@@ -432,23 +433,27 @@ def prepare(corner, whole_lane=True):
     with step("operating point"):
         report("op_cm_error_mv", operating_point(corner, whole_lane) * 1e3)
 
-    with step("DAC transfer"):
-        dac_codes, dac_volts = dac_transfer(corner)
-    report("dac_lsb_mv", fit_dac(dac_codes, dac_volts)[0] * 1e3)
+    # Run the clock path's table beside the front end's short runs, which do not need it, to shorten the bench
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        table_run = pool.submit(timed, "phase table", phase_table.measure, corner.header, corner.netlist,
+                                BENCH_CROSSING, corner.folder)
 
-    with step("phase table"):
-        table = phase_table.measure(corner.header, corner.netlist, BENCH_CROSSING, corner.folder)
+        with step("DAC transfer"):
+            dac_codes, dac_volts = dac_transfer(corner)
+        report("dac_lsb_mv", fit_dac(dac_codes, dac_volts)[0] * 1e3)
 
-    with step("first pulse"):
-        main_cursor, first_peak = first_pulse(corner)
-    codes = placed_codes(main_cursor, dac_codes, dac_volts)
+        with step("first pulse"):
+            main_cursor, first_peak = first_pulse(corner)
+        codes = placed_codes(main_cursor, dac_codes, dac_volts)
+
+        with step("mid-band gain"):
+            dc_gain, low_gain = midband_gain(corner, codes)
+        report("dc_gain", dc_gain)
+        report("low_gain", low_gain)
+
+        table = table_run.result()
     first_code, distance = afe.nearest_code(sampling_instants(table), first_peak)
     report("first_phase_code", first_code)
-
-    with step("mid-band gain"):
-        dc_gain, low_gain = midband_gain(corner, codes)
-    report("dc_gain", dc_gain)
-    report("low_gain", low_gain)
     print(f"lane: first pulse at code {FIRST_CODE}: h0 {main_cursor:.4f}, peak {first_peak * 1e12:.1f} ps; "
           "characterisation codes "
           + " ".join(f"{name} {code}" for name, code in codes.items())
@@ -527,6 +532,12 @@ def step(name):
     print(f"lane: step {name} started", flush=True)
     yield
     print(f"lane: step {name} took {time_module.monotonic() - begin:.0f} s", flush=True)
+
+
+def timed(name, function, *args):
+    """FUNCTION(*ARGS) as a step of its own."""
+    with step(name):
+        return function(*args)
 
 
 def print_training(label, result):

@@ -12,6 +12,9 @@ ERROR = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) ab
                    r"^\s*too (few|many) parameters", re.I | re.M)
 
 
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -25,9 +28,12 @@ def run(deck_text, folder, name, minutes=40):
     deck.write_text(deck_text)
     print(f"lane: running {deck.name}", flush=True)
 
-    # Keep ngspice on one thread and away from any user start-up file
+    # Keep ngspice on one thread and away from any user start-up file. Two runs can share a folder, so the file is
+    # replaced whole, never seen half written.
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    spiceinit = folder / f".spiceinit.{name}"
+    spiceinit.write_text(SPICEINIT)
+    os.replace(spiceinit, folder / ".spiceinit")
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, text=True,
                               capture_output=True, timeout=minutes * 60)
