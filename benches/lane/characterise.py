@@ -430,13 +430,13 @@ def prepare(corner, whole_lane=True):
     The pulse and level runs are on the front end, the lane without its digital cells. WHOLE_LANE also checks the
     whole lane's operating point.
     """
-    with step("operating point"):
-        report("op_cm_error_mv", operating_point(corner, whole_lane) * 1e3)
-
     # Run the clock path's table beside the front end's short runs, which do not need it, to shorten the bench
     with ThreadPoolExecutor(max_workers=1) as pool:
         table_run = pool.submit(timed, "phase table", phase_table.measure, corner.header, corner.netlist,
                                 BENCH_CROSSING, corner.folder)
+
+        with step("operating point"):
+            report("op_cm_error_mv", operating_point(corner, whole_lane) * 1e3)
 
         with step("DAC transfer"):
             dac_codes, dac_volts = dac_transfer(corner)
