@@ -830,3 +830,49 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
      - Each code is held 6 ns and read about 5.7 ns after its select edge, which puts every step within 0.03 ps
        of the 10 ns run. The first step comes at 12 ns instead of 16 ns, because code 126's phase at 12 ns was
        within 0.04 ps of that at 16 ns, so the deck runs 36.5 ns.
+   * - phase interpolator
+     - After a one-code step ck_e took up to 1.96, 3.05 and 1.85 ns at tt, ss and ff to stay within 0.5 ps of
+       its settled phase (pi_settle bench), and 5.76, 6.86 and 3.67 ns after an 8-code step from code 0 to 8 (a
+       copy of the pi_settle deck with that step added, signoff sim with the extracted divider). The aim was one
+       period, so that the pi bench and the phase table could read each code sooner.
+     - Three slow modes, found in scratch runs of the pi_settle deck that wrote the stages' crossings, the bias
+       nodes' period means and the shared pairs' drain currents. ckbuf's self-biased inverters: Rp3's triangle
+       integrates the output, so a phase step leaves an offset on sbp and sbn that decays in about 1 ns at tt
+       and 1.4 ns at ss (after the 31 to 32 step at tt ck_e was 0.50 and 0.16 ps off 2 and 3 ns on while pid
+       was within 0.06 ps; with Rxp and Rxn open ck_e rang by up to 36 ps). The summing network: its two
+       2 kohm sections load each other, and the envelope decays in about 0.65 ns (with 16 uA bleeds at tt, pid
+       was 8.6, 1.9 and 0.4 ps off 1.5, 2.5 and 3.5 ns after the 8-code step, while the pairs' summed drain
+       current was within 0.2 ps from 1.1 ns on). An idle shared pair's source on its 4 uA bleed, loaded by the
+       32 slices' switch nodes, about 120 fF, which rests in about 1.1 ns (after the wrap at tt the -Q pair's
+       excess current still moved the sum by 0.74, 0.28 and 0.12 ps in the second to fourth periods). The
+       divider and the attenuators are not slow: their crossings were within 0.1 ps of their final times 1.2 ns
+       after each step and within 0.01 ps 2.2 ns after.
+     - None yet. Each mode was cut in scratch runs, and no combination brought the settling to one period
+       (below). A clock buffer input without the self-bias's memory, a faster summing network and stronger
+       bleeds, with the slices refitted at every corner, are the candidates.
+   * - phase interpolator
+     - With bleeds of 16 uA (W = 2) and every slice tail scaled by 0.9 to hold the summing CM, pi_settle rose to
+       3.70, 4.80 and 1.86 ns at tt, ss and ff, and the pi bench's INL at ss to 5.16 ps (2.12 and 4.48 ps at tt and
+       ff, swing 231 mV at ss; signoff sim of both benches).
+     - The idle pairs' sources then rested within a period, but ckbuf's self-bias set the settling, and its
+       overshoot after the wrap (0.83 ps at 2.7 ns, tt) outlasted the interpolator's old lag. The bleeds, no
+       longer small against a slice's 13.5 uA, moved the INL's shape at ss.
+     - Not kept, nor the other cuts (scratch pi_settle runs at tt). Bleeds of 48 uA with 0.5 um slice switches,
+       about half the switch nodes' capacitance, left pid 3.4 to 4.4 ps off 0.7 ns after the boundary steps and
+       0.7 to 1.1 ps a period later. Halving the summing network's MOS capacitors, with the 16 uA bleeds, brought
+       pid within 0.3 ps 0.63 ns after the boundary steps and within 1.4 ps 1.45 ns after the 8-code step, but
+       ck_e stayed 7.6 ps off 1.7 ns after it. Rp3 halved, with Rxp halved or cut to 11 kohm, sped ckbuf's tail
+       but left the one-code steps 1.9 to 2.7 ns. A source follower on each side in place of Cp1 and the
+       self-bias stopped ck_e: the inverters' Miller load held sbp to 76 mV of swing at 100 uA.
+   * - pi bench
+     - A pi bench of one period less a step a code, its edge 0.85, 0.95 and 0.75 ns after each select edge at tt,
+       ss and ff, read steps up to 12.9 ps from a deck that holds each code 8 ns less a step, and an INL of
+       10.01 against 4.74 ps, at ss (scratch runs of the unchanged circuit, 123 against 235 CPU-seconds for the
+       bench of two periods). With the 16 uA bleeds its INL was 5.68, 8.66 and 5.70 ps and its smallest step -3.58,
+       -4.71 and -1.30 ps at tt, ss and ff (signoff sim).
+     - The slow modes above: the clock path is still several ps from a new code one period after its select
+       edge. The worst steps are the codes entered from an idle pair loaded by every slice's switch node (127
+       from 0, 63 from 64), whose new slice had not yet reached the output.
+     - Not kept: the bench keeps two periods less a step. Against the 8 ns holds at ss it reads steps up to
+       1.90 ps off (62 to 63), an INL of 4.70 against 4.74 ps and a duty error of 4.39 against 0.66 ps, so most
+       of pi_duty at ss is the half period by which ck_o's edge is read sooner than ck_e's.
