@@ -266,24 +266,25 @@ def characterise(corner, codes, phase_code):
     return analyse_characterisation(record, corner.vdd, BENCH_CROSSING)
 
 
-def first_pulse(corner):
-    """Main cursor and peak delay of a pulse taken with every DAC at mid-scale and the interpolator at FIRST_CODE.
+def first_pulse(corner, tail=FIRST_PULSE_TAIL, record=FIRST_PULSE_RECORD, after=2, name="first_pulse"):
+    """Peak delay and cursors h-2..h+AFTER of a pulse taken with every DAC at mid-scale and the interpolator at
+    FIRST_CODE, the driver sending TAIL symbols and the run lasting RECORD after the launch.
 
-    They place the characterisation's DAC codes and its interpolator code. The code that the benches write into
-    PHASE comes from the characterisation's own pulse, whose slicers kick back as they will in the PRBS runs.
+    Its main cursor and peak place the characterisation's DAC codes and its interpolator code. The code that the
+    benches write into PHASE comes from the characterisation's own pulse, whose slicers kick back as they will in
+    the PRBS runs.
     """
-    stop = START + FIRST_PULSE_RECORD
-    names = [WAVE_NODES[name] for name in ("dp", "dn")]
-    text = write_deck(corner, f"giera front end first pulse {corner.name}", CHARACTERISE_SIDE[:FIRST_PULSE_TAIL],
+    stop = START + record
+    names = [WAVE_NODES[node] for node in ("dp", "dn")]
+    text = write_deck(corner, f"giera front end first pulse {corner.name}", CHARACTERISE_SIDE[:tail],
                       midscale_codes(), FIRST_SELECT,
-                      control([f"tran {TIME_STEP:g} {stop:.4e}", "wrdata first_pulse.txt " + " ".join(names)]),
+                      control([f"tran {TIME_STEP:g} {stop:.4e}", f"wrdata {name}.txt " + " ".join(names)]),
                       front_end=True)
-    spice.run(text, corner.folder, "first_pulse")
-    record = waves.read(corner.folder / "first_pulse.txt", names, end_time=stop * 0.999)
-    signal = record[WAVE_NODES["dp"]] - record[WAVE_NODES["dn"]]
-    pulse_time, per_volt = pulse_record(record["time"], signal, stop)
-    peak_delay, cursors = pulse.pulse_cursors(pulse_time, per_volt, after=2)
-    return cursors[0], peak_delay
+    spice.run(text, corner.folder, name)
+    found = waves.read(corner.folder / f"{name}.txt", names, end_time=stop * 0.999)
+    signal = found[WAVE_NODES["dp"]] - found[WAVE_NODES["dn"]]
+    pulse_time, per_volt = pulse_record(found["time"], signal, stop)
+    return pulse.pulse_cursors(pulse_time, per_volt, after=after)
 
 
 def placed_codes(main_cursor, dac_codes, dac_volts):
@@ -443,7 +444,8 @@ def prepare(corner, whole_lane=True):
         report("dac_lsb_mv", fit_dac(dac_codes, dac_volts)[0] * 1e3)
 
         with step("first pulse"):
-            main_cursor, first_peak = first_pulse(corner)
+            first_peak, first_cursors = first_pulse(corner)
+        main_cursor = first_cursors[0]
         codes = placed_codes(main_cursor, dac_codes, dac_volts)
 
         with step("mid-band gain"):

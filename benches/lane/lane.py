@@ -1,4 +1,4 @@
-"""giera lane and model benches"""
+"""giera lane, model and training benches"""
 
 import argparse
 import sys
@@ -7,17 +7,19 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from benches.lane import characterise, lane_bench, model_bench, spice  # noqa: E402
+from benches.lane import characterise, lane_bench, model_bench, spice, training_bench  # noqa: E402
+
+BENCHES = {"lane": lane_bench.lane_bench, "model": model_bench.model_bench, "training": training_bench.training_bench}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="giera lane and model benches")
-    parser.add_argument("bench", choices=["lane", "model"])
+    parser = argparse.ArgumentParser(description="giera lane, model and training benches")
+    parser.add_argument("bench", choices=sorted(BENCHES))
     args = parser.parse_args(argv)
     corner = characterise.corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     try:
-        (lane_bench.lane_bench if args.bench == "lane" else model_bench.model_bench)(corner)
+        BENCHES[args.bench](corner)
     except (spice.SimulationError, ValueError, RuntimeError) as error:
         print(f"lane: failed: {error}", flush=True)
         return 1
