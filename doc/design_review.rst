@@ -359,8 +359,10 @@ at most 3 symbols, PRBS15 for 7).
        corners on 8 divided by the number of faults cores, and when dac_sign reran the model bench at three
        corners the faults check took 962 s and CI 2274 s and 157.3 CPU-minutes.
      - high
-     - dac_sign is aimed at lock_time_nominal, a project row of the model bench held at tt alone, and lock_time
-       still judges every corner. The lane and model benches take the model's parameters from a front-end deck
+     - dac_sign is aimed at training_lock, a project row held at tt alone on the training bench, which trains the
+       RTL on a short model of the front end (its pulse cursors and the DAC transfer of the transistor DACs) in
+       31 s at tt, where the model bench took about 5 minutes on the faults' longest path. lock_time_nominal and
+       lock_time still judge the whole model at every corner. The lane and model benches take the model's parameters from a front-end deck
        (rx_lane without its decoders, retime flops, TSPC divider and shift registers, whose input charge stands on
        the slicer clocks and outputs), and only the lane bench runs the whole lane. At tt the characterisation
        fell from 271 to 133 s and the first pulse from 76 to 33 s (model bench), and the clock delay moved by
