@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from benches.lane import waves
+from benches.lane import stimulus, waves
 from model.prbs import LEVEL_VOLTS, pam4_prbs7_symbols
 from benches.lane.stimulus import EDGE, UI, driver_elements, driver_waveforms, write_driver
 
@@ -183,3 +183,32 @@ def test_driver_idle_lead_in():
     assert np.allclose(vn[:3], [1.0, 1.0, 0.6])
     with pytest.raises(ValueError):
         driver_waveforms([3, 0], vcm=1.0, start=0.0, idle=True)
+
+
+def test_behavioural_driver_follows_the_pwl_points(tmp_path):
+    print("running the behavioural driver beside a PWL source in ngspice")
+    levels = pam4_prbs7_symbols(20)
+    times, plus, _ = driver_waveforms(levels, vcm=1.2, start=1e-9, idle=True)
+    source = stimulus.pwl_source("bdrv_p", "drv_b", "0", times, plus)
+    assert source.splitlines()[0] == "bdrv_p drv_b 0 v = pwl(time,"
+    assert source.rstrip().endswith(")")
+    deck = tmp_path / "driver.sp"
+    deck.write_text("behavioural PAM4 driver against a PWL source\n" + source
+                    + stimulus.pwl_element("vdrv_p", "drv_v", "0", times, plus)
+                    + "rb drv_b 0 50\nrv drv_v 0 50\n"
+                    ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+                    "tran 2p 11.5n 0 2p\nwrdata driver.txt v(drv_b) v(drv_v)\n.endc\n.end\n")
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    data = waves.read(tmp_path / "driver.txt", ["v(drv_b)", "v(drv_v)"], end_time=11e-9)
+    assert np.max(np.abs(data["v(drv_b)"] - data["v(drv_v)"])) < 1e-6
+    moments = np.linspace(0.5e-9, 11e-9, 400)
+    assert waves.sample(data["time"], data["v(drv_b)"], moments) == pytest.approx(np.interp(moments, times, plus),
+                                                                                 abs=1e-6)
+
+
+@pytest.mark.parametrize("times, volts", [([0.0], [1.0]), ([0.0, 1e-9], [1.0]), ([0.0, 0.0], [1.0, 2.0]),
+                                          ([0.0, np.nan], [1.0, 2.0])])
+def test_behavioural_driver_refuses_bad_points(times, volts):
+    with pytest.raises(ValueError):
+        stimulus.pwl_source("bdrv_p", "drv_p", "0", times, volts)

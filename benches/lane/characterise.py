@@ -133,8 +133,8 @@ def write_deck(corner, title, side, codes, pi_sel, analysis, cal=0, front_end=Fa
     """
     def driver(common_mode):
         times, plus, minus = stimulus.side_waveforms(side, common_mode, start=START, idle=True)
-        return [stimulus.pwl_element("vdrv_p", "drv_p", "0", times, plus).strip(),
-                stimulus.pwl_element("vdrv_n", "drv_n", "0", times, minus).strip()]
+        return [stimulus.pwl_source("bdrv_p", "drv_p", "0", times, plus).strip(),
+                stimulus.pwl_source("bdrv_n", "drv_n", "0", times, minus).strip()]
     return lanedeck.deck(title, corner.header, corner.netlist, ROOT, driver, codes, pi_sel, BENCH_CROSSING, analysis,
                          cal=cal,
                          front_end=front_end_file(corner) if front_end else None)

@@ -81,6 +81,28 @@ def pwl_element(name, plus, minus, times, volts):
     return "\n".join(lines) + "\n"
 
 
+def pwl_source(name, plus, minus, times, volts):
+    """Return an ngspice behavioural voltage source that follows the same PWL points as a function of time.
+
+    A PWL voltage source makes every corner a breakpoint, and ngspice then cuts its step to a tenth and takes about
+    four steps to grow it back, so a PRBS run spent a quarter of its steps on the driver's edges. The behavioural
+    source sets no breakpoint, and its corners fall within the channel's response.
+    """
+    times = np.asarray(times, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if times.ndim != 1 or times.shape != volts.shape or times.size < 2:
+        raise ValueError("times and volts must be equal 1-D arrays of two points or more")
+    if not (np.isfinite(times).all() and np.isfinite(volts).all()):
+        raise ValueError("PWL points must be finite")
+    if np.any(np.diff(times) <= 0):
+        raise ValueError("PWL times must increase strictly")
+    lines = [f"{name} {plus} {minus} v = pwl(time,"]
+    points = [f"{t:.12g}, {v:.9g}" for t, v in zip(times, volts)]
+    lines += [f"+ {point}," for point in points[:-1]]
+    lines.append(f"+ {points[-1]})")
+    return "\n".join(lines) + "\n"
+
+
 def driver_elements(levels, vcm, ui=UI, edge=EDGE, start=0.0,
                     names=("Vdrvp", "Vdrvn"), nodes=("drvp", "drvn"), ground="0", idle=False):
     """Return the p and n source lines, ready to be included in a deck."""
