@@ -105,7 +105,7 @@ installed from `requirements.txt` into `.venv` by make.
 |---|---|
 | `make lane` | builds the netlists, trains the RTL on the model of the typical corner, runs the whole transistor lane with those codes and PRBS7, and draws its eye into `build/img/eye_tt.png` (about 17 minutes, below) |
 | `make datasheet RUN=DIR` | writes the datasheet's tables and the results above from the sign-off reports in `DIR/build/signoff`, the clean checkout in which `.ci/run` ran, and draws the eyes, statistical eyes, bathtubs, training trace, margin scan and both layouts into `doc/img` from the same run |
-| `make check` | creates the Python environment, builds the netlists and the divider layout, lints and synthesises the logic, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` side by side with the unit tests (giera on 8 jobs, whose flow bench routes on 4 threads, and cml_div on 1), printing the wall time of each and of the whole |
+| `make check` | creates the Python environment, builds the netlists and the divider layout, lints and synthesises the logic, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` side by side with the unit tests (giera on 8 jobs, whose flow bench routes on 4 threads, and cml_div on 1), printing the wall time of each and of the whole. The lane benches are the longest path, so the flow, cml_div's run and the unit tests run at niceness 10 and yield their cores to them |
 
 On a clean clone of 6ba03aa with an empty HOME, `make lane` took 839 s of wall time and 14.0 CPU-minutes, with the
 Python environment, the netlists and the divider layout built first, while a flow run used 5 of the machine's 8
@@ -223,13 +223,29 @@ pi_settle's figure at ss did not move.
 
 The lane and model benches hold the bench clock at one crossing against the data (its rising zero crossing at
 0 ps, modulo 500 ps) at every corner. Each measures its own table of ck_e's delay at every 8th code on the clock
-path alone (benches/lane/phase_table.py). ck_e needs up to 6.8 ns to settle within 0.5 ps after an 8-code step, so
-each code is held six periods, and the table stays within 1.1 ps of one held eight periods, after a common offset
-that the characterisation's own clock delay takes out. Each bench then takes a 3 ns first pulse on the front end
-at code 0 to place the DAC codes, and characterises the front end at the code nearest that pulse's peak. The model keeps the characterised pulse and the table, so that it
+path alone (benches/lane/phase_table.py), in a run of its own beside the operating points, the DAC transfer, the
+first pulse and the mid-band gain, which do not need it. ck_e needs up to 6.8 ns to settle within 0.5 ps after an
+8-code step, so each code is held six periods, and the table stays within 1.1 ps of one held eight periods, after a
+common offset that the characterisation's own clock delay takes out. Each bench takes a 3 ns first pulse on the
+front end at code 0 to place the DAC codes, and characterises the front end at the code nearest that pulse's peak. The model keeps the characterised pulse and the table, so that it
 samples wherever a code puts the clock, and the bench writes into PHASE the code whose sampling instant lands
 nearest the characterised peak. The RTL trains on the model with that code in PHASE, and the transistor lane runs
 on the RTL's pi_sel and DAC codes.
+
+The bench driver's PWL points drive the channel through 50 ohm on each side from an ngspice behavioural source of
+time. A PWL voltage source makes every corner a breakpoint, after which ngspice cuts its step to a tenth and takes
+about four steps to grow it back, so in the whole lane a quarter of the time points fell on the driver's edges.
+Over 15 ns of the PRBS deck at tt the behavioural source took 14 % fewer Newton iterations (3550 against 4118), and
+the characterisation deck 7 % fewer, while the slicer input at the sampling instants moved by at most 0.6 mV and
+the slicer clocks by at most 0.64 ps (scratch runs on the sources of 69bdb07). In signoff sim of the lane bench at
+tt the first pulse's peak moved 4.6 ps, which put the characterisation and PHASE in the other window (codes 17 and
+81 against 80 and 15, 64 codes apart), and the smallest eye read 165.8 against 164.9 mV and model_agreement 0.53
+against 1.08 %.
+
+The training bench trains the RTL on a short model of the tt front end, from the cursors h−2 to h8 of a 5.5 ns
+pulse on the front end's transistors with every DAC at mid-scale, a linear slicer input, and the DAC transfer of
+the transistor DACs. It takes about 30 s where the model bench takes about 5 minutes, and carries the dac_sign
+fault (training_lock), because a fault reruns its row after the spec runs, on the sign-off's longest path.
 
 | Lane with the interpolator (lane and model benches) | tt | ss | ff |
 |---|---|---|---|
