@@ -876,3 +876,21 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
      - Not kept: the bench keeps two periods less a step. Against the 8 ns holds at ss it reads steps up to
        1.90 ps off (62 to 63), an INL of 4.70 against 4.74 ps and a duty error of 4.39 against 0.66 ps, so most
        of pi_duty at ss is the half period by which ck_o's edge is read sooner than ck_e's.
+   * - CI
+     - The CI run of 5570d98 was green but took 1881 s of wall time and 172.9 CPU-minutes, over both of CI's bounds
+       (30 minutes and 150 CPU-minutes), with the same benches as the run of c15c506 (1697 s, 135.9 CPU-minutes).
+     - The machine's speed drifts: the dac bench alone at tt took 59 s of CPU and, ten minutes later, 87 s
+       (signoff sim). Its CPU time did not grow with load: the reference ring's user time was 14.5 to 15.0 s alone
+       and 14.0 to 15.0 s in each of eight concurrent runs. The work itself was at the bounds with a margin of
+       nothing: the faults reran the whole model bench (about 5 CPU-minutes, the faults' longest path) and the whole
+       pi bench (about 3.5), and a quarter of every lane deck's time points fell on the driver's edge corners.
+     - The pi_swap fault runs on the pi_slice0 deck (30 CPU-seconds) and dac_sign on the training bench (31 s), the
+       driver is a behavioural source that sets no breakpoints, the phase table runs beside the benches' short runs,
+       and the flow, cml_div's run and the unit tests yield their cores to the lane benches. .ci/run prints a fixed
+       reference deck's CPU time before and after, so that each log states its machine's speed.
+   * - reference deck
+     - The reference ring's time as ngspice printed it ("Total analysis time") read 11.7 to 16.2 s in eight
+       concurrent runs against 8.2 to 9.7 s alone, while the same runs' user time under /usr/bin/time stayed at
+       14.0 to 15.0 s.
+     - In ngspice's OpenMP build that figure is a wall time, so it counts the time a run waits for a core.
+     - tools/reference_deck.py takes the CPU time from the process's own rusage.
