@@ -365,11 +365,11 @@ Rows that are not met yet, and every part of the design that is not built yet, a
 | `cells/` | xschem schematics and symbols of the leaf cells, each device with the reason for its size, and `rx_lane.spice`, the hand-written lane above them |
 | `rtl/` | giera_logic in SystemVerilog, one module a file, and `check.sh` (lint and synthesis) |
 | `model/` | the model's equations: the channel, the pulse and level map (`pulse.py`), the peak-distortion and statistical eyes (`pda.py`), the voltage and timing budget (`budget.py`), the lane at the rx_data port (`afe.py`) and the PRBS patterns |
-| `benches/` | ngspice block benches, `blocks/` with their result readers, `parts/` with the bench channel, `lane/` with the characterisation that the lane and model benches share (`characterise.py`, with the phase table in `phase_table.py`), each bench in its own module (`lane_bench.py`, `model_bench.py`, both run through `lane.py`) and their measurements, `flow/` with the flow bench and its report reader, and the divider sweep |
+| `benches/` | ngspice block benches, `blocks/` with their result readers, `parts/` with the bench channel, `lane/` with the characterisation that the lane and model benches share (`characterise.py`, with the phase table in `phase_table.py`), each bench in its own module (`lane_bench.py`, `model_bench.py` and `training_bench.py`, run through `lane.py`) and their measurements, `flow/` with the flow bench and its report reader, and the divider sweep |
 | `tb/` | the cocotb harness, the training runner that the lane and model benches call, the logic bench, and the training trace and margin scan runner with its plots |
 | `layout/` | the Magic script that draws cml_div, and the script that draws the pictures of its layout and of the routed logic |
 | `flow/` | the ORFS configuration, constraints and hooks of giera_logic |
-| `tools/` | the divider sizing script, the datasheet's table generator, the script that signs off every configuration side by side, and the reader of each bench's wall time |
+| `tools/` | the divider sizing script, the datasheet's table generator, the script that signs off every configuration side by side, the reader of each bench's wall time, and the reference deck whose CPU time .ci/run prints as the machine's speed |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, register guide, design review, design failures, plots |
 | `tests/` | unit tests of every measurement the project writes, `cases/` with the logic bench's model parameters and `faults/` with the planted faults |
