@@ -254,7 +254,7 @@ def lane_bench(corner):
     analog = np.mean([result["analog_a"] for _, _, result in runs])
     digital = np.mean([result["digital_a"] for _, _, result in runs])
     plot_eye(record, first["instants"], thresholds[0], corner.folder / "eye.png",
-             f"giera lane at {corner.name}, transistors, codes trained by the RTL on the model, "
+             f"giera lane at {corner.name}, transistors, codes trained by the RTL on the model,\n"
              f"interpolator code {phase_code}")
     report("energy_pj_bit", energy.energy_pj_per_bit(analog, corner.vdd))
     report("avdd_mw", analog * corner.vdd * 1e3)
