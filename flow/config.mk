@@ -47,10 +47,15 @@ export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 # Route long wires above met1 and met2
 export FASTROUTE_TCL = $(GIERA_FLOW)/fastroute.tcl
 
-# Place antenna diodes before pin access, with a margin on the ratio. Detailed routing can still take a net off
-# its guide onto a lower layer and break the met3 rule, which the hook after it repairs
+# Place antenna diodes before pin access, with a margin on the ratio, and again with the same margin once the
+# repair after global routing has added its buffers, in place of ORFS's own repair there. ORFS's jumpers and
+# unmargined diodes left four nets over the met3 rule after detailed routing, and their repair route with its own
+# pin access took 142 s of wall time. Without them the flow took 1131 CPU-seconds against 1409 (flow bench runs
+# side by side on 2 threads). Detailed routing can still take a net off its guide, which the hook after it repairs.
 export PRE_GLOBAL_ROUTE_TCL = $(GIERA_FLOW)/diodes.tcl
 export GIERA_ANTENNA_MARGIN = 20
+export SKIP_ANTENNA_REPAIR = 1
+export POST_GLOBAL_ROUTE_TCL = $(GIERA_FLOW)/route_diodes.tcl
 
 # Reuse global routing's pin access in detailed routing, which otherwise repeats it, and repair
 # antennas in a hook that routes again with a pin access of its own

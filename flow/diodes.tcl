@@ -1,8 +1,8 @@
 # Antenna diodes before pin access
-# ORFS repairs antennas after global routing with no margin on the ratio, so a net that detailed routing lengthens
-# a little breaks the rule and costs a second route. The diodes are placed here with a margin, on a first global
-# route, before ORFS runs pin_access. Jumpers are left out because they change only this route, which ORFS routes
-# again.
+# A net that detailed routing lengthens a little past the rule costs a second route, so the diodes are placed with
+# a margin on the ratio, on a first global route, before ORFS runs pin_access. Jumpers are left out because they
+# change only this route, which ORFS routes again. flow/route_diodes.tcl does the same for the nets that the repair
+# after global routing changes.
 proc giera_place_diodes {} {
   set margin $::env(GIERA_ANTENNA_MARGIN)
 

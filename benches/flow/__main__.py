@@ -15,9 +15,10 @@ if str(ROOT) not in [str(Path(p).resolve()) for p in sys.path if p]:
 
 from benches.flow import reports  # noqa: E402
 
-# Fixed so that the flow's CPU time and results do not depend on the machine. On 4 threads the flow took 1343
-# CPU-seconds against 1652 on 6, with the same routed figures, and its wall time stays under the lane bench's.
-CORES = 4
+# Fixed so that the flow's CPU time and results do not depend on the machine. The routed figures are the same on
+# 2, 4 and 6 threads while the CPU time grows with the threads (1343 CPU-seconds on 4 against 1652 on 6). On 2
+# threads the flow took 1131 CPU-seconds and 695 s of wall time, which is off CI's longest path.
+CORES = 2
 MINUTES = 40
 STAGE = Path("sky130hd") / "giera_logic" / "base"
 ORFS_FOLDERS = ("logs", "objects", "reports", "results")
