@@ -821,4 +821,36 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
      - The first pulse then ran on the front end with its slicers in reset and no clock path, and with the
        fault's DAC sign that deck needed gmin stepping and 203 to 215 s, against 10 s without the fault.
      - The first pulse runs on the clocked front end again, with its record cut to 3 ns (28 s at tt, scratch).
-
+   * - logic flow
+     - The flow of 5570d98 took 1409 CPU-seconds on 2 threads, of which 142 s of wall time went to the antenna
+       repair after detailed routing, its own pin access and a second route, for four nets over the met3 side-area
+       limit of 400 (``net724`` at 1510, ``pattern_check.word[8]`` at 584, ``net1316`` at 465 and ``_01808_`` at
+       408). A ratio margin of 50 % before pin access (122 diodes) still left two nets, and ``-or_seed 1`` gave the
+       same route (scratch routes from one clock tree).
+     - The timing repair after global routing adds buffers and reroutes nets after the diodes are placed, and ORFS's
+       antenna repair there fixes them with jumpers and with diodes at no margin, which detailed routing does not
+       keep. ``net1316`` is driven by one of that repair's hold buffers, and ``net724``'s unmargined diode sits at
+       another of its sinks.
+     - ORFS's repair after global routing is skipped (``SKIP_ANTENNA_REPAIR``), and flow/route_diodes.tcl places
+       diodes on the repaired route with the same 20 % margin and no jumpers (32 more diodes). No antenna is left
+       after the first route, and the flow takes 1131 CPU-seconds (flow bench runs side by side on 2 threads).
+   * - logic flow
+     - With the incremental repair after global routing skipped (``SKIP_INCREMENTAL_REPAIR``), setup slack at the
+       slow view was −0.0667 ns (scratch run of the flow bench, 2 threads).
+     - That repair does real work on the routed estimate: 107 cells resized, 6 buffers and 16 hold buffers.
+     - Not kept.
+   * - logic flow
+     - A detailed route stopped after its first pass (``-droute_end_iter 0``) and continued by a second
+       ``detailed_route`` never converged. The second route's three first passes ran in incremental mode, about 75
+       CPU-seconds each with nothing to route, and its repair passes stayed at 1413 violations up to pass 64
+       (scratch route from one global route, 2 threads).
+     - A route that starts from existing wires treats them as done in its first three passes, and the repair passes
+       alone did not clear the first pass's violations.
+     - Not kept. Every route runs all its passes in one ``detailed_route``.
+   * - logic flow
+     - The antenna repair after detailed routing was tried without its second pin access, on the first route of
+       5570d98. Reusing global routing's pin access still aborts the router in ``GuideProcessor::coverPins`` on the
+       new diodes, and ``pin_access`` run on its own on the routed design took 166 CPU-seconds, no less than the one
+       inside ``detailed_route`` (scratch sessions, 2 threads).
+     - The new diodes have no access points until pin access runs again over the whole design.
+     - Not kept. The repair in flow/antennas.tcl still routes with a pin access of its own.

@@ -105,7 +105,7 @@ installed from `requirements.txt` into `.venv` by make.
 |---|---|
 | `make lane` | builds the netlists, trains the RTL on the model of the typical corner, runs the whole transistor lane with those codes and PRBS7, and draws its eye into `build/img/eye_tt.png` (about 17 minutes, below) |
 | `make datasheet RUN=DIR` | writes the datasheet's tables and the results above from the sign-off reports in `DIR/build/signoff`, the clean checkout in which `.ci/run` ran, and draws the eyes, statistical eyes, bathtubs, training trace, margin scan and both layouts into `doc/img` from the same run |
-| `make check` | creates the Python environment, builds the netlists and the divider layout, lints and synthesises the logic, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` side by side with the unit tests (giera on 8 jobs, whose flow bench routes on 4 threads, and cml_div on 1), printing the wall time of each and of the whole |
+| `make check` | creates the Python environment, builds the netlists and the divider layout, lints and synthesises the logic, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` side by side with the unit tests (giera on 8 jobs, whose flow bench routes on 2 threads, and cml_div on 1), printing the wall time of each and of the whole |
 
 On a clean clone of 6ba03aa with an empty HOME, `make lane` took 839 s of wall time and 14.0 CPU-minutes, with the
 Python environment, the netlists and the divider layout built first, while a flow run used 5 of the machine's 8
@@ -277,21 +277,30 @@ estimates.
 `flow/constraint.sdc` and the hooks beside them, with no copy of ORFS's scripts). slang reads `rtl/*.sv` as they
 are, and the netlist is mapped against the slow view. clk125 is a generated clock on the output of a kit clock
 buffer that `clock_buffer` instantiates under the SYNTHESIS define and the flow keeps with set_dont_touch. The
-flow bench (`signoff/giera.toml`, bench flow) runs the same script in its own folder on 4 cores, times the routed
+flow bench (`signoff/giera.toml`, bench flow) runs the same script in its own folder on 2 cores, times the routed
 design in a session of its own at each view with that view's extraction rules, and fails on any unclocked
 register or unconstrained endpoint that check_setup reports, and on any antenna left after routing. The routed
 design's slack at each view, its cell count and its area are in the datasheet.
 
 Every cell is padded by a site on each side, and global routing leaves most of met1 and met2 to the pins, so
-detailed routing ends in one route of five passes. Antenna diodes go in before pin access, with a 20 % margin on
-the ratio that ORFS's own repair after global routing does not take. A hook after detailed routing
-repairs any antenna left and routes again with a pin access of its own, about 5 CPU-minutes more, because detailed
-routing can move a net onto met3 where global routing did not put it. With the phase stepper and its 64 pi_sel
-ports the core is at 42 % utilisation, because at 45 % global routing ended with 10 overflows at the pin-dense top
-edge. In signoff sim of the flow bench on the RTL and flow configuration of bbc8855 the flow took 1652
-CPU-seconds on 6 threads and 1343 on 4 (565 s of wall time), with the same routed figures and no antenna left
-after its first route. The tools run on jemalloc: a scratch flow of 6ba03aa's configuration took 2135 CPU-seconds on it
-against 2413 on glibc's allocator, with the same routed figures.
+detailed routing ends in one route of five passes. Antenna diodes go in twice with a 20 % margin on the ratio:
+before pin access, and again once the timing repair after global routing has added its buffers, in place of ORFS's
+own repair there, whose jumpers and unmargined diodes detailed routing does not keep. A hook after detailed routing
+repairs any antenna left and routes again with a pin access of its own, because detailed routing can move a net
+onto met3 where global routing did not put it. On the configuration of 5570d98 that hook repaired four nets in
+142 s of wall time on 2 threads, and with the second diodes it has nothing left to repair. With the phase stepper and
+its 64 pi_sel ports the core is at 42 % utilisation, because at 45 % global routing ended with 10 overflows at the
+pin-dense top edge.
+
+In two scratch runs of the flow bench side by side on 2 threads, the configuration of 24899b2 took 1131 CPU-seconds
+and 695 s of wall time, against 1409 CPU-seconds and 853 s for that of 5570d98. Detailed routing took 559
+CPU-seconds against 780 and global routing 243 against 261. A second such pair, on a more loaded machine, took 1514
+against 1845 CPU-seconds (936 and 1111 s of wall time), and all three runs of 24899b2's configuration routed the
+same design, DEF for DEF. Setup slack fell from 0.1985 to 0.1519 ns and hold slack from 0.1440 to 0.1432 ns, with
+no violation and no antenna left. The flow bench runs on 2 threads because the routed design is the same on 2, 4
+and 6 threads while the CPU time grows with the threads (1343 CPU-seconds on 4 and 1652 on 6 in signoff sim of the
+flow bench on bbc8855). The tools run on jemalloc: a scratch flow of 6ba03aa's configuration took 2135 CPU-seconds
+on it against 2413 on glibc's allocator, with the same routed figures.
 
 The kit's sky130_fd_sc_hd Liberty has no view at 125 °C or 1.71 V. The slow view ss_100C_1v60 stands for the
 design's ss corner at 1.71 V, and the fast view ff_n40C_1v95 for its ff corner at 1.89 V. Supply moves the
