@@ -15,14 +15,12 @@ if str(ROOT) not in [str(Path(p).resolve()) for p in sys.path if p]:
 
 from benches.flow import reports  # noqa: E402
 
-# Fixed so that the flow's CPU time and results do not depend on the machine. On 4 threads the flow took 1343
-# CPU-seconds against 1652 on 6, with the same routed figures, and its wall time stays under the lane bench's.
-CORES = 4
+# Fixed so that the flow's CPU time and results do not depend on the machine. Before the diodes on the repaired
+# global route, the routed figures were the same on 2, 4 and 6 threads while the CPU time grew with the threads
+# (1343 CPU-seconds on 4 against 1652 on 6). On 2 threads the flow took 1131 CPU-seconds and 695 s of wall time,
+# which is off CI's longest path.
+CORES = 2
 MINUTES = 40
-
-# The flow runs below the lane benches' priority, because they are the longest path of the sign-off and the flow
-# finishes well inside their time
-NICENESS = 10
 STAGE = Path("sky130hd") / "giera_logic" / "base"
 ORFS_FOLDERS = ("logs", "objects", "reports", "results")
 
@@ -33,7 +31,7 @@ def run_flow(folder, minutes):
         shutil.rmtree(folder / name, ignore_errors=True)
     log = folder / "flow.log"
     env = dict(os.environ, NUM_CORES=str(CORES))
-    command = ["nice", "-n", str(NICENESS), "bash", str(ROOT / "flow" / "run.sh"), str(folder)]
+    command = ["bash", str(ROOT / "flow" / "run.sh"), str(folder)]
     print(f"flow: {' '.join(command)} with NUM_CORES={CORES}, log {log}", flush=True)
 
     started = time.monotonic()
