@@ -65,16 +65,22 @@ def side_waveforms(side, vcm, ui=UI, edge=EDGE, start=0.0, idle=False):
     return times, vcm + values, vcm - values
 
 
-def pwl_element(name, plus, minus, times, volts):
-    """Return an ngspice voltage source line with a PWL, one point per line."""
+def pwl_points(times, volts, least=1):
+    """TIMES and VOLTS as arrays, checked as the points of a PWL of LEAST points or more."""
     times = np.asarray(times, dtype=float)
     volts = np.asarray(volts, dtype=float)
-    if times.ndim != 1 or times.shape != volts.shape or times.size == 0:
-        raise ValueError("times and volts must be equal, non-empty 1-D arrays")
+    if times.ndim != 1 or times.shape != volts.shape or times.size < least:
+        raise ValueError(f"times and volts must be equal 1-D arrays of {least} points or more")
     if not (np.isfinite(times).all() and np.isfinite(volts).all()):
         raise ValueError("PWL points must be finite")
     if np.any(np.diff(times) <= 0):
         raise ValueError("PWL times must increase strictly")
+    return times, volts
+
+
+def pwl_element(name, plus, minus, times, volts):
+    """Return an ngspice voltage source line with a PWL, one point per line."""
+    times, volts = pwl_points(times, volts)
     lines = [f"{name} {plus} {minus} PWL("]
     lines += [f"+ {t:.12g} {v:.9g}" for t, v in zip(times, volts)]
     lines.append("+ )")
@@ -88,14 +94,7 @@ def pwl_source(name, plus, minus, times, volts):
     four steps to grow it back, so a PRBS run spent a quarter of its steps on the driver's edges. The behavioural
     source sets no breakpoint, and its corners fall within the channel's response.
     """
-    times = np.asarray(times, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if times.ndim != 1 or times.shape != volts.shape or times.size < 2:
-        raise ValueError("times and volts must be equal 1-D arrays of two points or more")
-    if not (np.isfinite(times).all() and np.isfinite(volts).all()):
-        raise ValueError("PWL points must be finite")
-    if np.any(np.diff(times) <= 0):
-        raise ValueError("PWL times must increase strictly")
+    times, volts = pwl_points(times, volts, least=2)
     lines = [f"{name} {plus} {minus} v = pwl(time,"]
     points = [f"{t:.12g}, {v:.9g}" for t, v in zip(times, volts)]
     lines += [f"+ {point}," for point in points[:-1]]
