@@ -210,5 +210,7 @@ def test_source_follows_the_drawn_cells():
     assert datasheet.source_of("lane", ["cml_div"]) == "lane, transistors, cml_div extracted"
     assert datasheet.source_of("lane", []) == "lane, transistors"
     assert datasheet.source_of("offset", ["cml_div"]) == "offset, schematic"
+    assert datasheet.source_of("pi", ["cml_div"]) == "pi, clock path, cml_div extracted"
+    assert datasheet.source_of("training", ["cml_div"]) == "training, short model"
     with pytest.raises(DatasheetError):
         datasheet.bench_of({"name": "x", "figure": "nokit.figure"})

@@ -32,8 +32,13 @@ SOURCES = {
     "offset": "offset, schematic",
     "demux": "demux, schematic",
     "powerup": "powerup, schematic",
+    "pi": "pi, clock path",
+    "pi_settle": "pi_settle, clock path",
+    "pi_temp": "pi_temp, clock path",
+    "pi_slice0": "pi_slice0, clock path",
+    "training": "training, short model",
 }
-DRAWN_BENCHES = {"lane", "divider"}
+DRAWN_BENCHES = {"lane", "divider", "pi", "pi_settle", "pi_temp", "pi_slice0"}
 NETLISTS = {"schematic", "layout", "configured"}
 
 # Flow figures at each Liberty view
