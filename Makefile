@@ -20,7 +20,7 @@ venv: .venv/.installed
 
 # Unit tests
 test: venv netlists rtl-check
-	$(NICE) $(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests
 
 # Lint and synthesise the logic
 rtl-check:
@@ -30,9 +30,9 @@ rtl-check:
 signoff: venv netlists layout
 	bash tools/signoff_all.sh
 
-# The unit tests run beside the sign-off, which takes far longer, and below its priority
+# The unit tests run beside the sign-off, which takes far longer
 check:
-	$(MAKE) -j2 test signoff NICE="nice -n 10"
+	$(MAKE) -j2 test signoff
 
 # Netlist each leaf cell
 netlists: $(NETLISTS)

@@ -886,8 +886,7 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        pi bench (about 3.5), and a quarter of every lane deck's time points fell on the driver's edge corners.
      - The pi_swap fault runs on the pi_slice0 deck (30 CPU-seconds) and dac_sign on the training bench (31 s), the
        driver is a behavioural source that sets no breakpoints, the phase table runs beside the benches' short runs,
-       the flow routes on 2 threads with no repair route, and cml_div's run and the unit tests yield their cores
-       to the lane benches. .ci/run prints a fixed
+       the flow routes on 2 threads with no repair route, and cml_div's run yields its core to the lane benches. .ci/run prints a fixed
        reference deck's CPU time before and after, so that each log states its machine's speed.
    * - reference deck
      - The reference ring's time as ngspice printed it ("Total analysis time") read 11.7 to 16.2 s in eight
@@ -928,3 +927,10 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        inside ``detailed_route`` (scratch sessions, 2 threads).
      - The new diodes have no access points until pin access runs again over the whole design.
      - Not kept. The repair in flow/antennas.tcl still routes with a pin access of its own.
+   * - unit tests
+     - In the CI run of 67ffe11 the model's cost tests failed: Afe.step took 161 us a call against the 100 us bar,
+       and a new interpolator code 190 ms against 50 ms, while the unit tests, run at niceness 10 beside the
+       sign-off, took 808 s. Every bench and row of that run passed.
+     - The tests timed the calls with a wall clock, which counts the time a low-priority process waits for a core.
+     - The tests time the process's CPU (18.4 us a call and 17 to 18 ms a code alone), and the unit tests run at the
+       normal priority again.

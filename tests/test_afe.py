@@ -361,10 +361,10 @@ def test_step_cost():
     codes = model.ideal_codes()
     best = float("inf")
     for _ in range(3):
-        begin = time.perf_counter()
+        begin = time.process_time()
         for _ in range(2000):
             model.step(codes, 0)
-        best = min(best, (time.perf_counter() - begin) / 2000)
+        best = min(best, (time.process_time() - begin) / 2000)
     print(f"Afe.step costs {best * 1e6:.1f} us a call (PRBS15, noise, injected errors)")
     assert best < 100e-6
 
@@ -730,9 +730,9 @@ def test_phase_build_cost():
     codes = model.ideal_codes()
     costs = []
     for phase in (10, 50, 90):
-        begin = time.perf_counter()
+        begin = time.process_time()
         model.step(codes, 0, phase)
-        costs.append(time.perf_counter() - begin)
+        costs.append(time.process_time() - begin)
     print(f"{len(model.cursors_in_force)} cursors; a new code costs {min(costs) * 1e3:.1f} to "
           f"{max(costs) * 1e3:.1f} ms on PRBS15")
     assert len(model.cursors_in_force) > 150
@@ -741,10 +741,10 @@ def test_phase_build_cost():
     # A code met before is taken from the cache
     best = float("inf")
     for _ in range(3):
-        begin = time.perf_counter()
+        begin = time.process_time()
         for cycle in range(2000):
             model.step(codes, 0, (10, 50, 90)[cycle // 100 % 3])
-        best = min(best, (time.perf_counter() - begin) / 2000)
+        best = min(best, (time.process_time() - begin) / 2000)
     print(f"Afe.step with a phase costs {best * 1e6:.1f} us a call")
     assert best < 100e-6
 
