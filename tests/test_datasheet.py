@@ -214,3 +214,22 @@ def test_source_follows_the_drawn_cells():
     assert datasheet.source_of("training", ["cml_div"]) == "training, short model"
     with pytest.raises(DatasheetError):
         datasheet.bench_of({"name": "x", "figure": "nokit.figure"})
+
+
+def test_a_swept_row_lists_its_values_in_the_sweep_order():
+    row = {"name": "pi_delay_temp", "unit": "ps", "min": 0, "max": 500, "corners": ["tt"],
+           "at": {"temp": [-40, 27, 125]}}
+    entries = [("tt temp=125", 101.239, "schematic"), ("tt temp=-40", 95.3738, "schematic"),
+               ("tt temp=27", 94.2062, "schematic")]
+    assert datasheet.corner_values(row, entries) == {"tt": (None, "95.37, 94.21, 101.2 at temp -40, 27, 125")}
+    assert datasheet.corner_values(row, list(reversed(entries))) == datasheet.corner_values(row, entries)
+
+
+def test_a_sweep_missing_a_point_or_beside_a_value_fails():
+    row = {"name": "pi_delay_temp", "unit": "ps", "min": 0, "max": 500, "corners": ["tt"],
+           "at": {"temp": [-40, 27, 125]}}
+    with pytest.raises(DatasheetError, match="not those of its at key"):
+        datasheet.corner_values(row, [("tt temp=-40", 95.4, "schematic"), ("tt temp=27", 94.2, "schematic")])
+    with pytest.raises(DatasheetError, match="a sweep and a value"):
+        datasheet.corner_values(row, [("tt", 94.2, "schematic"), ("tt temp=-40", 95.4, "schematic"),
+                                      ("tt temp=27", 94.2, "schematic"), ("tt temp=125", 101.2, "schematic")])

@@ -100,6 +100,7 @@ MODEL_ROWS = (
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 STRETCH_NOTE = re.compile(r"^stretch row (\S+), (met|missed)\b")
 SAMPLE_WHERE = re.compile(r"^(\w+) sample (\d+)$")
+SWEEP_WHERE = re.compile(r"^(\w+) (\w+)=(\S+)$")
 STATISTIC_WHERE = re.compile(r"^(\w+), (\w+) of (\d+) samples$")
 
 
@@ -231,9 +232,14 @@ def corner_values(row, entries):
     """Value of the row at each corner it is judged at, and the text that qualifies it."""
     found = {}
     samples = {}
+    sweeps = {}
     for where, value, _ in entries:
         sample = SAMPLE_WHERE.match(where)
         statistic = STATISTIC_WHERE.match(where)
+        sweep = SWEEP_WHERE.match(where)
+        if sweep and sweep.group(1) in CORNERS and "at" in row:
+            sweeps.setdefault(sweep.group(1), []).append((sweep.group(2), sweep.group(3), value))
+            continue
         if where in CORNERS:
             key, note = where, ""
         elif statistic and statistic.group(1) in CORNERS:
@@ -250,6 +256,10 @@ def corner_values(row, entries):
         if corner in found:
             raise DatasheetError(f"row {row['name']}: samples and a value at {corner}")
         found[corner] = (worst(row, values), f"worst of {len(values)} samples")
+    for corner, points in sweeps.items():
+        if corner in found:
+            raise DatasheetError(f"row {row['name']}: a sweep and a value at {corner}")
+        found[corner] = (None, sweep_text(row, points))
 
     if "samples" in row:
         expected = [corner for corner in CORNERS if corner in found] or [CORNERS[0]]
@@ -315,6 +325,20 @@ def source_of(bench, drawn):
     return source
 
 
+def sweep_text(row, points):
+    """The values of a row swept by its at key, in the sweep's order, with the swept name and points."""
+    names = {name for name, _, _ in points}
+    swept = {name: [str(point) for point in row["at"].get(name, [])] for name in names}
+    if len(names) != 1 or sorted(point for _, point, _ in points) != sorted(next(iter(swept.values()))):
+        raise DatasheetError(f"row {row['name']}: the sweep's points {[(n, p) for n, p, _ in points]} are not "
+                             f"those of its at key {row['at']}")
+    name = names.pop()
+    ordered = sorted(points, key=lambda point: swept[name].index(point[1]))
+    unit = row.get("unit", "")
+    values = ", ".join(format_number(value, unit) for _, _, value in ordered)
+    return f"{values} at {name} {', '.join(point for _, point, _ in ordered)}"
+
+
 def row_line(row, report, values, drawn=()):
     bench = bench_of(row)
     source = source_of(bench, drawn)
@@ -329,7 +353,10 @@ def row_line(row, report, values, drawn=()):
     for corner in CORNERS:
         if corner in found:
             value, note = found[corner]
-            cells.append(format_number(value, row.get("unit", "")) + (f" ({note})" if note else ""))
+            if value is None:
+                cells.append(note)
+            else:
+                cells.append(format_number(value, row.get("unit", "")) + (f" ({note})" if note else ""))
         else:
             cells.append("")
     return [row["name"], row.get("about", ""), format_limit(row), *cells, source, row_status(row, report)]
