@@ -542,8 +542,8 @@ them.
        half turns, 16 cut short by a later write) and fails on a move of more than one step, a value off the
        select map or an unknown bit. Eight broken copies of the RTL (a jump, the long way round, swapped select
        bits, a lagging pi_sel and wrong register fields among them) each failed it in scratch runs. The flow
-       times every clock with 7.8 ps of setup uncertainty, and its three rows hold (setup 0.1985 ns, hold
-       0.1440 ns, no violation, routed layout, CI run of c15c506).
+       times every clock with 7.8 ps of setup uncertainty, and its three rows hold (setup 0.1519 ns, hold
+       0.1432 ns, no violation, routed layout, CI run of d546084).
    * - R35
      - 64 codes cannot hold the trained centre within 0.05 UI. With 15.6 ps steps and 15 ps of INL, placements of
        a 150 to 350 ps opening give 28 to 38 ps of error.
@@ -606,4 +606,41 @@ against the plan's interpolator section, and each case below was shown by a run 
        through reset.
      - Not covered by a bench. The lane benches start from reset at code 0 and step once to their code in the
        model only; the transistor lane runs at one static code.
+
+Settling and CI time
+--------------------
+
+After the interpolator went into the lane, a clean-clone CI was run again and the interpolator's table was read
+again with every code held 6 to 8 ns. These two findings were worked on here. The others of that reading (R40,
+R41, R43 to R45) belong to the phase training, the energy work and the duty under mismatch, which are not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R39
+     - The pi bench reads each code 1.99 ns after its select edge, while a one-code step takes up to 3.05 ns at ss
+       to settle within 0.5 ps, so its steps at the quadrant boundaries differ from a settled table's by up to
+       1.9 ps and its INL at ss is read as 4.70 against 4.74 to 4.86 ps settled.
+     - high
+     - Not fixed. The slow modes were found (ckbuf's self-bias, the summing network, an idle pair's source on its
+       bleed), and no cut tried brought the settling to one period; stronger bleeds took the INL at ss to
+       5.16 ps. The pi bench keeps windows of two periods and the phase tables six.
+     - Scratch runs recorded in doc/failures.rst (interpolator and pi bench entries), and pi_settle in CI (1.96,
+       3.05 and 1.85 ns at tt, ss and ff, CI run of d546084, extracted divider). The cure is still to come.
+   * - R42
+     - CI's CPU time did not add up and drifts with the machine: 135.9 to 172.9 CPU-minutes for the same benches,
+       and 210.8 on a slower machine, against 150.
+     - high
+     - The faults run on short decks (pi_slice0 for pi_swap, the training bench for dac_sign), the driver sets
+       no breakpoints, the phase table runs beside the benches' short runs, the flow needs no repair route, and
+       .ci/run prints a fixed reference deck's CPU time before and after.
+     - The CI run of d546084: 1157 s and 117.6 CPU-minutes on 8 cores, reference deck 14.41 and 15.20
+       CPU-seconds, faults 109 s.
 

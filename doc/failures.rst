@@ -883,7 +883,7 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        (signoff sim). Its CPU time did not grow with load: the reference ring's user time was 14.5 to 15.0 s alone
        and 14.0 to 15.0 s in each of eight concurrent runs. The work itself was at the bounds with a margin of
        nothing: the faults reran the whole model bench (about 5 CPU-minutes, the faults' longest path) and the whole
-       pi bench (about 3.5), and a quarter of every lane deck's time points fell on the driver's edge corners.
+       pi bench (about 3.5), and about a fifth of the PRBS deck's time points fell on the driver's edge corners.
      - The pi_swap fault runs on the pi_slice0 deck (30 CPU-seconds) and dac_sign on the training bench (31 s), the
        driver is a behavioural source that sets no breakpoints, the phase table runs beside the benches' short runs,
        the flow routes on 2 threads with no repair route, and cml_div's run yields its core to the lane benches. .ci/run prints a fixed

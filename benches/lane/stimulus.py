@@ -91,7 +91,7 @@ def pwl_source(name, plus, minus, times, volts):
     """Return an ngspice behavioural voltage source that follows the same PWL points as a function of time.
 
     A PWL voltage source makes every corner a breakpoint, and ngspice then cuts its step to a tenth and takes about
-    four steps to grow it back, so a PRBS run spent a quarter of its steps on the driver's edges. The behavioural
+    four steps to grow it back, so a PRBS run spent about a fifth of its steps on the driver's edges. The behavioural
     source sets no breakpoint, and its corners fall within the channel's response.
     """
     times, volts = pwl_points(times, volts, least=2)

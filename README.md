@@ -195,7 +195,7 @@ first window through 0, 127, ..., 1 to 0, one select wire a step. A window is tw
 so ck_e's last edge in every window comes the same time after its select edge and every code is read equally
 settled. The pi_settle deck steps through a quadrant boundary and the wrap, and the pi_temp deck holds code 0.
 The pi_slice0 deck steps up from code 126 through the wrap to code 2, 6 ns a code, and carries the pi_swap fault
-at tt in 30 CPU-seconds, where the whole pi bench took 200 at tt on the same machine. The figures below come from
+at tt in 30 CPU-seconds, where the whole pi bench took 200 at tt (signoff sim of both on the sources of 18d922d). The figures below come from
 signoff sim of the pi, pi_settle and pi_temp decks at each corner on the sources of 6982c74, with the extracted
 divider and the other cells' schematics.
 
@@ -243,9 +243,10 @@ on the RTL's pi_sel and DAC codes.
 
 The bench driver's PWL points drive the channel through 50 ohm on each side from an ngspice behavioural source of
 time. A PWL voltage source makes every corner a breakpoint, after which ngspice cuts its step to a tenth and takes
-about four steps to grow it back, so in the whole lane a quarter of the time points fell on the driver's edges.
+about four steps to grow it back, so in the whole lane about a fifth of the time points fell on the driver's edges
+(968 over 15 ns of the PRBS deck at tt, against 758 with the driver held still).
 Over 15 ns of the PRBS deck at tt the behavioural source took 14 % fewer Newton iterations (3550 against 4118), and
-the characterisation deck 7 % fewer, while the slicer input at the sampling instants moved by at most 0.6 mV and
+the characterisation deck at code 80 6 % fewer (9514 against 10168), while the slicer input at the sampling instants moved by at most 0.6 mV and
 the slicer clocks by at most 0.64 ps (scratch runs of the lane bench's decks of 5570d98 at tt). In signoff sim of the lane bench at
 tt the first pulse's peak moved 4.6 ps, which put the characterisation and PHASE in the other window (codes 17 and
 81 against 80 and 15, 64 codes apart), and the smallest eye read 165.8 against 164.9 mV and model_agreement 0.53
@@ -253,7 +254,7 @@ against 1.08 %.
 
 The training bench trains the RTL on a short model of the tt front end, from the cursors h−2 to h8 of a 5.5 ns
 pulse on the front end's transistors with every DAC at mid-scale, a linear slicer input, and the DAC transfer of
-the transistor DACs. It takes about 30 s where the model bench takes about 5 minutes, and carries the dac_sign
+the transistor DACs. It took 51 s where the model bench took 260 s at tt (CI run of d546084), and carries the dac_sign
 fault (training_lock), because a fault reruns its row after the spec runs, on the sign-off's longest path.
 
 | Lane with the interpolator (lane and model benches) | tt | ss | ff |
