@@ -891,7 +891,7 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
    * - reference deck
      - The reference ring's time as ngspice printed it ("Total analysis time") read 11.7 to 16.2 s in eight
        concurrent runs against 8.2 to 9.7 s alone, while the same runs' user time under /usr/bin/time stayed at
-       14.0 to 15.0 s.
+       14.0 to 15.0 s (scratch runs).
      - In ngspice's OpenMP build that figure is a wall time, so it counts the time a run waits for a core.
      - tools/reference_deck.py takes the CPU time from the process's own rusage.
    * - logic flow
