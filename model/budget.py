@@ -31,6 +31,12 @@ DENSITY_STEP = 1e-3
 # Error rates are interpolated between phases in log10, held above this floor, far below any target rate
 RATE_FLOOR = 1e-20
 
+# Drift of the trained phase with temperature, the clock path's share at tt. Its code-0 delay is 95.37, 94.21 and
+# 101.24 ps at -40, 27 and 125 C (pi_temp bench, CI run of d546084, schematics with the extracted divider), so a
+# lane trained anywhere in that range moves by at most 7.03 ps. The data path's share is not measured.
+DRIFT_ALLOWANCE = 7.03e-12
+DRIFT_RANGE_C = (-40, 125)
+
 
 def total_noise(*parts):
     """Root sum of squares of independent rms figures, refusing any that is not finite and non-negative."""
@@ -224,3 +230,24 @@ def bathtub(pulse_time, pulse_values, peak_delay, peak_cursors, thresholds, nois
     if interval is not None and (interval[0] <= fine[0] or interval[1] >= fine[-1]):
         raise ValueError(f"the eye is still open at the end of the phase scan (+-{reach * 1e12:.0f} ps)")
     return Bathtub(phases, rates, fine, eye_rates, lane_rates, edges, interval, rate, density_grid, density)
+
+
+def trained_margin(interval, phase, allowance=DRIFT_ALLOWANCE):
+    """Early and late timing margins (s) of a sampling PHASE about the open INTERVAL, each less the drift
+    ALLOWANCE, and twice the smaller of them, the margin that holds in both directions.
+
+    A phase outside the interval gives a negative side. A closed eye (no interval) gives no sides and no margin.
+    """
+    for name, value in (("phase", phase), ("allowance", allowance)):
+        if not math.isfinite(float(value)):
+            raise ValueError(f"{name} {value} is not finite")
+    if allowance < 0:
+        raise ValueError(f"allowance {allowance} is negative")
+    if interval is None:
+        return None, None, 0.0
+    early_edge, late_edge = (float(v) for v in interval)
+    if not (math.isfinite(early_edge) and math.isfinite(late_edge)) or late_edge <= early_edge:
+        raise ValueError(f"interval {interval} is not an open range")
+    early = phase - early_edge - allowance
+    late = late_edge - phase - allowance
+    return early, late, 2 * min(early, late)

@@ -97,6 +97,7 @@ module adapt (
       .clear    (!run),
       .advance  (advance),
       .start    (timer_start),
+      .hold     (1'b0),
       .code_wait(code_wait),
       .counting (counting),
       .last     (last)

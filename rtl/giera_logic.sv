@@ -38,8 +38,13 @@ module giera_logic (
   logic [ 7:0] train_limit;
   logic [ 7:0] lock_limit;
   logic        error_clear;
+  logic [ 6:0] phase_host;
+  logic        phase_override;
   logic [ 6:0] phase_target;
   logic [ 6:0] phase_in_use;
+  logic [ 6:0] trained_phase;
+  logic        phase_trained;
+  logic [27:0] phase_edges;
 
   logic [41:0] codes;
   logic        train_cal;
@@ -47,9 +52,9 @@ module giera_logic (
   logic        monitor;
   logic        locking;
   logic        order;
-  logic [ 2:0] state;
+  logic [ 3:0] state;
   logic        locked;
-  logic [ 3:0] timeouts;
+  logic [ 5:0] timeouts;
   logic [ 5:0] unreachable;
   logic        scan_done;
   logic        scan_valid;
@@ -136,8 +141,12 @@ module giera_logic (
       .scan_high     (scan_high),
       .scan_valid    (scan_valid),
       .codes_in_use  (dac_code),
-      .phase_target  (phase_target),
-      .phase_in_use  (phase_in_use)
+      .phase_host    (phase_host),
+      .phase_override(phase_override),
+      .phase_in_use  (phase_in_use),
+      .trained_phase (trained_phase),
+      .phase_trained (phase_trained),
+      .phase_edges   (phase_edges)
   );
 
   sequencer trainer (
@@ -152,10 +161,18 @@ module giera_logic (
       .settle_cycles(settle_cycles),
       .train_limit  (train_limit),
       .lock_limit   (lock_limit),
+      .prbs15       (prbs15),
+      .phase_override(phase_override),
+      .phase_host   (phase_host),
+      .phase_in_use (phase_in_use),
       .samples      (raw_word),
       .checked      (checked),
       .errors       (errors),
       .codes        (codes),
+      .phase        (phase_target),
+      .trained_phase(trained_phase),
+      .phase_trained(phase_trained),
+      .phase_edges  (phase_edges),
       .cal          (train_cal),
       .seed         (seed),
       .monitor      (monitor),
@@ -193,7 +210,7 @@ module giera_logic (
       .word  (gen_word)
   );
 
-  // Step the interpolator towards the PHASE target, one code a cycle
+  // Step the interpolator towards the sequencer's code, one code a cycle
   phase_stepper phase_step (
       .clk   (clk125),
       .rst_n (core_rst_n),

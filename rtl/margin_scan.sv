@@ -1,11 +1,14 @@
-// Vertical margin scan
+// Margin scan
 module margin_scan (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       run,
     input  logic       advance,
     input  logic [7:0] code_wait,
+    input  logic       hold,
     input  logic [6:0] trained_code,
+    input  logic [6:0] bottom,
+    input  logic [6:0] top,
     input  logic       word_error,
     output logic [6:0] scan_code,
     output logic [6:0] lowest,
@@ -16,9 +19,6 @@ module margin_scan (
   localparam logic [1:0] PHASE_DOWN = 2'd0;
   localparam logic [1:0] PHASE_UP = 2'd1;
   localparam logic [1:0] PHASE_RESTORE = 2'd2;
-
-  localparam logic [6:0] CODE_BOTTOM = 7'd0;
-  localparam logic [6:0] CODE_TOP = 7'd127;
 
   logic       started;
   logic       busy;
@@ -43,6 +43,7 @@ module margin_scan (
       .clear    (!run),
       .advance  (advance),
       .start    (timer_start),
+      .hold     (hold),
       .code_wait(code_wait),
       .counting (counting),
       .last     (last)
@@ -56,14 +57,14 @@ module margin_scan (
     go_restore  = 1'b0;
     finish      = 1'b0;
     if (init) begin
-      go_up = trained_code == CODE_BOTTOM;
+      go_up = trained_code == bottom;
     end else if (busy && last) begin
       case (phase)
-        PHASE_DOWN: go_up = step_failed || step_code == CODE_BOTTOM;
-        PHASE_UP:   go_restore = step_failed || step_code == CODE_TOP;
+        PHASE_DOWN: go_up = step_failed || step_code == bottom;
+        PHASE_UP:   go_restore = step_failed || step_code == top;
         default:    ;
       endcase
-      if (go_up && trained_code == CODE_TOP) go_restore = 1'b1;
+      if (go_up && trained_code == top) go_restore = 1'b1;
     end
     if (busy && phase == PHASE_RESTORE && counting) finish = 1'b1;
     timer_start = advance && (init || (busy && last && phase != PHASE_RESTORE));

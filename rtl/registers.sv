@@ -20,9 +20,9 @@ module registers (
     output logic [ 7:0] train_limit,
     output logic [ 7:0] lock_limit,
     output logic        error_clear,
-    input  logic [ 2:0] state,
+    input  logic [ 3:0] state,
     input  logic        locked,
-    input  logic [ 3:0] timeouts,
+    input  logic [ 5:0] timeouts,
     input  logic [ 5:0] unreachable,
     input  logic        order,
     input  logic        scan_done,
@@ -32,8 +32,12 @@ module registers (
     input  logic [ 6:0] scan_high,
     input  logic        scan_valid,
     input  logic [41:0] codes_in_use,
-    output logic [ 6:0] phase_target,
-    input  logic [ 6:0] phase_in_use
+    output logic [ 6:0] phase_host,
+    output logic        phase_override,
+    input  logic [ 6:0] phase_in_use,
+    input  logic [ 6:0] trained_phase,
+    input  logic        phase_trained,
+    input  logic [27:0] phase_edges
 );
 
   localparam logic [4:0] ADDR_CTRL = 5'h00;
@@ -44,8 +48,9 @@ module registers (
   localparam logic [4:0] ADDR_CODE0 = 5'h05;
   localparam logic [4:0] ADDR_TIMEOUT = 5'h0B;
   localparam logic [4:0] ADDR_PHASE = 5'h0C;
+  localparam logic [4:0] ADDR_EDGES = 5'h0D;
 
-  localparam logic [2:0] STATE_IDLE = 3'd7;
+  localparam logic [3:0] STATE_IDLE = 4'd15;
   localparam logic [31:0] TIMEOUT_RESET = {8'd32, 8'd80, 8'd64, 8'd8};
 
   logic [31:0] timeout;
@@ -72,7 +77,8 @@ module registers (
       gen_prbs15     <= 1'b0;
       override_codes <= {6{7'd64}};
       timeout        <= TIMEOUT_RESET;
-      phase_target   <= 7'd0;
+      phase_host     <= 7'd0;
+      phase_override <= 1'b0;
     end else begin
       start      <= ctrl_write && reg_wdata[0];
       scan_start <= ctrl_write && reg_wdata[3];
@@ -88,7 +94,10 @@ module registers (
         if (reg_we && reg_addr == ADDR_CODE0 + 5'(i)) override_codes[7*i+:7] <= reg_wdata[6:0];
       end
       if (reg_we && reg_addr == ADDR_TIMEOUT) timeout <= reg_wdata;
-      if (reg_we && reg_addr == ADDR_PHASE) phase_target <= reg_wdata[6:0];
+      if (reg_we && reg_addr == ADDR_PHASE) begin
+        phase_host     <= reg_wdata[6:0];
+        phase_override <= reg_wdata[7];
+      end
     end
   end
 
@@ -101,12 +110,12 @@ module registers (
         reg_rdata[9:8] = {gen_prbs15, gen_enable};
       end
       ADDR_STATUS: begin
-        reg_rdata[2:0]  = code_override ? STATE_IDLE : state;
-        reg_rdata[3]    = locked;
-        reg_rdata[7:4]  = timeouts;
-        reg_rdata[13:8] = unreachable;
-        reg_rdata[14]   = order;
-        reg_rdata[15]   = scan_done;
+        reg_rdata[3:0]   = code_override ? STATE_IDLE : state;
+        reg_rdata[4]     = locked;
+        reg_rdata[10:5]  = timeouts;
+        reg_rdata[16:11] = unreachable;
+        reg_rdata[17]    = order;
+        reg_rdata[18]    = scan_done;
       end
       ADDR_LOCKTIME: reg_rdata[15:0] = lock_time;
       ADDR_ERRCNT: reg_rdata[15:0] = error_count;
@@ -122,8 +131,17 @@ module registers (
       end
       ADDR_TIMEOUT: reg_rdata = timeout;
       ADDR_PHASE: begin
-        reg_rdata[6:0]  = phase_target;
-        reg_rdata[14:8] = phase_in_use;
+        reg_rdata[6:0]   = phase_host;
+        reg_rdata[7]     = phase_override;
+        reg_rdata[14:8]  = phase_in_use;
+        reg_rdata[22:16] = trained_phase;
+        reg_rdata[24]    = phase_trained;
+      end
+      ADDR_EDGES: begin
+        reg_rdata[6:0]   = phase_edges[6:0];
+        reg_rdata[14:8]  = phase_edges[13:7];
+        reg_rdata[22:16] = phase_edges[20:14];
+        reg_rdata[30:24] = phase_edges[27:21];
       end
       default: ;
     endcase

@@ -7,6 +7,7 @@ module step_timer #(
     input  logic       clear,
     input  logic       advance,
     input  logic       start,
+    input  logic       hold,
     input  logic [7:0] code_wait,
     output logic       counting,
     output logic       last
@@ -22,7 +23,8 @@ module step_timer #(
   assign counting = busy && (wait_left == 8'd0);
   assign last     = counting && (index == LAST_INDEX);
 
-  // Count down the wait, then the window
+  // Count down the wait, then the window. The wait starts again while hold is set, so that an interpolator code
+  // still moving one step a cycle gets the whole wait after it arrives.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy      <= 1'b0;
@@ -38,7 +40,8 @@ module step_timer #(
         wait_left <= code_wait;
         index     <= '0;
       end else if (busy) begin
-        if (wait_left != 8'd0) wait_left <= wait_left - 8'd1;
+        if (hold && !counting) wait_left <= code_wait;
+        else if (wait_left != 8'd0) wait_left <= wait_left - 8'd1;
         else if (last) busy <= 1'b0;
         else index <= index + 1'b1;
       end

@@ -12,7 +12,7 @@ from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.types import LogicArray
 from scipy.optimize import brentq
 
-from model import afe as afe_model, prbs
+from model import afe as afe_model, opening, prbs
 from model.afe import Afe, AfeParams, StreamAfe
 from tb import harness
 
@@ -33,6 +33,10 @@ SATURATED = 0xFFFF
 # Simulated time limits of the cases (40 us is 5000 clk125 cycles)
 TRAIN_US = 40
 SCAN_US = 200
+
+# Trained phase against the model's eye
+CENTRE_UI = 0.05
+EDGE_CODES = 1
 
 
 def corner_params(corner):
@@ -65,6 +69,76 @@ def trip_code(afe, slicer):
 def check_locked(result):
     assert result["state"] == "LOCKED" and result["locked"], result
     assert result["timeouts"] == [] and result["unreachable"] == [], result
+
+
+def code_distance(a, b):
+    """Codes between two interpolator codes the shorter way round."""
+    return min((a - b) % harness.PHASE_CODES, (b - a) % harness.PHASE_CODES)
+
+
+PRBS7_LEVELS = prbs.symbol_levels(prbs.prbs7(2 * prbs.PRBS7_PERIOD))
+GRAY_LEVELS = np.array([[prbs.GRAY_TO_LEVEL[(msb, lsb)] for lsb in (0, 1)] for msb in (0, 1)])
+
+# The searches' stream checkers synchronise themselves, so a code whose decisions follow the pattern one symbol
+# early or late passes them. The model slips by a symbol where its sampled symbol changes, which can lie inside an
+# eye. The seeded checker of the phase scan sees that slip as errors.
+SEARCH_SLIPS = (-1, 0, 1)
+SCAN_SLIPS = (0,)
+
+
+def decisions_right(params, codes, code, eyes="all", slips=SEARCH_SLIPS):
+    """Whether each half decides each PRBS7 position right at an interpolator code, noise-free, as 2 rows of 127,
+    against the pattern slipped by the one of slips that leaves the fewest wrong decisions.
+
+    The period is odd, so each half sees every position in turn, and each position is judged on both halves.
+    eyes "mid" judges the msb alone, "all" the whole PAM4 decision.
+    """
+    model = Afe(params, phase=code)
+    inputs = model.slicer_input(PRBS7_LEVELS, periodic=True)
+    decided = []
+    for half in range(2):
+        thresholds = np.array([model.threshold(3 * half + k, codes[3 * half + k]) for k in range(3)])
+        fired = inputs[:, None] > thresholds[None, :]
+        msb = fired[:, 1]
+        if eyes == "mid":
+            decided.append(msb)
+        else:
+            decided.append(GRAY_LEVELS[msb.astype(int), (fired[:, 0] & ~fired[:, 2]).astype(int)])
+    decided = np.array(decided)
+    rows = []
+    for slip in slips:
+        levels = np.roll(PRBS7_LEVELS, slip)
+        rows.append(decided == ((levels >= 2) if eyes == "mid" else levels)[None, :])
+    return max(rows, key=np.sum)
+
+
+def error_free_codes(params, codes, eyes="all", slips=SEARCH_SLIPS):
+    """Per interpolator code, whether both halves decide every PRBS7 position right at the six DAC codes."""
+    return np.array([decisions_right(params, codes, code, eyes, slips).all() for code in range(harness.PHASE_CODES)])
+
+
+def model_opening(params, codes, code, eyes="all", slips=SEARCH_SLIPS):
+    """The model's error-free codes around CODE at the six DAC codes, lowest and highest."""
+    return opening.opening(error_free_codes(params, codes, eyes, slips), code)
+
+
+def check_trained_phase(dut, params, result, what):
+    """The trained code lies within 0.05 UI of the centre of the model's all-eyes opening at the trained DAC codes,
+    and EDGES within a code of the model's edges of both openings."""
+    assert result["phase_valid"], f"{what}: PHASE reads no trained code"
+    code = result["trained_phase"]
+    assert result["phase"] == code, f"{what}: code {result['phase']} in use, {code} trained"
+    assert harness.phase_code(result["pi_sel"]) == code, f"{what}: pi_sel off the trained code {code}"
+    low, high = model_opening(params, result["codes"], code, "all")
+    mid_low, mid_high = model_opening(params, result["codes"], code, "mid")
+    offset = opening.centre_offset_ui(params, code, low, high)
+    dut._log.info(f"{what}: code {code}, {offset:+.4f} UI from the model's centre, EDGES {result['phase_edges']} "
+                  f"and mid {result['mid_edges']}, model {low}..{high} and mid {mid_low}..{mid_high}")
+    assert abs(offset) <= CENTRE_UI, f"{what}: code {code} lies {offset:+.4f} UI from the model's centre"
+    model = [low, high, mid_low, mid_high]
+    found = result["phase_edges"] + result["mid_edges"]
+    far = [(rtl, edge) for rtl, edge in zip(found, model) if code_distance(rtl, edge) > EDGE_CODES]
+    assert not far, f"{what}: EDGES {found} against the model's {model}"
 
 
 async def wait_cycles(dut, cycles):
@@ -117,16 +191,28 @@ async def trained(dut, params, seed, pattern="prbs7", lane=None):
 
 MSB_BITS = 0xAAAA
 PARKED_LSB_LEAN = 0.8
+RESET_US = 100
+
+# Interpolator codes at which rx_data carries PRBS7 while cal is released, so that both searches find an eye
+EYE_CODES = range(40, 96)
+PRBS7_BITS = prbs.prbs7(16 * prbs.PRBS7_PERIOD)
+PRBS7_DATA = [sum(int(bit) << (n ^ 1) for n, bit in enumerate(PRBS7_BITS[16 * cycle:16 * (cycle + 1)]))
+              for cycle in range(prbs.PRBS7_PERIOD)]
+RANDOM_STATES = ("OFFSET", "PHASE", "THRESH", "CENTRE", "LOCK", "LOCKED", "FAILED")
 
 
 def unknown_outputs(dut):
     return [name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable]
 
 
-@cocotb.test(timeout_time=40, timeout_unit="us")
+@cocotb.test(timeout_time=RESET_US, timeout_unit="us")
 async def reset_outputs_known(dut):
     """Every output is known at every edge after rst_n is asserted, with rx_data unknown in reset and random
-    after release, through every training state to FAILED."""
+    after release, through every training state to LOCKED and, after a restart, to FAILED.
+
+    rx_data carries PRBS7 while cal is released and the interpolator code lies in codes 40 to 95, until the lane
+    locks. The restart then runs on random data alone, which no phase passes.
+    """
     harness.idle_inputs(dut)
     dut.rst_n.value = 0
     dut.rx_data.value = LogicArray("X" * 16)
@@ -140,34 +226,58 @@ async def reset_outputs_known(dut):
         assert not unknown, f"{unknown} unknown at rx_clk edge {edge} in reset"
         assert int(dut.clk125.value) == 0, "clk125 runs in reset"
 
-    # Random data after release, at every clk125 edge
+    # Random data after release, at every rx_clk edge
     await FallingEdge(dut.rx_clk)
     dut.rst_n.value = 1
     rng = random.Random(116)
     states = set()
+    eye = True
+    writing = 0
     for edge in range(2 * harness.WORST_TRAIN_CYCLES):
         await RisingEdge(dut.rx_clk)
         await ReadOnly()
         unknown = unknown_outputs(dut)
-        assert not unknown, f"{unknown} unknown at clk125 edge {edge} after release"
+        assert not unknown, f"{unknown} unknown at rx_clk edge {edge} after release"
         codes = harness.split_codes(int(dut.dac_code.value))
+        released = not int(dut.cal.value)
+        code = harness.phase_code(int(dut.pi_sel.value))
         await Timer(0.5, unit="ns")
 
-        # Lean lsb towards 1 while both outer slicers are parked, so that the pre-check passes and training
-        # goes on through THRESH and LOCK
-        parked = all(codes[half] == 0 and codes[half + 2] == 127 for half in (0, 3))
-        lean = PARKED_LSB_LEAN if parked else 0.5
-        lsb = sum(int(rng.random() < lean) << 2 * k for k in range(8))
-        dut.rx_data.value = rng.getrandbits(16) & MSB_BITS | lsb
+        # Send the pattern inside the eye, and lean lsb towards 1 while both outer slicers are parked, so that the
+        # pre-check passes and OFFSET ends
+        if eye and released and code in EYE_CODES:
+            dut.rx_data.value = PRBS7_DATA[edge % prbs.PRBS7_PERIOD]
+        else:
+            parked = all(codes[half] == 0 and codes[half + 2] == 127 for half in (0, 3))
+            lean = PARKED_LSB_LEAN if parked else 0.5
+            lsb = sum(int(rng.random() < lean) << 2 * k for k in range(8))
+            dut.rx_data.value = rng.getrandbits(16) & MSB_BITS | lsb
+
+        # Hold a restart write over two rx_clk edges, which hold one rising edge of clk125
+        if writing:
+            writing -= 1
+            if not writing:
+                dut.reg_we.value = 0
+            continue
         dut.reg_addr.value = rng.randrange(32)
-        if edge % 64 == 0:
+        if edge % 8 == 0:
             await Timer(0.5, unit="ns")
             dut.reg_addr.value = harness.STATUS
             await Timer(0.5, unit="ns")
-            states.add(harness.STATES[harness.known(dut.reg_rdata.value, "STATUS") & 0x7])
-    dut._log.info(f"states seen on random data: {sorted(states)}")
-    missed = [state for state in ("OFFSET", "THRESH", "LOCK", "FAILED") if state not in states]
-    assert not missed, f"random data never reached {missed}"
+            state = harness.STATE_CODES.get(harness.known(dut.reg_rdata.value, "STATUS") & 0xF, "none")
+            states.add(state)
+            if state == "LOCKED" and eye:
+                dut._log.info(f"locked on the pattern at rx_clk edge {edge}, restarting on random data")
+                eye = False
+                dut.reg_addr.value = harness.CTRL
+                dut.reg_wdata.value = harness.CTRL_START
+                dut.reg_we.value = 1
+                writing = 2
+    dut._log.info(f"states seen: {sorted(states)}")
+    missed = [state for state in RANDOM_STATES if state not in states]
+    assert not missed, f"training never reached {missed}"
+    status = harness.decode_status(await harness.read_register(dut, harness.STATUS))
+    assert status["state"] == "FAILED" and status["timeouts"] == ["PHASE"], status
 
 
 # Cold training at each corner
@@ -181,6 +291,7 @@ async def cold_training(dut, corner, seed):
     check_locked(result)
     assert result["order"] == afe.order_in_force, (result, afe.order_in_force)
     check_near(result["codes"], ideal)
+    check_trained_phase(dut, params, result, corner)
     assert 0 < result["locktime"] < LOCK_LIMIT_CYCLES, result["locktime"]
 
     # LOCKTIME stays latched and no errors follow the lock
@@ -191,19 +302,22 @@ async def cold_training(dut, corner, seed):
 
 @cocotb.test(timeout_time=TRAIN_US, timeout_unit="us")
 async def cold_training_tt(dut):
-    """Training at tt with seeded offsets and noise locks near the model's ideal codes within 25 us."""
+    """Training at tt with seeded offsets and noise locks near the model's ideal codes within 25 us, at the
+    centre of the model's eye with its edges."""
     await cold_training(dut, "tt", 101)
 
 
 @cocotb.test(timeout_time=TRAIN_US, timeout_unit="us")
 async def cold_training_ss(dut):
-    """Training at ss with seeded offsets and noise locks near the model's ideal codes within 25 us."""
+    """Training at ss with seeded offsets and noise locks near the model's ideal codes within 25 us, at the
+    centre of the model's eye with its edges."""
     await cold_training(dut, "ss", 102)
 
 
 @cocotb.test(timeout_time=TRAIN_US, timeout_unit="us")
 async def cold_training_ff(dut):
-    """Training at ff with seeded offsets and noise locks near the model's ideal codes within 25 us."""
+    """Training at ff with seeded offsets and noise locks near the model's ideal codes within 25 us, at the
+    centre of the model's eye with its edges."""
     await cold_training(dut, "ff", 103)
 
 
@@ -273,22 +387,37 @@ def level_medians(afe):
     return [float(np.median(inputs[levels == level])) for level in range(4)]
 
 
-@cocotb.test(timeout_time=TRAIN_US, timeout_unit="us")
-async def outer_level_300mv_ff(dut):
-    """With the ff level map gain raised so that the outer level is 300 mV, hi and lo sit midway between the
-    adjacent level medians."""
-    params = lane_params("ff", 106)
+OUTER_TRAININGS = 3
 
-    # Solve the gain for the outer level median at the code that the host writes into PHASE
-    phase = afe_model.peak_code(params) if params.phase is not None else None
 
+def outer_gain(params, phase):
+    """Level map gain that puts the outer level median at 300 mV at an interpolator code."""
     def outer_error(gain):
         level_map = dict(params.level_map, gain=gain)
         return level_medians(Afe(dataclasses.replace(params, level_map=level_map), phase=phase))[3] - OUTER_LEVEL_V
 
-    gain = brentq(outer_error, 0.5 * params.level_map["gain"], 3.0 * params.level_map["gain"], xtol=1e-9)
-    params = dataclasses.replace(params, level_map=dict(params.level_map, gain=gain))
-    afe, result = await trained(dut, params, 106)
+    return brentq(outer_error, 0.5 * params.level_map["gain"], 3.0 * params.level_map["gain"], xtol=1e-9)
+
+
+@cocotb.test(timeout_time=OUTER_TRAININGS * TRAIN_US, timeout_unit="us")
+async def outer_level_300mv_ff(dut):
+    """With the ff level map gain raised so that the outer level is 300 mV at the trained code, hi and lo sit
+    midway between the adjacent level medians."""
+    base = lane_params("ff", 106)
+    lane = started_lane(dut, base)
+
+    # Solve the gain at the code that training finds, which moves with the gain, until the code holds
+    phase = afe_model.peak_code(base)
+    for _ in range(OUTER_TRAININGS):
+        gain = outer_gain(base, phase)
+        params = dataclasses.replace(base, level_map=dict(base.level_map, gain=gain))
+        afe, result = await trained(dut, params, 106, lane=lane)
+        if result["phase"] == phase:
+            break
+        dut._log.info(f"gain {gain:.4f} solved at code {phase} trains at code {result['phase']}")
+        phase = result["phase"]
+    else:
+        raise AssertionError(f"the trained code moved with the gain in each of {OUTER_TRAININGS} trainings")
     medians = level_medians(afe)
     dut._log.info(f"gain {gain:.4f}, level medians {[round(m * 1e3, 1) for m in medians]} mV")
     assert abs(medians[3] - OUTER_LEVEL_V) < 1e-6, medians
@@ -345,8 +474,30 @@ async def margin_scan_at_latency_plus_two(dut):
 # Registers
 
 RESET_VALUES = {harness.CTRL: 0, harness.STATUS: 0, harness.LOCKTIME: 0, harness.ERRCNT: 0, harness.SCAN: 0,
-                harness.TIMEOUT: harness.timeout_word(), harness.PHASE: 0}
+                harness.TIMEOUT: harness.timeout_word(), harness.PHASE: 0, harness.EDGES: 0}
 RESET_VALUES.update({harness.CODE0 + i: 64 for i in range(harness.SLICERS)})
+
+# Bits that read 0 in STATUS and PHASE
+STATUS_UNUSED = 0xFFF80000
+PHASE_UNUSED = 0xFE808000
+
+# PHASE writes: host code alone, with the override, every bit, every bit but the host's, and none
+PHASE_WRITES = (0x00000055, 0x000000AA, 0xFFFFFFFF, 0xFFFFFF00, 0x00000000)
+
+
+async def check_phase_fields(dut, value):
+    """After a PHASE write: host code and override read back, the code in use is pi_sel's, the trained code is
+    the host's under the override, and the read-only and unused bits ignore the write."""
+    read = await harness.read_register(dut, harness.PHASE)
+    in_use = harness.phase_code(harness.known(dut.pi_sel.value, "pi_sel"))
+    edges = await harness.read_register(dut, harness.EDGES)
+    fields = harness.decode_phase(read, edges)
+    assert read & 0xFF == value & 0xFF, f"PHASE reads {read:#x} after a write of {value:#x}"
+    assert fields["in_use"] == in_use, f"PHASE reads code {fields['in_use']} in use, pi_sel {in_use}"
+    if fields["override"]:
+        assert fields["trained"] == fields["host"], f"PHASE {read:#x}: the override keeps no host code"
+    assert not fields["valid"] and read & PHASE_UNUSED == 0, f"PHASE reads {read:#x}"
+    assert edges == 0, f"EDGES reads {edges:#x} before any search"
 
 
 @cocotb.test(timeout_time=20, timeout_unit="us")
@@ -367,6 +518,11 @@ async def registers(dut):
     assert harness.split_codes(harness.known(dut.dac_code.value, "dac_code")) == [64] * harness.SLICERS
     assert harness.known(dut.cal.value, "cal") == 1 and harness.known(dut.word_valid.value, "word_valid") == 0
     await harness.reset(dut)
+
+    # PHASE keeps the host code and override, and the code in use and the trained code are read-only
+    for value in PHASE_WRITES:
+        await harness.write_register(dut, harness.PHASE, value)
+        await check_phase_fields(dut, value)
 
     # CTRL keeps its stored fields, start and scan_start clear themselves
     for value in (0x2D6, 0x00, 0x156, 0x380):
@@ -390,8 +546,10 @@ async def registers(dut):
     await harness.write_register(dut, harness.LOCKTIME, 0xFFFFFFFF)
     assert await harness.read_register(dut, harness.LOCKTIME) < 64
     await harness.write_register(dut, harness.STATUS, 0xFFFFFFFF)
-    status = harness.decode_status(await harness.read_register(dut, harness.STATUS))
+    raw = await harness.read_register(dut, harness.STATUS)
+    status = harness.decode_status(raw)
     assert status["timeouts"] == [] and status["unreachable"] == [] and not status["scan_done"], status
+    assert raw & STATUS_UNUSED == 0, f"STATUS reads {raw:#x}"
     for address in (0x0D, 0x15, 0x1F):
         await harness.write_register(dut, address, 0xFFFFFFFF)
         assert await harness.read_register(dut, address) == 0
@@ -409,8 +567,8 @@ async def registers(dut):
     await wait_cycles(dut, 2)
     assert await read_codes(dut) == override
     assert harness.split_codes(harness.known(dut.dac_code.value, "dac_code")) == override
-    status = harness.decode_status(await harness.read_register(dut, harness.STATUS))
-    assert status["state"] == "IDLE", status
+    raw = await harness.read_register(dut, harness.STATUS)
+    assert raw & 0xF == 15 and harness.decode_status(raw)["state"] == "IDLE", f"STATUS reads {raw:#x}"
     held = await harness.read_register(dut, harness.LOCKTIME)
     await wait_cycles(dut, 40)
     assert await harness.read_register(dut, harness.LOCKTIME) == held
@@ -431,9 +589,11 @@ PHASE_RANDOM_WRITES = 48
 PHASE_US = 80
 
 # Scripted targets: a move down through the wrap, 120 -> 5 and 3 -> 125 across it, half turns with and without the
-# wrap, the code in use, and writes during a move. A wait of None waits for the arrival.
-PHASE_SCRIPT = ((120, None), (5, None), (3, None), (125, None), (61, None), (125, None), (125, None), (40, 5),
-                (90, 3), (10, 0), (74, None), (74, 2), (20, 9), (100, None), (36, None))
+# wrap, the code in use, writes during a move, and host codes without the override, which move nothing. A wait of
+# None waits for the arrival.
+PHASE_SCRIPT = ((120, None, True), (5, None, True), (3, None, True), (125, None, True), (61, None, True),
+                (20, 6, False), (125, None, True), (125, None, True), (40, 5, True), (90, 3, True), (33, 4, False),
+                (10, 0, True), (74, None, True), (74, 2, True), (20, 9, True), (100, None, True), (36, None, True))
 
 
 def phase_steps(code, target):
@@ -449,6 +609,7 @@ class PhaseMonitor:
         self.dut = dut
         self.codes = []
         self.writes = {}
+        self.plain_writes = {}
         self.errors = []
 
     async def run(self):
@@ -467,18 +628,31 @@ class PhaseMonitor:
             self.codes.append(code)
             previous = code
 
-            # Writes are set up on the falling edge before, so the port still holds them
+            # Writes are set up on the falling edge before, so the port still holds them. Only a write with the
+            # override sets the target.
             if int(self.dut.reg_we.value) and int(self.dut.reg_addr.value) == harness.PHASE:
-                self.writes[edge] = int(self.dut.reg_wdata.value) & (harness.PHASE_CODES - 1)
+                value = int(self.dut.reg_wdata.value)
+                written = self.writes if value & harness.PHASE_OVERRIDE else self.plain_writes
+                written[edge] = value & (harness.PHASE_CODES - 1)
+
+    @property
+    def target(self):
+        """The code of the last write with the override, 0 before any."""
+        return self.writes[max(self.writes)] if self.writes else 0
 
     def check(self):
         assert not self.errors, f"{len(self.errors)} pi_sel faults, first {self.errors[0]}"
 
 
-async def check_phase_read(dut, monitor, target):
+async def check_phase_read(dut, monitor, host, override):
+    """PHASE reads the host code and override as written, the monitor's code in use, and the target as the trained
+    code, which the override replaces. No search has run, so EDGES and the valid bit read 0."""
     value = await harness.read_register(dut, harness.PHASE)
     code = monitor.codes[-1]
-    assert value == target | code << 8, f"PHASE reads {value:#x} with target {target} and code {code} in use"
+    expected = host | (harness.PHASE_OVERRIDE if override else 0) | code << 8 | monitor.target << 16
+    assert value == expected, (f"PHASE reads {value:#x}, expected {expected:#x} with host code {host}, override "
+                               f"{int(override)}, code {code} in use and target {monitor.target}")
+    assert await harness.read_register(dut, harness.EDGES) == 0
     return code
 
 
@@ -510,31 +684,37 @@ def check_phase_moves(monitor):
     return arrived, cut
 
 
-async def move_phase(dut, monitor, target, wait, value=None):
-    """Write a target and wait the given cycles, or until the code arrives and a cycle more."""
+async def move_phase(dut, monitor, host, wait, override=True, value=None):
+    """Write a host code and wait the given cycles, or until the code arrives and a cycle more.
+
+    Without the override the code keeps moving to the target of the last write with it.
+    """
     if value is None:
-        await harness.set_phase(dut, target)
+        await harness.set_phase(dut, host, override=override)
     else:
         await harness.write_register(dut, harness.PHASE, value)
-    edge = max(monitor.writes)
-    assert monitor.writes[edge] == target, f"PHASE write of {target} seen as {monitor.writes[edge]}"
+    written = monitor.writes if override else monitor.plain_writes
+    edge = max(written)
+    assert written[edge] == host, f"PHASE write of {host} seen as {written[edge]}"
+    target = monitor.target
     start = monitor.codes[edge]
     steps = phase_steps(start, target)
     arrive = wait is None or wait >= abs(steps)
     for _ in range(abs(steps) + 1 if wait is None else wait):
         await RisingEdge(dut.clk125)
     monitor.check()
-    code = await check_phase_read(dut, monitor, target)
+    code = await check_phase_read(dut, monitor, host, override)
     if arrive:
         assert code == target, f"code {code} {len(monitor.codes) - 1 - edge} cycles after a write of {target}"
-    return start, steps
+    return start, steps if override else 0
 
 
 @cocotb.test(timeout_time=PHASE_US, timeout_unit="us")
 async def phase_stepping(dut):
     """pi_sel stays on the select map and moves at most one code a clk125 cycle, the shorter way round, through
-    scripted moves across the wrap and by half a turn and seeded random PHASE writes, some cut short; PHASE reads
-    back the target and the code in use."""
+    scripted moves across the wrap and by half a turn and seeded random PHASE writes with the override, some cut
+    short; a host code without the override moves nothing; PHASE reads back the host code, the override, the code
+    in use and the target as the trained code."""
     harness.idle_inputs(dut)
     dut.rst_n.value = 0
     dut.rx_data.value = 0
@@ -553,8 +733,13 @@ async def phase_stepping(dut):
 
     # Scripted moves, then one with the upper bits of the write set
     writes = []
-    for target, wait in PHASE_SCRIPT:
-        writes.append(await move_phase(dut, monitor, target, wait))
+    plain = 0
+    for target, wait, override in PHASE_SCRIPT:
+        if override:
+            writes.append(await move_phase(dut, monitor, target, wait))
+        else:
+            await move_phase(dut, monitor, target, wait, override=False)
+            plain += 1
     writes.append(await move_phase(dut, monitor, 77, None, value=0xFFFFFF80 | 77))
 
     # Seeded random targets, waits and reads during the move
@@ -575,6 +760,7 @@ async def phase_stepping(dut):
 
     # Every move against the shorter way, from the monitor's own record
     assert len(monitor.writes) == len(writes), f"{len(monitor.writes)} PHASE writes seen, {len(writes)} made"
+    assert len(monitor.plain_writes) == plain, f"{len(monitor.plain_writes)} writes without the override seen"
     arrived, cut = check_phase_moves(monitor)
     wraps = sum(1 for start, steps in writes if not 0 <= start + steps < harness.PHASE_CODES)
     half_turns = sum(1 for _, steps in writes if steps == harness.PHASE_CODES // 2)
@@ -585,7 +771,7 @@ async def phase_stepping(dut):
 
 
 # Host codes against the model's table: a table code, one between table codes, one past the last table code
-# towards the wrap, and the code nearest the peak again
+# towards the wrap, and the trained code again
 HOST_PHASES = (40, 45, 125, None)
 
 
@@ -602,18 +788,20 @@ def table_instant(params, code):
 
 @cocotb.test(timeout_time=TRAIN_US, timeout_unit="us")
 async def phase_from_host(dut):
-    """The host's PHASE code reaches the model through pi_sel: after each write the code arrives a step a cycle,
-    and the model then samples at the table's instant of that code, with that code's cursors and pair order."""
+    """After training finds its own code, the host's PHASE code with the override reaches the model through pi_sel:
+    after each write the code arrives a step a cycle, and the model then samples at the table's instant of that
+    code, with that code's cursors and pair order."""
     params = corner_params("tt")
     assert params.phase is not None, "the tt case carries no phase table"
     lane = started_lane(dut, params)
     _, result = await trained(dut, params, 1, lane=lane)
     check_locked(result)
-    peak = afe_model.peak_code(params)
-    assert result["phase"] == peak, f"trained at code {result['phase']}, the peak's code is {peak}"
+    trained_code = result["trained_phase"]
+    assert result["phase_valid"] and result["phase"] == trained_code, result
+    assert lane.afe.phase_in_force == trained_code, f"model at code {lane.afe.phase_in_force}, trained {trained_code}"
 
     for target in HOST_PHASES:
-        target = peak if target is None else target
+        target = trained_code if target is None else target
         code = harness.phase_code(harness.known(dut.pi_sel.value, "pi_sel"))
         await harness.set_phase(dut, target)
         await wait_cycles(dut, abs(phase_steps(code, target)) + 1)
@@ -690,7 +878,7 @@ async def error_count_saturates(dut):
 # Reset during training
 
 # Cycles to stay in the state before rst_n is asserted
-RESET_DEPTH = {"SETTLE": 30, "OFFSET": 150, "THRESH": 250, "LOCK": 2}
+RESET_DEPTH = {"SETTLE": 30, "OFFSET": 150, "PHASE": 300, "THRESH": 250, "CENTRE": 150, "LOCK": 2}
 
 
 async def reset_in_state(dut, state, seed):
@@ -719,30 +907,43 @@ async def reset_in_state(dut, state, seed):
     check_locked(result)
     assert result["order"] == reference["order"], (result, reference)
     check_near(result["codes"], reference["codes"])
+    assert code_distance(result["trained_phase"], reference["trained_phase"]) <= EDGE_CODES, (result, reference)
     assert abs(result["locktime"] - reference["locktime"]) <= 3, (result["locktime"], reference["locktime"])
 
 
 @cocotb.test(timeout_time=2 * TRAIN_US, timeout_unit="us")
 async def reset_in_settle(dut):
-    """rst_n asserted in SETTLE: training restarts and locks on the undisturbed run's codes."""
+    """rst_n asserted in SETTLE: training restarts and locks on the undisturbed run's codes and phase."""
     await reset_in_state(dut, "SETTLE", 111)
 
 
 @cocotb.test(timeout_time=2 * TRAIN_US, timeout_unit="us")
 async def reset_in_offset(dut):
-    """rst_n asserted in OFFSET: training restarts and locks on the undisturbed run's codes."""
+    """rst_n asserted in OFFSET: training restarts and locks on the undisturbed run's codes and phase."""
     await reset_in_state(dut, "OFFSET", 112)
 
 
 @cocotb.test(timeout_time=2 * TRAIN_US, timeout_unit="us")
+async def reset_in_phase(dut):
+    """rst_n asserted in PHASE: training restarts and locks on the undisturbed run's codes and phase."""
+    await reset_in_state(dut, "PHASE", 122)
+
+
+@cocotb.test(timeout_time=2 * TRAIN_US, timeout_unit="us")
 async def reset_in_thresh(dut):
-    """rst_n asserted in THRESH: training restarts and locks on the undisturbed run's codes."""
+    """rst_n asserted in THRESH: training restarts and locks on the undisturbed run's codes and phase."""
     await reset_in_state(dut, "THRESH", 113)
 
 
 @cocotb.test(timeout_time=2 * TRAIN_US, timeout_unit="us")
+async def reset_in_centre(dut):
+    """rst_n asserted in CENTRE: training restarts and locks on the undisturbed run's codes and phase."""
+    await reset_in_state(dut, "CENTRE", 123)
+
+
+@cocotb.test(timeout_time=2 * TRAIN_US, timeout_unit="us")
 async def reset_in_lock(dut):
-    """rst_n asserted in LOCK: training restarts and locks on the undisturbed run's codes."""
+    """rst_n asserted in LOCK: training restarts and locks on the undisturbed run's codes and phase."""
     await reset_in_state(dut, "LOCK", 114)
 
 

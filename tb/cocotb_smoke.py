@@ -106,7 +106,7 @@ async def register_defaults_and_override(dut):
 
 @cocotb.test()
 async def trains_even_first(dut):
-    """Lock near the ideal codes in about 980 cycles, words in stream order."""
+    """Lock near the ideal codes in about 1050 cycles at the host's code, words in stream order."""
     afe, result = await trained(dut, "even_first")
     check_near_ideal(afe, result)
     assert result["order"] == "even_first"
@@ -151,6 +151,18 @@ async def prbs15_data_on_prbs7_checker_fails(dut):
     afe = Afe(nominal_params(), pattern="prbs15")
     result = await harness.train(dut, afe, prbs15=False)
     assert result["state"] == "FAILED" and result["timeouts"] == ["LOCK"], result
+
+
+@cocotb.test()
+async def phase_search_needs_an_edge(dut):
+    """A model without a phase table is open at every code, so the first search finds no edge and training ends in
+    FAILED with the PHASE time-out alone, the trimmed codes in use."""
+    harness.Lane(dut, Afe(nominal_params())).start()
+    await harness.reset(dut)
+    await harness.wait_verdict(dut, harness.cycle_bound(await harness.read_register(dut, harness.TIMEOUT)))
+    result = await harness.read_result(dut)
+    assert result["state"] == "FAILED" and result["timeouts"] == ["PHASE"] and result["unreachable"] == [], result
+    assert result["codes"][1] == 63 and result["codes"][4] == 63 and not result["phase_valid"], result
 
 
 @cocotb.test()
@@ -205,7 +217,7 @@ async def margin_scan_matches_model(dut):
 
 @cocotb.test()
 async def warm_restart_keeps_codes(dut):
-    """A warm restart skips OFFSET and THRESH and locks within 1 us on the same codes."""
+    """A warm restart skips OFFSET, PHASE, THRESH and CENTRE and locks within 1 us on the same codes."""
     _, result = await trained(dut, "odd_first")
     warm = await harness.restart(dut, warm=True)
     dut._log.info(f"warm restart: {warm['state']} in {warm['lock_cycles']} cycles")

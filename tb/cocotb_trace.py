@@ -7,7 +7,8 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from model.afe import Afe, AfeParams, peak_code
+from model import opening
+from model.afe import Afe, AfeParams
 from tb import harness, trace_csv
 
 CONFIG_ENV = "GIERA_TRACE_CONFIG"
@@ -17,11 +18,8 @@ RESET_RX_CYCLES = 16
 SIMULATION_US = 1000
 
 
-async def reset_and_trace(dut, phase=None):
-    """Reset, then sample STATUS and dac_code after every clk125 edge until locked or FAILED.
-
-    With PHASE, the host writes that interpolator code first, and the trace starts in the cycle after the write.
-    """
+async def reset_and_trace(dut):
+    """Reset, then sample STATUS, pi_sel and dac_code after every clk125 edge until locked or FAILED."""
     dut.rst_n.value = 0
     harness.idle_inputs(dut)
     for _ in range(RESET_RX_CYCLES):
@@ -35,42 +33,25 @@ async def reset_and_trace(dut, phase=None):
     await FallingEdge(dut.rx_clk)
     dut.rst_n.value = 1
 
-    # The registers take writes from the third edge after release, so the trace starts after the PHASE write
+    # Sample every cycle
     rows = []
     cycle = 0
-    if phase is not None:
-        for _ in range(harness.RELEASE_CYCLES):
-            await RisingEdge(dut.clk125)
-        await write_phase(dut, phase)
-        cycle = harness.RELEASE_CYCLES + 2
     while cycle < bound:
         await RisingEdge(dut.clk125)
         cycle += 1
         await ReadOnly()
         status = harness.decode_status(harness.known(dut.reg_rdata.value, "STATUS"))
+        phase = harness.phase_code(harness.known(dut.pi_sel.value, "pi_sel"))
         codes = harness.split_codes(harness.known(dut.dac_code.value, "dac_code"))
-        rows.append((cycle, status["state"], codes))
+        rows.append((cycle, status["state"], phase, codes))
         if status["locked"] or status["state"] == "FAILED":
             return rows, status
     return rows, status
 
 
-async def write_phase(dut, code):
-    """Drive a PHASE write for one clk125 cycle from the falling edge, then point the port back at STATUS, two
-    rising edges later."""
-    await FallingEdge(dut.clk125)
-    dut.reg_addr.value = harness.PHASE
-    dut.reg_wdata.value = code
-    dut.reg_we.value = 1
-    await FallingEdge(dut.clk125)
-    dut.reg_we.value = 0
-    dut.reg_addr.value = harness.STATUS
-    await RisingEdge(dut.clk125)
-
-
 @cocotb.test(timeout_time=SIMULATION_US, timeout_unit="us")
 async def trace_and_scan(dut):
-    """Train from reset with every clk125 cycle traced, then scan each slicer in turn."""
+    """Train from reset with every clk125 cycle traced, then scan each slicer in turn and the phase."""
     config = json.loads(Path(os.environ[CONFIG_ENV]).read_text())
     params = AfeParams.from_json(config["params"])
     afe = Afe(params, seed=config["seed"])
@@ -78,15 +59,17 @@ async def trace_and_scan(dut):
     header = config["header"]
 
     # Training
-    phase = peak_code(params) if params.phase is not None else None
-    rows, status = await reset_and_trace(dut, phase)
+    rows, status = await reset_and_trace(dut)
     trace_csv.write_trace(config["trace"], header, rows)
     dut._log.info(f"trace: {len(rows)} cycles traced, ending in {status['state']}")
     assert status["locked"], f"training ended in {status['state']} after {len(rows)} cycles, not locked"
     result = await harness.read_result(dut)
     codes = result["codes"]
-    assert codes == rows[-1][2], f"CODE0..5 read {codes}, dac_code at lock was {rows[-1][2]}"
-    dut._log.info(f"trace: locked at cycle {rows[-1][0]}, LOCKTIME {result['locktime']}, codes {codes}")
+    assert codes == rows[-1][3], f"CODE0..5 read {codes}, dac_code at lock was {rows[-1][3]}"
+    assert result["phase"] == rows[-1][2], f"PHASE reads code {result['phase']}, pi_sel at lock was {rows[-1][2]}"
+    dut._log.info(f"trace: locked at cycle {rows[-1][0]}, LOCKTIME {result['locktime']}, codes {codes}, "
+                  f"interpolator code {result['phase']}, edges {result['phase_edges']}, mid eyes "
+                  f"{result['mid_edges']}")
 
     # Margin scans
     scans = []
@@ -95,8 +78,21 @@ async def trace_and_scan(dut):
         model_low, model_high = afe.error_free_range(slicer, codes)
         dut._log.info(f"trace: {name} trained {codes[slicer]}, SCAN {low}..{high}, model {model_low}..{model_high}")
         scans.append((codes[slicer], low, high, model_low, model_high))
+
+    # Phase scan
+    trained = result["trained_phase"]
+    assert result["phase_valid"] and trained == result["phase"], \
+        f"PHASE holds trained code {trained} (valid {result['phase_valid']}) with code {result['phase']} in use"
+    low, high = await harness.margin_scan(dut, harness.SCAN_PHASE)
+    model_low, model_high = opening.opening(opening.error_free_codes(params, codes), trained)
+    dut._log.info(f"trace: phase trained {trained}, SCAN {low}..{high}, model {model_low}..{model_high}")
+    scans.append((trained, low, high, model_low, model_high))
+    restored = harness.decode_phase(await harness.read_register(dut, harness.PHASE),
+                                    await harness.read_register(dut, harness.EDGES))["in_use"]
+    assert restored == trained, f"interpolator code {restored} in use after the phase scan, not {trained}"
     trace_csv.write_scan(config["scan"], header, scans)
 
-    summary = {"lock_cycle": rows[-1][0], "locktime": result["locktime"], "codes": codes, "scans": scans,
+    summary = {"lock_cycle": rows[-1][0], "locktime": result["locktime"], "codes": codes, "phase": result["phase"],
+               "phase_edges": result["phase_edges"], "mid_edges": result["mid_edges"], "scans": scans,
                "errcnt": await harness.read_register(dut, harness.ERRCNT)}
     Path(config["result"]).write_text(json.dumps(summary, indent=2) + "\n")

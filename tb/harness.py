@@ -6,7 +6,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from model import prbs
-from model.afe import SYMBOLS_PER_WORD, StreamAfe, peak_code
+from model.afe import SYMBOLS_PER_WORD, StreamAfe
 
 RX_PERIOD_NS = 4
 WORD_NS = 8
@@ -22,6 +22,7 @@ SCAN = 0x04
 CODE0 = 0x05
 TIMEOUT = 0x0B
 PHASE = 0x0C
+EDGES = 0x0D
 
 # CTRL fields
 CTRL_START = 1 << 0
@@ -33,13 +34,19 @@ CTRL_CODE_OVERRIDE = 1 << 7
 CTRL_GEN_ENABLE = 1 << 8
 CTRL_GEN_PRBS15 = 1 << 9
 
-STATES = ("SETTLE", "OFFSET", "THRESH", "LOCK", "LOCKED", "SCAN", "FAILED", "IDLE")
-TIMEOUT_STATES = ("SETTLE", "OFFSET", "THRESH", "LOCK")
+# STATUS[3:0], with IDLE shown while code_override is set
+STATE_CODES = {0: "SETTLE", 1: "OFFSET", 2: "PHASE", 3: "THRESH", 4: "CENTRE", 5: "LOCK", 6: "LOCKED", 7: "SCAN",
+               8: "FAILED", 15: "IDLE"}
+STATES = tuple(STATE_CODES.values())
+TIMEOUT_STATES = ("SETTLE", "OFFSET", "PHASE", "THRESH", "CENTRE", "LOCK")
 RELEASE_CYCLES = 3
 
-# Time-out worst case: SETTLE, OFFSET and THRESH at their limits, then LOCK, each ending a cycle after its limit
-# because the sequencer compares with the limits a cycle late
-WORST_TRAIN_CYCLES = (64 + 1) + 2 * (16 * 80 + 1) + (16 * 32 + 1)
+# PHASE field of CTRL's scan_slicer, the phase scan
+SCAN_PHASE = 6
+
+# Time-out worst case: SETTLE, then OFFSET, PHASE, THRESH and CENTRE at the training limit, then LOCK, each ending a
+# cycle after its limit because the sequencer compares with the limits a cycle late
+WORST_TRAIN_CYCLES = (64 + 1) + 4 * (16 * 80 + 1) + (16 * 32 + 1)
 WORST_TRAIN_US = WORST_TRAIN_CYCLES * WORD_NS / 1000.0
 
 
@@ -59,15 +66,35 @@ def decode_status(status):
     """STATUS fields by name."""
     if not isinstance(status, int) or isinstance(status, bool) or not 0 <= status < 1 << 32:
         raise ValueError(f"STATUS must be a 32-bit integer, got {status!r}")
-    timeout_bits = (status >> 4) & 0xF
-    unreachable_bits = (status >> 8) & 0x3F
+    if status & 0xF not in STATE_CODES:
+        raise ValueError(f"STATUS {status:#x} holds no state")
+    timeout_bits = (status >> 5) & 0x3F
+    unreachable_bits = (status >> 11) & 0x3F
     return {
-        "state": STATES[status & 0x7],
-        "locked": bool(status >> 3 & 1),
+        "state": STATE_CODES[status & 0xF],
+        "locked": bool(status >> 4 & 1),
         "timeouts": [name for i, name in enumerate(TIMEOUT_STATES) if timeout_bits >> i & 1],
         "unreachable": [i for i in range(SLICERS) if unreachable_bits >> i & 1],
-        "order": "odd_first" if status >> 14 & 1 else "even_first",
-        "scan_done": bool(status >> 15 & 1),
+        "order": "odd_first" if status >> 17 & 1 else "even_first",
+        "scan_done": bool(status >> 18 & 1),
+    }
+
+
+def decode_phase(value, edges):
+    """PHASE and EDGES fields by name."""
+    for name, word in (("PHASE", value), ("EDGES", edges)):
+        if not isinstance(word, int) or isinstance(word, bool) or not 0 <= word < 1 << 32:
+            raise ValueError(f"{name} must be a 32-bit integer, got {word!r}")
+    return {
+        "host": value & 0x7F,
+        "override": bool(value >> 7 & 1),
+        "in_use": value >> 8 & 0x7F,
+        "trained": value >> 16 & 0x7F,
+        "valid": bool(value >> 24 & 1),
+        "low_edge": edges & 0x7F,
+        "high_edge": edges >> 8 & 0x7F,
+        "mid_low_edge": edges >> 16 & 0x7F,
+        "mid_high_edge": edges >> 24 & 0x7F,
     }
 
 
@@ -187,11 +214,14 @@ async def read_register(dut, address):
     return known(dut.reg_rdata.value, f"register {address:#04x}")
 
 
-async def set_phase(dut, code):
-    """Write the interpolator's target code to PHASE."""
+PHASE_OVERRIDE = 1 << 7
+
+
+async def set_phase(dut, code, override=True):
+    """Write the host's interpolator code to PHASE, with the override that makes it replace the trained code."""
     if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < PHASE_CODES:
         raise ValueError(f"interpolator code must be an integer 0..{PHASE_CODES - 1}, got {code!r}")
-    await write_register(dut, PHASE, code)
+    await write_register(dut, PHASE, code | (PHASE_OVERRIDE if override else 0))
 
 
 def idle_inputs(dut):
@@ -222,7 +252,12 @@ async def read_result(dut):
     result["codes"] = [await read_register(dut, CODE0 + i) for i in range(SLICERS)]
     result["locktime"] = await read_register(dut, LOCKTIME)
     result["errcnt"] = await read_register(dut, ERRCNT)
-    result["phase"] = await read_register(dut, PHASE) >> 8 & 0x7F
+    phase = decode_phase(await read_register(dut, PHASE), await read_register(dut, EDGES))
+    result["phase"] = phase["in_use"]
+    result["trained_phase"] = phase["trained"]
+    result["phase_valid"] = phase["valid"]
+    result["phase_edges"] = [phase["low_edge"], phase["high_edge"]]
+    result["mid_edges"] = [phase["mid_low_edge"], phase["mid_high_edge"]]
     result["pi_sel"] = known(dut.pi_sel.value, "pi_sel")
     result["lock_cycles"] = result["locktime"] if result["locked"] else None
     return result
@@ -246,19 +281,19 @@ def cycle_bound(timeout):
     settle = timeout >> 8 & 0xFF
     train_limit = timeout >> 16 & 0xFF
     lock_limit = timeout >> 24 & 0xFF
-    return settle + 16 * (2 * train_limit + lock_limit) + 64
+    return settle + 16 * (4 * train_limit + lock_limit) + 64
 
 
 async def train(dut, afe, rx_delay_ns=0.5, prbs15=False, timeout=None, lane=None, ctrl_bits=0, phase=None):
     """Reset, train to lock or FAILED, and return the result.
 
-    With a PHASE code given, it is written first, so that the code moves while the lane settles. A model with a
-    phase table and no code given gets the code nearest its pulse peak, as the lane and model benches choose it.
-    With a TIMEOUT value given, it is written after reset and training restarts under it. ctrl_bits are set in
-    every CTRL write.
+    With a PHASE code given, it is written first with the override, so that the code moves while the lane settles
+    and training keeps it; without one the logic trains its own. With a TIMEOUT value given, it is written after
+    reset and training restarts under it. ctrl_bits are set in every CTRL write. A model without a phase table
+    samples at its peak at every code, so no code of it fails and the host holds code 0 instead.
     """
-    if phase is None and afe.params.phase is not None:
-        phase = peak_code(afe.params)
+    if phase is None and afe.params.phase is None:
+        phase = 0
     if lane is None:
         lane = Lane(dut, afe, rx_delay_ns)
         lane.start()
@@ -296,9 +331,10 @@ async def restart(dut, warm=False):
 
 
 async def margin_scan(dut, slicer):
-    """Run the margin scan on one slicer and return (lowest, highest) error-free codes."""
-    if isinstance(slicer, bool) or not isinstance(slicer, int) or not 0 <= slicer < SLICERS:
-        raise ValueError(f"slicer must be 0..{SLICERS - 1}, got {slicer!r}")
+    """Run the margin scan on one slicer, or on the phase for SCAN_PHASE, and return (lowest, highest) error-free
+    codes."""
+    if isinstance(slicer, bool) or not isinstance(slicer, int) or not 0 <= slicer <= SCAN_PHASE:
+        raise ValueError(f"slicer must be 0..{SLICERS - 1} or {SCAN_PHASE} for the phase, got {slicer!r}")
     code_wait = await read_register(dut, TIMEOUT) & 0xFF
     await update_ctrl(dut, CTRL_SCAN_START | slicer << CTRL_SCAN_SLICER_SHIFT, 0x7 << CTRL_SCAN_SLICER_SHIFT)
 

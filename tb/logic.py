@@ -14,12 +14,12 @@ if str(ROOT) not in [str(Path(p).resolve()) for p in sys.path if p]:
 from model.afe import AfeParams  # noqa: E402
 from tb import train  # noqa: E402
 
-TEST_MODULE = "tb.cocotb_logic"
+TEST_MODULES = ("tb.cocotb_logic", "tb.cocotb_phase")
 CASES_ENV = "GIERA_LOGIC_CASES"
 CORNERS = ("tt", "ss", "ff")
 SEED = 1
 
-# Case in tb/cocotb_logic.py and the name of its figure
+# Case in the order of TEST_MODULES and the name of its figure
 CASES = (
     ("reset_outputs_known", "reset_known"),
     ("cold_training_tt", "cold_tt"),
@@ -40,13 +40,22 @@ CASES = (
     ("error_count_saturates", "errors_saturate"),
     ("reset_in_settle", "reset_settle"),
     ("reset_in_offset", "reset_offset"),
+    ("reset_in_phase", "reset_phase"),
     ("reset_in_thresh", "reset_thresh"),
+    ("reset_in_centre", "reset_centre"),
     ("reset_in_lock", "reset_lock"),
     ("rx_data_delay", "rx_delay"),
     ("generator_matches_model", "gen_model"),
     ("loopback_lock_prbs7", "loop_prbs7"),
     ("loopback_lock_prbs15", "loop_prbs15"),
     ("loopback_errors_counted", "loop_errors"),
+    ("odd_first_training", "odd_first"),
+    ("one_position_edge", "one_position"),
+    ("no_open_phase", "no_eye"),
+    ("reset_code_in_crossing", "crossing_start"),
+    ("warm_restart_keeps_phase", "warm_phase"),
+    ("phase_scan", "phase_scan"),
+    ("host_phase_override", "host_phase"),
 )
 
 
@@ -117,11 +126,12 @@ def run(folder, cases_folder):
 
     print(f"logic: running {len(CASES)} cases on the model parameters in {cases_folder}, log {log}", flush=True)
     try:
-        runner.test(test_module=TEST_MODULE, hdl_toplevel=train.TOPLEVEL, build_dir=folder / "build",
+        runner.test(test_module=list(TEST_MODULES), hdl_toplevel=train.TOPLEVEL, build_dir=folder / "build",
                     test_dir=folder, extra_env={CASES_ENV: str(cases_folder)}, seed=SEED,
                     results_xml=str(results_xml), log_file=log)
     except (Exception, SystemExit) as error:
-        raise RuntimeError(f"simulation of {TEST_MODULE} did not run to its end ({error}), see {log}") from error
+        modules = ", ".join(TEST_MODULES)
+        raise RuntimeError(f"simulation of {modules} did not run to its end ({error}), see {log}") from error
     return read_results(results_xml, [name for name, _ in CASES])
 
 

@@ -32,7 +32,7 @@ def shown_path(path):
 
 
 def run(params_path, folder, seed=DEFAULT_SEED):
-    """Trace a training and scan every slicer; return the run's summary or raise RuntimeError."""
+    """Trace a training and scan every slicer and the phase; return the run's summary or raise RuntimeError."""
     if isinstance(seed, bool) or not isinstance(seed, int):
         raise ValueError(f"seed must be an integer, got {seed!r}")
     base = AfeParams.from_json(params_path)
@@ -63,7 +63,8 @@ def run(params_path, folder, seed=DEFAULT_SEED):
         # Say where a failed training ended before failing
         if paths["trace"].is_file():
             _, rows = trace_csv.read_trace(paths["trace"])
-            print(f"trace: {len(rows)} cycles in {paths['trace']}, last state {rows[-1]['state']}", flush=True)
+            print(f"trace: {len(rows)} cycles in {paths['trace']}, last state {rows[-1]['state']}, "
+                  f"interpolator code {rows[-1]['phase']}", flush=True)
         raise
 
     # Read back what the simulation wrote
@@ -75,16 +76,26 @@ def run(params_path, folder, seed=DEFAULT_SEED):
         raise RuntimeError(f"{paths['trace']} never reaches LOCKED")
     result["seconds"] = round(time.monotonic() - started, 1)
     print(f"trace: locked at clk125 cycle {lock} ({lock * 8 / 1000:.3f} us), LOCKTIME {result['locktime']}, "
-          f"codes {result['codes']}", flush=True)
+          f"codes {result['codes']}, interpolator code {result['phase']} (edges {result['phase_edges'][0]} and "
+          f"{result['phase_edges'][1]}, mid eyes {result['mid_edges'][0]} and {result['mid_edges'][1]})", flush=True)
+    phases = {row["cycle"]: row["phase"] for row in rows}
+    for state, first, last in trace_csv.state_spans(rows):
+        print(f"trace: {state} cycles {first}..{last}, interpolator code {phases[first]} to {phases[last]}",
+              flush=True)
     for scan in scans:
         print(f"trace: {scan['slicer']} trained {scan['trained']}, SCAN {scan['scan_low']}..{scan['scan_high']}, "
               f"model {scan['model_low']}..{scan['model_high']}", flush=True)
+    phase = scans[-1]
+    print(f"trace: the phase scan is error-free from {trace_csv.below(phase['scan_low'], phase['trained'])} codes "
+          f"early to {trace_csv.above(phase['scan_high'], phase['trained'])} late, the model's opening from "
+          f"{trace_csv.below(phase['model_low'], phase['trained'])} early to "
+          f"{trace_csv.above(phase['model_high'], phase['trained'])} late", flush=True)
     print(f"trace: wrote {paths['trace']} and {paths['scan']}, {result['seconds']} s", flush=True)
     return result
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Trace a training of giera_logic and scan every slicer")
+    parser = argparse.ArgumentParser(description="Trace a training of giera_logic and scan every slicer and the phase")
     parser.add_argument("params", help="model parameters (afe.json)")
     parser.add_argument("--seed", type=int, default=DEFAULT_SEED, help="offset and noise seed")
     parser.add_argument("--out", required=True, help="run folder for the build, trace.csv and margin_scan.csv")

@@ -5,10 +5,16 @@ import math
 import shlex
 from pathlib import Path
 
+from tb.harness import PHASE_CODES, STATES
+
 SLICER_NAMES = ("e_lo", "e_mid", "e_hi", "o_lo", "o_mid", "o_hi")
-STATES = ("SETTLE", "OFFSET", "THRESH", "LOCK", "LOCKED", "SCAN", "FAILED", "IDLE")
+PHASE_ROW = "phase"
+SCAN_NAMES = SLICER_NAMES + (PHASE_ROW,)
 CODES = 128
-TRACE_COLUMNS = ("cycle", "state") + tuple(f"code{i}" for i in range(len(SLICER_NAMES)))
+
+# The sequencer's PHASE_SCAN_REACH: the phase scan stops this many codes either side of the trained code
+PHASE_SCAN_REACH = 63
+TRACE_COLUMNS = ("cycle", "state", "phase") + tuple(f"code{i}" for i in range(len(SLICER_NAMES)))
 SCAN_COLUMNS = ("slicer", "trained", "scan_low", "scan_high", "model_low", "model_high")
 HEADER_KEYS = ("generator", "params", "corner", "seed", "offsets_mv", "noise_mv")
 
@@ -57,24 +63,25 @@ def parse_header(line, path):
 
 
 def write_trace(path, header, rows):
-    """rows of (cycle, state, six codes)."""
+    """rows of (cycle, state, interpolator code, six DAC codes)."""
     with open(path, "w", newline="") as stream:
         stream.write(header + "\n")
         writer = csv.writer(stream)
         writer.writerow(TRACE_COLUMNS)
-        for cycle, state, codes in rows:
-            writer.writerow([cycle, state, *codes])
+        for cycle, state, phase, codes in rows:
+            writer.writerow([cycle, state, phase, *codes])
 
 
 def write_scan(path, header, rows):
-    """rows of (trained, scan_low, scan_high, model_low, model_high), one a slicer in slicer order."""
-    if len(rows) != len(SLICER_NAMES):
-        raise ValueError(f"need {len(SLICER_NAMES)} scan rows, got {len(rows)}")
+    """rows of (trained, scan_low, scan_high, model_low, model_high), one a slicer in slicer order and the phase
+    scan's last, its codes interpolator codes."""
+    if len(rows) != len(SCAN_NAMES):
+        raise ValueError(f"need {len(SCAN_NAMES)} scan rows ({', '.join(SCAN_NAMES)}), got {len(rows)}")
     with open(path, "w", newline="") as stream:
         stream.write(header + "\n")
         writer = csv.writer(stream)
         writer.writerow(SCAN_COLUMNS)
-        for name, row in zip(SLICER_NAMES, rows):
+        for name, row in zip(SCAN_NAMES, rows):
             writer.writerow([name, *row])
 
 
@@ -100,18 +107,18 @@ def _read(path, columns):
     return header, rows
 
 
-def _code(text, path, number, name):
+def _code(text, path, number, name, codes=CODES):
     try:
         value = int(text)
     except ValueError:
         raise TraceFileError(f"{path}:{number}: {name} {text!r} is not an integer") from None
-    if not 0 <= value < CODES:
-        raise TraceFileError(f"{path}:{number}: {name} {value} outside 0..{CODES - 1}")
+    if not 0 <= value < codes:
+        raise TraceFileError(f"{path}:{number}: {name} {value} outside 0..{codes - 1}")
     return value
 
 
 def read_trace(path):
-    """Header fields and the rows as dicts (cycle, state, codes), cycles rising by one."""
+    """Header fields and the rows as dicts (cycle, state, phase, codes), cycles rising by one."""
     header, table = _read(path, TRACE_COLUMNS)
     rows = []
     for number, row in enumerate(table, start=3):
@@ -123,24 +130,58 @@ def read_trace(path):
             raise TraceFileError(f"{path}:{number}: cycle {cycle} does not follow {rows[-1]['cycle']}")
         if row[1] not in STATES:
             raise TraceFileError(f"{path}:{number}: unknown state {row[1]!r}")
-        codes = [_code(text, path, number, f"code{i}") for i, text in enumerate(row[2:])]
-        rows.append({"cycle": cycle, "state": row[1], "codes": codes})
+        phase = _code(row[2], path, number, "phase", PHASE_CODES)
+        codes = [_code(text, path, number, f"code{i}") for i, text in enumerate(row[3:])]
+        rows.append({"cycle": cycle, "state": row[1], "phase": phase, "codes": codes})
     return header, rows
 
 
+def below(code, trained):
+    """Codes from CODE up to TRAINED, modulo 128."""
+    return (trained - code) % PHASE_CODES
+
+
+def above(code, trained):
+    """Codes from TRAINED up to CODE, modulo 128."""
+    return (code - trained) % PHASE_CODES
+
+
+def _check_slicer_row(values, path, number):
+    for side in ("scan", "model"):
+        if values[f"{side}_low"] > values[f"{side}_high"]:
+            raise TraceFileError(f"{path}:{number}: {side} range {values[f'{side}_low']}..{values[f'{side}_high']} "
+                                 "is reversed")
+
+
+def _check_phase_row(values, path, number):
+    """A phase range may wrap, but it must run up from its low code through the trained code to its high code, and
+    the scan's no further than its reach."""
+    trained = values["trained"]
+    for side in ("scan", "model"):
+        low, high = values[f"{side}_low"], values[f"{side}_high"]
+        if below(low, trained) + above(high, trained) >= PHASE_CODES:
+            raise TraceFileError(f"{path}:{number}: phase {side} range {low}..{high} does not hold the trained "
+                                 f"code {trained}")
+    low, high = values["scan_low"], values["scan_high"]
+    if max(below(low, trained), above(high, trained)) > PHASE_SCAN_REACH:
+        raise TraceFileError(f"{path}:{number}: phase scan range {low}..{high} reaches beyond the trained code "
+                             f"{trained} +-{PHASE_SCAN_REACH}")
+
+
 def read_scan(path):
-    """Header fields and one row a slicer as a dict of the scan columns, in slicer order."""
+    """Header fields and one row a slicer as a dict of the scan columns, in slicer order, then the phase scan's
+    row, whose range may wrap past code 127."""
     header, table = _read(path, SCAN_COLUMNS)
     names = [row[0] for row in table]
-    if names != list(SLICER_NAMES):
-        raise TraceFileError(f"{path}: slicers {names} instead of {list(SLICER_NAMES)}")
+    if names != list(SCAN_NAMES):
+        raise TraceFileError(f"{path}: rows {names} instead of {list(SCAN_NAMES)}")
     rows = []
     for number, row in enumerate(table, start=3):
         values = {name: _code(text, path, number, name) for name, text in zip(SCAN_COLUMNS[1:], row[1:])}
-        for side in ("scan", "model"):
-            if values[f"{side}_low"] > values[f"{side}_high"]:
-                raise TraceFileError(f"{path}:{number}: {side} range {values[f'{side}_low']}.."
-                                     f"{values[f'{side}_high']} is reversed")
+        if row[0] == PHASE_ROW:
+            _check_phase_row(values, path, number)
+        else:
+            _check_slicer_row(values, path, number)
         rows.append({"slicer": row[0]} | values)
     return header, rows
 
@@ -148,3 +189,14 @@ def read_scan(path):
 def lock_cycle(rows):
     """The first cycle that reads LOCKED, or None."""
     return next((row["cycle"] for row in rows if row["state"] == "LOCKED"), None)
+
+
+def state_spans(rows):
+    """(state, first cycle, last cycle) of every run of one state, in trace order."""
+    spans = []
+    for row in rows:
+        if spans and spans[-1][0] == row["state"]:
+            spans[-1][2] = row["cycle"]
+        else:
+            spans.append([row["state"], row["cycle"], row["cycle"]])
+    return [tuple(span) for span in spans]

@@ -22,7 +22,7 @@ TEST_MODULE = "tb.cocotb_train"
 CONFIG_ENV = "GIERA_TRAIN_CONFIG"
 PATTERNS = ("prbs7", "prbs15")
 RESULT_KEYS = ("codes", "lock_cycles", "lock_us", "locked", "state", "timeouts", "unreachable", "order", "phase",
-               "pi_sel")
+               "pi_sel", "trained_phase", "phase_valid", "phase_edges", "mid_edges")
 
 
 def rtl_sources():
@@ -64,6 +64,10 @@ def check_result(raw):
         lock_cycles = raw["lock_cycles"]
         phase = raw["phase"]
         pi_sel = raw["pi_sel"]
+        trained_phase = raw["trained_phase"]
+        phase_valid = raw["phase_valid"]
+        phase_edges = raw["phase_edges"]
+        mid_edges = raw["mid_edges"]
     except KeyError as error:
         raise RuntimeError(f"training result misses {error}") from error
 
@@ -95,6 +99,17 @@ def check_result(raw):
         raise RuntimeError(f"training result's pi_sel is off the slice map: {error}") from error
     if isinstance(phase, bool) or not isinstance(phase, int) or phase != in_use:
         raise RuntimeError(f"training result's PHASE code {phase!r} is not pi_sel's code {in_use}")
+    for name, value in (("trained_phase", trained_phase), *((f"phase_edges[{i}]", v) for i, v in
+                                                           enumerate(phase_edges if isinstance(phase_edges, list)
+                                                                     else [None])),
+                        *((f"mid_edges[{i}]", v) for i, v in
+                          enumerate(mid_edges if isinstance(mid_edges, list) else [None]))):
+        if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < harness.PHASE_CODES:
+            raise RuntimeError(f"training result has bad {name} {value!r}")
+    if len(phase_edges) != 2 or len(mid_edges) != 2:
+        raise RuntimeError(f"training result needs two edges each, got {phase_edges!r} and {mid_edges!r}")
+    if not isinstance(phase_valid, bool):
+        raise RuntimeError(f"training result has bad phase_valid {phase_valid!r}")
     if not locked and state != "FAILED":
         raise RuntimeError(f"training ended neither locked nor FAILED, in {state}")
 
@@ -105,7 +120,7 @@ def check_result(raw):
         warm = check_result({key: value for key, value in raw["warm"].items() if key != "warm"}
                             if isinstance(raw["warm"], dict) else raw["warm"])
         checked = {"warm_lock_cycles": warm["lock_cycles"], "warm_lock_us": warm["lock_us"],
-                   "warm_codes": warm["codes"], "warm_locked": warm["locked"]}
+                   "warm_codes": warm["codes"], "warm_locked": warm["locked"], "warm_phase": warm["phase"]}
     return checked | {
         "codes": codes,
         "lock_cycles": lock_cycles,
@@ -117,6 +132,10 @@ def check_result(raw):
         "order": order,
         "phase": phase,
         "pi_sel": pi_sel,
+        "trained_phase": trained_phase,
+        "phase_valid": phase_valid,
+        "phase_edges": phase_edges,
+        "mid_edges": mid_edges,
     }
 
 
@@ -181,7 +200,7 @@ def train(params, folder, seed=1, offsets_v=None, noise_v=None, pattern="prbs7",
 
     With PHASE, the host writes that interpolator code into PHASE after reset. With warm, a locked training is
     followed by a warm restart, whose lock cycles, lock time and codes are returned as warm_lock_cycles,
-    warm_lock_us and warm_codes.
+    warm_lock_us, warm_codes and warm_phase.
     """
     if phase is not None and (isinstance(phase, bool) or not isinstance(phase, int) or not 0 <= phase < 128):
         raise ValueError(f"phase must be a code 0..127, got {phase!r}")
@@ -212,7 +231,8 @@ def train(params, folder, seed=1, offsets_v=None, noise_v=None, pattern="prbs7",
     result = read_result(result_path)
     lock = f"locked in {result['lock_cycles']} cycles" if result["locked"] else "not locked"
     print(f"train: {result['state']}, {lock}, lock_us {result['lock_us']:.3f}, codes {result['codes']}, "
-          f"interpolator code {result['phase']}, "
+          f"interpolator code {result['phase']} (edges {result['phase_edges'][0]} and {result['phase_edges'][1]}, "
+          f"mid eyes {result['mid_edges'][0]} and {result['mid_edges'][1]}), "
           f"order {result['order']}, timeouts {result['timeouts']}, unreachable {result['unreachable']}, "
           f"{time.monotonic() - started:.1f} s", flush=True)
     return result

@@ -177,3 +177,26 @@ def test_bathtub_refuses_bad_jitter_and_a_pulse_that_misses_its_dc():
             budget.bathtub(time, pulse, 0.0, single(0.75), thresholds, 0.0, jitter)
     with pytest.raises(ValueError):
         budget.bathtub(time, pulse, 0.0, {**single(0.75), 3: 0.3}, thresholds, 0.0, 1e-12)
+
+
+def test_trained_margin_takes_the_nearer_edge_in_either_order():
+    print("timing margin at a trained phase: twice the nearer side less the allowance, either side nearer")
+    early, late, margin = budget.trained_margin((-100e-12, 150e-12), 20e-12, allowance=5e-12)
+    assert early == pytest.approx(115e-12) and late == pytest.approx(125e-12)
+    assert margin == pytest.approx(230e-12)
+    early, late, margin = budget.trained_margin((-150e-12, 100e-12), -20e-12, allowance=5e-12)
+    assert early == pytest.approx(125e-12) and late == pytest.approx(115e-12)
+    assert margin == pytest.approx(230e-12)
+    assert budget.trained_margin((-100e-12, 100e-12), 0.0, allowance=0.0)[2] == pytest.approx(200e-12)
+    assert budget.trained_margin((-100e-12, 100e-12), 0.0)[2] == pytest.approx(200e-12 - 2 * budget.DRIFT_ALLOWANCE)
+
+
+def test_trained_margin_outside_or_closed():
+    print("a phase outside the interval gives a negative side, a closed eye no margin, garbled input fails")
+    early, late, margin = budget.trained_margin((-100e-12, 100e-12), 130e-12, allowance=0.0)
+    assert late == pytest.approx(-30e-12) and margin == pytest.approx(-60e-12)
+    assert budget.trained_margin(None, 0.0) == (None, None, 0.0)
+    for interval, phase, allowance in (((-1e-10, 1e-10), float("nan"), 0.0), ((1e-10, -1e-10), 0.0, 0.0),
+                                       ((-1e-10, float("inf")), 0.0, 0.0), ((-1e-10, 1e-10), 0.0, -1e-12)):
+        with pytest.raises(ValueError):
+            budget.trained_margin(interval, phase, allowance=allowance)

@@ -310,20 +310,13 @@ def test_clock_source_starts_at_zero():
         assert float(lines[0].split()[4]) == -float(lines[1].split()[4])
 
 
-def test_placed_codes_midway_between_isolated_levels():
-    print("characterisation codes midway between the isolated levels, and mid-scale for a falling DAC")
-    codes = np.array(characterise.DAC_CODES)
-    volts = (codes - 63.5) * 7e-3
-    placed = characterise.placed_codes(0.6, codes, volts)
-    hi = 0.6 * (0.4 + 0.4 / 3) / 2
-    assert placed["ce_hi"] == placed["co_hi"] == round(hi / 7e-3 + 63.5)
-    assert placed["ce_lo"] == placed["co_lo"] == round(-hi / 7e-3 + 63.5)
-    assert placed["ce_mid"] in (63, 64)
-    assert characterise.placed_codes(0.8, codes, volts)["ce_hi"] > placed["ce_hi"]
-    assert characterise.placed_codes(0.6, codes, volts[::-1]) == characterise.midscale_codes()
-    assert characterise.placed_codes(5.0, codes, volts)["ce_hi"] == 127
-    with pytest.raises(ValueError):
-        characterise.placed_codes(-0.1, codes, volts)
+def test_characterisation_codes_near_training():
+    print("the characterisation's fixed DAC codes: lo below mid below hi, each half alike")
+    codes = characterise.CHARACTERISE_CODES
+    assert set(codes) == set(characterise.lanedeck.CODE_NAMES)
+    for half in "eo":
+        assert codes[f"c{half}_lo"] < codes[f"c{half}_mid"] < codes[f"c{half}_hi"]
+    assert codes["ce_hi"] == codes["co_hi"] and codes["ce_lo"] == codes["co_lo"]
 
 
 def test_clock_delay_counts_from_the_bench_crossing():
@@ -338,7 +331,7 @@ def test_clock_delay_counts_from_the_bench_crossing():
 def test_midband_deck_drives_both_sides_and_loads_the_ctle():
     print("the mid-band deck drives p at +1 and n at -1 and loads dp and dn with six slicers in reset")
     corner = characterise.Corner("tt", 1.8, "header.spice", "cells.spice", None)
-    codes = characterise.placed_codes(0.6, np.array(characterise.DAC_CODES), (np.array(characterise.DAC_CODES) - 63.5) * 7e-3)
+    codes = dict(characterise.CHARACTERISE_CODES)
     text = characterise.midband_deck(corner, codes)
     assert "vdrv_p drv_p 0 0 ac 1\n" in text and "vdrv_n drv_n 0 0 ac 1 180\n" in text
     assert sum(line.startswith("xsl_") and " dp dn " in line for line in text.splitlines()) == 6

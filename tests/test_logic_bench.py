@@ -51,6 +51,14 @@ def test_case_order_in_file_does_not_matter(tmp_path):
     assert "gamma_failures = 1" in logic.report(failures, CASES)
 
 
+def test_cases_of_two_modules(tmp_path):
+    print("checking that the cases of both modules are read")
+    phase_case = '<testcase classname="tb.cocotb_phase" name="gamma_case" time="1.0"></testcase>'
+    path = results_file(tmp_path / "results.xml", case_xml("alpha_case"), case_xml("beta_case", FAILURE),
+                        phase_case)
+    assert logic.read_results(path, NAMES) == {"alpha_case": 0, "beta_case": 1, "gamma_case": 0}
+
+
 def test_error_and_skip_count_as_failed(tmp_path):
     path = results_file(tmp_path / "results.xml", case_xml("alpha_case", '<error message="crash" />'),
                         case_xml("beta_case", "<skipped />"), case_xml("gamma_case"))
@@ -96,11 +104,14 @@ def test_no_cases_raises(tmp_path):
 
 # Bench set-up
 
-def test_case_list_matches_cocotb_module():
-    source = Path(logic.ROOT / "tb" / "cocotb_logic.py").read_text()
-    tests = [node.name for node in ast.parse(source).body
-             if isinstance(node, ast.AsyncFunctionDef)
-             and any("cocotb.test" in ast.unparse(decorator) for decorator in node.decorator_list)]
+def test_case_list_matches_cocotb_modules():
+    print(f"checking the case list against {', '.join(logic.TEST_MODULES)}")
+    tests = []
+    for module in logic.TEST_MODULES:
+        source = Path(logic.ROOT / (module.replace(".", "/") + ".py")).read_text()
+        tests += [node.name for node in ast.parse(source).body
+                  if isinstance(node, ast.AsyncFunctionDef)
+                  and any("cocotb.test" in ast.unparse(decorator) for decorator in node.decorator_list)]
     assert tests == [name for name, _ in logic.CASES]
     shorts = [short for _, short in logic.CASES]
     assert len(set(shorts)) == len(shorts) and "prbs15" in shorts

@@ -80,3 +80,21 @@ def test_phase_write_out_of_range_fails():
     for code in (-1, 128, True, 7.0):
         with pytest.raises(ValueError):
             asyncio.run(harness.set_phase(None, code))
+
+
+# PHASE and EDGES fields
+
+def test_phase_fields_decode():
+    print("decoding PHASE and EDGES")
+    phase = 100 | harness.PHASE_OVERRIDE | 84 << 8 | 83 << 16 | 1 << 24
+    edges = 62 | 105 << 8 | 59 << 16 | 108 << 24
+    assert harness.decode_phase(phase, edges) == {
+        "host": 100, "override": True, "in_use": 84, "trained": 83, "valid": True, "low_edge": 62,
+        "high_edge": 105, "mid_low_edge": 59, "mid_high_edge": 108}
+    assert harness.decode_phase(0, 0)["override"] is False
+
+
+def test_garbled_phase_fields_fail():
+    for phase, edges in ((1 << 32, 0), (0, -1), (True, 0), (0, 1.0)):
+        with pytest.raises(ValueError):
+            harness.decode_phase(phase, edges)

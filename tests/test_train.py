@@ -10,9 +10,11 @@ from tb.cocotb_smoke import nominal_params
 
 LOCKED = {"codes": [38, 63, 89, 38, 63, 89], "lock_cycles": 980, "locked": True, "state": "LOCKED",
           "timeouts": [], "unreachable": [], "order": "odd_first", "phase": 21,
-          "pi_sel": harness.phase_select(21)}
+          "pi_sel": harness.phase_select(21), "trained_phase": 21, "phase_valid": True, "phase_edges": [3, 40],
+          "mid_edges": [1, 42]}
 FAILED = {"codes": [0, 63, 127, 63, 63, 63], "lock_cycles": None, "locked": False, "state": "FAILED",
-          "timeouts": ["OFFSET"], "unreachable": [0, 2], "order": "even_first", "phase": 0, "pi_sel": 0}
+          "timeouts": ["OFFSET"], "unreachable": [0, 2], "order": "even_first", "phase": 0, "pi_sel": 0,
+          "trained_phase": 0, "phase_valid": False, "phase_edges": [0, 0], "mid_edges": [0, 0]}
 
 
 @pytest.fixture(scope="module")
@@ -37,8 +39,8 @@ def test_result_keeps_the_interpolator_code_and_selects():
 
 
 def test_lock_us_of_failed_is_worst_case():
-    assert harness.WORST_TRAIN_CYCLES == 3140
-    assert train.check_result(dict(FAILED))["lock_us"] == pytest.approx(25.12)
+    assert harness.WORST_TRAIN_CYCLES == 65 + 4 * 1281 + 513
+    assert train.check_result(dict(FAILED))["lock_us"] == pytest.approx(45.616)
 
 
 @pytest.mark.parametrize("change", [
@@ -56,6 +58,11 @@ def test_lock_us_of_failed_is_worst_case():
     {"phase": None},
     {"pi_sel": harness.phase_select(21) ^ 1 << 63},
     {"pi_sel": True},
+    {"trained_phase": 128},
+    {"phase_valid": 1},
+    {"phase_edges": [3]},
+    {"phase_edges": [3, -1]},
+    {"mid_edges": None},
 ])
 def test_garbled_locked_result_raises(change):
     with pytest.raises(RuntimeError):
@@ -101,13 +108,16 @@ def test_results_xml_with_failure_raises(tmp_path):
 
 
 def test_status_decoding():
-    status = 4 | 1 << 3 | 0b0010 << 4 | 0b100101 << 8 | 1 << 14 | 1 << 15
+    status = 6 | 1 << 4 | 0b000010 << 5 | 0b100101 << 11 | 1 << 17 | 1 << 18
     decoded = harness.decode_status(status)
     assert decoded == {"state": "LOCKED", "locked": True, "timeouts": ["OFFSET"], "unreachable": [0, 2, 5],
                        "order": "odd_first", "scan_done": True}
-    assert harness.decode_status(6 | 0b1000 << 4)["timeouts"] == ["LOCK"]
-    with pytest.raises(ValueError):
-        harness.decode_status(-1)
+    assert harness.decode_status(8 | 0b100000 << 5)["timeouts"] == ["LOCK"]
+    assert harness.decode_status(8 | 0b010100 << 5)["timeouts"] == ["PHASE", "CENTRE"]
+    assert [harness.decode_status(code)["state"] for code in (2, 4, 15)] == ["PHASE", "CENTRE", "IDLE"]
+    for status in (-1, 9, 14):
+        with pytest.raises(ValueError):
+            harness.decode_status(status)
 
 
 def test_code_split_order():
@@ -117,7 +127,7 @@ def test_code_split_order():
 
 def test_timeout_word_fields():
     assert harness.timeout_word() == 0x20504008
-    assert harness.cycle_bound(harness.timeout_word()) == 3136 + 64
+    assert harness.cycle_bound(harness.timeout_word()) == 64 + 16 * (4 * 80 + 32) + 64
     with pytest.raises(ValueError):
         harness.timeout_word(code_wait=256)
 
@@ -182,7 +192,7 @@ def test_hi_beyond_reach_flags_both_outer(folder):
     result = train.train(nominal_params(), folder, offsets_v=[0, 0, -0.5, 0, 0, 0])
     assert result["state"] == "FAILED" and not result["locked"] and result["lock_cycles"] is None
     assert result["timeouts"] == ["OFFSET"] and result["unreachable"] == [0, 2]
-    assert result["lock_us"] == pytest.approx(25.12)
+    assert result["lock_us"] == pytest.approx(45.616)
 
 
 def test_lo_beyond_reach_flags_lo_only(folder):

@@ -53,11 +53,6 @@ CHARACTERISE_SIDE = ([prbs.LEVEL_VOLTS[2]] + [0.0] * (PULSE_TAIL - 1)
                      + list(prbs.LEVEL_VOLTS[LEVEL_RUN_LEVELS]))
 LEVEL_RUN_FIRST = PULSE_TAIL
 
-# Only the main cursor and the peak are taken from the first pulse, so its record ends 3 ns after the launch,
-# over a UI after h2 at the latest corner's peak (865 ps at ff)
-FIRST_PULSE_TAIL = 10
-FIRST_PULSE_RECORD = 3e-9
-
 # The level run's first edge reaches the slicers a channel delay after it leaves the driver
 PULSE_GUARD = 250e-12
 
@@ -76,9 +71,16 @@ MODEL_LATENCY_CYCLES = 4
 # places the sampling instant
 BENCH_CROSSING = 0.0
 
-# The interpolator's code before the code is chosen, the logic's reset code
+# The interpolator's code in the characterisation and the operating points, the logic's reset code. The bench knows
+# nothing of where the pulse peaks, so the logic's training alone places the lane's sampling instant.
 FIRST_CODE = 0
 FIRST_SELECT = harness.phase_select(FIRST_CODE)
+
+# DAC codes of the characterisation. The slicers' kickback depends on where their thresholds sit, so they run near
+# the codes that training finds, which the CI run of d546084 gave as lo 33 to 36, mid 63 and hi 91 to 94 at every
+# corner.
+CHARACTERISE_CODES = {f"c{half}_{slicer}": code for half in "eo"
+                      for slicer, code in (("lo", 35), ("mid", 64), ("hi", 92))}
 
 # The model keeps the pulse at this spacing
 PULSE_STEP = 10e-12
@@ -266,14 +268,10 @@ def characterise(corner, codes, phase_code):
     return analyse_characterisation(record, corner.vdd, BENCH_CROSSING)
 
 
-def first_pulse(corner, tail=FIRST_PULSE_TAIL, record=FIRST_PULSE_RECORD, after=2, name="first_pulse"):
-    """Peak delay and cursors h-2..h+AFTER of a pulse taken with every DAC at mid-scale and the interpolator at
-    FIRST_CODE, the driver sending TAIL symbols and the run lasting RECORD after the launch.
-
-    Its main cursor and peak place the characterisation's DAC codes and its interpolator code. The code that the
-    benches write into PHASE comes from the characterisation's own pulse, whose slicers kick back as they will in
-    the PRBS runs.
-    """
+def first_pulse(corner, tail, record, after=2, name="first_pulse"):
+    """Peak delay, cursors h-2..h+AFTER and the record (times after the launch, volts per side volt) of a pulse
+    taken with every DAC at mid-scale and the interpolator at FIRST_CODE, the driver sending TAIL symbols and the
+    run lasting RECORD after the launch."""
     stop = START + record
     names = [WAVE_NODES[node] for node in ("dp", "dn")]
     text = write_deck(corner, f"giera front end first pulse {corner.name}", CHARACTERISE_SIDE[:tail],
@@ -284,28 +282,8 @@ def first_pulse(corner, tail=FIRST_PULSE_TAIL, record=FIRST_PULSE_RECORD, after=
     found = waves.read(corner.folder / f"{name}.txt", names, end_time=stop * 0.999)
     signal = found[WAVE_NODES["dp"]] - found[WAVE_NODES["dn"]]
     pulse_time, per_volt = pulse_record(found["time"], signal, stop)
-    return pulse.pulse_cursors(pulse_time, per_volt, after=after)
-
-
-def placed_codes(main_cursor, dac_codes, dac_volts):
-    """Codes that put lo, mid and hi midway between the isolated levels at the main cursor.
-
-    The slicers' kickback depends on where their thresholds sit, so the characterisation runs near the codes that
-    training will find. A DAC that does not rise with code gets mid-scale codes.
-    """
-    dac_codes, dac_volts = np.asarray(dac_codes, dtype=float), np.asarray(dac_volts, dtype=float)
-    if main_cursor <= 0 or not np.isfinite(main_cursor):
-        raise ValueError(f"main cursor {main_cursor} is not positive")
-    if not np.all(np.diff(dac_volts) > 0):
-        return midscale_codes()
-    levels = main_cursor * prbs.LEVEL_VOLTS
-    thresholds = {"lo": (levels[0] + levels[1]) / 2, "mid": 0.0, "hi": (levels[2] + levels[3]) / 2}
-    codes = {}
-    for half in "eo":
-        for slicer, threshold in thresholds.items():
-            code = int(round(float(np.interp(threshold, dac_volts, dac_codes))))
-            codes[f"c{half}_{slicer}"] = min(max(code, 0), 127)
-    return codes
+    peak_delay, cursors = pulse.pulse_cursors(pulse_time, per_volt, after=after)
+    return peak_delay, cursors, pulse_time, per_volt
 
 
 def pulse_record(time, signal, end):
@@ -425,13 +403,12 @@ def afe_parameters(corner, characterisation, dc_gain, dac_codes, dac_volts, inst
 
 
 def prepare(corner, whole_lane=True):
-    """Steps 1 to 3: operating point, phase table, characterisation and the model's parameters, and the
-    interpolator code whose sampling instant lands nearest the pulse peak.
+    """Steps 1 to 3: operating point, phase table, characterisation and the model's parameters.
 
     The pulse and level runs are on the front end, the lane without its digital cells. WHOLE_LANE also checks the
     whole lane's operating point.
     """
-    # Run the clock path's table beside the front end's short runs, which do not need it, to shorten the bench
+    # Run the clock path's table beside the front end's runs, which do not need it, to shorten the bench
     with ThreadPoolExecutor(max_workers=1) as pool:
         table_run = pool.submit(timed, "phase table", phase_table.measure, corner.header, corner.netlist,
                                 BENCH_CROSSING, corner.folder)
@@ -443,28 +420,19 @@ def prepare(corner, whole_lane=True):
             dac_codes, dac_volts = dac_transfer(corner)
         report("dac_lsb_mv", fit_dac(dac_codes, dac_volts)[0] * 1e3)
 
-        with step("first pulse"):
-            first_peak, first_cursors = first_pulse(corner)
-        main_cursor = first_cursors[0]
-        codes = placed_codes(main_cursor, dac_codes, dac_volts)
-
+        codes = dict(CHARACTERISE_CODES)
         with step("mid-band gain"):
             dc_gain, low_gain = midband_gain(corner, codes)
         report("dc_gain", dc_gain)
         report("low_gain", low_gain)
 
+        # The characterisation needs no table either, because it runs at the reset code
+        print("lane: characterisation codes " + " ".join(f"{name} {code}" for name, code in codes.items())
+              + f", interpolator code {FIRST_CODE}", flush=True)
+        with step("characterisation"):
+            characterisation = characterise(corner, codes, FIRST_CODE)
         table = table_run.result()
-    first_code, distance = afe.nearest_code(sampling_instants(table), first_peak)
-    report("first_phase_code", first_code)
-    print(f"lane: first pulse at code {FIRST_CODE}: h0 {main_cursor:.4f}, peak {first_peak * 1e12:.1f} ps; "
-          "characterisation codes "
-          + " ".join(f"{name} {code}" for name, code in codes.items())
-          + f", interpolator code {first_code}, whose sampling instant lands {distance * 1e12:.1f} ps from that "
-          "peak by the clock path's own table", flush=True)
-
-    with step("characterisation"):
-        characterisation = characterise(corner, codes, first_code)
-    instants = sampling_instants(table, characterisation.even_delay, first_code)
+    instants = sampling_instants(table, characterisation.even_delay, FIRST_CODE)
     cursors = characterisation.cursors
     others = {k: v for k, v in cursors.items() if k != 0}
     print("lane: level means of the characterisation's PRBS7 run at the slicer input (mV): "
@@ -500,16 +468,7 @@ def prepare(corner, whole_lane=True):
     params.to_json(corner.folder / "afe.json")
     print(f"lane: model parameters written to {corner.folder / 'afe.json'}", flush=True)
 
-    # Take the code from the pulse that the model keeps, whose slicers kicked back at the first code
-    phase_code = afe.peak_code(params)
-    peak = afe.pulse_peak(params)
-    offset = pi.wrapped(afe.sampling_instant(params, phase_code) - peak, UI)
-    first_offset = pi.wrapped(afe.sampling_instant(params, first_code) - peak, UI)
-    print(f"lane: interpolator code {phase_code} lands its sampling instant {offset * 1e12:.1f} ps from the "
-          f"characterised peak, code {first_code} {first_offset * 1e12:.1f} ps", flush=True)
-    report("phase_code", phase_code)
-    report("sampling_offset_ps", offset * 1e12)
-    return characterisation, params, phase_code
+    return characterisation, params
 
 
 def train_codes(params, folder, **options):

@@ -29,15 +29,15 @@ RX_CLK_PERIOD = 4e-9
 DAC_SETTLE = 10.5e-9
 
 
-def run_lane(corner, codes, pi_sel, peak_delay, start_symbol):
-    """One PRBS7 run whose pattern starts START_SYMBOL symbols into the sequence."""
+def run_lane(corner, codes, pi_sel, peak_delay, start_symbol, name=None):
+    """One PRBS7 run whose pattern starts START_SYMBOL symbols into the sequence, its files under NAME."""
     pattern = prbs.pam4_prbs7_symbols(start_symbol + LANE_SYMBOLS + SHIFTS[-1] + 8)
     levels = pattern[start_symbol:]
     driven = prbs.LEVEL_VOLTS[levels[:LANE_SYMBOLS]]
     stop = START + LANE_SYMBOLS * UI
-    names = [WAVE_NODES[name] for name in ("dp", "dn", "ck_e", "ck_o", "rx_clk", "iavdd", "idvdd")]
+    names = [WAVE_NODES[node] for node in ("dp", "dn", "ck_e", "ck_o", "rx_clk", "iavdd", "idvdd")]
     names += [f"v(rx_data{bit})" for bit in range(lanedeck.DATA_BITS)]
-    name = f"lane{start_symbol}"
+    name = name or f"lane{start_symbol}"
     text = characterise.write_deck(corner, f"giera lane PRBS7 {corner.name}, pattern from symbol {start_symbol}",
                                    driven, codes, pi_sel, characterise.control([
                                        f"tran {PRBS_TIME_STEP:g} {stop:.4e}", f"wrdata {name}.txt " + " ".join(names)]))
@@ -85,7 +85,7 @@ def analyse_lane(record, levels, vdd, stop, peak_delay, min_symbols=MIN_COMPARED
         halves[half] = instants
 
     # Name each sampling instant's symbol from the pulse peak's own timing
-    values, sent, index_of, half_of = [], [], [], []
+    values, sent, index_of, half_of, instant_of = [], [], [], [], []
     for half, instants in halves.items():
         index = np.rint((instants - START - peak_delay) / UI).astype(int)
         keep = (index >= 0) & (index < levels.size)
@@ -93,8 +93,10 @@ def analyse_lane(record, levels, vdd, stop, peak_delay, min_symbols=MIN_COMPARED
         sent.append(levels[index[keep]])
         index_of.append(index[keep])
         half_of.append(np.full(np.count_nonzero(keep), half))
+        instant_of.append(instants[keep])
     values, sent = np.concatenate(values), np.concatenate(sent)
     index_of, half_of = np.concatenate(index_of), np.concatenate(half_of)
+    instant_of = np.concatenate(instant_of)
     heights, centres = eye.eyes(values, sent)
     per_half = {half: eye.eyes(values[half_of == half], sent[half_of == half])[0] for half in halves}
 
@@ -104,13 +106,29 @@ def analyse_lane(record, levels, vdd, stop, peak_delay, min_symbols=MIN_COMPARED
     digital = energy.average_current(time, record[WAVE_NODES["idvdd"]], *window, sign=energy.NGSPICE_SOURCE)
     return {"alignment": alignment, "words": words.size, "heights": heights, "centres": centres, "per_half": per_half,
             "analog_a": analog, "digital_a": digital, "samples": values.size, "instants": halves,
-            "values": values, "sent": sent, "index": index_of, "half": half_of, "pipeline_s": pipeline}
+            "values": values, "sent": sent, "index": index_of, "half": half_of, "instant": instant_of,
+            "pipeline_s": pipeline}
 
 
 def pattern_positions(alignment, start_symbol, period=prbs.PRBS7_PERIOD):
     """PRBS7 positions seen by each half, counted in the pattern rather than in this run's stream."""
     return ({int(r + start_symbol) % period for r in alignment.even_residues},
             {int(r + start_symbol) % period for r in alignment.odd_residues})
+
+
+def eye_centring(runs, params, codes):
+    """Each half's horizontal openings about its sampling instants in the PRBS run, at the trained thresholds."""
+    if len(runs) != 1:
+        raise ValueError(f"the eye centring reads one PRBS run, got {len(runs)}")
+    record, levels, result = runs[0]
+    model = afe.Afe(params)
+    halves = {}
+    for half, first in (("ck_e", 0), ("ck_o", 3)):
+        chosen = result["half"] == half
+        thresholds = [model.threshold(first + k, codes[first + k]) for k in range(3)]
+        halves[half] = (result["instant"][chosen], result["index"][chosen], thresholds)
+    signal = record[WAVE_NODES["dp"]] - record[WAVE_NODES["dn"]]
+    return eye.centring(halves, record["time"], signal, levels)
 
 
 def half_thresholds(params, codes, half_of):
@@ -151,20 +169,25 @@ def plot_eye(record, instants, thresholds, path, title):
 def lane_bench(corner):
     print(f"lane: lane bench, corner {corner.name}, vdd {corner.vdd} V, every block of the data path on "
           "transistors", flush=True)
-    characterisation, params, phase_code = characterise.prepare(corner)
+    characterisation, params = characterise.prepare(corner)
 
-    # Train with the chosen code in PHASE, and take the selects from the RTL
+    # Train the RTL on the model, and take the DAC codes and the interpolator's selects from it
     with step("training on the nominal model"):
-        trained = characterise.train_codes(params, corner.folder / "train_nominal", phase=phase_code)
+        trained = characterise.train_codes(params, corner.folder / "train_nominal")
     characterise.print_training("codes trained by the RTL on the nominal model", trained)
     report("lock_cycles", trained["lock_cycles"])
     codes = [int(c) for c in trained["codes"]]
     code_map = dict(zip(lanedeck.CODE_NAMES, codes))
     pi_sel = trained["pi_sel"]
-    if harness.phase_code(pi_sel) != phase_code:
-        raise ValueError(f"the RTL's pi_sel {pi_sel:#018x} holds code {harness.phase_code(pi_sel)}, not the "
-                         f"{phase_code} written to PHASE")
-    print(f"lane: PHASE {phase_code}, the RTL's pi_sel {pi_sel:#018x}", flush=True)
+    phase_code = harness.phase_code(pi_sel)
+    report("phase_code", phase_code)
+    report("phase_low_edge", trained["phase_edges"][0])
+    report("phase_high_edge", trained["phase_edges"][1])
+    peak_offset = pi.wrapped(afe.sampling_instant(params, phase_code) - afe.pulse_peak(params), UI)
+    print(f"lane: the RTL trained the interpolator to code {phase_code} (edges {trained['phase_edges'][0]} and "
+          f"{trained['phase_edges'][1]} on the model), pi_sel {pi_sel:#018x}, whose instant lies "
+          f"{peak_offset * 1e12:.1f} ps from the characterised pulse peak by the model's table", flush=True)
+    report("sampling_offset_ps", peak_offset * 1e12)
 
     # PRBS7 run
     with step("PRBS7 run"):
@@ -218,10 +241,21 @@ def lane_bench(corner):
     report("eye_even_min_mv", min(eye.eyes(values[half_of == "ck_e"], sent[half_of == "ck_e"])[0]) * 1e3)
     report("eye_odd_min_mv", min(eye.eyes(values[half_of == "ck_o"], sent[half_of == "ck_o"])[0]) * 1e3)
 
+    # Sampling instant against the centre of each eye's horizontal opening, on the same waveforms
+    centring = eye_centring(runs, params, codes)
+    for half, found in centring.openings.items():
+        print(f"lane: {half} horizontal openings (ps from its sampling instant) "
+              + ", ".join(f"{eye.EYE_NAMES[o.eye]} {o.early * 1e12:.1f} to {o.late * 1e12:.1f} (centre "
+                          f"{o.centre * 1e12:.1f})" for o in found), flush=True)
+        report(f"{half}_open_ui", min(o.width for o in found) / UI)
+    print(f"lane: the narrowest eye, {eye.EYE_NAMES[centring.eye]} of {centring.half}, is centred "
+          f"{centring.centre_offset_ui:.4f} UI from its sampling instant", flush=True)
+    report("centre_offset_ui", centring.centre_offset_ui)
+
     # Model against transistors at the same codes, symbols and sampling instants
     model = afe.Afe(params, phase=phase_code)
-    print(f"lane: the model samples at {model.instant_in_force * 1e12:.1f} ps after the launch at code {phase_code}",
-          flush=True)
+    print(f"lane: at code {phase_code} the model samples {peak_offset * 1e12:.1f} ps from its pulse peak, symbol "
+          f"{afe.sampled_symbol(params, model.instant_in_force)} of the pulse", flush=True)
     model_values = np.concatenate([model.slicer_input(levels)[result["index"]] for _, levels, result in runs])
     thresholds = half_thresholds(params, codes, half_of)
     model_heights, model_centres = eye.eyes(model_values, sent)

@@ -2,9 +2,10 @@
 
 import numpy as np
 
+from benches.blocks import pi
 from benches.lane import characterise, lanedeck, noise, spice
 from benches.lane.characterise import ROOT, UI, WAVE_NODES, report, step
-from model import budget, pda
+from model import afe, budget, pda
 from tb import harness, train as training
 
 # Training over seeds for the lock time, with the slicer offset and noise that the model states
@@ -55,9 +56,9 @@ def slicer_aperture(record, vdd):
                           for clock in ("ck_e", "ck_o")]))
 
 
-def model_budget(corner, characterisation, params, phase_code):
-    """Noise and jitter from .noise runs, the voltage budget at each threshold and the bathtub."""
-    codes = list(characterise.placed_codes(params.cursors[0], params.dac_codes, params.dac_volts).values())
+def model_budget(corner, characterisation, params, codes, phase_code):
+    """Noise and jitter from .noise runs at the trained codes, the voltage budget at each threshold, the bathtub and
+    the timing margin at the trained phase."""
     with step("noise runs"):
         front_end, clock = measure_noise(corner, codes, phase_code)
     record = characterise.characterisation_record(corner)
@@ -114,35 +115,61 @@ def model_budget(corner, characterisation, params, phase_code):
         print(f"lane: the smallest eye is open at 1e-12 from {tub.interval[0] * 1e12:.1f} to "
               f"{tub.interval[1] * 1e12:.1f} ps about the pulse peak, with the thresholds moved "
               f"{(voltage.offset_v + voltage.placement_v) * 1e3:.2f} mV against each side", flush=True)
-        report("timing_early_ps", -tub.interval[0] * 1e12)
-        report("timing_late_ps", tub.interval[1] * 1e12)
-    report("timing_margin_ui", tub.width / UI)
-    write_budget_records(corner, voltage, tub, noise_v, jitter_s, aperture, characterisation.duty_error)
+    report("timing_width_ui", tub.width / UI)
+
+    # Margin at the trained code, whose instant the measured table gives, the two halves' mean taken
+    phase = trained_phase(params, characterisation, phase_code)
+    early, late, margin = budget.trained_margin(tub.interval, phase)
+    print(f"lane: the trained code {phase_code} samples {phase * 1e12:.1f} ps from the pulse peak (mean of the "
+          f"halves, through the phase table); allowing {budget.DRIFT_ALLOWANCE * 1e12:.2f} ps of drift over "
+          f"{budget.DRIFT_RANGE_C[0]} to {budget.DRIFT_RANGE_C[1]} C each way, the margin is "
+          + ("none, the eye being closed" if early is None else
+             f"{early * 1e12:.1f} ps early and {late * 1e12:.1f} ps late"), flush=True)
+    if early is not None:
+        report("timing_early_ps", early * 1e12)
+        report("timing_late_ps", late * 1e12)
+    report("drift_allowance_ps", budget.DRIFT_ALLOWANCE * 1e12)
+    report("timing_margin_ui", margin / UI)
+    phases = np.array([trained_phase(params, characterisation, code) for code in range(afe.PHASES)])
+    write_budget_records(corner, voltage, tub, noise_v, jitter_s, aperture, characterisation.duty_error, phase,
+                         phase_code, phases)
 
 
-def write_budget_records(corner, voltage, tub, noise_v, jitter_s, aperture, duty_error):
-    """The bathtub and statistical eye behind the figures, for make plots."""
+def trained_phase(params, characterisation, code):
+    """Mean sampling instant of the two halves at CODE about the characterised pulse peak, wrapped to a UI."""
+    even = afe.sampling_instant(params, code) - characterisation.peak_delay
+    return pi.wrapped(even + characterisation.duty_error / 2, UI)
+
+
+def write_budget_records(corner, voltage, tub, noise_v, jitter_s, aperture, duty_error, phase, code, code_phases):
+    """The bathtub and statistical eye behind the figures, and the trained code with the phase of every code about
+    the pulse peak (wrapped to a UI), for make plots."""
     path = corner.folder / "budget.npz"
     np.savez(path, corner=corner.name, phases=tub.phases, rates=tub.rates, edges=tub.edges,
              fine_phases=tub.fine_phases, eye_rates=tub.eye_rates, lane_rates=tub.lane_rates,
              interval=np.array(tub.interval if tub.interval else (np.nan, np.nan)), rate=tub.rate,
              thresholds=voltage.mapped.thresholds, density_grid=tub.density_grid, density=tub.density,
              noise_v=noise_v, jitter_s=jitter_s, aperture_s=aperture, duty_error_s=duty_error,
-             displacement_v=voltage.offset_v + voltage.placement_v)
+             displacement_v=voltage.offset_v + voltage.placement_v, trained_phase_s=phase, trained_code=code,
+             code_phases_s=code_phases)
     print(f"lane: bathtub and statistical eye written to {path}", flush=True)
 
 
 def model_bench(corner):
     print(f"lane: model bench, corner {corner.name}, vdd {corner.vdd} V", flush=True)
-    characterisation, params, phase_code = characterise.prepare(corner, whole_lane=False)
+    characterisation, params = characterise.prepare(corner, whole_lane=False)
 
     # A training that ends in a time-out is a figure here, not a failed bench
     with step("training on the nominal model, then a warm restart"):
-        nominal = training.train(params, corner.folder / "train_nominal", warm=True, phase=phase_code)
+        nominal = training.train(params, corner.folder / "train_nominal", warm=True)
     characterise.print_training("nominal model", nominal)
     report("nominal_lock_us", nominal["lock_us"])
+    phase_code = nominal["phase"]
+    report("phase_code", phase_code)
     if "warm_lock_us" in nominal:
-        print(f"lane: warm restart kept codes {nominal['warm_codes']}, locked {nominal['warm_locked']}", flush=True)
+        print(f"lane: warm restart kept codes {nominal['warm_codes']} and interpolator code "
+              f"{nominal['warm_phase']}, locked {nominal['warm_locked']}", flush=True)
+        report("warm_phase_moved", int(nominal["warm_phase"] != phase_code))
         report("warm_lock_us", nominal["warm_lock_us"])
 
     # Train again with seeded offsets and noise
@@ -150,16 +177,20 @@ def model_bench(corner):
     with step(f"training over {len(TRAINING_SEEDS)} seeds"):
         for seed in TRAINING_SEEDS:
             offsets = np.random.default_rng(seed).normal(0.0, OFFSET_SIGMA, 6)
-            result = training.train(params, corner.folder / f"train_seed{seed}", seed=seed, phase=phase_code,
+            result = training.train(params, corner.folder / f"train_seed{seed}", seed=seed,
                                     offsets_v=[float(v) for v in offsets], noise_v=NOISE_SIGMA)
             print(f"lane: seed {seed}, offsets (mV) " + " ".join(f"{v * 1e3:.1f}" for v in offsets)
-                  + f", lock_us {result['lock_us']:.3f}, locked {result['locked']}", flush=True)
+                  + f", lock_us {result['lock_us']:.3f}, locked {result['locked']}, interpolator code "
+                  f"{result['phase']}", flush=True)
             worst = max(worst, result["lock_us"])
     print(f"lane: training assumed slicer offsets of {OFFSET_SIGMA * 1e3:.0f} mV sigma and "
           f"{NOISE_SIGMA * 1e3:.1f} mV rms noise a decision; a time-out counts as "
           f"{harness.WORST_TRAIN_US:.3f} us", flush=True)
     report("lock_us", worst)
 
-    model_budget(corner, characterisation, params, phase_code)
+    if not nominal["locked"]:
+        raise SystemExit(f"lane: the nominal training ended in {nominal['state']}, so the budget has no trained "
+                         "codes")
+    model_budget(corner, characterisation, params, nominal["codes"], phase_code)
 
 
