@@ -98,7 +98,7 @@ Pins
    * - reg_rdata[31:0]
      - out
      - logic
-     - Combinational read of reg_addr.
+     - The register that reg_addr selected at the last rising edge of clk125.
    * - word[31:0], word_valid
      - out
      - logic
@@ -237,23 +237,41 @@ Training
 --------
 
 Training starts by itself at the third rising edge of clk125 after you release rst_n, and runs SETTLE, OFFSET,
-THRESH and LOCK. OFFSET trims every slicer with cal asserted by a binary search on its own decisions. THRESH places
-the outer slicers of each half midway between the level medians that it finds on live data. LOCK seeds the PRBS
-checker from the received bits and locks after 64 error-free symbols. On the model of every corner, in the model
-bench of the run named under Characteristics, this takes 1051 clk125 cycles (8.41 µs). It takes 1055 when the two
-halves must swap their symbol pairs. A warm restart keeps the codes and the pair order and locks in 81 cycles
-(0.65 µs). Each state has a time-out, and the longest training before
-STATUS reports one is 3140 cycles (25.12 µs). A slicer whose offset is beyond the DAC's reach is reported in STATUS.
-The logic register guide (doc/registers.rst) gives the register map, the states, the time-outs, the margin scan,
-the pattern generator and the code override.
+PHASE, THRESH, CENTRE and LOCK. OFFSET trims every slicer with cal asserted by a binary search on its own
+decisions. PHASE then sets the sampling phase on live data. It steps the interpolator's code by 8 from the reset
+code (0) until the mid eyes of both halves fail and then pass, finds each edge by bisection and sets the code
+midway. Each step counts 128 symbols a half after the code wait, on one checker per half that follows the PRBS
+recurrence of that half's msb stream, so it needs neither the pattern's phase nor the half order. THRESH places the
+outer slicers of each half midway between the level medians that it finds at that phase. CENTRE searches the
+edges again from the PHASE code with the msb and lsb of each half checked, so that all three eyes are judged, and
+sets the code midway between them. LOCK seeds the PRBS checker from the received bits and locks after 64
+error-free symbols.
 
-The sampling phase is not trained yet. The interpolator starts at code 0 in reset, and you write the code that
-you want into PHASE right after the release, as the lane and model benches do. The logic moves pi_sel one code a
-clk125 cycle towards it, the shorter way round, so any code is reached within 64 cycles, while SETTLE and the
-offset trim (which runs with the CTLE inputs shorted and does not depend on the phase) are still running. The
-benches write the code whose sampling instant lands nearest the pulse peak, from a table of every 8th code that
-they measure on the clock path. Every code step moves rx_clk and clk125 by one step of the interpolator (about
-7.8 ps), which the logic's timing allows for.
+On the model of every corner, in the model bench of the run named under Characteristics, training takes XXXX to
+XXXX clk125 cycles (XXXX to XXXX µs), and the worst of five seeds with slicer offsets of 30 mV sigma and 2 mV rms
+of noise takes XXXX µs. A warm restart keeps the DAC codes, the interpolator code and the pair order and locks in
+81 cycles (0.65 µs). Each state has a time-out, and the longest training before STATUS reports one is 5702 cycles
+(45.62 µs). A slicer whose offset is beyond the DAC's reach, and a lane with no error-free code, are reported in
+STATUS. The trained phase's figures hold for training on PRBS7. With PRBS15 a step of 128 symbols a half sees only
+a sample of the pattern, so an edge can land a code or two outside the true one. The logic register guide
+(doc/registers.rst) gives the register map, the states, the time-outs, the margin scans, the pattern generator and
+the overrides.
+
+You can also set the phase yourself. With PHASE's override bit set, the host's code replaces the trained one,
+training skips PHASE and CENTRE, and the logic moves pi_sel one code a clk125 cycle towards it, the shorter way
+round. Every code step moves rx_clk and clk125 by one step of the interpolator (about 7.8 ps), which the logic's
+timing allows for.
+
+giera has no CDR, so the trained phase is held until you train again, and it moves as the clock path's delay moves
+against the data path's with temperature. At tt the clock path's delay at code 0 is 95.4, 94.2 and 101.2 ps at
+−40, 27 and 125 °C (pi_temp bench, CI run of d546084). On the training bench's short model of the tt front end,
+whose interpolator is ideal, the RTL trains codes 35, 36 and 37 at the same temperatures (signoff sim on the
+sources of b43c4f4), so the data path's eye centre moves by about a code (7.8 ps) across each interval. The worst
+net drift between two of these temperatures is 9.7 ps, and the model's timing margin at the trained code takes
+17.5 ps off each side for it, one code more than that for the codes' rounding. A lane trained anywhere from −40 to
+125 °C therefore needs no retraining for temperature within that range at tt. The drift with the supply is not
+measured, so train again after the supply has moved, or when the timing scan below shows less margin than you
+need.
 
 The trace below is one training run of giera_logic in Icarus on the model of the typical corner, with seeded
 slicer offsets and 2 mV rms of noise a decision, followed by a margin scan of each slicer through the registers.
@@ -267,6 +285,21 @@ Its parameters are the model bench's at tt in the run named under Characteristic
 Each bar of the margin scan is the range of codes that SCAN reports as error-free for that slicer, with the
 trained code marked. The open bars are the model's noise-free range for the same codes. The right axis gives the
 DAC's output for each code, without the slicer's own offset.
+
+.. image:: img/timing_scan.png
+
+The timing margin scan (SCAN with scan_slicer 6) steps the interpolator code down from the trained code and then
+up, 512 symbols a step with the whole PAM4 checker, and reports the last error-free code on each side. The bar is
+that range on the same run, and the open bar is the model's noise-free opening at the trained DAC codes. The top
+axis gives the delay from the trained code at 7.8 ps a code.
+
+The transistor lane was also run once at tt at the trained code and at the model's two edge codes (``make
+timing-scan``), each with PRBS7 and the codes that the RTL trained, and its result is below, failures included.
+
+
+.. begin generated: timing_scan
+
+.. end generated: timing_scan
 
 Characteristics
 ---------------
@@ -943,8 +976,8 @@ Generated by tools/datasheet.py from the sign-off reports of the CI run of commi
 .. image:: img/logic_layout.png
 
 The host's register inputs and outputs and word, word_valid and gen_word each take 2 ns (25 % of the clk125
-period), counted from clk125 at the port. reg_rdata is a combinational read of reg_addr, so a read path gets the
-remaining half of the period.
+period), counted from clk125 at the port. reg_rdata is registered, so a read takes one clk125 period from
+reg_addr to reg_rdata and no path runs through the block from one to the other.
 
 Divider layout
 --------------

@@ -508,7 +508,10 @@ them.
      - high
      - One one-bit checker per half, each on its own half's msb (every fourth bit of the pattern, the same
        sequence shifted), 8 symbols a word each. A step passes only when both are error-free.
-     - Not built yet. A logic bench case is to train an odd-first lane through PHASE.
+     - Built as planned (rtl/stream_check.sv, four instances in rtl/phase_search.sv, each self-synchronising on
+       the pattern's recurrence with a zero-run check). The logic bench's odd_first_training case trains an
+       odd-first lane through both searches to the model's centre, and the ff model case trains odd-first too
+       (project rows logic_phase_odd and logic_phase_ff, CI run of XXXX).
    * - R32
      - The divider's outputs are nearly square (about 0.9 V of swing, 37 ps output pole), so a linear sum of I
        and Q jumps from one edge to the other near mid-quadrant, about 128 ps in one step with a 30 ps summing
@@ -551,8 +554,9 @@ them.
      - 128 codes of 7.8 ps, slice sizes fitted to the summed waveform, INL at most 5 ps, and the ck_e to ck_o
        duty error held to 5 ps, so the centre's error is at most 7.8 + 10 + 3 + 2.5 ps.
      - The pi bench's pi_step, pi_inl and pi_duty rows in CI (signoff sim on the sources of 6982c74, extracted
-       divider: INL at most 4.86 ps and ck_o against ck_e within 4.37 ps at every corner), and later the
-       phase-centre row on the transistor lane.
+       divider: INL at most 4.86 ps and ck_o against ck_e within 4.37 ps at every corner), and the phase_centre
+       row on the transistor lane at every corner: the sampling instant within XXXX UI of the narrowest eye's
+       centre (CI run of XXXX).
 
 The interpolator in the lane
 ----------------------------
@@ -589,13 +593,9 @@ against the plan's interpolator section, and each case below was shown by a run 
        code chosen from it (765.2 against 755.3 ps at tt), because the slicers kick back at another instant of
        the pulse. A code chosen from the first pulse then sampled 11.7 ps from the peak that the model keeps.
      - low
-     - The first pulse only places the characterisation's codes, so its record ends 3 ns after the launch. The
-       lane and model benches write into PHASE the code nearest the peak
-       of the characterised pulse, by the model's own table, and the logic bench's harness writes the same code
-       for every model that carries a table.
-     - The benches' printed phase_code and sampling_offset_ps (within 2.5 ps of the peak at every corner in
-       signoff sim of the lane and model benches on the sources of 172a745), and the logic bench's
-       phase_from_host case.
+     - Superseded by the phase training. The first pulse is gone, the characterisation runs at the reset code,
+       and the RTL trains the code on the model (R46 gives what the reset code costs the model).
+     - The lane bench's phase_code and centre_offset_ui at every corner (CI run of XXXX).
    * - R38
      - An asynchronous reset returns pi_sel to code 0 at once from any code, so the interpolator's output can
        jump by up to half a period, and by a half turn it inverts, which can drop or add a ck_e edge. rx_clk and
@@ -611,9 +611,9 @@ Settling and CI time
 --------------------
 
 After the interpolator went into the lane, a clean-clone CI was run again and the interpolator's table was read
-again with every code held 6 to 8 ns. These two findings were worked on here. The others of that reading (R40,
-R41, R43 to R45) belong to the phase training, the energy work and the duty under mismatch, which are not built
-yet.
+again with every code held 6 to 8 ns. These two findings were worked on here. R40 and R41 of that reading were
+taken with the phase training (next section), and R43 to R45 belong to the energy work and the duty under
+mismatch, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -643,4 +643,50 @@ yet.
        .ci/run prints a fixed reference deck's CPU time before and after.
      - The CI run of d546084: 1157 s and 117.6 CPU-minutes on 8 cores, reference deck 14.41 and 15.20
        CPU-seconds, faults 109 s.
+
+Phase training
+--------------
+
+When the logic took over the sampling phase, PHASE and CENTRE were built from the plan's phase-training section,
+and the lane and model benches were made to run on the code that the RTL trains. R40 and R41 are that reading's
+findings on the searches, and R46 was found here, in signoff sim of the lane bench at tt on the sources of b43c4f4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R40
+     - Each half's msb stream is PRBS7 decimated by four, 127 positions long, so a check of 64 symbols sees half
+       of them and an edge found on it lands a code out about half the time.
+     - high
+     - Every step of both searches counts 16 words, 128 symbols a half, after the code wait, which starts again
+       while the code still moves. A step passes only when both halves' checks see no error. Each edge is found by
+       bisection from the first passing coarse code. The datasheet gives the trained phase's figures for training
+       on PRBS7.
+     - The logic bench's one_position_edge case, whose first failing code past the mid eye's low edge fails on one
+       position of one half alone, trained to that edge exactly (project row logic_phase_edge), and lock_time at
+       every corner and seed (worst XXXX us, CI run of XXXX).
+   * - R41
+     - A second search with the whole PAM4 checker needs the half order, which only LOCK finds, so an odd-first
+       lane would time out in it.
+     - high
+     - CENTRE checks each half's msb and lsb on their own (four stream checkers, lsb = t_lo AND NOT t_hi), within
+       the mid eyes' edges from the mid eyes' centre.
+     - The odd-first cases (R31) and the phase_centre row on the narrowest of the three eyes at every corner.
+   * - R46
+     - With the first pulse gone the characterisation runs at the reset code, whose slicer clocks lie about 0.3 UI
+       from the trained code's at tt. Its level run then reads the four levels about 2.5 % larger than the
+       characterisation at the code near the peak did (scratch run of the CI's tt characterisation deck at code 0:
+       −281.2, −98.2, 96.2 and 283.4 mV against −274.5, −95.7, 94.1 and 276.3 mV), because the slicers kick back
+       at another instant. model_agreement at tt went from 0.53 % to 6.08 %.
+     - low
+     - None: the bench must not choose a code from the pulse, and a second characterisation at the trained code
+       would cost about 100 s a corner. The model's margin errs on the large side by the kickback's share, within
+       the 20 % row.
+     - model_agreement at every corner (XXXX, XXXX and XXXX %, CI run of XXXX).
 

@@ -934,3 +934,51 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
      - The tests timed the calls with a wall clock, which counts the time a low-priority process waits for a core.
      - The tests time the process's CPU (18.4 us a call and 17 to 18 ms a code alone), and the unit tests run at the
        normal priority again.
+   * - phase training
+     - The logic bench's phase_stepping and phase_from_host cases failed on the first RTL of PHASE's override: a
+       host code reached pi_sel one cycle later than the written distance (code 75 51 cycles after a write of 74,
+       and 41 against 40), and a PHASE write while code_override was set did not move the code.
+     - The host code went through the sequencer's kept code before the stepper saw it, and the kept code was only
+       updated while training advanced, which code_override pauses.
+     - The stepper takes the host code straight from PHASE under override, and the kept code follows it whether
+       training is paused or not. Both cases and the new host_phase_override case pass.
+   * - phase training
+     - model/opening.py, the model's own opening over the codes against which the logic bench and make timing-scan
+       judge the RTL, decided each PRBS7 position on one half only, by its parity, so an edge set by one position on
+       the other half was missed (the ff mid-eye low edge read one code off in the logic bench's own check).
+     - One pattern period is 127 symbols, and the halves take alternate symbols, so each half met only half of the
+       positions.
+     - The opening is judged over two periods, in which each half decides every position.
+   * - logic flow
+     - With PHASE, CENTRE, their four stream checkers and the phase scan in, the flow stopped in global routing
+       (GRT-0116) with 147 overflows, 80 of them on met3, at the core utilisation of 42 % (signoff sim of the flow
+       bench, 2 threads). The synthesised area had grown from 56153 to 71452 um^2.
+     - The router ran out of tracks. The utilisation rose from 44 % after floorplan to 51 % before global routing as
+       the timing repair sized and buffered the added paths, against 42 to 47 % before.
+     - CORE_UTILIZATION is 38 %. At 36 % the first global route was clean, but the route after the timing repair
+       (281 cells sized up, 28 buffers) ended congested again, and at 32 % the first route left 19 overflows.
+   * - logic flow
+     - At 36 % the flow routed, but after clock tree synthesis 264 endpoints missed setup at the slow view, the worst
+       by 3.965 ns on the D input of ``phase_step.pi_sel`` (signoff sim of the flow bench, 2 threads).
+     - The stepper's target came combinationally from the phase search's bisection arithmetic and the sequencer's
+       code select, and the stepper's distance, step and decode of all 64 selects followed it in the same clk125
+       cycle.
+     - Registering the sequencer's code before the stepper moved the worst path to the hold of the search's code
+       wait, which compared the code in use with the unregistered code: 1.191 ns short at the slow view after
+       routing at 38 % (1.684 ns at 40 %, 1.217 ns at 36 % with a placement density of 0.6), from the bisection's
+       registers through its adder and the code select into ``phase_find.timer.wait_left``. The phase search
+       registers its code instead, so that the stepper, the hold and the scans start from flops. The host's code
+       under override still goes straight from its register, and a search step's code reaches the stepper one
+       cycle after the step starts, inside the code wait.
+   * - logic flow
+     - With the phase search's timing closed, the flow still took about 30 minutes and 50 CPU-minutes (signoff sim
+       of the flow bench at 38 %, 2 threads), against 772 s and 1254 CPU-seconds in the CI run of d546084: 93 and
+       355 s of timing repair after the tree and after global routing (13 and 76 s before), with 189 and 340
+       endpoints short of setup, led by reg_rdata at −2.75 and −2.19 ns, and a detailed route of 735 s.
+     - reg_rdata was a combinational read of reg_addr through the chip, within the 4 ns that the host's two port
+       budgets leave, and with PHASE and EDGES its read mux grew. With both corners in one session the forwarded
+       host clock's mixed latencies put those paths far short, and the repair worked on them in every pass.
+     - reg_rdata is registered: it takes the addressed register at each rising edge of clk125, so a read takes one
+       period and the paths from reg_addr end at a flop. The logic bench's reads set the address up on a falling
+       edge and sample after the next rising edge.
+

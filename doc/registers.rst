@@ -4,8 +4,9 @@ Logic registers
 giera_logic trains the six slicer thresholds and the sampling phase from reset, checks the received PRBS, runs
 the margin scan, can send a PRBS of its own on ``gen_word`` and sets the phase interpolator's code on ``pi_sel``.
 You control it through a register port of 32-bit words on clk125. A write takes effect on the rising edge of
-clk125 with ``reg_we`` high, and ``reg_rdata`` is a combinational read of ``reg_addr``, so you can sample it before
-the next rising edge. Reading a register has no side effect. Addresses that are not listed read 0.
+clk125 with ``reg_we`` high. ``reg_rdata`` is registered: at each rising edge of clk125 it takes the register that
+``reg_addr`` selects, so you set up the address before an edge and sample the value after it. Reading a register
+has no side effect. Addresses that are not listed read 0, and ``reg_rdata`` reads 0 in reset.
 
 clk125 is held low while ``rst_n`` is low, because the divider that makes it is reset. After you release
 ``rst_n``, the registers take writes from the third rising edge of clk125. Training starts on its own at that

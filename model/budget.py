@@ -31,10 +31,14 @@ DENSITY_STEP = 1e-3
 # Error rates are interpolated between phases in log10, held above this floor, far below any target rate
 RATE_FLOOR = 1e-20
 
-# Drift of the trained phase with temperature, the clock path's share at tt. Its code-0 delay is 95.37, 94.21 and
-# 101.24 ps at -40, 27 and 125 C (pi_temp bench, CI run of d546084, schematics with the extracted divider), so a
-# lane trained anywhere in that range moves by at most 7.03 ps. The data path's share is not measured.
-DRIFT_ALLOWANCE = 7.03e-12
+# Drift of the trained phase with temperature at tt, for a lane trained anywhere in DRIFT_RANGE_C and run anywhere in
+# it. The clock path's code-0 delay is 95.37, 94.21 and 101.24 ps at -40, 27 and 125 C (pi_temp bench, CI run of
+# d546084, schematics with the extracted divider). The data path's eye centre, as the RTL trains it on the training
+# bench's short model with its ideal interpolator, lies at codes 35, 36 and 37 (signoff sim of the training bench at
+# the three temperatures on the sources of b43c4f4). The worst net drift between two of the temperatures is 9.7 ps
+# (the eye 15.6 ps later at 125 C than at -40 C, the clock path 5.9 ps), and one code more covers the codes'
+# rounding.
+DRIFT_ALLOWANCE = 17.5e-12
 DRIFT_RANGE_C = (-40, 125)
 
 

@@ -11,6 +11,8 @@ module margin_scan (
     input  logic [6:0] top,
     input  logic       word_error,
     output logic [6:0] scan_code,
+    output logic       stepping,
+    output logic [6:0] step_code,
     output logic [6:0] lowest,
     output logic [6:0] highest,
     output logic       done
@@ -23,7 +25,6 @@ module margin_scan (
   logic       started;
   logic       busy;
   logic [1:0] phase;
-  logic [6:0] step_code;
   logic       failed;
 
   logic       counting;
@@ -128,5 +129,6 @@ module margin_scan (
   end
 
   assign scan_code = busy ? step_code : trained_code;
+  assign stepping  = busy;
 
 endmodule

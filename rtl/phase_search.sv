@@ -64,6 +64,7 @@ module phase_search (
   logic        searching;
   logic [ 7:0] spread;
   logic [ 6:0] midway;
+  logic [ 6:0] target_next;
 
   // Split the word into the two halves' msb and lsb streams
   always_comb begin
@@ -157,12 +158,20 @@ module phase_search (
 
   always_comb begin
     case (stage)
-      STAGE_COARSE: target = coarse_code;
-      STAGE_ANCHOR: target = anchor;
-      STAGE_LOWER:  target = anchor - distance;
-      STAGE_UPPER:  target = anchor + distance;
-      default:      target = centre;
+      STAGE_COARSE: target_next = coarse_code;
+      STAGE_ANCHOR: target_next = anchor;
+      STAGE_LOWER:  target_next = anchor - distance;
+      STAGE_UPPER:  target_next = anchor + distance;
+      default:      target_next = centre;
     endcase
+  end
+
+  // Register the code, because the bisection's arithmetic, the stepper's decode and the code wait's hold together do
+  // not fit in one clk125 period at the slow corner. The code then reaches the stepper a cycle after a step starts,
+  // inside the code wait that the hold restarts.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) target <= 7'd0;
+    else target <= target_next;
   end
 
   // Step coarsely to a failing and then a passing code, then bisect each edge
@@ -258,7 +267,7 @@ module phase_search (
             mid_high_edge <= anchor + found;
           end
         end
-      end else if (busy && arriving && !moving) begin
+      end else if (busy && arriving && target == centre && !moving) begin
 
         // Finish once the interpolator has reached the centre, so that the next state counts from it
         busy     <= 1'b0;

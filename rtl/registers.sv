@@ -54,6 +54,7 @@ module registers (
   localparam logic [31:0] TIMEOUT_RESET = {8'd32, 8'd80, 8'd64, 8'd8};
 
   logic [31:0] timeout;
+  logic [31:0] read_value;
   logic        ctrl_write;
 
   assign ctrl_write  = reg_we && reg_addr == ADDR_CTRL;
@@ -101,50 +102,56 @@ module registers (
     end
   end
 
-  // Read combinationally
+  // Select the addressed register
   always_comb begin
-    reg_rdata = 32'd0;
+    read_value = 32'd0;
     case (reg_addr)
       ADDR_CTRL: begin
-        reg_rdata[7:0] = {code_override, scan_slicer, scan_start, prbs15, warm, start};
-        reg_rdata[9:8] = {gen_prbs15, gen_enable};
+        read_value[7:0] = {code_override, scan_slicer, scan_start, prbs15, warm, start};
+        read_value[9:8] = {gen_prbs15, gen_enable};
       end
       ADDR_STATUS: begin
-        reg_rdata[3:0]   = code_override ? STATE_IDLE : state;
-        reg_rdata[4]     = locked;
-        reg_rdata[10:5]  = timeouts;
-        reg_rdata[16:11] = unreachable;
-        reg_rdata[17]    = order;
-        reg_rdata[18]    = scan_done;
+        read_value[3:0]   = code_override ? STATE_IDLE : state;
+        read_value[4]     = locked;
+        read_value[10:5]  = timeouts;
+        read_value[16:11] = unreachable;
+        read_value[17]    = order;
+        read_value[18]    = scan_done;
       end
-      ADDR_LOCKTIME: reg_rdata[15:0] = lock_time;
-      ADDR_ERRCNT: reg_rdata[15:0] = error_count;
+      ADDR_LOCKTIME: read_value[15:0] = lock_time;
+      ADDR_ERRCNT: read_value[15:0] = error_count;
       ADDR_SCAN: begin
-        reg_rdata[6:0]  = scan_low;
-        reg_rdata[14:8] = scan_high;
-        reg_rdata[16]   = scan_valid;
+        read_value[6:0]  = scan_low;
+        read_value[14:8] = scan_high;
+        read_value[16]   = scan_valid;
       end
       5'h05, 5'h06, 5'h07, 5'h08, 5'h09, 5'h0A: begin
         for (int i = 0; i < 6; i++) begin
-          if (reg_addr == ADDR_CODE0 + 5'(i)) reg_rdata[6:0] = codes_in_use[7*i+:7];
+          if (reg_addr == ADDR_CODE0 + 5'(i)) read_value[6:0] = codes_in_use[7*i+:7];
         end
       end
-      ADDR_TIMEOUT: reg_rdata = timeout;
+      ADDR_TIMEOUT: read_value = timeout;
       ADDR_PHASE: begin
-        reg_rdata[6:0]   = phase_host;
-        reg_rdata[7]     = phase_override;
-        reg_rdata[14:8]  = phase_in_use;
-        reg_rdata[22:16] = trained_phase;
-        reg_rdata[24]    = phase_trained;
+        read_value[6:0]   = phase_host;
+        read_value[7]     = phase_override;
+        read_value[14:8]  = phase_in_use;
+        read_value[22:16] = trained_phase;
+        read_value[24]    = phase_trained;
       end
       ADDR_EDGES: begin
-        reg_rdata[6:0]   = phase_edges[6:0];
-        reg_rdata[14:8]  = phase_edges[13:7];
-        reg_rdata[22:16] = phase_edges[20:14];
-        reg_rdata[30:24] = phase_edges[27:21];
+        read_value[6:0]   = phase_edges[6:0];
+        read_value[14:8]  = phase_edges[13:7];
+        read_value[22:16] = phase_edges[20:14];
+        read_value[30:24] = phase_edges[27:21];
       end
       default: ;
     endcase
+  end
+
+  // Register the read, so that no path runs from reg_addr through the chip to reg_rdata within one period
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reg_rdata <= 32'd0;
+    else reg_rdata <= read_value;
   end
 
 endmodule

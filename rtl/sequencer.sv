@@ -89,6 +89,8 @@ module sequencer (
   logic [ 6:0] scan_top;
   logic        scan_phase;
   logic        moving;
+  logic        scan_stepping;
+  logic [ 6:0] scan_step;
 
   logic [ 6:0] kept_phase;
   logic [ 6:0] search_code;
@@ -199,6 +201,8 @@ module sequencer (
       .top         (scan_top),
       .word_error  (checked && errors != 5'd0),
       .scan_code   (scan_code),
+      .stepping    (scan_stepping),
+      .step_code   (scan_step),
       .lowest      (scan_low),
       .highest     (scan_high),
       .done        (scan_finished)
@@ -420,7 +424,7 @@ module sequencer (
     // Take the host's code straight from its register, so that a write moves the code from the next edge
     case (state)
       PHASE, CENTRE: phase = phase_override ? phase_host : search_code;
-      SCAN:          phase = scan_phase ? scan_code : kept_phase;
+      SCAN:          phase = scan_phase && scan_stepping ? scan_step : kept_phase;
       default:       phase = phase_override ? phase_host : kept_phase;
     endcase
     trained_phase = kept_phase;

@@ -5,7 +5,7 @@ import os
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
 from model import opening
 from model.afe import Afe, AfeParams
@@ -25,10 +25,8 @@ async def reset_and_trace(dut):
     for _ in range(RESET_RX_CYCLES):
         await RisingEdge(dut.rx_clk)
 
-    # Take the bound from TIMEOUT as reset leaves it, and watch STATUS from the release on
-    dut.reg_addr.value = harness.TIMEOUT
-    await Timer(1, unit="ns")
-    bound = harness.cycle_bound(harness.known(dut.reg_rdata.value, "TIMEOUT"))
+    # Take the bound from TIMEOUT's reset value, and watch STATUS from the release on
+    bound = harness.cycle_bound(harness.timeout_word())
     dut.reg_addr.value = harness.STATUS
     await FallingEdge(dut.rx_clk)
     dut.rst_n.value = 1

@@ -207,9 +207,11 @@ async def write_register(dut, address, value):
 
 
 async def read_register(dut, address):
-    """Read one register between the clk125 edges."""
+    """Read one register: the address is set up on a falling edge of clk125 and reg_rdata holds the register as
+    it was at the next rising edge."""
     await FallingEdge(dut.clk125)
     dut.reg_addr.value = address
+    await RisingEdge(dut.clk125)
     await Timer(1, unit="ns")
     return known(dut.reg_rdata.value, f"register {address:#04x}")
 

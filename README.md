@@ -10,15 +10,16 @@ see the same timing.
 A CML divide-by-two, two CML D-latches in a loop, turns a 2 GHz differential bench clock into quadrature 1 GHz
 phases. Both pairs drive phase_interp, a 128-code CML interpolator of 32 slices whose Q input is the same circuit as
 its I input, so the divider's outputs see matched loads, and ckbuf turns its output into the CMOS slicer clocks ck_e
-and ck_o. The logic steps the interpolator's code one step a clk125 cycle towards the code in its PHASE register.
+and ck_o. The logic trains the interpolator's code to the eye centre and steps it one code a clk125 cycle.
 The divider's input pair and load are sized from the latch's small-signal unity-gain bound
 ("Design and Optimization of CMOS Current Mode Logic Dividers", Section IV, Eq. (1)) by `tools/div_sizing.py`.
 The divider is drawn in Magic, and every bench of the lane simulates the netlist extracted from its layout.
 The SystemVerilog logic, giera_logic, captures rx_data on the falling edge of rx_clk, widens it to a 32-bit word
-at 125 MHz, trains the six DAC codes from reset (offset trim with the CTLE inputs switched to the common mode,
-then threshold adaptation on live data), locks a PRBS7 or PRBS15 checker, generates PRBS7 or PRBS15 on gen_word
-for a link partner or a loopback, drives the interpolator's 64 select wires, and runs a vertical margin scan from its
-registers. It is placed and routed through the kit's stock OpenROAD flow on sky130hd.
+at 125 MHz, trains the six DAC codes and the sampling phase from reset (offset trim with the CTLE inputs switched
+to the common mode, a search of the interpolator's code for the centre of the mid eyes, threshold adaptation on
+live data, then a search for the centre of all three eyes), locks a PRBS7 or PRBS15 checker, generates PRBS7 or
+PRBS15 on gen_word for a link partner or a loopback, drives the interpolator's 64 select wires, and runs a vertical
+and a timing margin scan from its registers. It is placed and routed through the kit's stock OpenROAD flow on sky130hd.
 
 ```
  bench PAM4 driver       channel (RLGC ladder)    giera
@@ -38,8 +39,8 @@ registers. It is placed and routed through the kit's stock OpenROAD flow on sky1
 
 The bench couples data and clock through 100 nF board capacitors on each side, so giera sets its own input
 common modes. giera has no CDR. The bench holds its 2 GHz clock at one phase against the data, the same at every
-corner, measures the clock path's delay at every 8th code, and writes into PHASE the code whose sampling instant
-lands nearest the lane's own pulse peak.
+corner, and the sampling instant is wherever the logic's trained code puts it: the lane and model benches train the
+RTL on the model of their corner and run the lane on the code it sets.
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), is the guide for integrating giera: its pins, operating
 conditions, power-up and reset, training, every row of the specification and every project row at each corner,
@@ -348,8 +349,8 @@ bound because delay is convex in supply, gives at least +0.360 ns on the clk125 
 were timed in scratch OpenSTA sessions, not in the flow bench.
 
 The host's inputs (reg_addr, reg_wdata, reg_we) and outputs (reg_rdata, word, word_valid, gen_word) each take
-25 % of the clk125 period, 2 ns, counted from a forwarded clock on the clk125 port. reg_rdata is a combinational
-read of reg_addr, so the read path gets the remaining half of the period. rx_data's input delays are the demux
+25 % of the clk125 period, 2 ns, counted from a forwarded clock on the clk125 port. reg_rdata is registered, so
+no path runs from reg_addr through the block to reg_rdata. rx_data's input delays are the demux
 bench's window of 0.1 to 1.8 ns after the rising edge of rx_clk. dac_code and cal keep a bound of one clk125
 period and no hold check, because they change only in training and every change is followed by the code wait.
 rst_n has no timed path from its port, because it is released through synchronisers, and rx_word to raw_word has
