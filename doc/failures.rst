@@ -955,8 +955,10 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        bench, 2 threads). The synthesised area had grown from 56153 to 71452 um^2.
      - The router ran out of tracks. The utilisation rose from 44 % after floorplan to 51 % before global routing as
        the timing repair sized and buffered the added paths, against 42 to 47 % before.
-     - CORE_UTILIZATION is 38 %. At 36 % the first global route was clean, but the route after the timing repair
-       (281 cells sized up, 28 buffers) ended congested again, and at 32 % the first route left 19 overflows.
+     - CORE_UTILIZATION is 36 % and global routing keeps 15 % of each layer in reserve instead of 20 %. With the
+       20 % reserve, 36 % routed clean the first time but ended congested after the timing repair (281 cells sized
+       up, 28 buffers), 38 % left 15 overflows on the first route once the timing below was closed, and 32 % left
+       19.
    * - logic flow
      - At 36 % the flow routed, but after clock tree synthesis 264 endpoints missed setup at the slow view, the worst
        by 3.965 ns on the D input of ``phase_step.pi_sel`` (signoff sim of the flow bench, 2 threads).
@@ -981,4 +983,15 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
      - reg_rdata is registered: it takes the addressed register at each rising edge of clk125, so a read takes one
        period and the paths from reg_addr end at a flop. The logic bench's reads set the address up on a falling
        edge and sample after the next rising edge.
+   * - logic flow
+     - With reg_rdata registered and a 15 % routing reserve, the routed design still missed setup at the slow view
+       by 0.133 ns (36 %) and 0.211 ns (38 %), from the sequencer's state through its choice of code into the
+       stepper's decode of the 64 selects (signoff sim of the flow bench, 4 threads, two flows side by side).
+     - The code select by state, override and scan sat in front of the stepper's distance, step and decode in one
+       period.
+     - The sequencer registers the training's code before the stepper. The host's code under override still goes
+       straight to it, and the hold of the code waits also counts the cycle that the code spends in that register.
+       At 36 % on 3 threads the flow then met setup by 0.0417 ns and hold by 0.1467 ns with no violation, in 20
+       minutes of wall time and 2428 CPU-seconds beside another flow (at 38 % on 4 threads setup missed by
+       0.0485 ns).
 

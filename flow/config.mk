@@ -35,8 +35,9 @@ export TNS_END_PERCENT = 5
 # Floorplan and placement. A site of padding beside every cell halves the violations that detailed routing starts
 # from and the time of pin access, and at two sites global routing ends congested. At 45 % the 64 pi_sel ports and
 # the phase stepper left 10 overflows at the die's pin-dense top edge, and at 42 % the phase search and its stream
-# checkers left 147, mostly on met3, so the core is larger.
-export CORE_UTILIZATION = 38
+# checkers left 147, mostly on met3, so the core is larger, and global routing keeps 15 % of each layer in reserve
+# (flow/fastroute.tcl).
+export CORE_UTILIZATION = 36
 export PLACE_DENSITY = 0.70
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

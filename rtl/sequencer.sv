@@ -89,6 +89,8 @@ module sequencer (
   logic [ 6:0] scan_top;
   logic        scan_phase;
   logic        moving;
+  logic [ 6:0] phase_next;
+  logic [ 6:0] phase_held;
   logic        scan_stepping;
   logic [ 6:0] scan_step;
 
@@ -141,7 +143,7 @@ module sequencer (
     end
     scan_bottom = scan_phase ? kept_phase - PHASE_SCAN_REACH : 7'd0;
     scan_top    = scan_phase ? kept_phase + PHASE_SCAN_REACH : 7'd127;
-    moving      = phase_in_use != phase;
+    moving      = phase_in_use != phase || phase_held != phase_next;
   end
 
   phase_search phase_find (
@@ -421,13 +423,22 @@ module sequencer (
     endcase
     cal = state == SETTLE || state == OFFSET;
 
-    // Take the host's code straight from its register, so that a write moves the code from the next edge
     case (state)
-      PHASE, CENTRE: phase = phase_override ? phase_host : search_code;
-      SCAN:          phase = scan_phase && scan_stepping ? scan_step : kept_phase;
-      default:       phase = phase_override ? phase_host : kept_phase;
+      PHASE, CENTRE: phase_next = search_code;
+      SCAN:          phase_next = scan_phase && scan_stepping ? scan_step : kept_phase;
+      default:       phase_next = kept_phase;
     endcase
     trained_phase = kept_phase;
+
+    // Take the host's code straight from its register, so that a write moves the code from the next edge
+    phase = phase_override && state != SCAN ? phase_host : phase_held;
+  end
+
+  // Register the training's code before the stepper, whose distance, step and decode of 64 selects take most of a
+  // clk125 period at the slow corner. The hold of the code waits also counts the cycle that the code spends here.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) phase_held <= PHASE_RESET;
+    else phase_held <= phase_next;
   end
 
 endmodule

@@ -6,7 +6,7 @@ started=$(date +%s)
 
 # Jobs that each configuration's run may start at once. signoff counts every bench as one job and starts the flow
 # bench after the block, model and logic benches, so giera takes 8 jobs to reach it early, and cml_div's few benches
-# take 1. The flow bench routes on 2 threads.
+# take 1. The flow bench routes on 3 threads.
 cores_of() {
     case $1 in
         giera) echo 8 ;;

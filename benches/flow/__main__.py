@@ -17,9 +17,9 @@ from benches.flow import reports  # noqa: E402
 
 # Fixed so that the flow's CPU time and results do not depend on the machine. Before the diodes on the repaired
 # global route, the routed figures were the same on 2, 4 and 6 threads while the CPU time grew with the threads
-# (1343 CPU-seconds on 4 against 1652 on 6). On 2 threads the flow took 1131 CPU-seconds and 695 s of wall time,
-# which is off CI's longest path.
-CORES = 2
+# (1343 CPU-seconds on 4 against 1652 on 6). With the phase search in, the flow took about 30 minutes of wall time
+# on 2 threads, beyond CI's longest path, and on 3 threads 20 minutes and 2428 CPU-seconds beside another flow.
+CORES = 3
 MINUTES = 40
 STAGE = Path("sky130hd") / "giera_logic" / "base"
 ORFS_FOLDERS = ("logs", "objects", "reports", "results")

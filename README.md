@@ -109,7 +109,7 @@ installed from `requirements.txt` into `.venv` by make.
 |---|---|
 | `make lane` | builds the netlists, trains the RTL on the model of the typical corner, runs the whole transistor lane with those codes and PRBS7, and draws its eye into `build/img/eye_tt.png` (about 17 minutes, below) |
 | `make datasheet RUN=DIR` | writes the datasheet's tables and the results above from the sign-off reports in `DIR/build/signoff`, the clean checkout in which `.ci/run` ran, and draws the eyes, statistical eyes, bathtubs, training trace, margin scan and both layouts into `doc/img` from the same run |
-| `make check` | creates the Python environment, builds the netlists and the divider layout, lints and synthesises the logic, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` side by side with the unit tests (giera on 8 jobs, whose flow bench routes on 2 threads, and cml_div on 1), printing the wall time of each and of the whole. The lane benches are the longest path, so cml_div's run, which has time to spare, runs at niceness 10 and yields its core to them |
+| `make check` | creates the Python environment, builds the netlists and the divider layout, lints and synthesises the logic, runs the unit tests, and runs `signoff run` on every configuration in `signoff/` side by side with the unit tests (giera on 8 jobs, whose flow bench routes on 3 threads, and cml_div on 1), printing the wall time of each and of the whole. The lane benches are the longest path, so cml_div's run, which has time to spare, runs at niceness 10 and yields its core to them |
 
 On a clean clone of 6ba03aa with an empty HOME, `make lane` took 839 s of wall time and 14.0 CPU-minutes, with the
 Python environment, the netlists and the divider layout built first, while a flow run used 5 of the machine's 8
