@@ -511,7 +511,7 @@ them.
      - Built as planned (rtl/stream_check.sv, four instances in rtl/phase_search.sv, each self-synchronising on
        the pattern's recurrence with a zero-run check). The logic bench's odd_first_training case trains an
        odd-first lane through both searches to the model's centre, and the ff model case trains odd-first too
-       (project rows logic_phase_odd and logic_phase_ff, CI run of XXXX).
+       (project rows logic_phase_odd and logic_phase_ff, CI run of 99be268).
    * - R32
      - The divider's outputs are nearly square (about 0.9 V of swing, 37 ps output pole), so a linear sum of I
        and Q jumps from one edge to the other near mid-quadrant, about 128 ps in one step with a 30 ps summing
@@ -555,8 +555,8 @@ them.
        duty error held to 5 ps, so the centre's error is at most 7.8 + 10 + 3 + 2.5 ps.
      - The pi bench's pi_step, pi_inl and pi_duty rows in CI (signoff sim on the sources of 6982c74, extracted
        divider: INL at most 4.86 ps and ck_o against ck_e within 4.37 ps at every corner), and the phase_centre
-       row on the transistor lane at every corner: the sampling instant within XXXX UI of the narrowest eye's
-       centre (CI run of XXXX).
+       row on the transistor lane at every corner: the sampling instant within 0.0073, 0.0128 and 0.0131 UI of
+       the narrowest eye's centre at tt, ss and ff (CI run of 99be268).
 
 The interpolator in the lane
 ----------------------------
@@ -595,7 +595,7 @@ against the plan's interpolator section, and each case below was shown by a run 
      - low
      - Superseded by the phase training. The first pulse is gone, the characterisation runs at the reset code,
        and the RTL trains the code on the model (R46 gives what the reset code costs the model).
-     - The lane bench's phase_code and centre_offset_ui at every corner (CI run of XXXX).
+     - The lane bench's phase_code (84, 71 and 31) and centre_offset_ui at every corner (CI run of 99be268).
    * - R38
      - An asynchronous reset returns pi_sel to code 0 at once from any code, so the interpolator's output can
        jump by up to half a period, and by a half turn it inverts, which can drop or add a ck_e edge. rx_clk and
@@ -670,7 +670,7 @@ findings on the searches, and R46 was found here, in signoff sim of the lane ben
        on PRBS7.
      - The logic bench's one_position_edge case, whose first failing code past the mid eye's low edge fails on one
        position of one half alone, trained to that edge exactly (project row logic_phase_edge), and lock_time at
-       every corner and seed (worst XXXX us, CI run of XXXX).
+       every corner and seed (worst 16.75 us, CI run of 99be268).
    * - R41
      - A second search with the whole PAM4 checker needs the half order, which only LOCK finds, so an odd-first
        lane would time out in it.
@@ -688,5 +688,5 @@ findings on the searches, and R46 was found here, in signoff sim of the lane ben
      - None: the bench must not choose a code from the pulse, and a second characterisation at the trained code
        would cost about 100 s a corner. The model's margin errs on the large side by the kickback's share, within
        the 20 % row.
-     - model_agreement at every corner (XXXX, XXXX and XXXX %, CI run of XXXX).
+     - model_agreement at every corner (6.08, 2.61 and 2.07 %, CI run of 99be268).
 

@@ -119,7 +119,7 @@ default TIMEOUT value and the tt model case.
    * - PHASE
      - With ``cal`` released, searches the interpolator code at which the mid eyes of both halves are open, and
        sets the code midway between their edges.
-     - 612 (limit 1280)
+     - 648 (limit 1280)
    * - THRESH
      - Searches hi in [mid, 127] on symbols with msb = 1 for the codes where 75 % and 25 % of them fire it, and lo
        in [0, mid] on symbols with msb = 0 likewise, about 128 symbols a step. Each slicer is placed at the
@@ -128,7 +128,7 @@ default TIMEOUT value and the tt model case.
    * - CENTRE
      - Searches again from the PHASE code, now for the code at which all three eyes of both halves are open, and
        sets the code midway between their edges.
-     - 373 (limit 1280)
+     - 393 (limit 1280)
    * - LOCK
      - Seeds the checker from the received bits and locks after 64 error-free symbols. A failed attempt swaps the
        symbol pairs and tries again.
@@ -145,7 +145,7 @@ default TIMEOUT value and the tt model case.
      - Holds the codes in use when training stopped, with ``cal`` released.
      - until restart
 
-From reset to lock takes 2036 cycles (16.29 µs) on the tt model case, where training sets code 84. With the
+From reset to lock takes 2092 cycles (16.74 µs) on the tt model case, where training sets code 84. With the
 PHASE override set, PHASE and CENTRE last one cycle each, and training locks in about 1053 cycles. Each step of
 OFFSET and THRESH ends two cycles after its last counted word, because the counts are judged a cycle after the window
 and acted on a cycle later, and a state ends a cycle after its limit or its SETTLE length, because the limits are
@@ -214,8 +214,8 @@ scan, and the scan's errors are not added to ERRCNT.
 With scan_slicer set to 6 the scan steps the interpolator code instead, one code a step from the trained code,
 and goes at most 63 codes each way. The whole PAM4 decision is judged against the seeded checker, so a code at
 which the received stream slips by a symbol fails even where the eye is open. Because PRBS7 repeats every 127
-symbols, each step of 512 symbols sees every position. On the tt model case the phase scan takes 1901 cycles and
-gives codes 62 to 105, the edges that CENTRE found.
+symbols, each step of 512 symbols sees every position. Each step takes the code's move, the code wait and 32
+words. On the tt model case the phase scan gives codes 62 to 105, the edges that CENTRE found.
 
 Pattern generator
 -----------------

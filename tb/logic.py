@@ -103,8 +103,20 @@ def check_cases(folder):
             raise ValueError(f"afe_{corner}.json holds the {params.corner} corner")
 
 
-def run(folder, cases_folder):
-    """Build the RTL, run every case and return the failure count of each."""
+def chosen_cases(names=None):
+    """The (case, figure) pairs of CASES named in NAMES, in CASES' order, or every one; an unknown name raises
+    ValueError."""
+    if names is None:
+        return CASES
+    known = {name for name, _ in CASES}
+    unknown = [name for name in names if name not in known]
+    if unknown or not names:
+        raise ValueError(f"no such cases: {', '.join(unknown) or 'none named'}")
+    return tuple((name, short) for name, short in CASES if name in names)
+
+
+def run(folder, cases_folder, cases=CASES):
+    """Build the RTL, run the cases and return the failure count of each."""
     from cocotb_tools.runner import get_runner
 
     folder = Path(folder).resolve()
@@ -124,15 +136,17 @@ def run(folder, cases_folder):
     except (Exception, SystemExit) as error:
         raise RuntimeError(f"RTL build failed ({error}), see {folder / 'build.log'}") from error
 
-    print(f"logic: running {len(CASES)} cases on the model parameters in {cases_folder}, log {log}", flush=True)
+    print(f"logic: running {len(cases)} cases on the model parameters in {cases_folder}, log {log}", flush=True)
+    names = [name for name, _ in cases]
     try:
         runner.test(test_module=list(TEST_MODULES), hdl_toplevel=train.TOPLEVEL, build_dir=folder / "build",
                     test_dir=folder, extra_env={CASES_ENV: str(cases_folder)}, seed=SEED,
-                    results_xml=str(results_xml), log_file=log)
+                    results_xml=str(results_xml), log_file=log,
+                    testcase=None if cases is CASES else names)
     except (Exception, SystemExit) as error:
         modules = ", ".join(TEST_MODULES)
         raise RuntimeError(f"simulation of {modules} did not run to its end ({error}), see {log}") from error
-    return read_results(results_xml, [name for name, _ in CASES])
+    return read_results(results_xml, names)
 
 
 def main(argv=None):
@@ -141,17 +155,19 @@ def main(argv=None):
     parser.add_argument("--folder", help="build and run folder (default: $SIGNOFF_DIR, else build/logic)")
     parser.add_argument("--cases", default=str(ROOT / "tests" / "cases"),
                         help="folder of the model parameters afe_tt.json, afe_ss.json and afe_ff.json")
+    parser.add_argument("--only", help="comma-separated cases to run instead of all, for a short bench of its own")
     args = parser.parse_args(argv)
     folder = args.folder or os.environ.get("SIGNOFF_DIR") or str(ROOT / "build" / "logic")
 
     try:
-        failures = run(folder, args.cases)
+        cases = chosen_cases(args.only.split(",") if args.only else None)
+        failures = run(folder, args.cases, cases)
     except (RuntimeError, ValueError) as error:
         print(f"logic: error: {error}", file=sys.stderr, flush=True)
         return 1
-    for line in report(failures):
+    for line in report(failures, cases):
         print(line)
-    print(f"logic: {len(CASES)} cases in {time.monotonic() - started:.1f} s", flush=True)
+    print(f"logic: {len(cases)} cases in {time.monotonic() - started:.1f} s", flush=True)
     return 0
 
 

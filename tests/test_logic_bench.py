@@ -227,3 +227,13 @@ def test_loopback_garbled_input_raises():
         loop.corrupt(-1)
     with pytest.raises(ValueError):
         StreamAfe(TT)
+
+
+def test_chosen_cases_keep_the_bench_order():
+    print("--only runs the named cases in the bench's order, and an unknown or empty list fails")
+    assert logic.chosen_cases() == logic.CASES
+    chosen = logic.chosen_cases(["phase_scan", "prbs15_lock"])
+    assert chosen == (("prbs15_lock", "prbs15"), ("phase_scan", "phase_scan"))
+    for names in (["prbs15_lock", "nosuch"], []):
+        with pytest.raises(ValueError):
+            logic.chosen_cases(names)

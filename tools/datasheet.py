@@ -23,6 +23,7 @@ SOURCES = {
     "lane": "lane, transistors",
     "model": "model",
     "logic": "logic bench, RTL on the model",
+    "logic_prbs15": "logic bench's PRBS15 case, RTL on the model",
     "flow": "flow, routed layout",
     "divider": "divider",
     "channel": "channel, RLGC model",
@@ -67,7 +68,7 @@ POWERUP_ROWS = (
 )
 
 # Benches with no transistor corner, whose one value stands in the tt column
-CORNERLESS = {"logic", "flow", "channel"}
+CORNERLESS = {"logic", "logic_prbs15", "flow", "channel"}
 COUNT_UNITS = {"symbols", "cases", "violations"}
 
 # Lane figures at each corner, transistors
