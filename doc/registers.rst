@@ -100,7 +100,8 @@ settle within half an LSB (ss, schematic), the lane bench measures about 7 ns fr
 rx_clk edge that captures it (schematic, every corner), and the model takes 4 rx_clk cycles for a code's effect.
 The default code wait of 8 clk125 cycles (64 ns) covers both. An interpolator code moves one step a cycle, and the
 code wait starts again on every step, so it always runs from the code's arrival. The cycle counts are for the
-default TIMEOUT value and the tt model case.
+default TIMEOUT value. PHASE and CENTRE are those of the datasheet's training trace (the tt model of the CI
+run of 99be268, seeded offsets), the total that of the logic bench's tt case in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -145,7 +146,8 @@ default TIMEOUT value and the tt model case.
      - Holds the codes in use when training stopped, with ``cal`` released.
      - until restart
 
-From reset to lock takes 2092 cycles (16.74 µs) on the tt model case, where training sets code 84. With the
+From reset to lock takes 2092 cycles (16.74 µs) on the logic bench's tt case (CI run of 99be268), where training
+sets code 84. With the
 PHASE override set, PHASE and CENTRE last one cycle each, and training locks in about 1053 cycles. Each step of
 OFFSET and THRESH ends two cycles after its last counted word, because the counts are judged a cycle after the window
 and acted on a cycle later, and a state ends a cycle after its limit or its SETTLE length, because the limits are

@@ -196,8 +196,8 @@ module phase_search (
       done           <= 1'b0;
       failed         <= 1'b0;
     end else if (!run) begin
-      started <= 1'b0;
-      busy    <= 1'b0;
+      started  <= 1'b0;
+      busy     <= 1'b0;
       launch   <= 1'b0;
       judge    <= 1'b0;
       arriving <= 1'b0;
