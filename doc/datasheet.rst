@@ -12,8 +12,8 @@ demultiplexers give 16 bits at 250 MHz on rx_data, and the logic, giera_logic, w
 PRBS7 or PRBS15 to a link partner, and runs a vertical margin scan from its registers, so that you can bring a
 board up without a scope.
 
-giera has no CDR. Its clock must come from a source at a fixed phase against the data, and you place the sampling
-instant with the interpolator's code in the PHASE register, as the bench does from the lane's pulse peak.
+giera has no CDR. Its clock must come from a source at a fixed phase against the data. Training sets the sampling
+instant with the interpolator's code, and you can override it in the PHASE register.
 
 .. code-block:: text
 
@@ -136,7 +136,8 @@ Operating conditions
      - One on each pin of padp, padn, ckpadp and ckpadn.
    * - Link partner's driver
      - 800 mVppd into 100 Ω
-     - 50 Ω per side, about 60 ps edges.
+     - 50 Ω per side, about 60 ps edges. Bit pairs (msb first) map to the levels from the lowest up as 00, 01, 11,
+       10 (Gray), as rx_data, word and gen_word carry them.
    * - Channel
      - about 8 dB at 1 GHz
      - The channel that every lane figure is simulated with. No compliance with a standard is claimed.
@@ -147,9 +148,9 @@ Operating conditions
      - at least 0.3 V per side open circuit, through 50 Ω
      - 0.4 V per side is the bench's and the characterised value.
    * - Clock phase
-     - set against the data
-     - The lane has no CDR. The bench takes the phase from the lane's own pulse response, less the clock path
-       delay measured in the same run.
+     - fixed against the data
+     - The lane has no CDR. Training sets the interpolator's code, whose 128 codes span the whole 1 GHz period of
+       the slicer clocks.
    * - rst_n hold after avdd and IREF are valid
      - at least 5 ms
      - The input common modes settle through the bias dividers and the board capacitors.
@@ -170,6 +171,10 @@ the clock's slow zero crossings. At ss it divides a clock of 0.25 V per side at 
 0.2 V per side, so the least amplitude above leaves 50 mV of margin. These figures come from copies of the
 divider bench on the extracted layout with longer records, run outside CI on the cell as committed for the run
 named under Characteristics. The divider's own 2.6 GHz figures at every corner are in the characteristics.
+In simulation, start the divider's loop latched, as the divider bench does with an initial condition on its I
+outputs (the nets ip and in of rx_lane). From ngspice's operating point the netlist without mismatch is balanced,
+with both latches at mid-swing, and a copy of the divider bench at 2 GHz without that condition, run outside CI on
+the same cell, stopped at its first time step at tt, ss and ff and at ff at 85 and 125 °C.
 
 Power-up and reset
 ------------------

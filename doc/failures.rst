@@ -995,3 +995,13 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        minutes of wall time and 2428 CPU-seconds beside another flow (at 38 % on 4 threads setup missed by
        0.0485 ns).
 
+   * - cml_div in simulation
+     - A copy of the divider bench at 2 GHz with its initial condition removed stopped at its first time step at
+       tt, ss and ff, and at ff at 85 and 125 °C with 1.71 and 1.89 V (scratch runs on the sources of 4509370).
+       Started from zero volts instead (uic) at tt, its I output held no swing. The same copies with the initial
+       condition divided by two at ff at 85 and 125 °C. The datasheet did not say that a simulation must start
+       the loop latched, so a user simulating the lane from its operating point would see no clock.
+     - The netlist without mismatch has a balanced operating point, with both latches at mid-swing, and nothing in
+       it moves the loop off that point. Every bench of the project starts the loop with ``.ic`` on ip and in.
+     - The datasheet's clock paragraph under Operating conditions tells you to start the loop latched, as the
+       divider bench does.
