@@ -173,8 +173,9 @@ divider bench on the extracted layout with longer records, run outside CI on the
 named under Characteristics. The divider's own 2.6 GHz figures at every corner are in the characteristics.
 In simulation, start the divider's loop latched, as the divider bench does with an initial condition on its I
 outputs (the nets ip and in of rx_lane). From ngspice's operating point the netlist without mismatch is balanced,
-with both latches at mid-swing, and a copy of the divider bench at 2 GHz without that condition, run outside CI on
-the same cell, stopped at its first time step at tt, ss and ff and at ff at 85 and 125 °C.
+with ip equal to in and qp to qn. A copy of the divider bench on the extracted layout at 2 GHz without that
+condition, run outside CI on the same cell, stopped at its first time step at tt, ss and ff and at ff at 85 and
+125 °C.
 
 Power-up and reset
 ------------------

@@ -1000,8 +1000,9 @@ Magic's full DRC rules, run on the GDS that ``make layout`` writes, and from the
        tt, ss and ff, and at ff at 85 and 125 °C with 1.71 and 1.89 V (scratch runs on the sources of 4509370).
        Started from zero volts instead (uic) at tt, its I output held no swing. The same copies with the initial
        condition divided by two at ff at 85 and 125 °C. The datasheet did not say that a simulation must start
-       the loop latched, so a user simulating the lane from its operating point would see no clock.
-     - The netlist without mismatch has a balanced operating point, with both latches at mid-swing, and nothing in
-       it moves the loop off that point. Every bench of the project starts the loop with ``.ic`` on ip and in.
+       the loop latched, so a user's simulation of the divider from its operating point gives no clock.
+     - The netlist without mismatch has a balanced operating point, with ip equal to in and qp to qn (1.400 V at
+       tt), and nothing in it moves the loop off that point. Every bench that holds the divider starts the loop
+       with ``.ic`` on ip and in.
      - The datasheet's clock paragraph under Operating conditions tells you to start the loop latched, as the
        divider bench does.
